@@ -1,0 +1,53 @@
+# lowvolt_datasheet. `make` sets up .venv and characterises the default sample, then merges
+# one Liberty per flavour x corner; `make test` runs the tests. Override the sample with e.g.
+#   make CELLS=INVx2,NAND3xp33,AOI22xp5 FLAVOURS=R,L CORNERS=TT_700mV_25C,SS_630mV_100C
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD ?= build
+CELLS ?= INVx2,NAND3xp33
+FLAVOURS ?= R
+CORNERS ?= TT_700mV_25C
+NETLIST ?= pex
+JOBS ?= $(shell nproc)
+
+comma := ,
+vt = $(patsubst R,RVT,$(patsubst L,LVT,$(patsubst SL,SLVT,$(1))))
+MERGED := $(foreach c,$(subst $(comma), ,$(CORNERS)),$(foreach f,$(subst $(comma), ,$(FLAVOURS)),$(BUILD)/lib/lowvolt_asap7_$(call vt,$(f))_$(c).lib))
+STAMP := $(BUILD)/.characterized.$(subst $(comma),-,$(CELLS)).$(subst $(comma),-,$(FLAVOURS)).$(subst $(comma),-,$(CORNERS)).$(NETLIST)
+
+.PHONY: all setup characterize merge compare test bench clean
+all: merge
+
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+characterize: $(STAMP)
+$(STAMP): $(VENV)/.done $(wildcard lowvolt/*.py lowvolt/templates/*.j2)
+	OMP_WAIT_POLICY=passive $(PY) -m lowvolt characterize --cells $(CELLS) --flavours $(FLAVOURS) \
+	  --corners $(CORNERS) --netlist $(NETLIST) --jobs $(JOBS) --out $(BUILD)
+	touch $@
+
+merge: $(MERGED)
+# lowvolt_asap7_<VT>_<corner>.lib from build/lib/<corner>/<CELL>_ASAP7_75t_<F>.lib
+$(BUILD)/lib/lowvolt_asap7_%.lib: $(STAMP)
+	vt=$(word 1,$(subst _, ,$*)); f=$${vt%VT}; corner=$*; corner=$${corner#*_}; \
+	$(PY) -m lowvolt merge $@ $(BUILD)/lib/$$corner/*_ASAP7_75t_$$f.lib
+
+compare: merge
+	$(PY) -m lowvolt compare --corner $(CORNERS) --flavours $(FLAVOURS) --lib-dir $(BUILD)/lib \
+	  --netlist $(NETLIST) --out $(BUILD)/reports
+
+test: $(VENV)/.done
+	$(PY) -m pytest -q -rs
+
+bench: $(VENV)/.done
+	$(PY) bench/bench_characterize.py
+
+clean:
+	rm -rf $(BUILD)

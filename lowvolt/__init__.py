@@ -1,0 +1,1 @@
+"""lowvolt_datasheet: ASAP7 standard-cell characterisation down into subthreshold."""

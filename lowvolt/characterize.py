@@ -1,0 +1,228 @@
+"""The characterisation step: kit -> arcs -> decks -> results -> tables, per cell x flavour x corner."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import lef
+from .arcs import Arc, cell_arcs
+from .corners import Corner
+from .decks import Deck, arc_deck, coarse_loads, logic_deck, unsettled_loads
+from .kit import Kit, KitError, cell_name
+from .logic import CellLogic, derive, function_string
+from .measure import edge_tables, input_capacitance
+from .netlist import CellNetlist, cell_transistors, load_cell
+from .reference import TABLES, Header, header_for, read_cell
+from .simulate import Result, SimulationError, Simulator, run_all
+
+CELLS = ("INVx2", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
+MAX_STRETCH = 6   # window doublings before an unsettled output is an error
+
+
+@dataclass
+class TimingGroup:
+    pin: str
+    related_pin: str
+    timing_sense: str
+    when: str | None
+    sdf_cond: str | None
+    tables: dict[str, np.ndarray]
+
+
+@dataclass
+class CellModel:
+    cell: str
+    flavour: str
+    corner: Corner
+    name: str
+    area: float
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict[str, str]
+    index_1: np.ndarray
+    index_2: np.ndarray
+    capacitance: dict[str, tuple[float, float, float]]   # pin -> (capacitance, rise, fall)
+    timing: list[TimingGroup]
+    netlist_kind: str
+    decks: int = 0
+    ngspice_cpu: float = 0.0
+    cached: int = 0
+    notes: list[str] = field(default_factory=list)
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    flavour: str
+    corner: Corner
+    header: Header
+    logic: CellLogic
+    arcs: list[Arc]
+    net: CellNetlist
+    index_1: np.ndarray
+    index_2: np.ndarray
+    area: float
+    netlist_kind: str
+
+
+def check_cells(cells: list[str]) -> list[str]:
+    bad = [c for c in cells if c not in CELLS]
+    if bad:
+        raise KitError(f"unknown cell(s) {', '.join(bad)}: this characteriser knows {', '.join(CELLS)}")
+    return cells
+
+
+def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: str = "pex",
+              length_override: dict[str, str] | None = None) -> CellPlan:
+    header = header_for(kit, flavour, corner.process)
+    ref = read_cell(kit, cell, flavour, corner.process)
+    ports, fets = cell_transistors(kit, cell, flavour)
+    logic = derive(ports, fets, cell_name(cell, flavour))
+    net = load_cell(kit, cell, flavour, netlist_kind, length_override)
+    if set(net.inputs_outputs) != set(logic.inputs + logic.outputs):
+        raise KitError(f"{net.cell}: {netlist_kind} ports {net.ports} differ from the plain netlist's {ports}")
+    return CellPlan(cell, flavour, corner, header, logic, cell_arcs(cell, logic), net,
+                    ref.index_1, ref.index_2, lef.area(kit.lef(flavour), cell_name(cell, flavour)),
+                    netlist_kind)
+
+
+@dataclass(frozen=True)
+class ArcJob:
+    plan: CellPlan
+    arc: Arc
+    slew: float
+    model_card: Path
+    osdi: Path
+
+    def deck(self, stretch: list[int] | None = None, tmax: list[float | None] | None = None,
+             refine: int = 0, which: list[int] | None = None) -> Deck:
+        p = self.plan
+        return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, self.model_card,
+                        self.osdi, self.slew, list(p.index_2), stretch=stretch, tmax=tmax,
+                        refine=refine, which=which)
+
+
+def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
+    """One slew row of one arc. Loads whose output did not settle in its window are re-run
+    with the window doubled; loads whose output edge was faster than the step cap allows are
+    re-run with a finer cap; the others are kept. A timestep failure is retried with a finer
+    cap, twice. Anything else is an error naming the deck."""
+    n = len(job.plan.index_2)
+    stretch, tmax, refine = [0] * n, [None] * n, 0
+    pending, values = list(range(n)), {}
+    cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
+    for _ in range(2 * MAX_STRETCH + 4):
+        deck = job.deck(stretch, tmax, refine, pending)
+        try:
+            res = sim.run(deck)
+        except SimulationError as e:
+            if "timestep too small" in e.why.lower() and refine < 2:
+                refine += 1
+                continue
+            if e.unmeasured and max(stretch) < MAX_STRETCH:
+                stretch = [s + 1 if k in pending else s for k, s in enumerate(stretch)]
+                continue
+            raise
+        cpu += res.cpu
+        cached &= res.cached
+        late = unsettled_loads(deck, res.values)
+        if late and max(stretch[k] for k in late) >= MAX_STRETCH:
+            raise SimulationError(deck.name, None,
+                                  f"output {job.arc.pin} does not settle to its rail within "
+                                  f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
+                                  "switch at this corner")
+        coarse = {k: t for k, t in coarse_loads(deck, res.values).items() if k not in late}
+        for k in late:
+            stretch[k] += 1
+        for k, t in coarse.items():
+            tmax[k] = t
+        for k in pending:
+            if k not in late and k not in coarse:
+                values.update({m: v for m, v in res.values.items() if m.endswith(f"_{k}")})
+        pending = sorted(set(late) | set(coarse))
+        if not pending:
+            return job.deck(stretch, tmax, refine), Result(values, cpu, cached)
+    raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
+
+
+def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
+    """Cross-check the switch-level truth table with one ngspice DC run."""
+    deck = logic_deck(plan.logic, plan.net, plan.corner, kit.model_card(plan.corner.process), kit.osdi)
+    res = sim.run(deck)
+    vdd = plan.corner.vdd
+    for k, vec in enumerate(deck.meta["vectors"]):
+        for o in plan.logic.outputs:
+            want = plan.logic.truth[o][vec]
+            v = res.values[f"r{k}_{o}"]
+            if abs(v - want * vdd) > 0.1 * vdd:
+                raise KitError(f"{plan.net.cell}: output {o} is {v:.4g} V in ngspice for inputs "
+                               f"{dict(zip(plan.logic.inputs, vec))}, switch-level says {want} "
+                               f"(deck {deck.name})")
+
+
+def default_group(groups: list[TimingGroup]) -> TimingGroup:
+    """The unconditional group of a pin pair with several sensitising states: the worst case
+    (pointwise maximum) over the states, so that STA without `when` stays pessimistic."""
+    tables = {k: np.max([g.tables[k] for g in groups], axis=0) for k in TABLES}
+    sense = pin_sense_of(groups)
+    return TimingGroup(groups[0].pin, groups[0].related_pin, sense, None, None, tables)
+
+
+def pin_sense_of(groups: list[TimingGroup]) -> str:
+    senses = {g.timing_sense for g in groups}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[Corner],
+                 build: Path, netlist_kind: str = "pex", jobs: int | None = None,
+                 progress: bool = True,
+                 length_override: dict[tuple[str, str], dict[str, str]] | None = None) -> list[CellModel]:
+    sim = Simulator(build, kit.osdi)
+    plans = [plan_cell(kit, c, f, k, netlist_kind,
+                       (length_override or {}).get((c, f)))
+             for k in corners for f in flavours for c in check_cells(cells)]
+    run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
+    work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
+            for p in plans for a in p.arcs for s in p.index_1]
+    done = run_all(work, lambda j: run_arc_job(sim, j), jobs, progress)
+    by_plan: dict[int, list[tuple[ArcJob, Deck, Result]]] = {}
+    for job, (deck, res) in zip(work, done):
+        by_plan.setdefault(id(job.plan), []).append((job, deck, res))
+    return [_model(p, by_plan[id(p)]) for p in plans]
+
+
+def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel:
+    per_arc: dict[str, list[tuple[Deck, dict]]] = {}
+    for job, deck, res in runs:
+        per_arc.setdefault(job.arc.key, []).append((deck, res.values))
+    groups: list[TimingGroup] = []
+    caps: dict[str, list[tuple[float, float]]] = {}
+    for arc in plan.arcs:
+        results = per_arc[arc.key]
+        tables = edge_tables(results, plan.header)
+        groups.append(TimingGroup(arc.pin, arc.related_pin, arc.timing_sense, arc.when,
+                                  arc.sdf_cond, tables))
+        caps.setdefault(arc.related_pin, []).append(input_capacitance(results, plan.header))
+    out_groups: list[TimingGroup] = []
+    for out in plan.logic.outputs:
+        for pin in plan.logic.inputs:
+            pair = [g for g in groups if g.pin == out and g.related_pin == pin]
+            out_groups.extend(pair)
+            # As the shipped library does: unate pairs with several states also get a default.
+            if len(pair) > 1 and pin_sense_of(pair) != "non_unate":
+                out_groups.append(default_group(pair))
+    capacitance = {}
+    for pin in plan.logic.inputs:
+        rise = float(np.median([r for r, _ in caps[pin]]))
+        fall = float(np.median([f for _, f in caps[pin]]))
+        capacitance[pin] = (max(rise, fall), rise, fall)
+    return CellModel(
+        cell=plan.cell, flavour=plan.flavour, corner=plan.corner,
+        name=cell_name(plan.cell, plan.flavour), area=plan.area,
+        inputs=plan.logic.inputs, outputs=plan.logic.outputs,
+        functions={o: function_string(plan.logic, o) for o in plan.logic.outputs},
+        index_1=plan.index_1, index_2=plan.index_2, capacitance=capacitance, timing=out_groups,
+        netlist_kind=plan.netlist_kind, decks=len(runs),
+        ngspice_cpu=sum(r.cpu for _, _, r in runs), cached=sum(r.cached for _, _, r in runs))

@@ -1,0 +1,116 @@
+"""Command line: lowvolt characterize | merge | compare."""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from .kit import FLAVOURS, KitError, find_kit, vt_name
+
+
+def _list(text: str) -> list[str]:
+    return [x for x in (t.strip() for t in text.split(",")) if x]
+
+
+def cell_lib_path(out: Path, corner_name: str, cell_full: str) -> Path:
+    return out / "lib" / corner_name / f"{cell_full}.lib"
+
+
+def cmd_characterize(a) -> int:
+    from . import liberty
+    from .characterize import CELLS, characterize, check_cells
+    from .corners import kit_corners, resolve
+    from .reference import header_for, read_cell
+
+    kit = find_kit()
+    cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
+    flavours = _list(a.flavours)
+    for f in flavours:
+        if f not in FLAVOURS:
+            raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
+    corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
+    out = Path(a.out)
+    t0 = time.monotonic()
+    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs)
+    wall = time.monotonic() - t0
+    for m in models:
+        header = header_for(kit, m.flavour, m.corner.process)
+        path = cell_lib_path(out, m.corner.name, m.name)
+        liberty.write(path, [m], header, m.corner,
+                      name=f"{m.corner.library_name(vt_name(m.flavour))}__{m.name}")
+        shipped = read_cell(kit, m.cell, m.flavour, m.corner.process)
+        print(f"{m.corner.name} {m.name}: {len(m.timing)} timing groups "
+              f"(shipped {len(shipped.arcs)}), {m.decks} decks, {m.cached} cached, "
+              f"ngspice {m.ngspice_cpu:.1f} s CPU -> {path}")
+    cpu = sum(m.ngspice_cpu for m in models)
+    print(f"characterised {len(models)} cell views in {wall:.1f} s wall, "
+          f"ngspice {cpu:.1f} s CPU, {sum(m.decks for m in models)} decks "
+          f"({sum(m.cached for m in models)} cached)")
+    return 0
+
+
+def cmd_merge(a) -> int:
+    from . import liberty
+    paths = [Path(p) for p in a.inputs]
+    missing = [str(p) for p in paths if not p.exists()]
+    if missing:
+        raise KitError(f"merge: no such file(s): {', '.join(missing)}")
+    liberty.merge(paths, Path(a.output))
+    print(f"merged {len(paths)} files -> {a.output}")
+    return 0
+
+
+def cmd_compare(a) -> int:
+    from .compare import compare_libraries
+    kit = find_kit()
+    report = compare_libraries(kit, Path(a.lib_dir), _list(a.corner), _list(a.flavours),
+                               Path(a.out), a.netlist)
+    print(f"wrote {report}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="lowvolt", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    c = sub.add_parser("characterize", help="characterise cells into per-cell Liberty files")
+    c.add_argument("--cells", default="", help="comma list; default all eight")
+    c.add_argument("--flavours", default="R,L,SL")
+    c.add_argument("--corners", default="", help="comma list; default the kit's TT, FF, SS")
+    c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
+    c.add_argument("--jobs", type=int, default=os.cpu_count())
+    c.add_argument("--out", default="build")
+    c.set_defaults(fn=cmd_characterize)
+
+    m = sub.add_parser("merge", help="merge per-cell Liberty files of one flavour x corner")
+    m.add_argument("output")
+    m.add_argument("inputs", nargs="+")
+    m.set_defaults(fn=cmd_merge)
+
+    k = sub.add_parser("compare", help="compare written Liberty with the shipped tables")
+    k.add_argument("--corner", required=True, help="comma list of corners")
+    k.add_argument("--flavours", default="R,L,SL")
+    k.add_argument("--lib-dir", default="build/lib")
+    k.add_argument("--netlist", default="", help="label for the report (pex or cdl)")
+    k.add_argument("--out", default="reports")
+    k.set_defaults(fn=cmd_compare)
+
+    a = p.parse_args(argv)
+    try:
+        return a.fn(a)
+    except KitError as e:
+        print(f"lowvolt: error: {e}", file=sys.stderr)
+        return 2
+    except Exception as e:  # noqa: BLE001 - every failure ends in a named, non-zero exit
+        from .liberty import LibertyError
+        from .simulate import SimulationError
+        if isinstance(e, (SimulationError, LibertyError)):
+            print(f"lowvolt: error: {e}", file=sys.stderr)
+            return 3
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+"""Our Liberty against the shipped tables, value by value at the same index points."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import liberty
+from .corners import parse_corner
+from .files import write_atomic
+from .kit import Kit, KitError, vt_name
+from .reference import TABLES, read_cell
+
+
+def when_key(when: str | None) -> frozenset:
+    """A `when` string as a set of (pin, value), so "(A * !B)" and "!B & A" compare equal."""
+    if not when:
+        return frozenset()
+    lits = re.findall(r"(!|~)?\s*([A-Za-z_]\w*)", when)
+    return frozenset((name, 0 if neg else 1) for neg, name in lits)
+
+
+@dataclass
+class Point:
+    label: str
+    corner: str
+    flavour: str
+    cell: str
+    arc: str
+    table: str
+    slew: float
+    load: float
+    ours: float
+    shipped: float
+
+    @property
+    def error(self) -> float:
+        return self.ours / self.shipped - 1.0
+
+
+def compare_cells(kit: Kit, lib: liberty.Library, label: str) -> tuple[list[Point], list[str]]:
+    """Every table value we wrote that has a shipped counterpart; and the groups that have none."""
+    points, unmatched = [], []
+    for cell in lib.cells:
+        ref = read_cell(kit, cell.cell, cell.flavour, lib.corner.process)
+        by_key = {(a.pin, a.related_pin, when_key(a.when)): a for a in ref.arcs}
+        for g in cell.timing:
+            arc = f"{g.related_pin}->{g.pin}" + (f" when {g.when}" if g.when else "")
+            r = by_key.get((g.pin, g.related_pin, when_key(g.when)))
+            if r is None:
+                unmatched.append(f"{cell.name} {arc}")
+                continue
+            for t in TABLES:
+                i1, i2, ref_vals = r.tables[t]
+                if not (np.allclose(i1, cell.index_1) and np.allclose(i2, cell.index_2)):
+                    raise KitError(f"{cell.name} {arc} {t}: our index grid differs from the shipped one")
+                for i, s in enumerate(i1):
+                    for j, c in enumerate(i2):
+                        points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, arc, t,
+                                            float(s), float(c), float(g.tables[t][i, j]),
+                                            float(ref_vals[i, j])))
+        for pin, (cap, rise, fall) in cell.capacitance.items():
+            rc = ref.capacitance[pin]
+            for t, ours, theirs in (("capacitance", cap, rc[0]), ("rise_capacitance", rise, rc[1]),
+                                    ("fall_capacitance", fall, rc[2])):
+                points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, pin, t,
+                                    np.nan, np.nan, ours, theirs))
+    return points, unmatched
+
+
+def _stats(df: pd.DataFrame) -> pd.Series:
+    e = (df.ours / df.shipped - 1.0).abs() * 100
+    return pd.Series({"n": len(e), "median %": e.median(), "p90 %": e.quantile(0.9),
+                      "worst %": e.max(), "bias %": ((df.ours / df.shipped - 1.0) * 100).median()})
+
+
+def collect(kit: Kit, lib_dirs: dict[str, Path], corners: list[str], flavours: list[str]):
+    points, unmatched = [], []
+    for label, lib_dir in lib_dirs.items():
+        for corner in corners:
+            parse_corner(corner)
+            for f in flavours:
+                files = sorted((lib_dir / corner).glob(f"*_ASAP7_75t_{f}.lib"))
+                if not files:
+                    raise KitError(f"no {vt_name(f)} Liberty for {corner} under {lib_dir / corner}")
+                for path in files:
+                    p, u = compare_cells(kit, liberty.read(path), label)
+                    points += p
+                    unmatched += [f"{label} {corner}: {x}" for x in u]
+    df = pd.DataFrame([p.__dict__ | {"error": p.error} for p in points])
+    return df, unmatched
+
+
+def _md(df: pd.DataFrame) -> str:
+    cols = list(df.columns)
+    lines = ["| " + " | ".join(map(str, cols)) + " |", "|" + "---|" * len(cols)]
+    for _, row in df.iterrows():
+        lines.append("| " + " | ".join(f"{v:.2f}" if isinstance(v, float) else str(v)
+                                      for v in row.values) + " |")
+    return "\n".join(lines)
+
+
+def compare_libraries(kit: Kit, lib_dir: Path, corners: list[str], flavours: list[str],
+                      out: Path, label: str = "", extra: dict[str, Path] | None = None) -> Path:
+    lib_dirs = {label or "ours": lib_dir, **(extra or {})}
+    df, unmatched = collect(kit, lib_dirs, corners, flavours)
+    out.mkdir(parents=True, exist_ok=True)
+    timing = df[df.table.isin(TABLES)]
+    caps = df[~df.table.isin(TABLES)]
+    by_table = timing.groupby(["label", "corner", "flavour", "table"]).apply(_stats, include_groups=False).reset_index()
+    by_flavour = timing.groupby(["label", "corner", "flavour"]).apply(_stats, include_groups=False).reset_index()
+    by_cell = timing.groupby(["label", "corner", "flavour", "cell"]).apply(_stats, include_groups=False).reset_index()
+    by_cap = caps.groupby(["label", "corner", "flavour", "table"]).apply(_stats, include_groups=False).reset_index()
+    worst = timing.assign(abs_err=timing.error.abs()).sort_values("abs_err", ascending=False) \
+        .groupby(["label", "corner", "flavour"]).head(1)
+    worst = worst[["label", "corner", "flavour", "cell", "arc", "table", "slew", "load", "ours", "shipped"]] \
+        .assign(**{"error %": worst.error * 100})
+    text = [
+        "# Our tables against the shipped ASAP7 NLDM tables",
+        "",
+        "Relative error (ours / shipped - 1) of every cell_rise, cell_fall, rise_transition and "
+        "fall_transition value at the shipped index points; `label` names the netlist the tables "
+        "were characterised from (pex = Calibre-extracted .sp, cdl = plain). Written by "
+        "`lowvolt compare`.",
+        "",
+        "## Per flavour, all four tables together",
+        "", _md(by_flavour), "",
+        "## Per flavour x table type x corner",
+        "", _md(by_table), "",
+        "## Worst point per flavour x corner",
+        "", _md(worst), "",
+        "## Per cell",
+        "", _md(by_cell), "",
+        "## Input pin capacitance",
+        "", _md(by_cap), "",
+    ]
+    if unmatched:
+        text += ["## Timing groups with no shipped counterpart", "",
+                 *[f"- {u}" for u in unmatched], ""]
+    report = out / "nominal_vs_shipped.md"
+    write_atomic(report, "\n".join(text))
+    _histograms(timing, out)
+    return report
+
+
+def _histograms(timing: pd.DataFrame, out: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    for f, d in timing.groupby("flavour"):
+        fig, ax = plt.subplots(figsize=(6.4, 3.6))
+        bins = np.linspace(-30, 30, 61)
+        for label, dl in d.groupby("label"):
+            ax.hist(np.clip(dl.error * 100, -30, 30), bins=bins, alpha=0.6,
+                    label=f"{label} ({len(dl)} values)")
+        ax.set_xlabel("error against shipped table (%), clipped to +-30")
+        ax.set_ylabel("table values")
+        ax.set_title(f"{vt_name(f)}: ours vs shipped, corners {', '.join(sorted(d.corner.unique()))}")
+        ax.legend()
+        fig.tight_layout()
+        tmp = out / f".hist_{vt_name(f)}.png"
+        fig.savefig(tmp, dpi=90)
+        plt.close(fig)
+        tmp.replace(out / f"hist_{vt_name(f)}.png")

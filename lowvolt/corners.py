@@ -1,0 +1,61 @@
+"""Operating corners: process (model card), supply and temperature, and their Liberty names."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from .kit import PROCESSES, Kit, KitError
+from .reference import header_for
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float          # V
+    temperature: float  # degC
+
+    @property
+    def name(self) -> str:
+        return f"{self.process}_{round(self.vdd * 1000)}mV_{_num(self.temperature)}C"
+
+    @property
+    def operating_conditions(self) -> str:
+        volts = f"{self.vdd:g}".replace(".", "P")
+        return f"PVT_{volts}V_{_num(self.temperature)}C"
+
+    def library_name(self, vt: str) -> str:
+        return f"lowvolt_asap7_{vt}_{self.name}"
+
+
+def _num(x: float) -> str:
+    return str(int(x)) if float(x).is_integer() else f"{x:g}".replace(".", "p")
+
+
+_NAME = re.compile(r"(TT|FF|SS)_(\d+)mV_(-?\d+)C")
+
+
+def parse_corner(name: str) -> Corner:
+    m = _NAME.fullmatch(name)
+    if not m:
+        raise KitError(f"unknown corner {name!r}: expected <TT|FF|SS>_<mV>mV_<degC>C, e.g. TT_700mV_25C")
+    return Corner(m.group(1), int(m.group(2)) / 1000.0, float(m.group(3)))
+
+
+def kit_corners(kit: Kit, flavour: str = "R") -> list[Corner]:
+    """The kit's own corners, with voltage and temperature read from the shipped headers."""
+    out = []
+    for process in PROCESSES:
+        h = header_for(kit, flavour, process)
+        out.append(Corner(process, h.nom_voltage, h.nom_temperature))
+    return out
+
+
+def resolve(kit: Kit, name: str) -> Corner:
+    """A corner the kit ships; other supplies are refused until low-supply corners exist."""
+    corner = parse_corner(name)
+    kits = {c.name: c for c in kit_corners(kit)}
+    if corner.name not in kits:
+        same = [c.name for c in kits.values() if c.process == corner.process]
+        raise KitError(f"unknown corner {name!r}: the kit's {corner.process} corner is {same[0]}; "
+                       f"known corners: {', '.join(kits)}")
+    return kits[corner.name]

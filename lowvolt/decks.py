@@ -1,0 +1,206 @@
+"""SPICE decks from jinja2 templates. One arc at one corner is a deck per input slew (the load
+axis is in each deck as one copy of the cell per load), each its own ngspice batch process."""
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from . import pwl
+from .arcs import Arc
+from .corners import Corner
+from .logic import CellLogic
+from .netlist import CellNetlist
+from .reference import Header
+
+_ENV = jinja2.Environment(
+    loader=jinja2.PackageLoader("lowvolt", "templates"),
+    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+    keep_trailing_newline=True)
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str            # readable, unique within a run; used to name failed decks
+    text: str
+    includes: tuple[Path, ...]   # files the text pulls in: their content is part of the cache key
+    expect: tuple[str, ...]      # measurement names that must come back
+    meta: dict = field(default_factory=dict, compare=False, hash=False)
+
+
+def _drive_resistance(vdd: float) -> float:
+    """A pessimistic effective drive resistance (ohm) of the weakest cell at this supply.
+
+    About 6 kohm at 0.7 V for an xp33 stack; it rises as 1/V above threshold and
+    exponentially (about 80 mV/decade) below ~0.35 V. It only sizes the first window; an
+    output that has not settled within it is re-run with the window doubled.
+    """
+    r = 6e3 * 0.7 / vdd
+    if vdd < 0.35:
+        r *= 10 ** ((0.35 - vdd) / 0.08)
+    return r
+
+
+def abstol(vdd: float) -> float:
+    """Newton's absolute current tolerance, scaled to the weakest cell's drive current.
+
+    ngspice's 1e-12 A made the extracted FAx1 fail with "timestep too small" near t=0 and ran
+    5x slower; a millionth of the drive current (about 1e-10 A at 0.7 V, 1e-14 A at 0.15 V)
+    changed delays by under 0.1 % where both ran.
+    """
+    return vdd / _drive_resistance(vdd) * 1e-6
+
+
+@dataclass(frozen=True)
+class Window:
+    t_first: float
+    ramp: float
+    t_second: float
+    tstop: float
+    tmax: float
+
+
+# Step cap as a fraction of the fastest edge (input ramp or output transition) in a run. The
+# OSDI BSIM-CMG gives ngspice no truncation-error estimate, so the cap sets the accuracy:
+# 1/25 kept delay and slew within 0.3 % of a run with a 10x finer cap (tests/test_decks.py).
+STEPS_PER_EDGE = 25
+
+
+def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
+           tmax: float | None = None) -> Window:
+    """Time axis of one transient: the first edge, time to settle, the second edge, settle.
+
+    The settle time is pessimistic (it re-runs doubled if the output has not reached its
+    rail); the step cap is optimistic (it re-runs finer if an output edge was faster).
+    """
+    r = _drive_resistance(vdd)
+    tau = r * (load_f + 2.0) * 1e-15      # load plus a guess at the cell's own output load
+    settle = (2.0 * ramp + 6.0 * tau) * 2 ** stretch
+    t_first = 0.05 * ramp + 0.5 * tau
+    t_second = t_first + ramp + settle
+    tstop = t_second + ramp + settle
+    if tmax is None:
+        # A slow input ramp makes a slow output edge too, within a few times.
+        tmax = max(tau, ramp) / 4.0 / STEPS_PER_EDGE
+    return Window(t_first, ramp, t_second, tstop, tmax)
+
+
+def _instance_fn(net: CellNetlist, related_pin: str | None, state: dict[str, int],
+                 outputs: tuple[str, ...], suffix: str = ""):
+    def inst(k: int | str = "") -> str:
+        nodes = {"VDD": "vdd", "VSS": "vss"}
+        for p, v in state.items():
+            nodes[p] = "side_hi" if v else "side_lo"
+        if related_pin:
+            nodes[related_pin] = "in"
+        for o in outputs:
+            nodes[o] = f"o_{o}{suffix}{k}"
+        return net.instance(str(k) or "0", nodes)
+    return inst
+
+
+def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corner,
+             header: Header, model_card: Path, osdi: Path, slew_lib: float,
+             loads_lib: list[float], stretch: list[int] | None = None,
+             tmax: list[float | None] | None = None, refine: int = 0,
+             which: list[int] | None = None) -> Deck:
+    """Both input edges of one arc at one input slew, for the loads of the grid listed in
+    `which` (default all): one transient per load in a single ngspice process. Every output
+    of the cell carries the same load as the measured one."""
+    vdd = corner.vdd
+    ts, cs = header.time_scale, header.cap_scale
+    ramp = pwl.full_ramp(slew_lib * ts, header.slew_lower_threshold_pct_rise,
+                         header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)
+    n_loads = len(loads_lib)
+    stretch = stretch or [0] * n_loads
+    tmax = tmax or [None] * n_loads
+    which = list(range(n_loads)) if which is None else which
+    runs = []
+    for k in which:
+        c = loads_lib[k]
+        w = window(vdd, ramp, c * cs / 1e-15, stretch[k], tmax[k])
+        # A "timestep too small" is retried with the step cap divided by 4 per refinement.
+        w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax / 4 ** refine)
+        points = pwl.pulse(0.0, vdd, w.t_first, ramp, w.t_second)
+        # The input rises first (the related pin starts at 0), then falls.
+        runs.append(dict(k=k, load=c * cs, pwl_values=pwl.spice(points)[4:-1], pwl=pwl.spice(points),
+                         tmax=w.tmax, tstop=w.tstop, stretch=stretch[k],
+                         edges=[_edge(n, in_rise, arc, header, vdd, w)
+                                for n, in_rise in ((1, True), (2, False))]))
+    text = _ENV.get_template("arc_tran.sp.j2").render(
+        cell=net.cell, related_pin=arc.related_pin, output=f"o_{arc.pin}", when=arc.when,
+        corner=corner.name, slew_lib=slew_lib, time_unit=header.time_unit,
+        model_card=model_card, temperature=corner.temperature, abstol=f"{abstol(vdd):.3g}",
+        netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
+        instance=_instance_fn(net, arc.related_pin, dict(arc.side.state), outputs)(""))
+    expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvq")
+    name = f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
+    if len(which) < n_loads:
+        name += ".loads" + "-".join(map(str, which))
+    return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
+                meta=dict(edges=[(e["n"], e["out_rise"]) for e in runs[0]["edges"]], vdd=vdd,
+                          copies=n_loads, loads=which, ramp=ramp, stretch=stretch,
+                          tmax={r["k"]: r["tmax"] for r in runs}))
+
+
+def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window) -> dict:
+    out_rise = in_rise == (arc.timing_sense == "positive_unate")
+    td = w.t_first if n == 1 else w.t_second
+    pct_in = header.input_threshold_pct_rise if in_rise else header.input_threshold_pct_fall
+    pct_out = header.output_threshold_pct_rise if out_rise else header.output_threshold_pct_fall
+    lo = (header.slew_lower_threshold_pct_rise if out_rise else header.slew_lower_threshold_pct_fall) / 100
+    hi = (header.slew_upper_threshold_pct_rise if out_rise else header.slew_upper_threshold_pct_fall) / 100
+    return dict(
+        n=n, td=f"{td:.6e}", in_dir="RISE" if in_rise else "FALL",
+        out_dir="RISE" if out_rise else "FALL", out_rise=out_rise,
+        in_thr=f"{vdd * pct_in / 100:.6g}", out_thr=f"{vdd * pct_out / 100:.6g}",
+        slew_from=f"{vdd * (lo if out_rise else hi):.6g}",
+        slew_to=f"{vdd * (hi if out_rise else lo):.6g}",
+        # Just before the next edge, and just inside the end (AT=tstop can fall outside it).
+        settled_at=f"{(w.t_second if n == 1 else w.tstop - 1e-3 * (w.tstop - w.t_second)):.6e}",
+        ramp_end=f"{td + w.ramp:.6e}")
+
+
+def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: Path,
+               osdi: Path) -> Deck:
+    """A DC operating point per input vector, one copy of the cell, one ngspice process."""
+    vectors = list(itertools.product((0, 1), repeat=len(logic.inputs)))
+    nodes = {"VDD": "vdd", "VSS": "vss", **{p: f"i_{p}" for p in logic.inputs},
+             **{o: f"o_{o}" for o in logic.outputs}}
+    text = _ENV.get_template("logic_dc.sp.j2").render(
+        cell=net.cell, abstol=f"{abstol(corner.vdd):.3g}", model_card=model_card,
+        temperature=corner.temperature, netlist=net.text, vdd=f"{corner.vdd:.6g}",
+        inputs=logic.inputs, vectors=vectors, instance=net.instance("0", nodes),
+        outputs=logic.outputs)
+    expect = tuple(f"r{k}_{o}" for k in range(len(vectors)) for o in logic.outputs)
+    return Deck(name=f"{net.cell}.{corner.name}.logic_dc", text=text, includes=(model_card, osdi),
+                expect=expect, meta=dict(vectors=vectors))
+
+
+def unsettled_loads(deck: Deck, values: dict[str, float]) -> list[int]:
+    """Loads whose output had not reached its rail before the next edge or the end."""
+    vdd = deck.meta["vdd"]
+    bad = []
+    for k in deck.meta["loads"]:
+        for n, out_rise in deck.meta["edges"]:
+            v = values[f"v{n}_{k}"]
+            if not math.isfinite(v) or abs(v - (vdd if out_rise else 0.0)) > 0.02 * vdd:
+                bad.append(k)
+                break
+    return bad
+
+
+def coarse_loads(deck: Deck, values: dict[str, float]) -> dict[int, float]:
+    """Loads whose step cap was too coarse for the output edge actually measured, with the
+    cap they need."""
+    out = {}
+    for k in deck.meta["loads"]:
+        # The input ramp needs no cap: its corners are breakpoints and it is linear between.
+        fastest = min(values[f"s{n}_{k}"] for n, _ in deck.meta["edges"])
+        need = fastest / STEPS_PER_EDGE
+        if deck.meta["tmax"][k] > need * 1.05:
+            out[k] = need / 1.2
+    return out

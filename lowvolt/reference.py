@@ -1,0 +1,207 @@
+"""The shipped ASAP7 Liberty, read at run time as the reference: header conventions, index
+grids, and (for compare only) its tables. Nothing read here is ever written out as our data."""
+from __future__ import annotations
+
+import gzip
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .kit import Kit, KitError, cell_name, read_text
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Header:
+    """Measurement conventions and units of one shipped library (one flavour x process)."""
+    library: str
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    time_unit: str
+    capacitive_load_unit: tuple
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+
+    @property
+    def time_scale(self) -> float:
+        return _si(self.time_unit, "s")
+
+    @property
+    def cap_scale(self) -> float:
+        value, unit = self.capacitive_load_unit
+        return float(value) * _SI_PREFIX[unit.lower()[0]]
+
+
+_SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _si(text: str, base: str) -> float:
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([fpnumk]?)" + base + r"\s*", text.strip('"'))
+    if not m:
+        raise KitError(f"cannot read unit {text!r}")
+    mult = float(m.group(1) or 1)
+    return mult * (_SI_PREFIX[m.group(2)] if m.group(2) else 1.0)
+
+
+@dataclass
+class ShippedArc:
+    pin: str
+    related_pin: str
+    when: str | None
+    timing_sense: str
+    tables: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]] = field(default_factory=dict)
+
+
+@dataclass
+class ShippedCell:
+    name: str
+    area: float
+    index_1: np.ndarray          # input slew grid, library time unit
+    index_2: np.ndarray          # load grid, library cap unit
+    functions: dict[str, str]
+    capacitance: dict[str, tuple[float, float, float]]   # pin -> (capacitance, rise, fall)
+    max_capacitance: dict[str, float]
+    arcs: list[ShippedArc]
+
+
+def _slice_group(text: str, start: int) -> str:
+    depth = 0
+    i = text.index("{", start)
+    while True:
+        c = text[i]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:i + 1]
+        i += 1
+
+
+@lru_cache(maxsize=None)
+def _lib_text(path: Path) -> str:
+    return read_text(path)
+
+
+def _head_text(path: Path) -> str:
+    """The library group up to its first cell, read without decompressing the whole file."""
+    lines = []
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as f:
+        for line in f:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            lines.append(line)
+    text = "".join(lines)
+    return text[text.index("library"):] + "\n}\n"
+
+
+@lru_cache(maxsize=None)
+def read_header(path: Path) -> Header:
+    head = _head_text(path)
+    lib = parse_liberty(head)
+
+    def num(key: str) -> float:
+        if lib[key] is None:
+            raise KitError(f"{path.name}: header has no {key}")
+        return float(lib[key])
+
+    def text_attr(key: str) -> str:
+        return str(lib[key]).strip('"')
+
+    cap = lib["capacitive_load_unit"]
+    return Header(
+        library=str(lib.args[0]),
+        nom_voltage=num("nom_voltage"), nom_temperature=num("nom_temperature"),
+        nom_process=num("nom_process"),
+        input_threshold_pct_rise=num("input_threshold_pct_rise"),
+        input_threshold_pct_fall=num("input_threshold_pct_fall"),
+        output_threshold_pct_rise=num("output_threshold_pct_rise"),
+        output_threshold_pct_fall=num("output_threshold_pct_fall"),
+        slew_lower_threshold_pct_rise=num("slew_lower_threshold_pct_rise"),
+        slew_lower_threshold_pct_fall=num("slew_lower_threshold_pct_fall"),
+        slew_upper_threshold_pct_rise=num("slew_upper_threshold_pct_rise"),
+        slew_upper_threshold_pct_fall=num("slew_upper_threshold_pct_fall"),
+        slew_derate_from_library=num("slew_derate_from_library"),
+        time_unit=text_attr("time_unit"),
+        capacitive_load_unit=(float(cap[0]), str(cap[1])),
+        voltage_unit=text_attr("voltage_unit"), current_unit=text_attr("current_unit"),
+        leakage_power_unit=text_attr("leakage_power_unit"),
+        pulling_resistance_unit=text_attr("pulling_resistance_unit"),
+    )
+
+
+def _floats(v) -> np.ndarray:
+    return np.array([float(x) for x in str(v).strip('"').split(",")])
+
+
+def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    i1 = _floats(group["index_1"][0] if isinstance(group["index_1"], list) else group["index_1"])
+    i2 = _floats(group["index_2"][0] if isinstance(group["index_2"], list) else group["index_2"])
+    vals = np.array([_floats(row) for row in group["values"]])
+    return i1, i2, vals.reshape(len(i1), len(i2))
+
+
+@lru_cache(maxsize=None)
+def read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
+    path = kit.shipped_lib_for(cell, flavour, process)
+    text = _lib_text(path)
+    full = cell_name(cell, flavour)
+    m = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full) + r"\"?\s*\)", text, re.M)
+    if not m:
+        raise KitError(f"{path.name}: no cell {full}")
+    lib = parse_liberty("library (x) {\n" + _slice_group(text, m.start()) + "\n}\n")
+    c = lib.get_groups("cell")[0]
+    functions, caps, maxcap, arcs = {}, {}, {}, []
+    index_1 = index_2 = None
+    for pin in c.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        if pin["direction"] == "input":
+            caps[name] = (float(pin["capacitance"]), float(pin["rise_capacitance"]),
+                          float(pin["fall_capacitance"]))
+            continue
+        functions[name] = str(pin["function"]).strip('"')
+        if pin["max_capacitance"] is not None:
+            maxcap[name] = float(pin["max_capacitance"])
+        for t in pin.get_groups("timing"):
+            when = t["when"]
+            arc = ShippedArc(pin=name, related_pin=str(t["related_pin"]).strip('"'),
+                             when=str(when).strip('"') if when is not None else None,
+                             timing_sense=str(t["timing_sense"]))
+            for kind in TABLES:
+                groups = t.get_groups(kind)
+                if groups:
+                    arc.tables[kind] = _table(groups[0])
+                    if index_1 is None:
+                        index_1, index_2 = arc.tables[kind][0], arc.tables[kind][1]
+            arcs.append(arc)
+    if index_1 is None:
+        raise KitError(f"{path.name}: cell {full} has no timing tables to take the index grid from")
+    return ShippedCell(name=full, area=float(c["area"]), index_1=index_1, index_2=index_2,
+                       functions=functions, capacitance=caps, max_capacitance=maxcap, arcs=arcs)
+
+
+def header_for(kit: Kit, flavour: str, process: str) -> Header:
+    """All families of one flavour x process share conventions; check that, then return one."""
+    heads = [read_header(p) for p in kit.shipped_libs(flavour, process)]
+    keys = [h.__dict__ | {"library": ""} for h in heads]
+    if any(k != keys[0] for k in keys[1:]):
+        raise KitError(f"shipped {flavour} {process} libraries disagree on header conventions")
+    return heads[0]

@@ -1,0 +1,215 @@
+"""Run ngspice in batch mode on a deck, cached by the hash of everything the result depends on.
+
+Failed runs are never cached and never defaulted: the deck is kept for inspection and the error
+names it."""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from typing import Callable, Iterable
+
+from .decks import Deck
+from .files import write_atomic
+
+
+class SimulationError(RuntimeError):
+    def __init__(self, deck: str, kept: Path | None, why: str, unmeasured: bool = False):
+        # unmeasured: ngspice ran cleanly but some output never crossed a threshold.
+        self.deck, self.kept, self.why, self.unmeasured = deck, kept, why, unmeasured
+        where = f" (deck kept at {kept})" if kept else ""
+        super().__init__(f"ngspice run failed for deck {deck}{where}: {why}")
+
+
+@dataclass
+class Result:
+    values: dict[str, float]
+    cpu: float          # ngspice user+sys CPU seconds (0 when served from cache)
+    cached: bool
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimulationError("-", None, "ngspice is not on PATH")
+    out = subprocess.run([exe, "-v"], capture_output=True, text=True).stdout
+    m = re.search(r"ngspice-\S+", out)
+    return m.group(0) if m else out.strip()
+
+
+@lru_cache(maxsize=None)
+def _file_hash(path: Path, mtime: float, size: int) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def deck_hash(deck: Deck) -> str:
+    h = hashlib.sha256(deck.text.encode())
+    for inc in deck.includes:
+        st = inc.stat()
+        h.update(_file_hash(inc, st.st_mtime, st.st_size).encode())
+    h.update(ngspice_version().encode())
+    return h.hexdigest()
+
+
+_MEAS = re.compile(r"^\s*([\w()]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def parse_values(stdout: str) -> dict[str, float]:
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(stdout)}
+
+
+def _safe(name: str) -> str:
+    return re.sub(r"[^\w.+-]", "_", name)
+
+
+@dataclass(frozen=True)
+class Simulator:
+    build: Path
+    osdi: Path
+
+    @property
+    def cache_dir(self) -> Path:
+        return self.build / "cache"
+
+    @property
+    def failed_dir(self) -> Path:
+        return self.build / "failed"
+
+    def run(self, deck: Deck, timeout: float = 900.0) -> Result:
+        key = deck_hash(deck)
+        cached = self.cache_dir / key[:2] / f"{key}.json"
+        if cached.exists():
+            return Result(json.loads(cached.read_text())["values"], 0.0, True)
+        work = Path(tempfile.mkdtemp(prefix="run.", dir=self._tmp()))
+        (work / ".spiceinit").write_text(f"osdi {self.osdi}\n")
+        (work / "deck.sp").write_text(deck.text)
+        env = dict(os.environ, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, env=env,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            killer = threading.Timer(timeout, proc.kill)
+            killer.start()
+            try:
+                out = proc.stdout.read()
+                # wait4 gives this child's own CPU time, which the overhead benchmark needs.
+                _, status, usage = os.wait4(proc.pid, 0)
+            finally:
+                killer.cancel()
+                proc.stdout.close()
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            cpu = usage.ru_utime + usage.ru_stime
+            if proc.returncode < 0:
+                raise self._fail(deck, work, out, f"killed (signal {-proc.returncode}); "
+                                 f"timeout {timeout:.0f} s")
+            values = parse_values(out)
+            missing = [m for m in deck.expect if m.lower() not in values]
+            if proc.returncode != 0 or missing:
+                diag = _diagnose(out) or (f"exit status {proc.returncode}" if proc.returncode else "")
+                why = diag
+                if missing:
+                    why = (why + "; " if why else "") + \
+                        f"{len(missing)} measurement(s) missing, first {missing[0]}"
+                err = self._fail(deck, work, out, why)
+                err.unmeasured = not diag
+                raise err
+            values = {m: values[m.lower()] for m in deck.expect}
+            write_atomic(cached, json.dumps({"deck": deck.name, "values": values, "cpu": cpu}))
+            shutil.rmtree(work, ignore_errors=True)
+            return Result(values, cpu, False)
+        except OSError as e:
+            raise SimulationError(deck.name, None, f"could not start ngspice: {e}") from e
+
+    def _tmp(self) -> Path:
+        p = self.build / "run"
+        p.mkdir(parents=True, exist_ok=True)
+        return p
+
+    def _fail(self, deck: Deck, work: Path, out: str, why: str) -> SimulationError:
+        keep = self.failed_dir / _safe(deck.name)
+        if keep.exists():
+            shutil.rmtree(keep)
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        (work / "ngspice.log").write_text(out)
+        shutil.move(str(work), keep)
+        return SimulationError(deck.name, keep / "deck.sp", why)
+
+
+def _diagnose(out: str) -> str:
+    for pat in (r"timestep too small", r"singular matrix", r"gmin stepping failed",
+                r"source stepping failed", r"no such \w+", r"unknown (?:subckt|model|parameter)[^\n]*",
+                r"Error on line[^\n]*\n[^\n]*\n[^\n]*", r"Simulation interrupted[^\n]*",
+                r"\bError\b(?!: +measure)[^\n]*"):
+        m = re.search(pat, out, re.I)
+        if m:
+            return m.group(0).strip()
+    return ""
+
+
+# --- Many decks at once -----------------------------------------------------------------
+
+class Progress:
+    def __init__(self, total: int, stream=sys.stderr, every: float = 2.0):
+        self.total, self.done, self.cached, self.failed = total, 0, 0, 0
+        self.stream, self.every, self._last = stream, every, 0.0
+        self._lock = threading.Lock()
+
+    def tick(self, cached: bool = False, failed: bool = False, final: bool = False):
+        with self._lock:
+            if not final:
+                self.done += 1
+                self.cached += cached
+                self.failed += failed
+            now = time.monotonic()
+            if final or now - self._last >= self.every:
+                self._last = now
+                print(f"decks {self.done}/{self.total}, cached {self.cached}, failed {self.failed}",
+                      file=self.stream, flush=True)
+
+
+def run_all(jobs: Iterable, work: Callable, jobs_n: int | None = None, progress: bool = True) -> list:
+    """Apply `work` to every job on a pool of `jobs_n` threads (each drives one ngspice process).
+
+    Every job runs even when some fail; the failures are then raised together, each naming its
+    deck, so that one bad deck does not hide the others.
+    """
+    jobs = list(jobs)
+    n = jobs_n or os.cpu_count() or 1
+    prog = Progress(len(jobs)) if progress else None
+    results: list = [None] * len(jobs)
+    errors: list[Exception] = []
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futs = {pool.submit(work, j): i for i, j in enumerate(jobs)}
+        for fut in as_completed(futs):
+            i = futs[fut]
+            try:
+                results[i] = fut.result()
+                if prog:
+                    prog.tick(cached=getattr(results[i], "cached", False))
+            except Exception as e:  # noqa: BLE001 - gathered and re-raised below
+                errors.append(e)
+                if prog:
+                    prog.tick(failed=True)
+    if prog:
+        prog.tick(final=True)
+    if errors:
+        if len(errors) == 1:
+            raise errors[0]
+        raise SimulationError(f"{len(errors)} decks", None,
+                              "\n  " + "\n  ".join(str(e) for e in errors[:20]))
+    return results

@@ -1,0 +1,37 @@
+* lowvolt arc deck: {{ cell }} {{ related_pin }} -> {{ output }}{% if when %} when {{ when }}{% endif +%}
+* corner {{ corner }}, input slew {{ "%.4g"|format(slew_lib) }} {{ time_unit }}: one transient per load,
+* each with its own window and step cap
+.include {{ model_card }}
+.option klu rshunt=1e12 abstol={{ abstol }} itl1=1000
+.temp {{ temperature }}
+
+{{ netlist }}
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+VHI side_hi 0 {{ vdd }}
+VLO side_lo 0 0
+VIN in 0 {{ runs[0].pwl }}
+{{ instance }}
+{% for out in outputs %}
+Cload_{{ out }} {{ out }} 0 {{ "%.6e"|format(runs[0].load) }}
+{% endfor %}
+
+.control
+{% for run in runs %}
+{% set k = run.k %}
+* load {{ "%.6e"|format(run.load) }} F
+{% for out in outputs %}
+alter cload_{{ out }} {{ "%.6e"|format(run.load) }}
+{% endfor %}
+alter @vin[pwl] = [ {{ run.pwl_values }} ]
+tran {{ "%.4e"|format(run.tmax) }} {{ "%.6e"|format(run.tstop) }} 0 {{ "%.4e"|format(run.tmax) }}
+{% for e in run.edges %}
+meas tran d{{ e.n }}_{{ k }} TRIG v(in) VAL={{ e.in_thr }} {{ e.in_dir }}=1 TD={{ e.td }} TARG v({{ output }}) VAL={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
+meas tran s{{ e.n }}_{{ k }} TRIG v({{ output }}) VAL={{ e.slew_from }} {{ e.out_dir }}=1 TD={{ e.td }} TARG v({{ output }}) VAL={{ e.slew_to }} {{ e.out_dir }}=1 TD={{ e.td }}
+meas tran v{{ e.n }}_{{ k }} FIND v({{ output }}) AT={{ e.settled_at }}
+meas tran q{{ e.n }}_{{ k }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,28 @@
+* lowvolt logic check: {{ cell }}, a DC operating point per input vector
+.include {{ model_card }}
+.option klu rshunt=1e12 abstol={{ abstol }} itl1=1000
+.temp {{ temperature }}
+
+{{ netlist }}
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+{% for pin in inputs %}
+V{{ pin }} i_{{ pin }} 0 0
+{% endfor %}
+{{ instance }}
+
+.control
+{% for vec in vectors %}
+{% set k = loop.index0 %}
+{% for pin in inputs %}
+alter v{{ pin }} {{ vdd if vec[loop.index0] else 0 }}
+{% endfor %}
+op
+{% for out in outputs %}
+let r{{ k }}_{{ out }} = v(o_{{ out }})
+print r{{ k }}_{{ out }}
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,46 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lowvolt.kit import find_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# The sample CI characterises afresh: the cells that exercise every kind of arc (inverting,
+# stacked, non-unate with `when`, two outputs) in one flavour, plus a second flavour.
+SAMPLE = [("INVx2,NAND3xp33,XNOR2xp5,FAx1", "R", "TT_700mV_25C"),
+          ("INVx2,NAND3xp33", "SL", "TT_700mV_25C")]
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return find_kit()
+
+
+def lowvolt(*args, env=None, check=True):
+    proc = subprocess.run([sys.executable, "-m", "lowvolt", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+    if check and proc.returncode != 0:
+        raise AssertionError(f"lowvolt {' '.join(map(str, args))} failed ({proc.returncode}):\n"
+                             f"{proc.stdout}\n{proc.stderr}")
+    return proc
+
+
+@pytest.fixture(scope="session")
+def sample(tmp_path_factory):
+    """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner."""
+    out = tmp_path_factory.mktemp("sample")
+    jobs = os.cpu_count() or 2
+    merged = []
+    for cells, flavour, corner in SAMPLE:
+        lowvolt("characterize", "--cells", cells, "--flavours", flavour, "--corners", corner,
+                "--netlist", "pex", "--jobs", jobs, "--out", out)
+        vt = {"R": "RVT", "L": "LVT", "SL": "SLVT"}[flavour]
+        target = out / "lib" / f"lowvolt_asap7_{vt}_{corner}.lib"
+        lowvolt("merge", target, *sorted((out / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib")))
+        merged.append(target)
+    return out, merged

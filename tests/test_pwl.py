@@ -1,0 +1,37 @@
+import pytest
+
+from lowvolt import pwl
+
+
+def test_full_ramp_from_10_90_slew():
+    # 20 ps measured 10-90 % with derate 1 is a 25 ps 0-100 % ramp.
+    assert pwl.full_ramp(20e-12, 10, 90, 1.0) == pytest.approx(25e-12)
+
+
+def test_full_ramp_with_derate_and_20_80():
+    # Liberty slew = measured x derate: 30 ps at derate 0.5 is 60 ps measured over 60 %.
+    assert pwl.full_ramp(30e-12, 20, 80, 0.5) == pytest.approx(100e-12)
+
+
+@pytest.mark.parametrize("args", [(0, 10, 90, 1), (1e-12, 90, 10, 1), (1e-12, -5, 90, 1)])
+def test_full_ramp_rejects_nonsense(args):
+    with pytest.raises(ValueError):
+        pwl.full_ramp(*args)
+
+
+def test_pulse_points_and_text():
+    pts = pwl.pulse(0.0, 0.7, 10e-12, 25e-12, 100e-12)
+    assert pts == [(0.0, 0.0), (10e-12, 0.0), (35e-12, 0.7), (100e-12, 0.7), (125e-12, 0.0)]
+    text = pwl.spice(pts)
+    assert text.startswith("PWL(0.000000e+00 0 1.000000e-11 0 3.500000e-11 0.7")
+    assert text.endswith("1.250000e-10 0)")
+
+
+def test_pulse_rejects_overlapping_edges():
+    with pytest.raises(ValueError):
+        pwl.pulse(0.0, 0.7, 10e-12, 50e-12, 40e-12)
+
+
+def test_spice_rejects_decreasing_time():
+    with pytest.raises(ValueError):
+        pwl.spice([(0.0, 0.0), (2e-12, 1.0), (1e-12, 0.0)])

@@ -1,0 +1,101 @@
+"""The fixed sample, characterised afresh: values against a direct ngspice run and against the
+shipped tables, and every file read by OpenSTA and Yosys without a warning."""
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from lowvolt import liberty
+from lowvolt.compare import collect
+from lowvolt.corners import resolve
+from lowvolt.netlist import load_cell
+from lowvolt.reference import TABLES
+
+from conftest import CASES, SAMPLE
+
+
+def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
+    out, _ = sample
+    lib = liberty.read(out / "lib" / "TT_700mV_25C" / "INVx2_ASAP7_75t_R.lib")
+    cell = lib.cells[0]
+    i, j = 2, 3       # slew 20 ps, load 5.76 fF in the kit's INVx2 grid
+    slew, load = cell.index_1[i], cell.index_2[j]
+    assert (slew, load) == (20.0, 5.76)
+    net = load_cell(kit, "INVx2", "R", "pex")
+    corner = resolve(kit, "TT_700mV_25C")
+    deck = jinja2.Template((CASES / "direct_inv.sp.j2").read_text()).render(
+        model_card=kit.model_card("TT"), temperature=corner.temperature, netlist=net.text,
+        vdd=corner.vdd, slew_ps=slew, load_ff=load,
+        instance=net.instance("1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}))
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+        Path(d, "deck.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
+    vals = {l.split()[0]: float(l.split()[2]) for l in run.stdout.splitlines()
+            if l.startswith(("cell_fall", "fall_transition"))}
+    timing = cell.timing[0].tables
+    # Both sides are ngspice on the same netlist; 1 % covers the step cap, not a model gap.
+    assert timing["cell_fall"][i, j] == pytest.approx(vals["cell_fall"] / 1e-12, rel=0.01)
+    assert timing["fall_transition"][i, j] == pytest.approx(vals["fall_transition"] / 1e-12, rel=0.01)
+
+
+def test_sample_against_shipped_tables(kit, sample):
+    """Median |error| per flavour at a kit corner: at most 10 % with the extracted netlist."""
+    out, _ = sample
+    flavours = sorted({f for _, f, _ in SAMPLE})
+    df, _ = collect(kit, {"pex": out / "lib"}, ["TT_700mV_25C"], flavours)
+    timing = df[df.table.isin(TABLES)]
+    for flavour, d in timing.groupby("flavour"):
+        med = float(np.median(np.abs(d.error)))
+        assert med <= 0.10, f"{flavour}: median error {med:.1%} against the shipped tables"
+    assert set(timing.cell) == {"INVx2", "NAND3xp33", "XNOR2xp5", "FAx1"}
+
+
+def _sta(script: str) -> str:
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as f:
+        f.write(script)
+    try:
+        proc = subprocess.run(["sta", "-no_init", "-exit", f.name], capture_output=True, text=True)
+    finally:
+        os.unlink(f.name)
+    return proc.stdout + proc.stderr
+
+
+def test_opensta_reads_every_liberty_without_warning(sample):
+    out, merged = sample
+    files = sorted((out / "lib").rglob("*.lib"))
+    assert len(files) == 4 + 2 + len(merged)
+    for path in files:
+        log = _sta(f"read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
+        bad = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
+        assert not bad, f"{path}: {bad}"
+        assert "cells: " in log and "cells: 0" not in log, log
+
+
+def test_yosys_reads_merged_liberty(sample):
+    _, merged = sample
+    for path in merged:
+        proc = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                              capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+        assert proc.returncode == 0, proc.stderr
+        assert "warning" not in (proc.stdout + proc.stderr).lower()
+
+
+def test_merged_library_name_is_file_stem(sample):
+    _, merged = sample
+    for path in merged:
+        lib = liberty.read(path)
+        assert lib.name == path.stem
+        assert lib.corner.name == "TT_700mV_25C"
+
+
+def test_warm_rerun_is_served_from_cache(sample):
+    out, _ = sample
+    from conftest import lowvolt
+    proc = lowvolt("characterize", "--cells", "INVx2", "--flavours", "R",
+                   "--corners", "TT_700mV_25C", "--out", out)
+    assert "7 decks (7 cached)" in proc.stdout, proc.stdout

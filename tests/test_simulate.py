@@ -1,0 +1,62 @@
+"""The run-and-cache step: results come back by deck hash; a failure names its deck, keeps it,
+and is never cached."""
+from pathlib import Path
+
+import pytest
+
+from lowvolt.decks import Deck
+from lowvolt.simulate import SimulationError, Simulator, deck_hash, parse_values
+
+RC_DECK = """* rc step
+V1 in 0 PWL(0 0 1n 0 1.1n 1)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 10n
+.meas tran t50 TRIG v(in) VAL=0.5 RISE=1 TARG v(out) VAL=0.5 RISE=1
+.end
+"""
+
+
+def _deck(text, name="rc", includes=()):
+    return Deck(name=name, text=text, includes=tuple(includes), expect=("t50",))
+
+
+def test_run_then_cache(kit, tmp_path):
+    sim = Simulator(tmp_path, kit.osdi)
+    first = sim.run(_deck(RC_DECK))
+    # RC = 1 ns and a 0.1 ns ramp: 50 % to 50 % is RC ln2 to well under 1 %.
+    assert first.values["t50"] == pytest.approx(0.6931e-9, rel=0.01)
+    assert not first.cached and first.cpu > 0
+    second = sim.run(_deck(RC_DECK))
+    assert second.cached and second.values == first.values
+
+
+def test_hash_covers_included_files(kit, tmp_path):
+    inc = tmp_path / "model.inc"
+    inc.write_text("* one\n")
+    h1 = deck_hash(_deck(RC_DECK, includes=[inc]))
+    inc.write_text("* two\n")
+    assert deck_hash(_deck(RC_DECK, includes=[inc])) != h1
+
+
+def test_failed_run_names_deck_and_is_not_cached(kit, tmp_path):
+    sim = Simulator(tmp_path, kit.osdi)
+    broken = RC_DECK.replace("R1 in out 1k", "R1 in out")
+    with pytest.raises(SimulationError) as e:
+        sim.run(_deck(broken, name="broken_rc"))
+    assert "broken_rc" in str(e.value)
+    assert e.value.kept is not None and Path(e.value.kept).read_text() == broken
+    assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+def test_unmeasured_output_is_an_error_not_a_value(kit, tmp_path):
+    sim = Simulator(tmp_path, kit.osdi)
+    never = RC_DECK.replace("VAL=0.5 RISE=1\n.end", "VAL=2 RISE=1\n.end")
+    with pytest.raises(SimulationError) as e:
+        sim.run(_deck(never, name="never_crosses"))
+    assert e.value.unmeasured and "t50" in str(e.value)
+
+
+def test_parse_values():
+    out = "d1_0                =  1.838301e-11 targ=  8.37e-11 trig=  6.53e-11\nr3_y = 7.0e-01\n"
+    assert parse_values(out) == {"d1_0": 1.838301e-11, "r3_y": 0.7}

@@ -1,0 +1,91 @@
+# lowvolt_datasheet
+
+A standard-cell characteriser for the ASAP7 kit, aimed at logic run far below the kit's
+nominal supply. It drives ngspice (batch mode, OSDI BSIM-CMG) with decks generated from jinja2
+templates, measures NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) and
+pin capacitance, and writes Liberty that OpenSTA and Yosys read. Every number in a written
+library comes from this project's own ngspice runs; the shipped ASAP7 Liberty is read at run
+time only for its conventions (thresholds, slew derate, units, each cell's own index grids)
+and as the reference that `lowvolt compare` measures against.
+
+## Two commands
+
+```
+make          # sets up .venv, characterises the default sample, merges its Liberty
+make test     # runs the tests (this is what .ci/run calls)
+```
+
+`make` characterises INVx2 and NAND3xp33, flavour R, at TT_700mV_25C from the extracted
+netlists and writes `build/lib/TT_700mV_25C/<CELL>_ASAP7_75t_R.lib` and the merged
+`build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib`. Choose another sample with
+`make CELLS=... FLAVOURS=R,L,SL CORNERS=TT_700mV_25C,FF_770mV_0C,SS_630mV_100C NETLIST=pex|cdl`;
+`make compare` writes the report against the shipped tables into `build/reports/`.
+
+Needs on the machine: ngspice (with OSDI), OpenSTA (`sta`), Yosys, `$PDK_ROOT/asap7` and
+`$FLOW_HOME/platforms/asap7`, and a Python 3.10+ with venv. The set-up installs numpy, scipy,
+pandas, matplotlib, jinja2, liberty-parser and pytest from PyPI into `.venv`; all were served
+under their own names.
+
+## Command line
+
+```
+lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_700mV_25C \
+                     --netlist pex|cdl --jobs N --out build
+lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib
+lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
+                --lib-dir build/lib --netlist pex --out reports
+```
+
+(`python -m lowvolt` is the same.) Defaults: all eight cells (INVx2, NAND3xp33, AOI22xp5,
+OAI211xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8), all three flavours, the kit's three corners, the
+extracted (`pex`) netlist, all cores. Corner names are `<TT|FF|SS>_<mV>mV_<degC>C`; the kit's
+corners' voltage and temperature are read from the shipped library headers. Bad input (unknown
+cell, flavour, corner, missing kit) ends with a message naming it and exit status 2; a failed
+ngspice run with exit status 3 and the path of the deck, kept under `build/failed/`.
+
+## How it works
+
+Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> reports.
+
+| module | step |
+|---|---|
+| `kit.py` | where the kit's files lie (netlists, model cards, OSDI, LEF, shipped Liberty) |
+| `reference.py` | the shipped Liberty: header conventions, per-cell grids, tables for compare |
+| `netlist.py` | a cell and the parasitic subckts it calls from the .sp or .cdl; M->N, no w= |
+| `logic.py` | switch-level evaluation of the transistors: function, timing_sense, side states |
+| `arcs.py` | one arc per related_pin x output x sensitising side-input state |
+| `pwl.py`, `decks.py`, `templates/` | jinja2 decks: one process per arc x input slew, one transient per load |
+| `simulate.py` | ngspice batch runs, cache by hash, pool of workers, progress, errors naming the deck |
+| `measure.py` | measurements to tables and pin capacitance in the library's units |
+| `characterize.py` | plans cells, runs the DC logic check and the arc decks, builds cell models |
+| `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
+| `compare.py` | every written value against the shipped one at the same index point |
+
+Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
+thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
+to 50 % and transitions 10-90 %, as the shipped header says. Every output of a multi-output
+cell (FAx1) carries the same load as the measured one. Side inputs come from the
+switch-level truth table, cross-checked by one ngspice DC run per cell (an operating point per
+input vector). Non-unate arcs (XNOR2xp5, FAx1's SN) get one timing group per side state with
+`when` and `sdf_cond`; unate pin pairs with several sensitising states get one group per state
+plus an unconditional group holding the worst case over the states, like the shipped library.
+FAx1's SN arcs are given from A, B and CI (the shipped ones run from the output CON, which
+OpenSTA rejects).
+
+Simulation: each transient is sized from an estimate of the weakest cell's drive at the supply,
+then re-run with the window doubled for any load whose output had not reached its rail, and
+with a finer step cap for any load whose output edge was faster than 25 steps. The step cap
+sets the accuracy because the OSDI model gives ngspice no truncation-error estimate: with 25
+steps per edge, delays and slews were within 0.3 % of runs with a ten times finer cap. The
+template sets `.option klu rshunt=1e12`, `abstol` scaled to the drive current and `itl1=1000`
+(the extracted FAx1 needs them). A "timestep too small" is re-run with a finer step, twice;
+anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
+the model card, the OSDI file and the ngspice version; failures are never cached.
+
+## Layout
+
+- `lowvolt/`: the package; `lowvolt/templates/`: SPICE and Liberty templates.
+- `tests/`: pytest; `tests/cases/`: inputs this project wrote; `tests/fixtures/`: inputs taken from elsewhere.
+- `bench/`: benchmarks that print figures (`make bench`).
+- `reports/`: short committed reports; `samples/`: a small committed Liberty sample.
+- `build/` (ignored): caches, runs, failed decks, bulk Liberty.
