@@ -40,8 +40,8 @@ $(BUILD)/lib/lowvolt_asap7_%.lib: $(STAMP)
 	$(PY) -m lowvolt merge $@ $(BUILD)/lib/$$corner/*_ASAP7_75t_$$f.lib
 
 compare: merge
-	$(PY) -m lowvolt compare --corner $(CORNERS) --flavours $(FLAVOURS) --lib-dir $(BUILD)/lib \
-	  --netlist $(NETLIST) --out $(BUILD)/reports
+	$(PY) -m lowvolt compare --corner $(CORNERS) --flavours $(FLAVOURS) --lib-dir $(NETLIST)=$(BUILD)/lib \
+	  --out $(BUILD)/reports
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -rs

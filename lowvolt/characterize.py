@@ -75,12 +75,15 @@ def check_cells(cells: list[str]) -> list[str]:
 
 
 def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: str = "pex",
-              length_override: dict[str, str] | None = None) -> CellPlan:
-    header = header_for(kit, flavour, corner.process)
+              length_override: dict[str, str] | None = None,
+              model_map: dict[str, str] | None = None, header: Header | None = None) -> CellPlan:
+    """Everything needed to deck one cell at one corner. length_override and model_map exist
+    to plant faults; header (default: the shipped one) sets thresholds and units."""
+    header = header or header_for(kit, flavour, corner.process)
     ref = read_cell(kit, cell, flavour, corner.process)
     ports, fets = cell_transistors(kit, cell, flavour)
     logic = derive(ports, fets, cell_name(cell, flavour))
-    net = load_cell(kit, cell, flavour, netlist_kind, length_override)
+    net = load_cell(kit, cell, flavour, netlist_kind, length_override, model_map)
     if set(net.inputs_outputs) != set(logic.inputs + logic.outputs):
         raise KitError(f"{net.cell}: {netlist_kind} ports {net.ports} differ from the plain netlist's {ports}")
     return CellPlan(cell, flavour, corner, header, logic, cell_arcs(cell, logic), net,
@@ -95,12 +98,17 @@ class ArcJob:
     slew: float
     model_card: Path
     osdi: Path
+    loads: tuple[float, ...] | None = None   # default: the cell's index_2
+
+    @property
+    def load_axis(self) -> list[float]:
+        return list(self.loads) if self.loads is not None else list(self.plan.index_2)
 
     def deck(self, stretch: list[int] | None = None, tmax: list[float | None] | None = None,
              refine: int = 0, which: list[int] | None = None) -> Deck:
         p = self.plan
         return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, self.model_card,
-                        self.osdi, self.slew, list(p.index_2), stretch=stretch, tmax=tmax,
+                        self.osdi, self.slew, self.load_axis, stretch=stretch, tmax=tmax,
                         refine=refine, which=which)
 
 
@@ -109,7 +117,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     with the window doubled; loads whose output edge was faster than the step cap allows are
     re-run with a finer cap; the others are kept. A timestep failure is retried with a finer
     cap, twice. Anything else is an error naming the deck."""
-    n = len(job.plan.index_2)
+    n = len(job.load_axis)
     stretch, tmax, refine = [0] * n, [None] * n, 0
     pending, values = list(range(n)), {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
@@ -162,6 +170,11 @@ def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
                                f"(deck {deck.name})")
 
 
+def cap_reference(index_1, index_2) -> tuple[int, int]:
+    """Grid point (slew row, load column) at which pin capacitance is stated: the middle."""
+    return len(index_1) // 2, len(index_2) // 2
+
+
 def default_group(groups: list[TimingGroup]) -> TimingGroup:
     """The unconditional group of a pin pair with several sensitising states: the worst case
     (pointwise maximum) over the states, so that STA without `when` stays pessimistic."""
@@ -178,10 +191,11 @@ def pin_sense_of(groups: list[TimingGroup]) -> str:
 def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[Corner],
                  build: Path, netlist_kind: str = "pex", jobs: int | None = None,
                  progress: bool = True,
-                 length_override: dict[tuple[str, str], dict[str, str]] | None = None) -> list[CellModel]:
+                 length_override: dict[tuple[str, str], dict[str, str]] | None = None,
+                 model_map: dict[tuple[str, str], dict[str, str]] | None = None) -> list[CellModel]:
     sim = Simulator(build, kit.osdi)
     plans = [plan_cell(kit, c, f, k, netlist_kind,
-                       (length_override or {}).get((c, f)))
+                       (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
              for k in corners for f in flavours for c in check_cells(cells)]
     run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
     work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
@@ -199,12 +213,15 @@ def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel
         per_arc.setdefault(job.arc.key, []).append((deck, res.values))
     groups: list[TimingGroup] = []
     caps: dict[str, list[tuple[float, float]]] = {}
+    mid_slew, mid_load = cap_reference(plan.index_1, plan.index_2)
     for arc in plan.arcs:
         results = per_arc[arc.key]
         tables = edge_tables(results, plan.header)
         groups.append(TimingGroup(arc.pin, arc.related_pin, arc.timing_sense, arc.when,
                                   arc.sdf_cond, tables))
-        caps.setdefault(arc.related_pin, []).append(input_capacitance(results, plan.header))
+        deck, values = results[mid_slew]
+        caps.setdefault(arc.related_pin, []).append(
+            input_capacitance(deck, values, plan.header, mid_load))
     out_groups: list[TimingGroup] = []
     for out in plan.logic.outputs:
         for pin in plan.logic.inputs:

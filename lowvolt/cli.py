@@ -65,10 +65,39 @@ def cmd_merge(a) -> int:
 def cmd_compare(a) -> int:
     from .compare import compare_libraries
     kit = find_kit()
-    report = compare_libraries(kit, Path(a.lib_dir), _list(a.corner), _list(a.flavours),
-                               Path(a.out), a.netlist)
+    dirs = {}
+    for spec in a.lib_dir or ["build/lib"]:
+        label, _, path = spec.rpartition("=")
+        dirs[label or a.netlist or "ours"] = Path(path)
+    report = compare_libraries(kit, dirs, _list(a.corner), _list(a.flavours), Path(a.out))
     print(f"wrote {report}")
     return 0
+
+
+def cmd_validate(a) -> int:
+    from .validate import validate
+    kit = find_kit()
+    paths = [Path(p) for p in a.libs]
+    missing = [str(p) for p in paths if not p.exists()]
+    if missing:
+        raise KitError(f"validate: no such file(s): {', '.join(missing)}")
+    checks, info = validate(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
+                            netlist=a.netlist)
+    failed = [c for c in checks if not c.ok]
+    for c in sorted(failed, key=lambda c: -abs(c.error))[:a.show]:
+        print(c.line())
+    for line in info:
+        print(f"info {line}")
+    timing = [c for c in checks if c.table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    for kind in ("on-grid", "off-grid"):
+        these = [c for c in timing if c.point.startswith(kind)]
+        if these:
+            print(f"worst {kind}: " + max(these, key=lambda c: abs(c.error)).line())
+    print(f"validate: {len(checks)} checks, {len(failed)} failed")
+    if a.report:
+        from .files import write_atomic
+        write_atomic(Path(a.report), "\n".join(c.line() for c in checks) + "\n")
+    return 1 if failed else 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -92,10 +121,23 @@ def main(argv: list[str] | None = None) -> int:
     k = sub.add_parser("compare", help="compare written Liberty with the shipped tables")
     k.add_argument("--corner", required=True, help="comma list of corners")
     k.add_argument("--flavours", default="R,L,SL")
-    k.add_argument("--lib-dir", default="build/lib")
-    k.add_argument("--netlist", default="", help="label for the report (pex or cdl)")
+    k.add_argument("--lib-dir", action="append",
+                   help="[LABEL=]DIR holding <corner>/<CELL>.lib; repeat to compare several "
+                        "(e.g. pex=build/pex/lib cdl=build/cdl/lib); default build/lib")
+    k.add_argument("--netlist", default="", help="label for an unlabelled --lib-dir")
     k.add_argument("--out", default="reports")
     k.set_defaults(fn=cmd_compare)
+
+    v = sub.add_parser("validate", help="play written Liberty back against direct ngspice runs")
+    v.add_argument("libs", nargs="+")
+    v.add_argument("--points", type=int, default=3, help="off-grid decks per pin pair")
+    v.add_argument("--seed", type=int, default=1)
+    v.add_argument("--jobs", type=int, default=os.cpu_count())
+    v.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
+    v.add_argument("--build", default="build/validate", help="its own cache and failed decks")
+    v.add_argument("--report", default="", help="write every check to this file")
+    v.add_argument("--show", type=int, default=40, help="failed checks to print")
+    v.set_defaults(fn=cmd_validate)
 
     a = p.parse_args(argv)
     try:

@@ -41,11 +41,15 @@ class Point:
         return self.ours / self.shipped - 1.0
 
 
-def compare_cells(kit: Kit, lib: liberty.Library, label: str) -> tuple[list[Point], list[str]]:
+def compare_cells(kit: Kit, lib: liberty.Library, label: str,
+                  counts: list | None = None) -> tuple[list[Point], list[str]]:
     """Every table value we wrote that has a shipped counterpart; and the groups that have none."""
     points, unmatched = [], []
     for cell in lib.cells:
         ref = read_cell(kit, cell.cell, cell.flavour, lib.corner.process)
+        if counts is not None:
+            counts.append(dict(label=label, corner=lib.corner.name, cell=cell.name,
+                               ours=len(cell.timing), shipped=len(ref.arcs)))
         by_key = {(a.pin, a.related_pin, when_key(a.when)): a for a in ref.arcs}
         for g in cell.timing:
             arc = f"{g.related_pin}->{g.pin}" + (f" when {g.when}" if g.when else "")
@@ -77,7 +81,8 @@ def _stats(df: pd.DataFrame) -> pd.Series:
                       "worst %": e.max(), "bias %": ((df.ours / df.shipped - 1.0) * 100).median()})
 
 
-def collect(kit: Kit, lib_dirs: dict[str, Path], corners: list[str], flavours: list[str]):
+def collect(kit: Kit, lib_dirs: dict[str, Path], corners: list[str], flavours: list[str],
+            counts: list | None = None):
     points, unmatched = [], []
     for label, lib_dir in lib_dirs.items():
         for corner in corners:
@@ -87,7 +92,7 @@ def collect(kit: Kit, lib_dirs: dict[str, Path], corners: list[str], flavours: l
                 if not files:
                     raise KitError(f"no {vt_name(f)} Liberty for {corner} under {lib_dir / corner}")
                 for path in files:
-                    p, u = compare_cells(kit, liberty.read(path), label)
+                    p, u = compare_cells(kit, liberty.read(path), label, counts)
                     points += p
                     unmatched += [f"{label} {corner}: {x}" for x in u]
     df = pd.DataFrame([p.__dict__ | {"error": p.error} for p in points])
@@ -103,10 +108,11 @@ def _md(df: pd.DataFrame) -> str:
     return "\n".join(lines)
 
 
-def compare_libraries(kit: Kit, lib_dir: Path, corners: list[str], flavours: list[str],
-                      out: Path, label: str = "", extra: dict[str, Path] | None = None) -> Path:
-    lib_dirs = {label or "ours": lib_dir, **(extra or {})}
-    df, unmatched = collect(kit, lib_dirs, corners, flavours)
+def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
+                      flavours: list[str], out: Path) -> Path:
+    counts: list = []
+    df, unmatched = collect(kit, lib_dirs, corners, flavours, counts)
+    arc_counts = pd.DataFrame(counts).drop_duplicates(["cell", "ours", "shipped"])[["cell", "ours", "shipped"]]
     out.mkdir(parents=True, exist_ok=True)
     timing = df[df.table.isin(TABLES)]
     caps = df[~df.table.isin(TABLES)]
@@ -137,6 +143,9 @@ def compare_libraries(kit: Kit, lib_dir: Path, corners: list[str], flavours: lis
         "## Input pin capacitance",
         "", _md(by_cap), "",
     ]
+    text += ["## Timing groups per cell, ours and shipped", "",
+             "FAx1: the shipped SN groups run from the output CON (OpenSTA rejects them); ours "
+             "run from A, B and CI, one per side state.", "", _md(arc_counts), ""]
     if unmatched:
         text += ["## Timing groups with no shipped counterpart", "",
                  *[f"- {u}" for u in unmatched], ""]

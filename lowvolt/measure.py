@@ -27,14 +27,12 @@ def edge_tables(results: list[tuple[Deck, dict[str, float]]], header: Header) ->
     return {k: np.array(v) for k, v in rows.items()}
 
 
-def input_capacitance(results: list[tuple[Deck, dict[str, float]]], header: Header) -> tuple[float, float]:
-    """Rise and fall input capacitance: charge the ideal input source delivers during its own
-    ramp, over the swing, per copy of the cell; the median over the slew axis."""
-    rise, fall = [], []
-    for deck, values in results:
-        per = deck.meta["vdd"] * header.cap_scale
-        for k in range(deck.meta["copies"]):
-            # i(vin) is positive flowing into the source's + node: charging the pin reads negative.
-            rise.append(-values[f"q1_{k}"] / per)
-            fall.append(values[f"q2_{k}"] / per)
-    return float(np.median(rise)), float(np.median(fall))
+def input_capacitance(deck: Deck, values: dict[str, float], header: Header, k: int) -> tuple[float, float]:
+    """Rise and fall input capacitance: the charge the ideal input source delivers during its
+    own ramp, over the swing, with the output on load k.
+
+    The Miller charge makes this depend on slew and load, so the library states it at one
+    reference point: the middle of the cell's slew and load grids (see characterize)."""
+    per = deck.meta["vdd"] * header.cap_scale
+    # i(vin) is positive flowing into the source's + node: charging the pin reads negative.
+    return -values[f"q1_{k}"] / per, values[f"q2_{k}"] / per

@@ -39,6 +39,7 @@ class CellNetlist:
     cell: str
     ports: tuple[str, ...]
     text: str
+    kind: str = "pex"
 
     @property
     def inputs_outputs(self) -> tuple[str, ...]:
@@ -106,11 +107,13 @@ def transistors(sub: Subckt) -> list[Transistor]:
 
 
 def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex",
-              length_override: dict[str, str] | None = None) -> CellNetlist:
+              length_override: dict[str, str] | None = None,
+              model_map: dict[str, str] | None = None) -> CellNetlist:
     """The cell and the parasitic subckts it calls, as ngspice text.
 
-    length_override maps a transistor name (as in the kit file) to a new l value; it exists
-    to plant faults, never for production runs.
+    length_override maps a transistor name (as in the kit file) to a new l value, and
+    model_map a device model to another (nmos_rvt -> nmos_slvt); both exist to plant faults,
+    never for production runs.
     """
     path = kit.netlist(flavour, kind)
     subs = parse_subckts(path)
@@ -133,6 +136,10 @@ def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex",
         for line in sub.body:
             if length_override and line[0] in "mM" and line.split()[0] in length_override:
                 line = re.sub(r"\b[lL]=\S+", "l=" + length_override[line.split()[0]], line)
+            if model_map and line[0] in "mM":
+                tok = line.split()
+                tok[5] = model_map.get(tok[5], tok[5])
+                line = " ".join(tok)
             body.append(_rewrite(line))
         blocks.append("\n".join([f".subckt {sub.name} {' '.join(sub.ports)}", *body, ".ends"]))
     if length_override:
@@ -140,7 +147,7 @@ def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex",
         unknown = set(length_override) - names
         if unknown:
             raise KitError(f"{full}: no transistor(s) {', '.join(sorted(unknown))} to override")
-    return CellNetlist(cell=full, ports=subs[full].ports, text="\n\n".join(blocks) + "\n")
+    return CellNetlist(cell=full, ports=subs[full].ports, text="\n\n".join(blocks) + "\n", kind=kind)
 
 
 def cell_transistors(kit: Kit, cell: str, flavour: str) -> tuple[tuple[str, ...], list[Transistor]]:

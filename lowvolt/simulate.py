@@ -152,9 +152,9 @@ class Simulator:
 
 def _diagnose(out: str) -> str:
     for pat in (r"timestep too small", r"singular matrix", r"gmin stepping failed",
-                r"source stepping failed", r"no such \w+", r"unknown (?:subckt|model|parameter)[^\n]*",
+                r"source stepping failed", r"unknown (?:subckt|model|parameter)[^\n]*",
                 r"Error on line[^\n]*\n[^\n]*\n[^\n]*", r"Simulation interrupted[^\n]*",
-                r"\bError\b(?!: +measure)[^\n]*"):
+                r"\bError\b(?!: +(?:measure|no such vector))[^\n]*"):
         m = re.search(pat, out, re.I)
         if m:
             return m.group(0).strip()

@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # The sample CI characterises afresh: the cells that exercise every kind of arc (inverting,
 # stacked, non-unate with `when`, two outputs) in one flavour, plus a second flavour.
-SAMPLE = [("INVx2,NAND3xp33,XNOR2xp5,FAx1", "R", "TT_700mV_25C"),
+SAMPLE = [("INVx2,NAND3xp33,AOI22xp5,XNOR2xp5,FAx1", "R", "TT_700mV_25C"),
           ("INVx2,NAND3xp33", "SL", "TT_700mV_25C")]
 
 

@@ -1,6 +1,6 @@
 * lowvolt logic check: {{ cell }}, a DC operating point per input vector
 .include {{ model_card }}
-.option klu rshunt=1e12 abstol={{ abstol }} itl1=1000
+.option klu noopiter rshunt=1e12 abstol={{ abstol }} itl1=1000
 .temp {{ temperature }}
 
 {{ netlist }}

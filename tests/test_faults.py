@@ -1,0 +1,107 @@
+"""Planted faults (tests/cases/faults.json), each caught by the validator through a value
+outside tolerance on the arc and table it was planted in. A crash is not a catch: every fault
+run must first produce checks, and the pristine counterpart must pass."""
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lowvolt import liberty
+from lowvolt.characterize import characterize
+from lowvolt.corners import resolve
+from lowvolt.reference import TABLES, header_for
+from lowvolt.validate import validate
+
+from conftest import CASES, lowvolt
+
+FAULTS = {f["id"]: f for f in json.loads((CASES / "faults.json").read_text())["faults"]}
+CORNER = "TT_700mV_25C"
+
+
+def _pristine(sample, cell, flavour):
+    out, _ = sample
+    return out / "lib" / CORNER / f"{cell}_ASAP7_75t_{flavour}.lib"
+
+
+def _write(lib: liberty.Library, path: Path) -> Path:
+    return liberty.write(path, lib.cells, lib.header, lib.corner, name=lib.name)
+
+
+def _planted(kit, sample, fault, tmp: Path) -> Path:
+    """The faulted Liberty for one fault."""
+    cell, flavour = fault["cell"], fault["flavour"]
+    path = tmp / f"fault{fault['id']}_{cell}.lib"
+    if fault["kind"] in ("netlist_length", "model_map"):
+        corner = resolve(kit, CORNER)
+        opts = {"length_override": {(cell, flavour): {fault["device"]: fault["l"]}}} \
+            if fault["kind"] == "netlist_length" else {"model_map": {(cell, flavour): fault["map"]}}
+        models = characterize(kit, [cell], [flavour], [corner], tmp / "build", "pex",
+                              progress=False, **opts)
+        return liberty.write(path, models, header_for(kit, flavour, "TT"), corner,
+                             name=f"{corner.library_name('RVT')}__fault{fault['id']}")
+    lib = liberty.read(_pristine(sample, cell, flavour))
+    c = lib.cells[0]
+    if fault["kind"] == "swap_rise_fall":
+        # the arc whose rise and fall differ most, so that the swap is a real fault
+        g = max(c.timing, key=lambda g: np.median(np.abs(g.tables["cell_rise"] / g.tables["cell_fall"] - 1)))
+        fault["arc"] = f"{g.related_pin}->{g.pin}" + (f" when {g.when}" if g.when else "")
+        assert np.median(np.abs(g.tables["cell_rise"] / g.tables["cell_fall"] - 1)) > 0.05
+        g.tables["cell_rise"], g.tables["cell_fall"] = g.tables["cell_fall"], g.tables["cell_rise"]
+    elif fault["kind"] == "scale_capacitance":
+        c.capacitance[fault["pin"]] = tuple(x * fault["factor"] for x in c.capacitance[fault["pin"]])
+    elif fault["kind"] == "timing_sense":
+        for g in c.timing:
+            if g.related_pin == fault["related_pin"]:
+                g.timing_sense = fault["sense"]
+    elif fault["kind"] == "scale_timing":
+        for g in c.timing:
+            for t in TABLES:
+                g.tables[t] = g.tables[t] * fault["factor"]
+    else:
+        raise AssertionError(f"unknown fault kind {fault['kind']}")
+    return _write(lib, path)
+
+
+@pytest.mark.parametrize("fid", sorted(FAULTS))
+def test_fault_is_caught_on_its_arc_and_table(kit, sample, tmp_path, fid):
+    fault = copy.deepcopy(FAULTS[fid])
+    path = _planted(kit, sample, fault, tmp_path)
+    checks, _ = validate(kit, [path], tmp_path / "validate", points=2, seed=fid, progress=False)
+    assert len(checks) > 20, "validation produced too few checks to have judged anything"
+    failed = [c for c in checks if not c.ok]
+    assert failed, f"fault {fid} ({fault['what']}) was not caught"
+    allowed = set(fault["expect_tables"]) | set(fault.get("may_also_fail", []))
+    assert {c.table for c in failed} <= allowed, [c.line() for c in failed if c.table not in allowed]
+    # every table the fault is about is caught, by a value clearly outside tolerance
+    for table in fault["expect_tables"]:
+        hits = [c for c in failed if c.table == table]
+        assert hits, f"fault {fid}: no failing {table} check"
+        assert max(abs(c.error) for c in hits) > 1.5 * hits[0].tol
+    if fault["kind"] == "swap_rise_fall":
+        assert {c.arc for c in failed} == {fault["arc"]}
+    if fault["kind"] == "timing_sense":
+        assert {c.arc.split()[0] for c in failed} == {"A1->Y"}
+    if fault["kind"] == "scale_capacitance":
+        assert {c.arc for c in failed} == {fault["pin"]}
+    if fault["kind"] == "netlist_length":
+        # every arc's fall goes through the stack's bottom device; no rise arc fails
+        arcs = {c.arc for c in failed if c.table == "cell_fall"}
+        assert {a.split()[0] for a in arcs} == {"A->Y", "B->Y", "C->Y"}
+
+
+def test_pristine_sample_passes(kit, sample, tmp_path):
+    paths = [_pristine(sample, c, "R") for c in ("INVx2", "NAND3xp33", "AOI22xp5", "BUFx8")
+             if _pristine(sample, c, "R").exists()]
+    checks, _ = validate(kit, paths, tmp_path / "validate", points=2, seed=7, progress=False)
+    failed = [c.line() for c in checks if not c.ok]
+    assert not failed, failed
+
+
+def test_validate_cli_names_failing_arc(kit, sample, tmp_path):
+    fault = copy.deepcopy(FAULTS[3])
+    path = _planted(kit, sample, fault, tmp_path)
+    p = lowvolt("validate", path, "--points", "1", "--build", tmp_path / "v", check=False)
+    assert p.returncode == 1
+    assert "FAIL AOI22xp5_ASAP7_75t_R A1->Y" in p.stdout and "timing_sense" in p.stdout

@@ -33,7 +33,8 @@ lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_700m
                      --netlist pex|cdl --jobs N --out build
 lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
-                --lib-dir build/lib --netlist pex --out reports
+                --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
+lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
 ```
 
 (`python -m lowvolt` is the same.) Defaults: all eight cells (INVx2, NAND3xp33, AOI22xp5,
@@ -60,6 +61,7 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `characterize.py` | plans cells, runs the DC logic check and the arc decks, builds cell models |
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
 | `compare.py` | every written value against the shipped one at the same index point |
+| `validate.py` | any Liberty played back against direct ngspice runs of the pristine netlists |
 
 Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
 thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
@@ -77,10 +79,31 @@ then re-run with the window doubled for any load whose output had not reached it
 with a finer step cap for any load whose output edge was faster than 25 steps. The step cap
 sets the accuracy because the OSDI model gives ngspice no truncation-error estimate: with 25
 steps per edge, delays and slews were within 0.3 % of runs with a ten times finer cap. The
-template sets `.option klu rshunt=1e12`, `abstol` scaled to the drive current and `itl1=1000`
-(the extracted FAx1 needs them). A "timestep too small" is re-run with a finer step, twice;
+templates set `.option klu noopiter rshunt=1e12 itl1=1000` and an `abstol` scaled to the drive
+current. Each was measured here: with ngspice's default abstol the extracted FAx1 failed with
+"timestep too small" near t=0 and ran 5x slower; FAx1 at FF needed itl1=1000 for its operating
+point; and on the plain netlists both KLU and the default solver returned "converged" operating
+points with outputs at -3e14 V or supply currents of 4e7 A (BUFx8_L and BUFx8_SL at SS,
+MAJIxp5) unless the direct Newton step is skipped for gmin stepping (`noopiter`). The DC logic
+check runs first and turns any such operating point into an error naming the deck. A "timestep too small" is re-run with a finer step, twice;
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
+
+## Validation
+
+`lowvolt validate LIB...` reads any Liberty, works out cell, flavour and corner from its
+contents (cell names, library name, nom_voltage/nom_temperature) and checks it against direct
+ngspice runs of the kit's pristine extracted netlists, decked with the Liberty's own
+thresholds and units: the function against the switch-level truth table, timing_sense by a DC
+operating point on each side of every input edge, every timing table at a random on-grid slew
+row and at seeded random off-grid (slew, load) points through the bilinear interpolation
+OpenSTA does (a group without `when` standing for several states must lie within their
+envelope), and pin capacitance at the grid point it is stated at (middle slew, middle load).
+Tolerance 5 %. At kit corners it also prints the error against the shipped tables. It exits 1
+naming every failing arc, table, point and error. `tests/cases/faults.json` plants six faults
+(swapped rise/fall, capacitance x1000, wrong timing_sense, a double-length stack transistor, the
+SL device models under an R cell, delays in ns under a ps unit) and `tests/test_faults.py`
+checks that each is caught on the arc and table it was planted in.
 
 ## Layout
 
