@@ -14,7 +14,7 @@ from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
-from .reference import TABLES, Header, header_for, read_cell
+from .reference import TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 
 CELLS = ("INVx2", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
@@ -194,6 +194,7 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                  length_override: dict[tuple[str, str], dict[str, str]] | None = None,
                  model_map: dict[tuple[str, str], dict[str, str]] | None = None) -> list[CellModel]:
     sim = Simulator(build, kit.osdi)
+    use_disk_cache(build / "cache" / "shipped")
     plans = [plan_cell(kit, c, f, k, netlist_kind,
                        (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
              for k in corners for f in flavours for c in check_cells(cells)]

@@ -99,6 +99,7 @@ class Kit:
         return p
 
 
+@lru_cache(maxsize=None)
 def read_text(path: Path) -> str:
     if path.suffix == ".gz":
         with gzip.open(path, "rt") as f:

@@ -3,6 +3,9 @@ grids, and (for compare only) its tables. Nothing read here is ever written out 
 from __future__ import annotations
 
 import gzip
+import hashlib
+import os
+import pickle
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -95,7 +98,19 @@ def _slice_group(text: str, start: int) -> str:
         i += 1
 
 
-@lru_cache(maxsize=None)
+def _drop_groups(text: str, names: tuple[str, ...]) -> str:
+    """The text without the named groups (power tables: half the text, none of our business)."""
+    out, pos = [], 0
+    pat = re.compile(r"^\s*(?:" + "|".join(names) + r")\s*\(", re.M)
+    while True:
+        m = pat.search(text, pos)
+        if not m:
+            out.append(text[pos:])
+            return "".join(out)
+        out.append(text[pos:m.start()])
+        pos = m.start() + len(_slice_group(text, m.start()))
+
+
 def _lib_text(path: Path) -> str:
     return read_text(path)
 
@@ -159,15 +174,41 @@ def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return i1, i2, vals.reshape(len(i1), len(i2))
 
 
+_DISK_CACHE: list[Path] = []
+
+
+def use_disk_cache(folder: Path) -> None:
+    """Keep parsed shipped cells under `folder` (a build folder), so a warm run does not
+    decompress and parse 20 MB libraries again."""
+    _DISK_CACHE[:] = [Path(folder)]
+
+
 @lru_cache(maxsize=None)
 def read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
+    if not _DISK_CACHE:
+        return _read_cell(kit, cell, flavour, process)
+    stamp = [(p.name, p.stat().st_mtime, p.stat().st_size) for p in kit.shipped_libs(flavour, process)]
+    key = hashlib.sha256(repr((stamp, cell, flavour, process, 1)).encode()).hexdigest()
+    path = _DISK_CACHE[0] / f"{key}.pkl"
+    if path.exists():
+        return pickle.loads(path.read_bytes())
+    ref = _read_cell(kit, cell, flavour, process)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_bytes(pickle.dumps(ref))
+    os.replace(tmp, path)
+    return ref
+
+
+def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
     path = kit.shipped_lib_for(cell, flavour, process)
     text = _lib_text(path)
     full = cell_name(cell, flavour)
     m = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full) + r"\"?\s*\)", text, re.M)
     if not m:
         raise KitError(f"{path.name}: no cell {full}")
-    lib = parse_liberty("library (x) {\n" + _slice_group(text, m.start()) + "\n}\n")
+    body = _drop_groups(_slice_group(text, m.start()), ("internal_power", "leakage_power"))
+    lib = parse_liberty("library (x) {\n" + body + "\n}\n")
     c = lib.get_groups("cell")[0]
     functions, caps, maxcap, arcs = {}, {}, {}, []
     index_1 = index_2 = None

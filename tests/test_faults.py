@@ -37,8 +37,8 @@ def _planted(kit, sample, fault, tmp: Path) -> Path:
         corner = resolve(kit, CORNER)
         opts = {"length_override": {(cell, flavour): {fault["device"]: fault["l"]}}} \
             if fault["kind"] == "netlist_length" else {"model_map": {(cell, flavour): fault["map"]}}
-        models = characterize(kit, [cell], [flavour], [corner], tmp / "build", "pex",
-                              progress=False, **opts)
+        models = characterize(kit, [cell], [flavour], [corner], tmp / "build",
+                              fault.get("netlist", "pex"), progress=False, **opts)
         return liberty.write(path, models, header_for(kit, flavour, "TT"), corner,
                              name=f"{corner.library_name('RVT')}__fault{fault['id']}")
     lib = liberty.read(_pristine(sample, cell, flavour))
@@ -68,7 +68,8 @@ def _planted(kit, sample, fault, tmp: Path) -> Path:
 def test_fault_is_caught_on_its_arc_and_table(kit, sample, tmp_path, fid):
     fault = copy.deepcopy(FAULTS[fid])
     path = _planted(kit, sample, fault, tmp_path)
-    checks, _ = validate(kit, [path], tmp_path / "validate", points=2, seed=fid, progress=False)
+    checks, _ = validate(kit, [path], tmp_path / "validate", points=2, seed=fid, progress=False,
+                         netlist=fault.get("netlist", "pex"))
     assert len(checks) > 20, "validation produced too few checks to have judged anything"
     failed = [c for c in checks if not c.ok]
     assert failed, f"fault {fid} ({fault['what']}) was not caught"

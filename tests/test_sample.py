@@ -22,7 +22,7 @@ def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
     out, _ = sample
     lib = liberty.read(out / "lib" / "TT_700mV_25C" / "INVx2_ASAP7_75t_R.lib")
     cell = lib.cells[0]
-    i, j = 2, 3       # slew 20 ps, load 5.76 fF in the kit's INVx2 grid
+    i, j = 2, 2       # slew 20 ps, load 5.76 fF in the kit's INVx2 grid
     slew, load = cell.index_1[i], cell.index_2[j]
     assert (slew, load) == (20.0, 5.76)
     net = load_cell(kit, "INVx2", "R", "pex")
