@@ -5,6 +5,7 @@ kit's corners, the shipped tables for information."""
 from __future__ import annotations
 
 import itertools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -191,7 +192,6 @@ def _function_checks(lib, cell: CellModel, plan) -> list[Check]:
 
 
 def _eval(expr: str, values: dict) -> int:
-    import re
     py = re.sub(r"!", " not ", expr).replace("*", " and ").replace("&", " and ") \
         .replace("+", " or ").replace("|", " or ")
     return int(bool(eval(py, {"__builtins__": {}}, dict(values))))

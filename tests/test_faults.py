@@ -93,8 +93,7 @@ def test_fault_is_caught_on_its_arc_and_table(kit, sample, tmp_path, fid):
 
 
 def test_pristine_sample_passes(kit, sample, tmp_path):
-    paths = [_pristine(sample, c, "R") for c in ("INVx2", "NAND3xp33", "AOI22xp5", "BUFx8")
-             if _pristine(sample, c, "R").exists()]
+    paths = [_pristine(sample, c, "R") for c in ("INVx2", "NAND3xp33", "AOI22xp5", "XNOR2xp5", "FAx1")]
     checks, _ = validate(kit, paths, tmp_path / "validate", points=2, seed=7, progress=False)
     failed = [c.line() for c in checks if not c.ok]
     assert not failed, failed
