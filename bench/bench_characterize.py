@@ -56,6 +56,11 @@ def main() -> None:
     print(f"  cold: {cold_wall:.1f} s wall, ngspice {spice:.1f} s CPU, all processes {cold_cpu:.1f} s CPU")
     print(f"  tool overhead: {cold_cpu - spice:.2f} s CPU = {overhead:.1%} of ngspice CPU (target 5 %)")
     print(f"  warm: {warm_wall:.2f} s wall, {warm_cpu:.2f} s CPU")
+    # A warm run does the fixed work (imports, kit and header reading, planning, writing)
+    # and no simulation; what is left of the overhead grows with the number of decks.
+    per_deck = max(cold_cpu - spice - warm_cpu, 0.0)
+    print(f"  of the overhead: fixed {warm_cpu:.2f} s CPU (as a warm run), per-deck work "
+          f"{per_deck:.2f} s CPU = {per_deck / spice:.1%} of ngspice CPU")
     if a.warm_all:
         wall, _, out = run(["characterize", "--flavours", "R,L,SL", "--corners", a.corner,
                             "--jobs", str(a.jobs), "--out", a.warm_all])

@@ -148,10 +148,11 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             tmax[k] = t
         for k in pending:
             if k not in late and k not in coarse:
-                values.update({m: v for m, v in res.values.items() if m.endswith(f"_{k}")})
+                values.update({m: v for m, v in res.values.items() if m.rsplit("_", 1)[1] == str(k)})
         pending = sorted(set(late) | set(coarse))
         if not pending:
-            return job.deck(stretch, tmax, refine), Result(values, cpu, cached)
+            # the last deck's meta (edges, supply, grid size) describes every run of this row
+            return deck, Result(values, cpu, cached)
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
 
 

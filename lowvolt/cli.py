@@ -22,16 +22,17 @@ def cmd_characterize(a) -> int:
     from . import liberty
     from .characterize import CELLS, characterize, check_cells
     from .corners import kit_corners, resolve
-    from .reference import header_for, read_cell
+    from .reference import header_for, read_cell, use_disk_cache
 
     kit = find_kit()
+    out = Path(a.out)
+    use_disk_cache(out / "cache" / "shipped")
     cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
     flavours = _list(a.flavours)
     for f in flavours:
         if f not in FLAVOURS:
             raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
     corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
-    out = Path(a.out)
     t0 = time.monotonic()
     models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs)
     wall = time.monotonic() - t0

@@ -10,13 +10,12 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
-from liberty.parser import parse_liberty
 
 from .characterize import CellModel, TimingGroup
 from .corners import Corner
 from .files import write_atomic
 from .kit import FLAVOURS
-from .reference import TABLES, Header
+from .reference import TABLES, Header, parse_liberty
 
 _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("lowvolt", "templates"),

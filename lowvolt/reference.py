@@ -12,7 +12,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from .kit import Kit, KitError, cell_name, read_text
 
@@ -128,8 +127,48 @@ def _head_text(path: Path) -> str:
     return text[text.index("library"):] + "\n}\n"
 
 
+_DISK_CACHE: list[Path] = []
+
+
+def use_disk_cache(folder: Path) -> None:
+    """Keep parsed shipped cells under `folder` (a build folder), so a warm run does not
+    decompress and parse 20 MB libraries again."""
+    _DISK_CACHE[:] = [Path(folder)]
+
+
+def parse_liberty(text: str):
+    # liberty-parser pulls in sympy (0.6 s); import it only when a file is really parsed.
+    from liberty.parser import parse_liberty as parse
+    return parse(text)
+
+
+def _disk_cached(kind: str, stamp, compute):
+    """compute(), kept under the disk cache folder (when set) by `stamp`."""
+    if not _DISK_CACHE:
+        return compute()
+    key = hashlib.sha256(repr((kind, stamp, 1)).encode()).hexdigest()
+    path = _DISK_CACHE[0] / f"{kind}.{key}.pkl"
+    if path.exists():
+        return pickle.loads(path.read_bytes())
+    value = compute()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_bytes(pickle.dumps(value))
+    os.replace(tmp, path)
+    return value
+
+
+def _stamp(path: Path):
+    st = path.stat()
+    return (str(path), st.st_mtime, st.st_size)
+
+
 @lru_cache(maxsize=None)
 def read_header(path: Path) -> Header:
+    return _disk_cached("header", _stamp(path), lambda: _read_header(path))
+
+
+def _read_header(path: Path) -> Header:
     head = _head_text(path)
     lib = parse_liberty(head)
 
@@ -174,30 +213,10 @@ def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return i1, i2, vals.reshape(len(i1), len(i2))
 
 
-_DISK_CACHE: list[Path] = []
-
-
-def use_disk_cache(folder: Path) -> None:
-    """Keep parsed shipped cells under `folder` (a build folder), so a warm run does not
-    decompress and parse 20 MB libraries again."""
-    _DISK_CACHE[:] = [Path(folder)]
-
-
 @lru_cache(maxsize=None)
 def read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
-    if not _DISK_CACHE:
-        return _read_cell(kit, cell, flavour, process)
-    stamp = [(p.name, p.stat().st_mtime, p.stat().st_size) for p in kit.shipped_libs(flavour, process)]
-    key = hashlib.sha256(repr((stamp, cell, flavour, process, 1)).encode()).hexdigest()
-    path = _DISK_CACHE[0] / f"{key}.pkl"
-    if path.exists():
-        return pickle.loads(path.read_bytes())
-    ref = _read_cell(kit, cell, flavour, process)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_bytes(pickle.dumps(ref))
-    os.replace(tmp, path)
-    return ref
+    stamp = ([_stamp(p) for p in kit.shipped_libs(flavour, process)], cell, flavour, process)
+    return _disk_cached("cell", stamp, lambda: _read_cell(kit, cell, flavour, process))
 
 
 def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
