@@ -116,7 +116,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     """One slew row of one arc. Loads whose output did not settle in its window are re-run
     with the window doubled; loads whose output edge was faster than the step cap allows are
     re-run with a finer cap; the others are kept. A timestep failure is retried with a finer
-    cap, twice. Anything else is an error naming the deck."""
+    cap, up to three times. Anything else is an error naming the deck."""
     n = len(job.load_axis)
     stretch, tmax, refine = [0] * n, [None] * n, 0
     pending, values = list(range(n)), {}
@@ -126,7 +126,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
         try:
             res = sim.run(deck)
         except SimulationError as e:
-            if "timestep too small" in e.why.lower() and refine < 2:
+            if "timestep too small" in e.why.lower() and refine < 3:
                 refine += 1
                 continue
             if e.unmeasured and max(stretch) < MAX_STRETCH:

@@ -122,8 +122,10 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
     for k in which:
         c = loads_lib[k]
         w = window(vdd, ramp, c * cs / 1e-15, stretch[k], tmax[k])
-        # A "timestep too small" is retried with the step cap divided by 4 per refinement.
-        w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax / 4 ** refine)
+        # A "timestep too small" is retried with a finer step cap. The factor is not a power
+        # of two: FAx1 at FF failed at the same time point with the cap halved or quartered
+        # (the time points stay aligned) and ran with it x0.7 or x1.3.
+        w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax * 0.7 ** refine)
         points = pwl.pulse(0.0, vdd, w.t_first, ramp, w.t_second)
         # The input rises first (the related pin starts at 0), then falls.
         runs.append(dict(k=k, load=c * cs, pwl_values=pwl.spice(points)[4:-1], pwl=pwl.spice(points),

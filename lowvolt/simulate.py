@@ -150,14 +150,22 @@ class Simulator:
         return SimulationError(deck.name, keep / "deck.sp", why)
 
 
+# Lines ngspice prints when a measurement finds no crossing, and the arithmetic on it that
+# follows: an unsettled output, which the caller answers with a longer window, not a failure.
+_MEASURE_NOISE = re.compile(r'Error: +measure|no such (?:vector|variable)|RHS "[^"]*" invalid')
+
+
 def _diagnose(out: str) -> str:
     for pat in (r"timestep too small", r"singular matrix", r"gmin stepping failed",
                 r"source stepping failed", r"unknown (?:subckt|model|parameter)[^\n]*",
                 r"Error on line[^\n]*\n[^\n]*\n[^\n]*", r"Simulation interrupted[^\n]*",
-                r"\bError\b(?!: +(?:measure|no such vector))[^\n]*"):
+                r"simulation\(s\) aborted"):
         m = re.search(pat, out, re.I)
         if m:
             return m.group(0).strip()
+    for line in out.splitlines():
+        if re.search(r"\bError\b", line) and not _MEASURE_NOISE.search(line):
+            return line.strip()
     return ""
 
 

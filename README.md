@@ -85,7 +85,7 @@ current. Each was measured here: with ngspice's default abstol the extracted FAx
 point; and on the plain netlists both KLU and the default solver returned "converged" operating
 points with outputs at -3e14 V or supply currents of 4e7 A (BUFx8_L and BUFx8_SL at SS,
 MAJIxp5) unless the direct Newton step is skipped for gmin stepping (`noopiter`). The DC logic
-check runs first and turns any such operating point into an error naming the deck. A "timestep too small" is re-run with a finer step, twice;
+check runs first and turns any such operating point into an error naming the deck. A "timestep too small" is re-run with the step cap x0.7, up to three times (a power-of-two factor kept the time points aligned and failed again);
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
 
