@@ -124,6 +124,15 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
         .groupby(["label", "corner", "flavour"]).head(1)
     worst = worst[["label", "corner", "flavour", "cell", "arc", "table", "slew", "load", "ours", "shipped"]] \
         .assign(**{"error %": worst.error * 100})
+    by_slew = timing.assign(abs_err=timing.error.abs() * 100, diff=(timing.ours - timing.shipped).abs()) \
+        .groupby(["label", "table", "slew"]).agg(**{"median %": ("abs_err", "median"),
+                                                   "p90 %": ("abs_err", lambda x: x.quantile(0.9)),
+                                                   "median abs diff": ("diff", "median"),
+                                                   "worst abs diff": ("diff", "max")}).reset_index()
+    worst_abs = timing.assign(diff=(timing.ours - timing.shipped)).assign(abs_diff=lambda d: d["diff"].abs()) \
+        .sort_values("abs_diff", ascending=False).groupby(["label", "corner", "flavour"]).head(1)
+    worst_abs = worst_abs[["label", "corner", "flavour", "cell", "arc", "table", "slew", "load", "ours",
+                           "shipped", "diff"]].assign(**{"error %": worst_abs.error * 100})
     text = [
         "# Our tables against the shipped ASAP7 NLDM tables",
         "",
@@ -138,6 +147,15 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
         "", _md(by_table), "",
         "## Worst point per flavour x corner",
         "", _md(worst), "",
+        "## Worst absolute difference per flavour x corner (library time unit)",
+        "", _md(worst_abs), "",
+        "## By input slew (index_1), all cells and corners",
+        "",
+        "Where the relative error is large the shipped value is near zero: a slow input ramp "
+        "and a tiny load make the 50 %-50 % delay a few ps or negative, and then a difference of "
+        "a few ps is hundreds of per cent. The absolute differences below grow with the input "
+        "slew, as a difference in input waveform shape would (ours: a linear ramp).",
+        "", _md(by_slew), "",
         "## Per cell",
         "", _md(by_cell), "",
         "## Input pin capacitance",
@@ -167,7 +185,7 @@ def _histograms(timing: pd.DataFrame, out: Path) -> None:
                     label=f"{label} ({len(dl)} values)")
         ax.set_xlabel("error against shipped table (%), clipped to +-30")
         ax.set_ylabel("table values")
-        ax.set_title(f"{vt_name(f)}: ours vs shipped, corners {', '.join(sorted(d.corner.unique()))}")
+        ax.set_title(f"{vt_name(f)}: ours vs shipped tables, {d.corner.nunique()} corner(s)")
         ax.legend()
         fig.tight_layout()
         tmp = out / f".hist_{vt_name(f)}.png"

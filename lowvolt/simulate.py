@@ -208,7 +208,8 @@ def run_all(jobs: Iterable, work: Callable, jobs_n: int | None = None, progress:
             try:
                 results[i] = fut.result()
                 if prog:
-                    prog.tick(cached=getattr(results[i], "cached", False))
+                    res = results[i][-1] if isinstance(results[i], tuple) else results[i]
+                    prog.tick(cached=getattr(res, "cached", False))
             except Exception as e:  # noqa: BLE001 - gathered and re-raised below
                 errors.append(e)
                 if prog:
