@@ -42,7 +42,7 @@ def main() -> None:
     ap.add_argument("--cell", default="NAND3xp33")
     ap.add_argument("--flavour", default="R")
     ap.add_argument("--corner", default="TT_700mV_25C")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--warm-all", default="", help="build folder with a filled cache")
     a = ap.parse_args()
     with tempfile.TemporaryDirectory() as d:

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -110,7 +109,7 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--flavours", default="R,L,SL")
     c.add_argument("--corners", default="", help="comma list; default the kit's TT, FF, SS")
     c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
-    c.add_argument("--jobs", type=int, default=os.cpu_count())
+    c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")
     c.add_argument("--out", default="build")
     c.set_defaults(fn=cmd_characterize)
 
@@ -133,7 +132,7 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("libs", nargs="+")
     v.add_argument("--points", type=int, default=3, help="off-grid decks per pin pair")
     v.add_argument("--seed", type=int, default=1)
-    v.add_argument("--jobs", type=int, default=os.cpu_count())
+    v.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")
     v.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
     v.add_argument("--build", default="build/validate", help="its own cache and failed decks")
     v.add_argument("--report", default="", help="write every check to this file")

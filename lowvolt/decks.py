@@ -202,6 +202,11 @@ def coarse_loads(deck: Deck, values: dict[str, float]) -> dict[int, float]:
     for k in deck.meta["loads"]:
         # The input ramp needs no cap: its corners are breakpoints and it is linear between.
         fastest = min(values[f"s{n}_{k}"] for n, _ in deck.meta["edges"])
+        if not fastest > 0:
+            # An edge faster than one step can come back out of order (ngspice interpolates
+            # the crossings inside one step): no measurement, only a finer step.
+            out[k] = deck.meta["tmax"][k] / 10
+            continue
         need = fastest / STEPS_PER_EDGE
         if deck.meta["tmax"][k] > need * 1.05:
             out[k] = need / 1.2

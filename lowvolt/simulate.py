@@ -32,6 +32,11 @@ class SimulationError(RuntimeError):
         super().__init__(f"ngspice run failed for deck {deck}{where}: {why}")
 
 
+def cores() -> int:
+    """Cores this process may run on (taskset and cgroups included), not the machine's."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
 @dataclass
 class Result:
     values: dict[str, float]
@@ -197,7 +202,7 @@ def run_all(jobs: Iterable, work: Callable, jobs_n: int | None = None, progress:
     deck, so that one bad deck does not hide the others.
     """
     jobs = list(jobs)
-    n = jobs_n or os.cpu_count() or 1
+    n = jobs_n or cores()
     prog = Progress(len(jobs)) if progress else None
     results: list = [None] * len(jobs)
     errors: list[Exception] = []

@@ -34,7 +34,7 @@ def lowvolt(*args, env=None, check=True):
 def sample(tmp_path_factory):
     """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner."""
     out = tmp_path_factory.mktemp("sample")
-    jobs = os.cpu_count() or 2
+    jobs = len(os.sched_getaffinity(0))
     merged = []
     for cells, flavour, corner in SAMPLE:
         lowvolt("characterize", "--cells", cells, "--flavours", flavour, "--corners", corner,
