@@ -161,8 +161,10 @@ _MEASURE_NOISE = re.compile(r'Error: +measure|no such (?:vector|variable)|RHS "[
 
 
 def _diagnose(out: str) -> str:
-    for pat in (r"timestep too small", r"singular matrix", r"gmin stepping failed",
-                r"source stepping failed", r"unknown (?:subckt|model|parameter)[^\n]*",
+    # "singular matrix" and "gmin stepping failed" are warnings on the way to an operating
+    # point that ngspice then finds; a real failure ends in one of these instead.
+    for pat in (r"timestep too small", r"source stepping failed",
+                r"unknown (?:subckt|model|parameter)[^\n]*",
                 r"Error on line[^\n]*\n[^\n]*\n[^\n]*", r"Simulation interrupted[^\n]*",
                 r"simulation\(s\) aborted"):
         m = re.search(pat, out, re.I)
