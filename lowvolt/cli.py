@@ -13,6 +13,14 @@ def _list(text: str) -> list[str]:
     return [x for x in (t.strip() for t in text.split(",")) if x]
 
 
+def _existing(paths: list[str], what: str) -> list[Path]:
+    out = [Path(p) for p in paths]
+    missing = [str(p) for p in out if not p.exists()]
+    if missing:
+        raise KitError(f"{what}: no such file(s): {', '.join(missing)}")
+    return out
+
+
 def cell_lib_path(out: Path, corner_name: str, cell_full: str) -> Path:
     return out / "lib" / corner_name / f"{cell_full}.lib"
 
@@ -53,10 +61,7 @@ def cmd_characterize(a) -> int:
 
 def cmd_merge(a) -> int:
     from . import liberty
-    paths = [Path(p) for p in a.inputs]
-    missing = [str(p) for p in paths if not p.exists()]
-    if missing:
-        raise KitError(f"merge: no such file(s): {', '.join(missing)}")
+    paths = _existing(a.inputs, "merge")
     liberty.merge(paths, Path(a.output))
     print(f"merged {len(paths)} files -> {a.output}")
     return 0
@@ -75,12 +80,10 @@ def cmd_compare(a) -> int:
 
 
 def cmd_validate(a) -> int:
+    from .reference import TABLES
     from .validate import validate
     kit = find_kit()
-    paths = [Path(p) for p in a.libs]
-    missing = [str(p) for p in paths if not p.exists()]
-    if missing:
-        raise KitError(f"validate: no such file(s): {', '.join(missing)}")
+    paths = _existing(a.libs, "validate")
     checks, info = validate(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
                             netlist=a.netlist)
     failed = [c for c in checks if not c.ok]
@@ -88,7 +91,7 @@ def cmd_validate(a) -> int:
         print(c.line())
     for line in info:
         print(f"info {line}")
-    timing = [c for c in checks if c.table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    timing = [c for c in checks if c.table in TABLES]
     for kind in ("on-grid", "off-grid"):
         these = [c for c in timing if c.point.startswith(kind)]
         if these:

@@ -37,7 +37,8 @@ lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,S
 lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
 ```
 
-(`python -m lowvolt` is the same.) Defaults: all eight cells (INVx2, NAND3xp33, AOI22xp5,
+(`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
+(taskset and cgroups respected); ngspice runs with `OMP_WAIT_POLICY=passive`. Defaults: all eight cells (INVx2, NAND3xp33, AOI22xp5,
 OAI211xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8), all three flavours, the kit's three corners, the
 extracted (`pex`) netlist, all cores. Corner names are `<TT|FF|SS>_<mV>mV_<degC>C`; the kit's
 corners' voltage and temperature are read from the shipped library headers. Bad input (unknown
@@ -104,6 +105,18 @@ naming every failing arc, table, point and error. `tests/cases/faults.json` plan
 (swapped rise/fall, capacitance x1000, wrong timing_sense, a double-length stack transistor, the
 SL device models under an R cell, delays in ns under a ps unit) and `tests/test_faults.py`
 checks that each is caught on the arc and table it was planted in.
+
+## Measured (reports/nominal_vs_shipped.md)
+
+All 8 cells x R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, 3339 decks per netlist
+kind. Median |error| against the shipped tables per flavour x corner: 1.7-3.8 % with the
+extracted netlists, 5.4-7.1 % with the plain ones (which run 4.5-6.8 % fast, as expected
+without wiring parasitics). Relative errors of hundreds of per cent occur only where the
+shipped delay is within a few ps of zero (slow input, tiny load); the median error of
+cell_fall grows from 3.9 % at 5 ps input slew to 8.4 % at 320 ps while cell_rise stays near
+2 %. Pin capacitance, stated at the middle of the grid as the charge the input source
+delivers during its ramp, is 10-20 % below the shipped values (extracted). OpenSTA and Yosys
+read all 153 files (per-cell and merged) without a warning.
 
 ## Layout
 
