@@ -128,7 +128,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax * 0.7 ** refine)
         points = pwl.pulse(0.0, vdd, w.t_first, ramp, w.t_second)
         # The input rises first (the related pin starts at 0), then falls.
-        runs.append(dict(k=k, load=c * cs, pwl_values=pwl.spice(points)[4:-1], pwl=pwl.spice(points),
+        runs.append(dict(k=k, load=c * cs, pwl_values=pwl.values(points), pwl=pwl.spice(points),
                          tmax=w.tmax, tstop=w.tstop, stretch=stretch[k],
                          edges=[_edge(n, in_rise, arc, header, vdd, w)
                                 for n, in_rise in ((1, True), (2, False))]))

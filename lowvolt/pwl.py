@@ -22,8 +22,13 @@ def pulse(v0: float, v1: float, t_first: float, ramp: float, t_second: float) ->
     return [(0.0, v0), (t_first, v0), (t_first + ramp, v1), (t_second, v1), (t_second + ramp, v0)]
 
 
-def spice(points: list[tuple[float, float]]) -> str:
+def values(points: list[tuple[float, float]]) -> str:
+    """The time-value pairs as SPICE text, as `alter @source[pwl] = [ ... ]` takes them."""
     times = [t for t, _ in points]
     if any(b < a for a, b in zip(times, times[1:])):
         raise ValueError("PWL times must not decrease")
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def spice(points: list[tuple[float, float]]) -> str:
+    return f"PWL({values(points)})"
