@@ -8,8 +8,9 @@ import numpy as np
 
 from . import lef
 from .arcs import Arc, cell_arcs
-from .corners import Corner
-from .decks import Deck, arc_deck, coarse_loads, logic_deck, unsettled_loads
+from .corners import Corner, is_kit_corner, kit_corners
+from .decks import Deck, drive_resistance, arc_deck, coarse_loads, logic_deck, unsettled_loads
+from .grid import SHIPPED_NOTE, Extreme, SlewGrid, extremes, round_sig, scaled_grid
 from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_tables, input_capacitance
@@ -49,7 +50,7 @@ class CellModel:
     decks: int = 0
     ngspice_cpu: float = 0.0
     cached: int = 0
-    notes: list[str] = field(default_factory=list)
+    grid_note: str = SHIPPED_NOTE
 
 
 @dataclass
@@ -65,6 +66,18 @@ class CellPlan:
     index_2: np.ndarray
     area: float
     netlist_kind: str
+    grid_note: str = SHIPPED_NOTE
+    # output voltages (V) at DC per input vector, from ngspice (check_logic): where a ratioed
+    # or leaky output settles, which below threshold is up to ~8 % of VDD off the rail
+    levels: dict[tuple[int, ...], dict[str, float]] | None = None
+
+
+class NoSwitchError(RuntimeError):
+    """An arc whose output never crosses the library's thresholds at this corner."""
+
+    def __init__(self, cell: str, corner: str, arc: str, why: str):
+        self.cell, self.corner, self.arc = cell, corner, arc
+        super().__init__(f"{cell} at {corner}, arc {arc}: {why}: the cell does not switch at this corner")
 
 
 def check_cells(cells: list[str]) -> list[str]:
@@ -112,11 +125,40 @@ class ArcJob:
                         refine=refine, which=which)
 
 
+def final_levels(plan: CellPlan, arc: Arc) -> dict[int, float]:
+    """The DC output voltage after each input edge of the arc's deck (1: input rose, 2: fell)."""
+    if plan.levels is None:
+        raise RuntimeError(f"{plan.net.cell}: DC levels missing; run check_logic first")
+    state = dict(arc.side.state)
+    out = {}
+    for n, v in ((1, 1), (2, 0)):
+        vec = tuple({**state, arc.related_pin: v}[p] for p in plan.logic.inputs)
+        out[n] = plan.levels[vec][arc.pin]
+    return out
+
+
+def check_switches(plan: CellPlan, arc: Arc) -> None:
+    """An output whose DC level does not pass the far slew threshold has no transition to
+    measure: that is an error naming the arc, never a table of huge numbers."""
+    h, vdd = plan.header, plan.corner.vdd
+    for n, level in final_levels(plan, arc).items():
+        out_rise = (n == 1) == (arc.timing_sense == "positive_unate")
+        far = (h.slew_upper_threshold_pct_rise if out_rise else h.slew_lower_threshold_pct_fall) / 100
+        if (level < far * vdd) if out_rise else (level > far * vdd):
+            edge = "rise" if out_rise else "fall"
+            raise NoSwitchError(plan.net.cell, plan.corner.name, arc.key,
+                                f"output {arc.pin} settles at {level * 1e3:.4g} mV "
+                                f"({level / vdd:.1%} of VDD) and never crosses the {far:.0%} "
+                                f"threshold of its {edge}")
+
+
 def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     """One slew row of one arc. Loads whose output did not settle in its window are re-run
     with the window doubled; loads whose output edge was faster than the step cap allows are
     re-run with a finer cap; the others are kept. A timestep failure is retried with a finer
     cap, up to three times. Anything else is an error naming the deck."""
+    check_switches(job.plan, job.arc)
+    finals = final_levels(job.plan, job.arc)
     n = len(job.load_axis)
     stretch, tmax, refine = [0] * n, [None] * n, 0
     pending, values = list(range(n)), {}
@@ -135,10 +177,10 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             raise
         cpu += res.cpu
         cached &= res.cached
-        late = unsettled_loads(deck, res.values)
+        late = unsettled_loads(deck, res.values, finals)
         if late and max(stretch[k] for k in late) >= MAX_STRETCH:
             raise SimulationError(deck.name, None,
-                                  f"output {job.arc.pin} does not settle to its rail within "
+                                  f"output {job.arc.pin} does not settle to its DC level within "
                                   f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
                                   "switch at this corner")
         coarse = {k: t for k, t in coarse_loads(deck, res.values).items() if k not in late}
@@ -156,11 +198,50 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
 
 
+def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int | None,
+                    progress: bool = False) -> SlewGrid:
+    """index_1 for one library (flavour x corner) below the kit's supply, from its cells' own
+    transitions (see grid.py). Every arc runs at the smallest and largest load of its cell,
+    first at a slew guessed from the drive estimate, then again at the geometric middle of
+    the range that gave, so that the input slew is representative of the corner."""
+    corner = plans[0].corner
+    kit_grid = plans[0].index_1
+    kit_vdd = next(c.vdd for c in kit_corners(kit) if c.process == corner.process)
+    slew = float(np.sqrt(kit_grid[0] * kit_grid[-1])) * drive_resistance(corner.vdd) / drive_resistance(kit_vdd)
+    for _ in range(2):
+        jobs_ = [ArcJob(p, a, round_sig(slew), kit.model_card(corner.process), kit.osdi,
+                        (float(p.index_2[0]), float(p.index_2[-1])))
+                 for p in plans for a in p.arcs]
+        done = run_all(jobs_, lambda j: run_arc_job(sim, j), jobs, progress)
+        small, large = [], []
+        for job, (deck, res) in zip(jobs_, done):
+            t = edge_tables([(deck, res.values)], job.plan.header)
+            for table in ("rise_transition", "fall_transition"):
+                for k, bucket in ((0, small), (1, large)):
+                    bucket.append(Extreme(float(t[table][0, k]), job.plan.net.cell, job.arc.key,
+                                          table, job.loads[k]))
+        fastest, slowest = extremes(small, large)
+        used, slew = slew, float(np.sqrt(fastest.transition * slowest.transition))
+    return SlewGrid(scaled_grid(kit_grid, fastest.transition, slowest.transition),
+                    fastest, slowest, round_sig(used))
+
+
+def library_slews(sim: Simulator, kit: Kit, flavour: str, corner: Corner, netlist_kind: str,
+                  jobs: int | None, progress: bool = False) -> SlewGrid:
+    """The slew grid of one whole library, whichever of its cells this run characterises, so
+    that a subset run and a full run write the same grid. Pristine netlists only."""
+    plans = [plan_cell(kit, c, flavour, corner, netlist_kind) for c in CELLS]
+    run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
+    return calibrate_slews(sim, kit, plans, jobs, progress)
+
+
 def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
-    """Cross-check the switch-level truth table with one ngspice DC run."""
+    """Cross-check the switch-level truth table with one ngspice DC run, and keep the DC
+    output levels that the transients settle to."""
     deck = logic_deck(plan.logic, plan.net, plan.corner, kit.model_card(plan.corner.process), kit.osdi)
     res = sim.run(deck)
     vdd = plan.corner.vdd
+    store_levels(plan, deck, res.values)
     for k, vec in enumerate(deck.meta["vectors"]):
         for o in plan.logic.outputs:
             want = plan.logic.truth[o][vec]
@@ -169,6 +250,11 @@ def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
                 raise KitError(f"{plan.net.cell}: output {o} is {v:.4g} V in ngspice for inputs "
                                f"{dict(zip(plan.logic.inputs, vec))}, switch-level says {want} "
                                f"(deck {deck.name})")
+
+
+def store_levels(plan: CellPlan, deck: Deck, values: dict[str, float]) -> None:
+    plan.levels = {tuple(vec): {o: values[f"r{k}_{o}"] for o in plan.logic.outputs}
+                   for k, vec in enumerate(deck.meta["vectors"])}
 
 
 def cap_reference(index_1, index_2) -> tuple[int, int]:
@@ -200,6 +286,13 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                        (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
              for k in corners for f in flavours for c in check_cells(cells)]
     run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
+    for f in flavours:
+        for k in corners:
+            if not is_kit_corner(kit, k):
+                grid = library_slews(sim, kit, f, k, netlist_kind, jobs, progress)
+                for p in plans:
+                    if (p.flavour, p.corner) == (f, k):
+                        p.index_1, p.grid_note = np.array(grid.index_1), grid.note
     work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
             for p in plans for a in p.arcs for s in p.index_1]
     done = run_all(work, lambda j: run_arc_job(sim, j), jobs, progress)
@@ -243,5 +336,5 @@ def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel
         inputs=plan.logic.inputs, outputs=plan.logic.outputs,
         functions={o: function_string(plan.logic, o) for o in plan.logic.outputs},
         index_1=plan.index_1, index_2=plan.index_2, capacitance=capacitance, timing=out_groups,
-        netlist_kind=plan.netlist_kind, decks=len(runs),
+        netlist_kind=plan.netlist_kind, decks=len(runs), grid_note=plan.grid_note,
         ngspice_cpu=sum(r.cpu for _, _, r in runs), cached=sum(r.cached for _, _, r in runs))

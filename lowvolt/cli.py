@@ -149,9 +149,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"lowvolt: error: {e}", file=sys.stderr)
         return 2
     except Exception as e:  # noqa: BLE001 - every failure ends in a named, non-zero exit
+        from .characterize import NoSwitchError
         from .liberty import LibertyError
         from .simulate import SimulationError
-        if isinstance(e, (SimulationError, LibertyError)):
+        if isinstance(e, (SimulationError, LibertyError, NoSwitchError)):
             print(f"lowvolt: error: {e}", file=sys.stderr)
             return 3
         raise

@@ -50,12 +50,31 @@ def kit_corners(kit: Kit, flavour: str = "R") -> list[Corner]:
     return out
 
 
+# Supplies the kit lacks, at each process corner's own temperature: two reduced supplies and
+# one below every flavour's constant-current threshold (SLVT's is the lowest, ~155-180 mV).
+LOW_SUPPLIES = (0.5, 0.35, 0.15)
+
+
+def low_corners(kit: Kit) -> list[Corner]:
+    return [Corner(c.process, v, c.temperature) for c in kit_corners(kit) for v in LOW_SUPPLIES]
+
+
+def all_corners(kit: Kit) -> list[Corner]:
+    """Per process: the kit's supply, then the reduced ones, highest first."""
+    return sorted(kit_corners(kit) + low_corners(kit),
+                  key=lambda c: (PROCESSES.index(c.process), -c.vdd))
+
+
+def is_kit_corner(kit: Kit, corner: Corner) -> bool:
+    return corner in kit_corners(kit)
+
+
 def resolve(kit: Kit, name: str) -> Corner:
-    """A corner the kit ships; other supplies are refused until low-supply corners exist."""
+    """A corner the kit ships or one of its low-supply companions; others are refused."""
     corner = parse_corner(name)
-    kits = {c.name: c for c in kit_corners(kit)}
-    if corner.name not in kits:
-        same = [c.name for c in kits.values() if c.process == corner.process]
-        raise KitError(f"unknown corner {name!r}: the kit's {corner.process} corner is {same[0]}; "
-                       f"known corners: {', '.join(kits)}")
-    return kits[corner.name]
+    known = {c.name: c for c in all_corners(kit)}
+    if corner.name not in known:
+        same = [c.name for c in known.values() if c.process == corner.process]
+        raise KitError(f"unknown corner {name!r}: the {corner.process} corners are "
+                       f"{', '.join(same)}; known corners: {', '.join(known)}")
+    return known[corner.name]

@@ -31,7 +31,7 @@ class Deck:
     meta: dict = field(default_factory=dict, compare=False, hash=False)
 
 
-def _drive_resistance(vdd: float) -> float:
+def drive_resistance(vdd: float) -> float:
     """A pessimistic effective drive resistance (ohm) of the weakest cell at this supply.
 
     About 6 kohm at 0.7 V for an xp33 stack; it rises as 1/V above threshold and
@@ -45,13 +45,20 @@ def _drive_resistance(vdd: float) -> float:
 
 
 def abstol(vdd: float) -> float:
-    """Newton's absolute current tolerance, scaled to the weakest cell's drive current.
+    """Newton's absolute current tolerance, scaled to the weakest cell's drive current, with
+    a floor.
 
     ngspice's 1e-12 A made the extracted FAx1 fail with "timestep too small" near t=0 and ran
-    5x slower; a millionth of the drive current (about 1e-10 A at 0.7 V, 1e-14 A at 0.15 V)
-    changed delays by under 0.1 % where both ran.
+    5x slower; a millionth of the drive current (about 1e-10 A at 0.7 V) changed delays by
+    under 0.1 % where both ran. At 150 mV that rule gives 2e-14 A, below what Newton can
+    resolve in the extracted FAx1 at SS/100 C: ~30 iterations a step and over 900 s for one
+    transient. With 1e-12 A it took 2 iterations a step, and delay and transition moved by
+    under 0.1 % against 1e-13 A (FAx1 CI->SN, SS_150mV_100C).
     """
-    return vdd / _drive_resistance(vdd) * 1e-6
+    return max(vdd / drive_resistance(vdd) * 1e-6, ABSTOL_FLOOR)
+
+
+ABSTOL_FLOOR = 1e-12
 
 
 @dataclass(frozen=True)
@@ -76,7 +83,7 @@ def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
     The settle time is pessimistic (it re-runs doubled if the output has not reached its
     rail); the step cap is optimistic (it re-runs finer if an output edge was faster).
     """
-    r = _drive_resistance(vdd)
+    r = drive_resistance(vdd)
     tau = r * (load_f + 2.0) * 1e-15      # load plus a guess at the cell's own output load
     settle = (2.0 * ramp + 6.0 * tau) * 2 ** stretch
     t_first = 0.05 * ramp + 0.5 * tau
@@ -182,14 +189,15 @@ def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: P
                 expect=expect, meta=dict(vectors=vectors))
 
 
-def unsettled_loads(deck: Deck, values: dict[str, float]) -> list[int]:
-    """Loads whose output had not reached its rail before the next edge or the end."""
+def unsettled_loads(deck: Deck, values: dict[str, float], finals: dict[int, float]) -> list[int]:
+    """Loads whose output had not come within 2 % of VDD of its DC level (finals, per edge)
+    before the next edge or the end. Below threshold that level is off the rail."""
     vdd = deck.meta["vdd"]
     bad = []
     for k in deck.meta["loads"]:
-        for n, out_rise in deck.meta["edges"]:
+        for n, _ in deck.meta["edges"]:
             v = values[f"v{n}_{k}"]
-            if not math.isfinite(v) or abs(v - (vdd if out_rise else 0.0)) > 0.02 * vdd:
+            if not math.isfinite(v) or abs(v - finals[n]) > 0.02 * vdd:
                 bad.append(k)
                 break
     return bad

@@ -47,8 +47,7 @@ def _cell_context(m: CellModel) -> dict:
     tmpl = template_name(m.index_1, m.index_2)
     return dict(
         name=m.name, area=m.area, index_1=m.index_1, index_2=m.index_2,
-        note=f"characterised by lowvolt from the kit's {m.netlist_kind} netlist, "
-             f"{m.corner.name}; grid: the shipped cell's own index_1/index_2",
+        note=f"characterised by lowvolt from the kit's {m.netlist_kind} netlist, {m.corner.name}",
         input_pins=[dict(name=p, capacitance=m.capacitance[p][0],
                          rise_capacitance=m.capacitance[p][1], fall_capacitance=m.capacitance[p][2],
                          max_transition=float(m.index_1[-1]))
@@ -60,6 +59,13 @@ def _cell_context(m: CellModel) -> dict:
                                        tables=[(k, t.tables[k]) for k in TABLES])
                                   for t in m.timing if t.pin == o])
                      for o in m.outputs])
+
+
+def grid_note(models: list[CellModel]) -> str:
+    notes = {m.grid_note for m in models}
+    if len(notes) != 1:
+        raise LibertyError(f"cells {', '.join(m.name for m in models)} were gridded differently")
+    return notes.pop().replace('"', "'")
 
 
 def render(models: list[CellModel], name: str, header: Header, corner: Corner,
@@ -85,7 +91,8 @@ def write(path: Path, models: list[CellModel], header: Header, corner: Corner,
           name: str | None = None, comment: str = "") -> Path:
     kinds = sorted({m.netlist_kind for m in models})
     write_atomic(path, render(models, name or path.stem, header, corner,
-                              comment or f"lowvolt_datasheet; netlist={'+'.join(kinds)}"))
+                              comment or f"lowvolt_datasheet; netlist={'+'.join(kinds)}; "
+                                         f"grid: {grid_note(models)}"))
     return path
 
 
@@ -144,6 +151,7 @@ def read(path: Path) -> Library:
     if corner.name != m.group(0):
         raise LibertyError(f"{path}: library name says {m.group(0)}, nom_voltage/nom_temperature say {corner.name}")
     netlist_m = re.search(r"netlist=(\w+)", _str(lib["comment"]) or "")
+    grid_m = re.search(r"grid: (.*)$", _str(lib["comment"]) or "")
     cells = []
     for c in lib.get_groups("cell"):
         cname = str(c.args[0]).strip('"')
@@ -175,7 +183,8 @@ def read(path: Path) -> Library:
             cell=cname.split("_ASAP7")[0], flavour=_flavour_of(cname), corner=corner, name=cname,
             area=float(c["area"]), inputs=tuple(inputs), outputs=tuple(outputs), functions=funcs,
             index_1=index_1, index_2=index_2, capacitance=caps, timing=timing,
-            netlist_kind=netlist_m.group(1) if netlist_m else "?"))
+            netlist_kind=netlist_m.group(1) if netlist_m else "?",
+            grid_note=grid_m.group(1) if grid_m else "?"))
     return Library(name, header, corner, cells)
 
 
@@ -205,4 +214,5 @@ def merge(paths: list[Path], out: Path) -> Path:
     if len(kinds) != 1:
         raise LibertyError(f"merge: files mix netlist kinds {sorted(kinds)}")
     return write(out, cells, first.header, first.corner, name=out.stem,
-                 comment=f"lowvolt_datasheet; netlist={kinds.pop()}; merged from {len(paths)} per-cell libraries")
+                 comment=f"lowvolt_datasheet; netlist={kinds.pop()}; merged from {len(paths)} "
+                         f"per-cell libraries; grid: {grid_note(cells)}")

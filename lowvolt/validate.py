@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .characterize import ArcJob, CellModel, TimingGroup, cap_reference, plan_cell, run_arc_job
+from .characterize import (ArcJob, CellModel, TimingGroup, cap_reference, plan_cell, run_arc_job,
+                           store_levels)
 from .compare import compare_cells, when_key
 from .corners import Corner, kit_corners
 from .decks import logic_deck
@@ -122,10 +123,12 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 3, seed: in
                                    and a.side == s)
                         job = ArcJob(plan, arc, slew, kit.model_card(corner.process), kit.osdi, loads)
                         work.append((lib.name, cell.name, rp, out, s, kind, slew, loads, job))
-    sense_runs = run_all(list(plans.values()), lambda p: sim.run(
-        logic_deck(p[2].logic, p[2].net, p[2].corner, kit.model_card(p[2].corner.process), kit.osdi)),
-        jobs, progress=False)
-    for (lib, cell, plan), res in zip(plans.values(), sense_runs):
+    def dc(p):
+        deck = logic_deck(p[2].logic, p[2].net, p[2].corner, kit.model_card(p[2].corner.process), kit.osdi)
+        return deck, sim.run(deck)
+    sense_runs = run_all(list(plans.values()), dc, jobs, progress=False)
+    for (lib, cell, plan), (deck, res) in zip(plans.values(), sense_runs):
+        store_levels(plan, deck, res.values)
         checks += _sense_checks(lib, cell, plan, res.values)
     done = run_all([w[-1] for w in work], lambda j: run_arc_job(sim, j), jobs, progress)
     direct: dict = {}
