@@ -17,7 +17,7 @@ from .netlist import CellNetlist, cell_transistors, load_cell
 from .reference import TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 
-CELLS = ("INVx2", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
+CELLS = ("INVx2", "NAND2xp5", "NOR2xp33", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
 MAX_STRETCH = 6   # window doublings before an unsettled output is an error
 
 

@@ -1,4 +1,4 @@
-"""Command line: lowvolt characterize | merge | compare."""
+"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views."""
 from __future__ import annotations
 
 import argparse
@@ -103,6 +103,83 @@ def cmd_validate(a) -> int:
     return 1 if failed else 0
 
 
+def cmd_verilog(a) -> int:
+    from .verilog import write_models
+    written = write_models(_existing(a.libs, "verilog"), Path(a.out))
+    print(f"wrote {len(written)} cell models to {a.out}")
+    return 0
+
+
+def cmd_map(a) -> int:
+    from .synth import map_design
+    libs = _existing(a.lib, "map")
+    counts = map_design(libs, _existing([a.design], "map")[0], a.top, Path(a.out),
+                        _list(a.full_adders))
+    print(f"mapped {a.top} -> {a.out}: " + ", ".join(f"{n} x{k}" for n, k in sorted(counts.items())))
+    return 0
+
+
+def cmd_sdf(a) -> int:
+    from .sdf import check_sdf, write_sdf
+    libs = _existing(a.lib, "sdf")
+    netlist = _existing([a.netlist], "sdf")[0]
+    write_sdf(libs, netlist, a.top, Path(a.out), Path(a.sdc) if a.sdc else None)
+    ann = check_sdf(libs, netlist, a.top, Path(a.out))
+    print(f"wrote {a.out}: OpenSTA annotates {ann.annotated} of {ann.total} cell arcs")
+    return 0 if ann.annotated == ann.total else 1
+
+
+def cmd_path(a) -> int:
+    from .files import write_atomic
+    from .path import GOAL, TOLERANCE, compare_path, report
+    from .playback import RESOLUTION_PS, play
+    from .verilog import write_models
+    kit = find_kit()
+    rows, bad = [], []
+    for lib in _existing(a.libs, "path"):
+        work = Path(a.out) / lib.stem
+        spec, sta, these = compare_path(kit, lib, work, Path(a.build), a.netlist or None)
+        rows += these
+        for r in these:
+            flag = "ok" if abs(r.error) <= GOAL else ("over goal" if abs(r.error) <= TOLERANCE else "FAIL")
+            print(f"{r.corner} {r.flavour} {r.netlist_kind} out {'rise' if r.out_rise else 'fall'}: "
+                  f"OpenSTA {r.sta:.2f} ps, ngspice {r.spice:.2f} ps, {100 * r.error:+.2f} % {flag}")
+            if abs(r.error) > TOLERANCE:
+                bad.append(r)
+        if a.icarus:
+            edges = play(spec, sta, write_models([lib], work / "models"), work)
+            worst = max(abs(e.mismatch) for e in edges)
+            print(f"{spec.corner.name} {spec.flavour} Icarus: {len(edges)} edges, worst "
+                  f"|Icarus - OpenSTA| {worst * 1000:.2f} fs")
+            if worst > RESOLUTION_PS:
+                bad.append(spec)
+    if a.report:
+        write_atomic(Path(a.report), report(rows, "Four-cell path: OpenSTA on our Liberty vs ngspice"))
+        print(f"wrote {a.report}")
+    return 1 if bad else 0
+
+
+def cmd_views(a) -> int:
+    """Every merged library in --lib-dir: cell models, the design mapped, its SDF checked."""
+    from .sdf import check_sdf, write_sdf
+    from .synth import map_design
+    from .verilog import write_models
+    libs = sorted(Path(a.lib_dir).glob("lowvolt_asap7_*.lib"))
+    if not libs:
+        raise KitError(f"views: no merged lowvolt_asap7_*.lib in {a.lib_dir}")
+    failed = 0
+    for lib in libs:
+        out = Path(a.out) / lib.stem
+        write_models([lib], out / "models")
+        counts = map_design([lib], Path(a.design), a.top, out / f"{a.top}.v", _list(a.full_adders))
+        write_sdf([lib], out / f"{a.top}.v", a.top, out / f"{a.top}.sdf")
+        ann = check_sdf([lib], out / f"{a.top}.v", a.top, out / f"{a.top}.sdf")
+        failed += ann.annotated != ann.total
+        print(f"{lib.stem}: {sum(counts.values())} cells ({', '.join(f'{n.split(chr(95))[0]} x{k}' for n, k in sorted(counts.items()))}); "
+              f"SDF annotates {ann.annotated}/{ann.total} cell arcs -> {out}")
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="lowvolt", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -142,6 +219,46 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--show", type=int, default=40, help="failed checks to print")
     v.set_defaults(fn=cmd_validate)
 
+    vm = sub.add_parser("verilog", help="Verilog cell models with specify blocks from Liberty")
+    vm.add_argument("libs", nargs="+")
+    vm.add_argument("--out", default="build/verilog")
+    vm.set_defaults(fn=cmd_verilog)
+
+    mp = sub.add_parser("map", help="map a design onto Liberty with Yosys (abc -liberty)")
+    mp.add_argument("--lib", action="append", required=True, help="Liberty file; repeat")
+    mp.add_argument("--design", default="tests/cases/adder_cmp.v")
+    mp.add_argument("--top", default="adder_cmp")
+    mp.add_argument("--full-adders", default="adder4",
+                    help="comma list of modules whose adders become FAx1 (extract_fa); '' for none")
+    mp.add_argument("--out", required=True, help="mapped Verilog netlist")
+    mp.set_defaults(fn=cmd_map)
+
+    sd = sub.add_parser("sdf", help="SDF of a mapped netlist from OpenSTA, checked by read_sdf")
+    sd.add_argument("--lib", action="append", required=True, help="Liberty file; repeat")
+    sd.add_argument("--netlist", required=True)
+    sd.add_argument("--top", default="adder_cmp")
+    sd.add_argument("--sdc", default="")
+    sd.add_argument("--out", required=True)
+    sd.set_defaults(fn=cmd_sdf)
+
+    pa = sub.add_parser("path", help="4-cell path: OpenSTA on our Liberty vs ngspice (and Icarus)")
+    pa.add_argument("libs", nargs="+", help="merged Liberty, one per flavour x corner")
+    pa.add_argument("--netlist", choices=("pex", "cdl"), default="",
+                    help="default: the kind the Liberty was characterised from")
+    pa.add_argument("--icarus", action="store_true", help="also play the path back in Icarus")
+    pa.add_argument("--out", default="build/path")
+    pa.add_argument("--build", default="build", help="ngspice cache and failed decks")
+    pa.add_argument("--report", default="", help="e.g. reports/paths.md")
+    pa.set_defaults(fn=cmd_path)
+
+    vw = sub.add_parser("views", help="models, mapped design and SDF for every merged library")
+    vw.add_argument("--lib-dir", default="build/lib")
+    vw.add_argument("--design", default="tests/cases/adder_cmp.v")
+    vw.add_argument("--top", default="adder_cmp")
+    vw.add_argument("--full-adders", default="adder4")
+    vw.add_argument("--out", default="build/views")
+    vw.set_defaults(fn=cmd_views)
+
     a = p.parse_args(argv)
     try:
         return a.fn(a)
@@ -150,8 +267,10 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except Exception as e:  # noqa: BLE001 - every failure ends in a named, non-zero exit
         from .liberty import LibertyError
+        from .sdf import SdfError
         from .simulate import SimulationError
-        if isinstance(e, (SimulationError, LibertyError)):
+        from .tools import ToolError
+        if isinstance(e, (SimulationError, LibertyError, ToolError, SdfError)):
             print(f"lowvolt: error: {e}", file=sys.stderr)
             return 3
         raise

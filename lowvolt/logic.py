@@ -164,8 +164,10 @@ class SideState:
 
     @property
     def sdf_cond(self) -> str:
-        lits = [n if v else "~" + n for n, v in self.state]
-        return lits[0] if len(lits) == 1 else "(" + " & ".join(lits) + ")"
+        # No outer parentheses: OpenSTA 3.1.0's read_sdf fails to match a parenthesised COND
+        # whose last literal is positive, "(A2 & ~B1 & B2)", to the arc it wrote it from
+        # (Warning 191, IOPATH not found); the bare form matches every arc.
+        return " & ".join(n if v else "~" + n for n, v in self.state)
 
 
 def side_states(logic: CellLogic, related_pin: str, output: str) -> list[SideState]:
