@@ -28,9 +28,15 @@ def map_design(liberty: list[Path], design: Path, top: str, out: Path,
                full_adders: list[str] = ()) -> Counter:
     """Write the mapped netlist to `out` and return its cell counts. The FAx1 of the
     libraries' flavour is used for the extracted full adders."""
-    names = set()
-    for lib in liberty:
-        names |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", Path(lib).read_text(), re.M))
+    from .liberty import read
+    cells = [c for lib in liberty for c in read(lib).cells]
+    names = {c.name for c in cells}
+    # ABC (yosys 0.69) fails with "Could not match both phases" without a two-input gate and
+    # crashes (status B) without a buffer: say so instead.
+    if not any(len(c.inputs) == 2 and len(c.outputs) == 1 for c in cells):
+        raise tools.ToolError(f"{', '.join(map(str, liberty))}: no two-input gate for ABC")
+    if not any(len(c.inputs) == 1 and c.functions.get(c.outputs[0]) == c.inputs[0] for c in cells):
+        raise tools.ToolError(f"{', '.join(map(str, liberty))}: no buffer cell; ABC crashes without one")
     fa = sorted(n for n in names if n.startswith("FAx1_"))
     if full_adders and len(fa) != 1:
         raise tools.ToolError(f"full adders asked for, but the libraries hold FAx1 cells {fa}")

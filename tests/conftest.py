@@ -11,9 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 # The sample CI characterises afresh: the cells that exercise every kind of arc (inverting,
-# stacked, non-unate with `when`, two outputs) in one flavour, plus a second flavour.
-SAMPLE = [("INVx2,NAND3xp33,AOI22xp5,XNOR2xp5,FAx1", "R", "TT_700mV_25C"),
-          ("INVx2,NAND3xp33", "SL", "TT_700mV_25C")]
+# stacked, non-unate with `when`, two outputs) in one flavour, plus a second flavour. The
+# two-input gates and BUFx8 are there because Yosys' ABC maps nothing without a two-input
+# gate and crashes (status B) on a library without a buffer; MAJIxp5 so that the mapped test
+# design shows FAx1, MAJIxp5 and XNOR2xp5 together.
+SAMPLE = [("INVx2,BUFx8,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,XNOR2xp5,MAJIxp5,FAx1", "R", "TT_700mV_25C"),
+          ("INVx2,BUFx8,NAND2xp5,NAND3xp33", "SL", "TT_700mV_25C")]
 
 
 @pytest.fixture(scope="session")

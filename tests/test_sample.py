@@ -52,7 +52,7 @@ def test_sample_against_shipped_tables(kit, sample):
     for flavour, d in timing.groupby("flavour"):
         med = float(np.median(np.abs(d.error)))
         assert med <= 0.10, f"{flavour}: median error {med:.1%} against the shipped tables"
-    assert set(timing.cell) == {"INVx2", "NAND3xp33", "AOI22xp5", "XNOR2xp5", "FAx1"}
+    assert set(timing.cell) == set(SAMPLE[0][0].split(","))
 
 
 def _sta(script: str) -> str:
@@ -68,7 +68,7 @@ def _sta(script: str) -> str:
 def test_opensta_reads_every_liberty_without_warning(sample):
     out, merged = sample
     files = sorted((out / "lib").rglob("*.lib"))
-    assert len(files) == 5 + 2 + len(merged)
+    assert len(files) == sum(len(c.split(",")) for c, _, _ in SAMPLE) + len(merged)
     for path in files:
         log = _sta(f"read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
         bad = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
