@@ -185,7 +185,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
 
     c = sub.add_parser("characterize", help="characterise cells into per-cell Liberty files")
-    c.add_argument("--cells", default="", help="comma list; default all eight")
+    c.add_argument("--cells", default="", help="comma list; default all ten")
     c.add_argument("--flavours", default="R,L,SL")
     c.add_argument("--corners", default="", help="comma list; default the kit's TT, FF, SS")
     c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")

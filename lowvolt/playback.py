@@ -42,7 +42,7 @@ def play(spec: PathSpec, sta: StaResult, models: list[Path], work: Path) -> list
     tb = work / "path_tb.v"
     write_atomic(tb, _ENV.get_template("path_tb.v.j2").render(
         title=spec.title, top=TOP, nets=spec.nets, side_ports=spec.side_ports(),
-        sdf=icarus_sdf, gap=gap))
+        sdf=icarus_sdf.resolve(), gap=gap))
     log = tools.icarus([tb, sta.netlist, *models], f"{TOP}_tb", work, f"path {spec.corner.name}")
     if re.search(r"SDF (ERROR|WARNING)|Error", log):
         raise tools.ToolError(f"Icarus on {icarus_sdf}:\n{log[-2000:]}")

@@ -61,7 +61,7 @@ def yosys(script: str, what: str, cwd: Path | None = None) -> str:
 def icarus(sources: list[Path], top: str, workdir: Path, what: str) -> str:
     """Compile with specify blocks and SDF INTERCONNECT honoured and run; returns the simulator's output."""
     workdir.mkdir(parents=True, exist_ok=True)
-    exe = workdir / f"{top}.vvp"
-    _run([_need("iverilog"), "-gspecify", "-ginterconnect", "-s", top, "-o", str(exe), *map(str, sources)],
+    exe = workdir.resolve() / f"{top}.vvp"
+    _run([_need("iverilog"), "-gspecify", "-ginterconnect", "-s", top, "-o", str(exe), *(str(Path(s).resolve()) for s in sources)],
          f"iverilog ({what})", cwd=workdir)
     return _run([_need("vvp"), "-n", str(exe)], f"vvp ({what})", cwd=workdir)

@@ -38,7 +38,7 @@ lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
 ```
 
 (`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
-(taskset and cgroups respected); ngspice runs with `OMP_WAIT_POLICY=passive`. Defaults: all eight cells (INVx2, NAND3xp33, AOI22xp5,
+(taskset and cgroups respected); ngspice runs with `OMP_WAIT_POLICY=passive`. Defaults: all ten cells (INVx2, NAND2xp5, NOR2xp33, NAND3xp33, AOI22xp5,
 OAI211xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8), all three flavours, the kit's three corners, the
 extracted (`pex`) netlist, all cores. Corner names are `<TT|FF|SS>_<mV>mV_<degC>C`; the kit's
 corners' voltage and temperature are read from the shipped library headers. Bad input (unknown
@@ -89,6 +89,60 @@ MAJIxp5) unless the direct Newton step is skipped for gmin stepping (`noopiter`)
 check runs first and turns any such operating point into an error naming the deck. A "timestep too small" is re-run with the step cap x0.7, up to three times (a power-of-two factor kept the time points aligned and failed again);
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
+
+## Timing views: Verilog, mapping, SDF, Icarus, a path against ngspice
+
+```
+lowvolt verilog build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib --out build/verilog
+lowvolt map --lib build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib --out build/views/adder_cmp.v
+lowvolt sdf --lib build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib --netlist build/views/adder_cmp.v --out build/views/adder_cmp.sdf
+lowvolt views --lib-dir build/lib --out build/views        # all three above for every merged library
+lowvolt path build/lib/lowvolt_asap7_RVT_*.lib --icarus --report reports/paths.md
+```
+
+- `verilog.py`, `templates/cell_model.v.j2`: one model per cell, the Liberty function as an
+  `assign` and a `specify` block with one path per timing group; groups with `when` become
+  `if (...)` paths (XNOR2's `if (B) (A => Y)`, FAx1's `if (B & ~CI) (A => SN)`).
+- `synth.py`, `templates/map.ys.j2`, `yosys/fa_map.v`: Yosys `synth`, then `extract_fa` on the
+  modules named by `--full-adders` (default `adder4` of `tests/cases/adder_cmp.v`), our techmap of
+  `$fa` onto FAx1 (CON = !carry, SN = !sum, so an inverter on each), then `abc -liberty`. ABC
+  never uses multi-output cells; it fails without a two-input gate (hence NAND2xp5, NOR2xp33)
+  and crashes (status B) on a library without a buffer, which `map` refuses up front. The test
+  design maps to FAx1 x4, MAJIxp5, XNOR2xp5 x7, AOI22, OAI211, NAND2, NOR2 and inverters.
+- `sdf.py`, `tcl/write_sdf.tcl`, `tcl/check_sdf.tcl`: OpenSTA computes the delays
+  (`write_sdf -include_typ`); we write them back with each min:typ:max triple set to OpenSTA's
+  max, and the header triples given their typ. OpenSTA writes the min and max over the slews of
+  its two analyses and their mean as typ; Icarus simulates typ, so its edges would fall between
+  the two instead of on the path OpenSTA reports. `check_sdf` reads the file back with
+  `read_sdf` (any line starting `Warning` is an error) and `report_annotated_delay` must count
+  every cell arc annotated. `sdf_cond` is written without outer parentheses because OpenSTA
+  3.1.0's `read_sdf` fails to match `(A2 & ~B1 & B2)`, a COND ending in a positive literal, to
+  the very arc it wrote it from (Warning 191).
+- `path.py`, `tcl/path.tcl`, `templates/path_*.j2`: NAND3xp33 (A) -> AOI22xp5 (A1) -> XNOR2xp5
+  (A) -> INVx2, each stage driving the next plus 2 fF, side inputs at the first sensitising
+  state, input slew the middle of NAND3's slew axis. OpenSTA times it with case analysis on the
+  side inputs (which also picks the `when` groups); ngspice simulates the kit's netlists of the
+  same cells (the kind the Liberty came from, pex by default) in one deck, window and step cap
+  re-sized as for the arc decks. Bound 10 %, goal 5 %. No corner is hard-coded: the corner,
+  supply and units come from the Liberty given.
+- `playback.py`, `templates/path_tb.v.j2`: the path in Icarus 13 (`-gspecify -ginterconnect`,
+  timescale 1ps/1fs) with `$sdf_annotate`. Icarus parses COND but ignores it, leaving
+  conditional specify paths unannotated, so the SDF it is given has, per pin pair, the COND entry
+  that holds under the instance's constant side inputs as an unconditional IOPATH. Every stage
+  output's edge after the input's rise and fall must land on OpenSTA's arrival within 3 fs.
+- OpenSTA 3.1.0 segfaults on `get_property ... arrival_*` of a design not yet timed;
+  `path.tcl` runs `report_checks` first.
+
+Tests (`tests/test_views.py`, on the session sample): models hold one path per timing group and
+compile; every merged sample library maps; the R one holds FAx1 (4), MAJIxp5, XNOR2xp5; OpenSTA
+reads every SDF without a warning and annotates every cell arc; Icarus edges equal OpenSTA's
+arrivals; the path is within 10 % of ngspice. Measured figures: `reports/paths.md`.
+
+Measured (R, extracted netlists): path error +2.14/+0.26 % (output rise/fall) at TT_700mV_25C,
++3.13/+1.43 % at FF_770mV_0C, +1.69/-0.65 % at SS_630mV_100C; Icarus edges within 1.03 fs of
+OpenSTA's arrivals; no OpenSTA warning on any Liberty or SDF written. NAND2xp5 and NOR2xp33
+against the shipped tables (R, three kit corners, 2352 values): median |error| 2.79 %
+(2.0-3.8 % per cell and corner).
 
 ## Validation
 
