@@ -10,7 +10,8 @@ from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
 from .decks import Deck, drive_resistance, arc_deck, coarse_loads, logic_deck, unsettled_loads
-from .grid import SHIPPED_NOTE, Extreme, SlewGrid, extremes, round_sig, scaled_grid
+from .grid import (SHIPPED_NOTE, Extreme, SlewGrid, extremes, refine_loads, round_sig,
+                   scaled_grid, subdivisions)
 from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_tables, input_capacitance
@@ -222,8 +223,9 @@ def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int |
                                           table, job.loads[k]))
         fastest, slowest = extremes(small, large)
         used, slew = slew, float(np.sqrt(fastest.transition * slowest.transition))
-    return SlewGrid(scaled_grid(kit_grid, fastest.transition, slowest.transition),
-                    fastest, slowest, round_sig(used))
+    sub = subdivisions(corner.vdd)
+    return SlewGrid(scaled_grid(kit_grid, fastest.transition, slowest.transition, sub),
+                    fastest, slowest, round_sig(used), sub)
 
 
 def library_slews(sim: Simulator, kit: Kit, flavour: str, corner: Corner, netlist_kind: str,
@@ -293,6 +295,7 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                 for p in plans:
                     if (p.flavour, p.corner) == (f, k):
                         p.index_1, p.grid_note = np.array(grid.index_1), grid.note
+                        p.index_2 = np.array(refine_loads(p.index_2, grid.subdivide))
     work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
             for p in plans for a in p.arcs for s in p.index_1]
     done = run_all(work, lambda j: run_arc_job(sim, j), jobs, progress)

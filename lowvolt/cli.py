@@ -83,7 +83,19 @@ def cmd_validate(a) -> int:
     from .reference import TABLES
     from .validate import validate
     kit = find_kit()
-    paths = _existing(a.libs, "validate")
+    if a.corner:
+        from .corners import resolve
+        corners = [resolve(kit, c) for c in _list(a.corner)]
+        paths = [p for c in corners for p in sorted((Path(a.lib_dir) / c.name).glob("*.lib"))]
+        empty = [c.name for c in corners if not (Path(a.lib_dir) / c.name).is_dir()
+                 or not any((Path(a.lib_dir) / c.name).glob("*.lib"))]
+        if empty:
+            raise KitError(f"validate: no Liberty under {a.lib_dir} for corner(s) {', '.join(empty)}")
+        paths += _existing(a.libs, "validate")
+    else:
+        if not a.libs:
+            raise KitError("validate: name Liberty files or --corner")
+        corners, paths = [], _existing(a.libs, "validate")
     checks, info = validate(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
                             netlist=a.netlist)
     failed = [c for c in checks if not c.ok]
@@ -97,9 +109,20 @@ def cmd_validate(a) -> int:
         if these:
             print(f"worst {kind}: " + max(these, key=lambda c: abs(c.error)).line())
     print(f"validate: {len(checks)} checks, {len(failed)} failed")
+    for corner in corners:
+        these = [c for c in timing if c.point.startswith("off-grid") and f"_{corner.name}__" in c.lib]
+        if these:
+            w = max(these, key=lambda c: abs(c.error))
+            print(f"worst off-grid at {corner.name} ({len(these)} values): {w.line()}")
     if a.report:
         from .files import write_atomic
         write_atomic(Path(a.report), "\n".join(c.line() for c in checks) + "\n")
+    if a.matrix:
+        from . import liberty
+        from .accuracy import matrix, write_matrix
+        libs = {p: liberty.read(p) for p in paths}
+        command = "lowvolt validate " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["validate"] else sys.argv[1:])
+        print(f"wrote {write_matrix(Path(a.matrix), matrix(kit, checks, libs, corners, command))}")
     return 1 if failed else 0
 
 
@@ -209,7 +232,10 @@ def main(argv: list[str] | None = None) -> int:
     k.set_defaults(fn=cmd_compare)
 
     v = sub.add_parser("validate", help="play written Liberty back against direct ngspice runs")
-    v.add_argument("libs", nargs="+")
+    v.add_argument("libs", nargs="*")
+    v.add_argument("--corner", default="", help="comma list: validate every Liberty under --lib-dir/<corner>/")
+    v.add_argument("--lib-dir", default="build/lib")
+    v.add_argument("--matrix", default="", help="write the corner x flavour x table summary (markdown)")
     v.add_argument("--points", type=int, default=3, help="off-grid decks per pin pair")
     v.add_argument("--seed", type=int, default=1)
     v.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")

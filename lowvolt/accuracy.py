@@ -1,0 +1,73 @@
+"""reports/corners.md: how well each library holds, per corner x flavour x table type -- the
+error of its interpolated tables against direct ngspice runs at points the tables never saw,
+and, at the kit's corners, against the shipped tables at the same index points."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty
+from .compare import compare_cells
+from .corners import Corner, is_kit_corner
+from .files import write_atomic
+from .kit import Kit
+from .reference import TABLES
+
+
+def _pct(x: float) -> str:
+    return "-" if x is None or not np.isfinite(x) else f"{100 * x:.2f}"
+
+
+def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: list[Corner],
+           command: str) -> str:
+    """checks: validate's; libs: every library validated, by path."""
+    where = {lib.name: lib for lib in libs.values()}
+    rows = {}
+    for c in checks:
+        if c.table not in TABLES or not c.point.startswith("off-grid"):
+            continue
+        lib = where[c.lib]
+        flavour = lib.cells[0].flavour
+        rows.setdefault((lib.corner.name, flavour, c.table), []).append(c)
+    shipped = {}
+    for lib in libs.values():
+        if is_kit_corner(kit, lib.corner):
+            pts, _ = compare_cells(kit, lib, "ours")
+            for p in pts:
+                if p.table in TABLES:
+                    shipped.setdefault((lib.corner.name, p.flavour, p.table), []).append(abs(p.error))
+    lines = [
+        "# Accuracy per corner", "",
+        f"Measured by `{command}`.", "",
+        "Off-grid: each table of each written Liberty is interpolated bilinearly (as OpenSTA does) "
+        "at seeded, log-uniform (slew, load) points inside the grid that it never saw, and compared "
+        "with a direct ngspice run of the kit's pristine netlist there. Errors are relative, in %; "
+        "*worst* is the largest |error|, with its cell and arc. The bound is 5 % worst at every "
+        "corner. *vs shipped*: median |error| against the shipped tables at the same index points "
+        "(kit corners only).", "",
+        "| corner | flavour | table | points | median | worst | worst at | vs shipped |",
+        "|---|---|---|---:|---:|---:|---|---:|"]
+    order = {c.name: k for k, c in enumerate(corners)}
+    worst_all = []
+    for (corner, flavour, table), cs in sorted(rows.items(), key=lambda kv: (order.get(kv[0][0], 99), kv[0][1], TABLES.index(kv[0][2]))):
+        errs = [abs(c.error) for c in cs]
+        w = max(cs, key=lambda c: abs(c.error))
+        worst_all.append((corner, w))
+        sh = shipped.get((corner, flavour, table))
+        lines.append(f"| {corner} | {flavour} | {table} | {len(cs)} | {_pct(np.median(errs))} | "
+                     f"{_pct(abs(w.error))} | {w.cell} {w.arc}, {w.point.removeprefix('off-grid ')} | "
+                     f"{_pct(np.median(sh)) if sh else '-'} |")
+    lines += ["", "## Worst point per corner", ""]
+    per_corner = {}
+    for corner, w in worst_all:
+        if corner not in per_corner or abs(w.error) > abs(per_corner[corner].error):
+            per_corner[corner] = w
+    for corner in sorted(per_corner, key=lambda c: order.get(c, 99)):
+        lines.append(f"- {corner}: {per_corner[corner].line()}")
+    return "\n".join(lines) + "\n"
+
+
+def write_matrix(path: Path, text: str) -> Path:
+    write_atomic(path, text)
+    return path
