@@ -17,7 +17,10 @@ vt = $(patsubst R,RVT,$(patsubst L,LVT,$(patsubst SL,SLVT,$(1))))
 MERGED := $(foreach c,$(subst $(comma), ,$(CORNERS)),$(foreach f,$(subst $(comma), ,$(FLAVOURS)),$(BUILD)/lib/lowvolt_asap7_$(call vt,$(f))_$(c).lib))
 STAMP := $(BUILD)/.characterized.$(subst $(comma),-,$(CELLS)).$(subst $(comma),-,$(FLAVOURS)).$(subst $(comma),-,$(CORNERS)).$(NETLIST)
 
-.PHONY: all setup characterize merge compare test bench clean
+ALL_CELLS := INVx2,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,OAI211xp5,XNOR2xp5,MAJIxp5,FAx1,BUFx8
+ALL_CORNERS := TT_700mV_25C,TT_500mV_25C,TT_350mV_25C,TT_150mV_25C,FF_770mV_0C,FF_500mV_0C,FF_350mV_0C,FF_150mV_0C,SS_630mV_100C,SS_500mV_100C,SS_350mV_100C,SS_150mV_100C
+
+.PHONY: all setup characterize merge compare corners test bench clean
 all: merge
 
 setup: $(VENV)/.done
@@ -42,6 +45,12 @@ $(BUILD)/lib/lowvolt_asap7_%.lib: $(STAMP)
 compare: merge
 	$(PY) -m lowvolt compare --corner $(CORNERS) --flavours $(FLAVOURS) --lib-dir $(NETLIST)=$(BUILD)/lib \
 	  --out $(BUILD)/reports
+
+# Every cell, flavour and corner (36 merged libraries), then reports/corners.md.
+corners: $(VENV)/.done
+	$(MAKE) merge CELLS=$(ALL_CELLS) FLAVOURS=R,L,SL CORNERS=$(ALL_CORNERS)
+	OMP_WAIT_POLICY=passive $(PY) -m lowvolt validate --corner $(ALL_CORNERS) --lib-dir $(BUILD)/lib \
+	  --build $(BUILD)/validate --matrix reports/corners.md
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -rs

@@ -248,7 +248,9 @@ def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
         for o in plan.logic.outputs:
             want = plan.logic.truth[o][vec]
             v = res.values[f"r{k}_{o}"]
-            if abs(v - want * vdd) > 0.1 * vdd:
+            # The logic value only: how close to the rail a leaky output settles is each
+            # arc's concern (check_switches), not the function's.
+            if abs(v - want * vdd) >= 0.5 * vdd:
                 raise KitError(f"{plan.net.cell}: output {o} is {v:.4g} V in ngspice for inputs "
                                f"{dict(zip(plan.logic.inputs, vec))}, switch-level says {want} "
                                f"(deck {deck.name})")

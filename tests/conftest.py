@@ -15,8 +15,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 # two-input gates and BUFx8 are there because Yosys' ABC maps nothing without a two-input
 # gate and crashes (status B) on a library without a buffer; MAJIxp5 so that the mapped test
 # design shows FAx1, MAJIxp5 and XNOR2xp5 together.
+# TT_150mV_25C is the subthreshold corner the project exists for: its slew grid is chosen by
+# calibrating all ten cells of the library (cheap there: two loads, one slew, two passes).
 SAMPLE = [("INVx2,BUFx8,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,XNOR2xp5,MAJIxp5,FAx1", "R", "TT_700mV_25C"),
-          ("INVx2,BUFx8,NAND2xp5,NAND3xp33", "SL", "TT_700mV_25C")]
+          ("INVx2,BUFx8,NAND2xp5,NAND3xp33", "SL", "TT_700mV_25C"),
+          ("INVx2,BUFx8,NAND2xp5,NOR2xp33,NAND3xp33,XNOR2xp5,MAJIxp5,FAx1", "R", "TT_150mV_25C")]
 
 
 @pytest.fixture(scope="session")

@@ -90,7 +90,7 @@ def test_merged_library_name_is_file_stem(sample):
     for path in merged:
         lib = liberty.read(path)
         assert lib.name == path.stem
-        assert lib.corner.name == "TT_700mV_25C"
+        assert lib.name.endswith(lib.corner.name) and lib.corner.name in {c for _, _, c in SAMPLE}
 
 
 def test_warm_rerun_is_served_from_cache(sample):

@@ -1,0 +1,99 @@
+"""Low-supply corners: names, grids chosen from measurement, and the error for a cell that
+does not switch."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lowvolt.characterize import ArcJob, NoSwitchError, check_logic, plan_cell, run_arc_job
+from lowvolt.corners import Corner, all_corners, resolve
+from lowvolt.decks import unsettled_loads
+from lowvolt.grid import refine_loads, scaled_grid, subdivisions
+from lowvolt.kit import KitError
+from lowvolt.simulate import Simulator
+
+KIT_SLEWS = [5, 10, 20, 40, 80, 160, 320]
+
+
+def test_twelve_corners_per_flavour_with_their_own_names(kit):
+    corners = all_corners(kit)
+    assert len(corners) == 12
+    c = resolve(kit, "TT_150mV_25C")
+    assert (c.vdd, c.temperature) == (0.15, 25.0)
+    assert c.operating_conditions == "PVT_0P15V_25C"
+    assert c.library_name("RVT") == "lowvolt_asap7_RVT_TT_150mV_25C"
+    assert resolve(kit, "SS_350mV_100C").operating_conditions == "PVT_0P35V_100C"
+    assert resolve(kit, "FF_500mV_0C").operating_conditions == "PVT_0P5V_0C"
+
+
+def test_low_corner_at_another_temperature_is_refused(kit):
+    with pytest.raises(KitError, match="SS_350mV_100C"):
+        resolve(kit, "SS_350mV_25C")
+
+
+def test_scaled_grid_keeps_the_kit_spacing():
+    g = scaled_grid(KIT_SLEWS, 73.49, 9969)
+    assert g[0] == 73.5 and g[-1] == 9970
+    ratios = np.diff(np.log(g))
+    assert np.allclose(ratios, ratios[0], rtol=0.01)
+    assert scaled_grid(KIT_SLEWS, 5, 320) == tuple(float(x) for x in KIT_SLEWS)
+
+
+def test_subthreshold_grid_adds_midpoints_and_keeps_every_kit_load():
+    assert subdivisions(0.15) == 2 and subdivisions(0.35) == 1
+    loads = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
+    fine = refine_loads(loads, 2)
+    assert len(fine) == 13 and set(loads) <= set(fine)
+    assert fine[1] == pytest.approx(np.sqrt(1.44 * 2.88), rel=1e-3)
+    assert len(scaled_grid(KIT_SLEWS, 2e4, 1.3e6, 2)) == 13
+
+
+def test_settled_means_at_the_dc_level_not_the_rail():
+    from lowvolt.decks import Deck
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.15, loads=[0], edges=[(1, False), (2, True)]))
+    # Output low settles 7 % of VDD above ground, as SS_150mV_100C does for FAx1 SN.
+    values = {"v1_0": 0.0105, "v2_0": 0.1499}
+    assert unsettled_loads(deck, values, {1: 0.0106, 2: 0.15}) == []
+    assert unsettled_loads(deck, values, {1: 0.0, 2: 0.15}) == [0]
+
+
+def test_cell_that_does_not_switch_is_an_error_naming_the_arc(kit, tmp_path):
+    """At 130 mV and 100 C the extracted FAx1's SN settles 16 % of VDD off ground: no table."""
+    corner = Corner("SS", 0.13, 100.0)
+    sim = Simulator(tmp_path, kit.osdi)
+    plan = plan_cell(kit, "FAx1", "R", corner, "pex")
+    check_logic(sim, plan, kit)
+    arc = next(a for a in plan.arcs if a.key == "A_SN_B1CI1")
+    with pytest.raises(NoSwitchError) as e:
+        run_arc_job(sim, ArcJob(plan, arc, 1e5, kit.model_card("SS"), kit.osdi))
+    assert e.value.arc == "A_SN_B1CI1" and e.value.cell == "FAx1_ASAP7_75t_R"
+    assert "does not switch" in str(e.value) and "10% threshold" in str(e.value)
+    assert not any(Path(tmp_path).rglob("*.lib"))
+
+
+def test_subthreshold_library_in_the_sample(sample):
+    """TT_150mV_25C: own names, a slew grid from measurement spanning nanoseconds, limits that
+    hold at that supply, and every kit load kept."""
+    from lowvolt import liberty
+    from lowvolt.reference import read_cell
+    from lowvolt.kit import find_kit
+    out, merged = sample
+    path = next(p for p in merged if p.name == "lowvolt_asap7_RVT_TT_150mV_25C.lib")
+    text = path.read_text()
+    lib = liberty.read(path)
+    assert lib.corner.vdd == 0.15 and "operating_conditions (PVT_0P15V_25C)" in text
+    assert "default_operating_conditions : PVT_0P15V_25C;" in text
+    assert "voltage_map (VDD, 0.15);" in text and "vih : 0.15;" in text
+    assert "index_1 chosen by lowvolt from measurement" in text
+    kit = find_kit()
+    for cell in lib.cells:
+        # The kit's slews end at 320 ps; at 150 mV the fastest output edge is nanoseconds.
+        assert cell.index_1[0] > 1000 and len(cell.index_1) == 13
+        assert set(read_cell(kit, cell.cell, "R", "TT").index_2) <= set(cell.index_2)
+        for g in cell.timing:
+            for t in g.tables.values():
+                assert np.all(np.isfinite(t))
+            # The slowest transition of the library lies inside its slew grid.
+            assert g.tables["rise_transition"].max() <= cell.index_1[-1] * 1.0001
+    assert f"default_max_transition : {lib.cells[0].index_1[-1]:.6g};" in text
+    assert f"max_transition : {lib.cells[0].index_1[-1]:.6g};" in text

@@ -35,6 +35,7 @@ lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
                 --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
 lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
+lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--matrix reports/corners.md]
 ```
 
 (`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
@@ -143,6 +144,34 @@ Measured (R, extracted netlists): path error +2.14/+0.26 % (output rise/fall) at
 OpenSTA's arrivals; no OpenSTA warning on any Liberty or SDF written. NAND2xp5 and NOR2xp33
 against the shipped tables (R, three kit corners, 2352 values): median |error| 2.79 %
 (2.0-3.8 % per cell and corner).
+
+## Low-supply corners
+
+Besides the kit's three corners, each process corner gets three supplies the kit lacks at its
+own temperature: `TT_500mV_25C`, `TT_350mV_25C`, `TT_150mV_25C`, `FF_500mV_0C` ...
+`SS_150mV_100C` -- 12 corners per flavour, each library with its own name
+(`lowvolt_asap7_RVT_TT_150mV_25C`), `nom_voltage`, `voltage_map`, `operating_conditions`
+(`PVT_0P15V_25C`), input/output voltage levels and limits. Thresholds and units stay the kit's.
+
+Grids (`grid.py`): at the kit's corners every cell keeps the shipped cell's own grids. Below
+them the slew axis is chosen per library (flavour x corner) from measurement: every arc of all
+ten cells runs at the smallest and the largest load of its cell, first at an input slew guessed
+from a drive estimate, then at the geometric middle of the transitions that gave; index_1 then
+spans the fastest output transition at a smallest load to the slowest at a largest, with the
+kit's 7 points and log spacing, so a subset run writes the same grid as a full one. At 150 mV
+(below every flavour's threshold) a log midpoint is added between each pair of points on both
+axes (13 x 13), because the delay bends harder there (measured: 7.6 % interpolation error with
+7 slews, 17 % with 7 loads, see `grid.py`); every kit load is kept. The Liberty `comment`
+says which cell, arc and load set each end of the grid. `max_transition`, `max_capacitance` and
+`default_max_transition` are the grid's ends.
+
+Below threshold an output settles where its on-network out-pulls the off-network's leakage,
+up to 7 % of VDD off the rail (FAx1 SN at SS_150mV_100C): the transient's "settled" test is
+against the DC level of the final input vector (from the logic check), not the rail. An arc
+whose DC level does not pass its far slew threshold is an error naming the cell and arc
+("does not switch at this corner"): measured at SS and 140 mV and below for FAx1. Newton's
+`abstol` has a floor of 1e-12 A (see `decks.abstol`): below it the extracted FAx1 took 30
+iterations a step at SS_150mV_100C.
 
 ## Validation
 
