@@ -1,4 +1,4 @@
-"""Command line: lowvolt characterize | merge | compare."""
+"""Command line: lowvolt characterize | merge | compare | validate | fit."""
 from __future__ import annotations
 
 import argparse
@@ -103,6 +103,38 @@ def cmd_validate(a) -> int:
     return 1 if failed else 0
 
 
+def cmd_fit(a) -> int:
+    from .characterize import check_cells, CELLS
+    from .corners import parse_corner
+    from .fitrun import (default_corners, devicefit_report, run_fits, run_scaling,
+                         write_fit_files)
+    kit = find_kit()
+    out, reports = Path(a.out), Path(a.reports)
+    # Any supply: the fit needs only process, supply and temperature from the name.
+    corners = [parse_corner(c) for c in _list(a.corners)] if a.corners else default_corners()
+    flavours = _list(a.flavours)
+    for f in flavours:
+        if f not in FLAVOURS:
+            raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
+    run = run_fits(kit, corners, out, flavours, a.jobs)
+    files = write_fit_files(run, out)
+    rep = devicefit_report(run, reports / "devicefit.md", reports / "devicefit")
+    bad = [cf for cf in run.corner_fits if cf.hold_worst > 0.05]
+    for cf in run.corner_fits:
+        print(f"{cf.corner} {cf.flavour} {cf.kind}mos: VT0={cf.fit.VT0:.4f} V "
+              f"S={cf.fit.S * 1e3:.2f} mV/dec fit worst {cf.fit_worst:.2%}, "
+              f"held-out worst {cf.hold_worst:.2%}" + ("  > 5 %" if cf.hold_worst > 0.05 else ""))
+    print(f"wrote {len(files)} fit files under {out / 'fit'} and {rep}; "
+          f"{len(bad)} of {len(run.corner_fits)} fits exceed 5 % held out (causes in the report)")
+    if a.lib_dir:
+        cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
+        rows, missing = run_scaling(kit, run, corners, Path(a.lib_dir), cells, flavours,
+                                    reports / "scaling.md")
+        print(f"scaling: {len(rows)} rows compared, {len(missing)} libraries missing -> "
+              f"{reports / 'scaling.md'}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="lowvolt", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -141,6 +173,18 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--report", default="", help="write every check to this file")
     v.add_argument("--show", type=int, default=40, help="failed checks to print")
     v.set_defaults(fn=cmd_validate)
+
+    f = sub.add_parser("fit", help="fit Eq. (1) to device sweeps; predict supply scaling")
+    f.add_argument("--corners", default="", help="comma list, any supply; default the kit's "
+                   "three and each process at 500, 350, 150 mV")
+    f.add_argument("--flavours", default="R,L,SL")
+    f.add_argument("--out", default="build", help="fit files go to OUT/fit/, cache to OUT/cache/")
+    f.add_argument("--reports", default="reports", help="devicefit.md (and scaling.md) go here")
+    f.add_argument("--lib-dir", default="", help="DIR holding <corner>/<CELL>_ASAP7_75t_<F>.lib: "
+                   "compare the scaling prediction with these tables")
+    f.add_argument("--cells", default="", help="cells for the scaling comparison; default all eight")
+    f.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs (default 3)")
+    f.set_defaults(fn=cmd_fit)
 
     a = p.parse_args(argv)
     try:

@@ -63,6 +63,10 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
 | `compare.py` | every written value against the shipped one at the same index point |
 | `validate.py` | any Liberty played back against direct ngspice runs of the pristine netlists |
+| `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
+| `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
+| `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
+| `scaling.py` | supply-scaling prediction of cell delay, against Liberty |
 
 Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
 thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
@@ -89,6 +93,42 @@ MAJIxp5) unless the direct Newton step is skipped for gmin stepping (`noopiter`)
 check runs first and turns any such operating point into an error naming the deck. A "timestep too small" is re-run with the step cap x0.7, up to three times (a power-of-two factor kept the time points aligned and failed again);
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
+
+## Device fit and supply scaling: `lowvolt fit`
+
+```
+lowvolt fit [--corners TT_700mV_25C,TT_350mV_25C,...] [--flavours R,L,SL] [--out build] \
+            [--reports reports] [--lib-dir DIR --cells INVx2,...] [--jobs 3]
+```
+
+Fits Eq. (1) of the first reference paper (subthreshold drain current with the body term) to
+ngspice DC sweeps of single kit devices (`templates/device_dc.sp.j2`: VGS 0-0.6 V in 10 mV
+steps, 26 VDS values 10-770 mV, VBS 0 to -0.7 V, nfin=1 and the cells' own nfin, l=20n, at the
+corner's temperature). Any supply corner name is accepted (the fit needs only process, supply,
+temperature); the default is the kit's three corners plus each process at 500, 350 and 150 mV.
+One parameter set per supply corner x flavour x device over the bias that corner's cells see
+(VDS <= VDD, VGS <= min(VDD, VT0 - 50 mV), VBS down to -VDD), written to
+`OUT/fit/<corner>_<F>_<n|p>.json` (SI units; Eq. (1) can be evaluated from the file alone),
+plus one fit per process over VDS up to 0.7 V. I0 = 352.5 nA per fin (100 nA x Weff/L); VT0 is
+the constant-current threshold at VDS = VDD, read from the sweep. The current is BSIM-CMG's
+own `ids`: ngspice's i(vd) carries ~1e-13 A of rounding noise. Held-out points (odd VGS steps,
+VDS values outside the fit set) are checked against 5 %. Report: `reports/devicefit.md`.
+
+Measured: 62 of 72 supply-corner fits are within 5 % on held-out points; the ten beyond are
+pmos, worst 8.9 % (FF_770mV R), caused by DIBL (45-66 mV/V for pmos; Eq. (1) has no VDS term
+in the exponent) and by the slope leaving the exponential just below VT0 - 50 mV. S is 55-56
+mV/dec at FF (0 C), 60.5-62 at TT (25 C), 76-81 at SS (100 C). The body terminal has no
+effect on `ids` in these cards (under 1e-5 relative over VBS 0 to -0.7 V), so gamma = alpha = 0.
+`ids` scales exactly with nfin.
+
+With `--lib-dir DIR` (layout `DIR/<corner>/<CELL>_ASAP7_75t_<F>.lib`) it also predicts each
+cell's cell_rise/cell_fall at every lower-supply corner from the kit corner of the same
+process and writes `reports/scaling.md` (median and worst error per cell x flavour x corner x
+table; libraries not found are listed). The form, in `lowvolt/scaling.py`: a step input, the
+cell's own series stack (depth from the .cdl) discharging C from V to V/2 less the opposing off
+current, r(V) = t(V)/t(V_nom); the intrinsic part of the nominal table scales by r(V), the part
+the input slew adds does not. The low-supply libraries do not exist on this branch: the
+comparison has been run only at the nominal supply against itself (error 0, a plumbing check).
 
 ## Validation
 
