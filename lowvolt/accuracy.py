@@ -3,6 +3,7 @@ error of its interpolated tables against direct ngspice runs at points the table
 and, at the kit's corners, against the shipped tables at the same index points."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,10 @@ from .reference import TABLES
 
 def _pct(x: float) -> str:
     return "-" if x is None or not np.isfinite(x) else f"{100 * x:.2f}"
+
+
+def _slew(point: str) -> float:
+    return float(re.search(r"slew ([0-9.eE+-]+)", point).group(1))
 
 
 def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: list[Corner],
@@ -45,9 +50,11 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
         "with a direct ngspice run of the kit's pristine netlist there. Errors are relative, in %; "
         "*worst* is the largest |error|, with its cell and arc. The bound is 5 % worst at every "
         "corner. *vs shipped*: median |error| against the shipped tables at the same index points "
-        "(kit corners only).", "",
-        "| corner | flavour | table | points | median | worst | worst at | vs shipped |",
-        "|---|---|---|---:|---:|---:|---|---:|"]
+        "(kit corners only). *abs/slew*: the worst absolute error as a share of the point's input "
+        "slew -- the scale on which a delay near zero (a slow input, a small load: the output "
+        "switches before the input's 50 % point) is judged, where a relative error has none.", "",
+        "| corner | flavour | table | points | median | worst | worst at | abs/slew | vs shipped |",
+        "|---|---|---|---:|---:|---:|---|---:|---:|"]
     order = {c.name: k for k, c in enumerate(corners)}
     worst_all = []
     for (corner, flavour, table), cs in sorted(rows.items(), key=lambda kv: (order.get(kv[0][0], 99), kv[0][1], TABLES.index(kv[0][2]))):
@@ -55,9 +62,14 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
         w = max(cs, key=lambda c: abs(c.error))
         worst_all.append((corner, w))
         sh = shipped.get((corner, flavour, table))
+        per_slew = max(abs(c.ours - c.direct) / _slew(c.point) for c in cs)
         lines.append(f"| {corner} | {flavour} | {table} | {len(cs)} | {_pct(np.median(errs))} | "
                      f"{_pct(abs(w.error))} | {w.cell} {w.arc}, {w.point.removeprefix('off-grid ')} | "
-                     f"{_pct(np.median(sh)) if sh else '-'} |")
+                     f"{_pct(per_slew)} | {_pct(np.median(sh)) if sh else '-'} |")
+    failed = [c for c in checks if c.table in TABLES and c.point.startswith("off-grid") and not c.ok]
+    lines += ["", f"## Off-grid values outside 5 %: {len(failed)}", ""]
+    for c in sorted(failed, key=lambda c: -abs(c.error))[:30]:
+        lines.append(f"- {c.line()}; |direct| / slew {abs(c.direct) / _slew(c.point):.2%}")
     lines += ["", "## Worst point per corner", ""]
     per_corner = {}
     for corner, w in worst_all:

@@ -172,6 +172,16 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             if "timestep too small" in e.why.lower() and refine < 3:
                 refine += 1
                 continue
+            # A delay measured but a transition not: the edge fell inside one or two steps
+            # of a cap sized for a weaker cell (BUFx8 on 369 fF at 150 mV), so the crossing
+            # interpolation failed. That needs a finer cap, not a longer window.
+            fast = [k for k in pending
+                    if any(f"s{n}_{k}" in e.missing for n in (1, 2))
+                    and all(f"d{n}_{k}" in e.values for n in (1, 2))]
+            if e.unmeasured and fast:
+                for k in fast:
+                    tmax[k] = deck.meta["tmax"][k] / 10
+                continue
             if e.unmeasured and max(stretch) < MAX_STRETCH:
                 stretch = [s + 1 if k in pending else s for k, s in enumerate(stretch)]
                 continue

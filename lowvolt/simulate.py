@@ -28,6 +28,8 @@ class SimulationError(RuntimeError):
     def __init__(self, deck: str, kept: Path | None, why: str, unmeasured: bool = False):
         # unmeasured: ngspice ran cleanly but some output never crossed a threshold.
         self.deck, self.kept, self.why, self.unmeasured = deck, kept, why, unmeasured
+        self.values: dict[str, float] = {}   # what did come back, lower-case names
+        self.missing: list[str] = []
         where = f" (deck kept at {kept})" if kept else ""
         super().__init__(f"ngspice run failed for deck {deck}{where}: {why}")
 
@@ -132,6 +134,7 @@ class Simulator:
                         f"{len(missing)} measurement(s) missing, first {missing[0]}"
                 err = self._fail(deck, work, out, why)
                 err.unmeasured = not diag
+                err.values, err.missing = values, missing
                 raise err
             values = {m: values[m.lower()] for m in deck.expect}
             write_atomic(cached, json.dumps({"deck": deck.name, "values": values, "cpu": cpu}))
