@@ -24,8 +24,27 @@ def _slew(point: str) -> float:
     return float(re.search(r"slew ([0-9.eE+-]+)", point).group(1))
 
 
+def threshold_margins(fit_dir: Path) -> list[str]:
+    """Markdown: how far below each flavour's constant-current threshold the subthreshold
+    supply lies, per process, from the device fits (lowvolt fit) of the 150 mV corners."""
+    import json
+    rows = {}
+    for path in sorted(Path(fit_dir).glob("*_150mV_*_*.json")):
+        fit = json.loads(path.read_text())
+        rows.setdefault((fit["process"], fit["flavour"]), {})[fit["device"]] = fit["VT0"]
+    if not rows:
+        return [f"(no device fits under {fit_dir}: run `lowvolt fit`)"]
+    out = ["| process | flavour | VT0 nmos (mV) | VT0 pmos (mV) | margin below the lower (mV) |",
+           "|---|---|---:|---:|---:|"]
+    for (process, flavour), vt in sorted(rows.items()):
+        n, p = vt.get("nmos", np.nan), vt.get("pmos", np.nan)
+        out.append(f"| {process} | {flavour} | {1e3 * n:.1f} | {1e3 * p:.1f} | "
+                   f"{1e3 * (min(n, p) - 0.15):.1f} |")
+    return out
+
+
 def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: list[Corner],
-           command: str) -> str:
+           command: str, fit_dir: Path | None = None) -> str:
     """checks: validate's; libs: every library validated, by path."""
     where = {lib.name: lib for lib in libs.values()}
     rows = {}
@@ -70,6 +89,10 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
     lines += ["", f"## Off-grid values outside 5 %: {len(failed)}", ""]
     for c in sorted(failed, key=lambda c: -abs(c.error))[:30]:
         lines.append(f"- {c.line()}; |direct| / slew {abs(c.direct) / _slew(c.point):.2%}")
+    if fit_dir is not None:
+        lines += ["", "## 150 mV against the device thresholds", "",
+                  "Constant-current threshold VT0 (I0 = 100 nA x Weff/L per fin) at |VDS| = 150 mV, "
+                  "from `lowvolt fit` (reports/devicefit.md):", ""] + threshold_margins(fit_dir)
     lines += ["", "## Worst point per corner", ""]
     per_corner = {}
     for corner, w in worst_all:

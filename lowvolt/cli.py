@@ -122,7 +122,7 @@ def cmd_validate(a) -> int:
         from .accuracy import matrix, write_matrix
         libs = {p: liberty.read(p) for p in paths}
         command = "lowvolt validate " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["validate"] else sys.argv[1:])
-        print(f"wrote {write_matrix(Path(a.matrix), matrix(kit, checks, libs, corners, command))}")
+        print(f"wrote {write_matrix(Path(a.matrix), matrix(kit, checks, libs, corners, command, Path(a.fit_dir)))}")
     return 1 if failed else 0
 
 
@@ -268,6 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--corner", default="", help="comma list: validate every Liberty under --lib-dir/<corner>/")
     v.add_argument("--lib-dir", default="build/lib")
     v.add_argument("--matrix", default="", help="write the corner x flavour x table summary (markdown)")
+    v.add_argument("--fit-dir", default="build/fit", help="device fits, for the threshold margins")
     v.add_argument("--points", type=int, default=3, help="off-grid decks per pin pair")
     v.add_argument("--seed", type=int, default=1)
     v.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")

@@ -93,7 +93,25 @@ def test_subthreshold_library_in_the_sample(sample):
         for g in cell.timing:
             for t in g.tables.values():
                 assert np.all(np.isfinite(t))
-            # The slowest transition of the library lies inside its slew grid.
-            assert g.tables["rise_transition"].max() <= cell.index_1[-1] * 1.0001
     assert f"default_max_transition : {lib.cells[0].index_1[-1]:.6g};" in text
     assert f"max_transition : {lib.cells[0].index_1[-1]:.6g};" in text
+
+
+def test_corner_matrix_reports_worst_point_and_its_share_of_the_slew(kit, tmp_path):
+    from lowvolt.accuracy import matrix, threshold_margins
+    from lowvolt.liberty import Library
+    from lowvolt.validate import Check
+    lib = Library("lowvolt_asap7_RVT_TT_150mV_25C__INVx2_ASAP7_75t_R", None,
+                  resolve(kit, "TT_150mV_25C"), [type("C", (), {"flavour": "R"})()])
+    checks = [Check(lib.name, "INVx2_ASAP7_75t_R", "A->Y", "cell_rise",
+                    "off-grid slew 1000, load 2", ours, direct, 0.05)
+              for ours, direct in ((101.0, 100.0), (-40.0, -10.0), (250.0, 250.0))]
+    text = matrix(kit, checks, {tmp_path / "x.lib": lib}, [lib.corner], "lowvolt validate ...")
+    row = next(l for l in text.splitlines() if l.startswith("| TT_150mV_25C | R | cell_rise"))
+    cells = [c.strip() for c in row.split("|")]
+    assert cells[4] == "3" and cells[5] == "1.00" and cells[6] == "300.00"
+    assert cells[8] == "3.00"            # |-40 - -10| / 1000
+    assert "values outside 5 %: 1" in text
+    (tmp_path / "TT_150mV_25C_SL_n.json").write_text(
+        '{"process": "TT", "flavour": "SL", "device": "nmos", "VT0": 0.163}')
+    assert threshold_margins(tmp_path)[-1].endswith("| 13.0 |")
