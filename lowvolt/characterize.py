@@ -1,6 +1,7 @@
 """The characterisation step: kit -> arcs -> decks -> results -> tables, per cell x flavour x corner."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -175,9 +176,13 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             # A delay measured but a transition not: the edge fell inside one or two steps
             # of a cap sized for a weaker cell (BUFx8 on 369 fF at 150 mV), so the crossing
             # interpolation failed. That needs a finer cap, not a longer window.
+            # An output still on its way (not at its DC level) needs the longer window instead.
+            vdd = job.plan.corner.vdd
             fast = [k for k in pending
                     if any(f"s{n}_{k}" in e.missing for n in (1, 2))
-                    and all(f"d{n}_{k}" in e.values for n in (1, 2))]
+                    and all(f"d{n}_{k}" in e.values for n in (1, 2))
+                    and all(abs(e.values.get(f"v{n}_{k}", math.inf) - finals[n]) <= 0.02 * vdd
+                            for n in (1, 2))]
             if e.unmeasured and fast:
                 for k in fast:
                     tmax[k] = deck.meta["tmax"][k] / 10
