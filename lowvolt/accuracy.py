@@ -69,8 +69,8 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
         "with a direct ngspice run of the kit's pristine netlist there. Errors are relative, in %; "
         "*worst* is the largest |error|, with its cell and arc. The bound is 5 % worst at every "
         "corner. *vs shipped*: median |error| against the shipped tables at the same index points "
-        "(kit corners only). *abs/slew*: the worst absolute error as a share of the point's input "
-        "slew -- the scale on which a delay near zero (a slow input, a small load: the output "
+        "(kit corners only). *abs/slew*: over the points outside 5 % only, the worst absolute error as a share of the "
+        "point's input slew -- the scale on which a delay near zero (a slow input, a small load: the output "
         "switches before the input's 50 % point) is judged, where a relative error has none.", "",
         "| corner | flavour | table | points | median | worst | worst at | abs/slew | vs shipped |",
         "|---|---|---|---:|---:|---:|---|---:|---:|"]
@@ -81,7 +81,8 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
         w = max(cs, key=lambda c: abs(c.error))
         worst_all.append((corner, w))
         sh = shipped.get((corner, flavour, table))
-        per_slew = max(abs(c.ours - c.direct) / _slew(c.point) for c in cs)
+        bad = [abs(c.ours - c.direct) / _slew(c.point) for c in cs if not c.ok]
+        per_slew = max(bad) if bad else None
         lines.append(f"| {corner} | {flavour} | {table} | {len(cs)} | {_pct(np.median(errs))} | "
                      f"{_pct(abs(w.error))} | {w.cell} {w.arc}, {w.point.removeprefix('off-grid ')} | "
                      f"{_pct(per_slew)} | {_pct(np.median(sh)) if sh else '-'} |")

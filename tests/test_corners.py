@@ -110,7 +110,7 @@ def test_corner_matrix_reports_worst_point_and_its_share_of_the_slew(kit, tmp_pa
     row = next(l for l in text.splitlines() if l.startswith("| TT_150mV_25C | R | cell_rise"))
     cells = [c.strip() for c in row.split("|")]
     assert cells[4] == "3" and cells[5] == "1.00" and cells[6] == "300.00"
-    assert cells[8] == "3.00"            # |-40 - -10| / 1000
+    assert cells[8] == "3.00"            # |-40 - -10| / 1000, the one point outside 5 %
     assert "values outside 5 %: 1" in text
     (tmp_path / "TT_150mV_25C_SL_n.json").write_text(
         '{"process": "TT", "flavour": "SL", "device": "nmos", "VT0": 0.163}')

@@ -213,6 +213,20 @@ current, r(V) = t(V)/t(V_nom); the intrinsic part of the nominal table scales by
 the input slew adds does not. The low-supply libraries do not exist on this branch: the
 comparison has been run only at the nominal supply against itself (error 0, a plumbing check).
 
+Measured so far (`reports/corners.md`, from `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,
+TT_350mV_25C,TT_150mV_25C,SS_150mV_100C --lib-dir build/full/lib --matrix reports/corners.md`;
+libraries from `lowvolt characterize --flavours R|SL --corners C --out build/full`, all ten
+cells): 29 513 checks, 11 592 off-grid table values. Median off-grid |error| 0.03-0.6 % at every
+corner x flavour x table; the worst is within 5 % at TT_700mV_25C and TT_350mV_25C (R, SL) and
+for every transition table; 25 values lie outside, all cell_rise/cell_fall values whose size
+is 0.03-2 % of their input slew (a slow input and a small load: the output switches around the
+input's 50 % point and the delay crosses zero), e.g. NOR2xp33 B->Y at TT_150mV_25C,
+2.5 us slew: table -5.6 ns, direct -4.1 ns. Not yet characterised: L at the low corners, SL at
+the 150 mV and SS/FF corners, R at SS/FF 350 and 500 mV; FF_150mV_0C R is running. Cost per
+library (R, 10 cells, 8 cores shared): 6-10 min at 500/350 mV, 10 min at 150 mV (13 x 13).
+The device fits put 150 mV 12-13 mV below SLVT's threshold at TT and FF, and 22 mV *above*
+it at SS/100 C (VT0 pmos 128 mV): the SS_150mV_100C SLVT corner is not subthreshold.
+
 ## Validation
 
 `lowvolt validate LIB...` reads any Liberty, works out cell, flavour and corner from its
