@@ -210,8 +210,9 @@ process and writes `reports/scaling.md` (median and worst error per cell x flavo
 table; libraries not found are listed). The form, in `lowvolt/scaling.py`: a step input, the
 cell's own series stack (depth from the .cdl) discharging C from V to V/2 less the opposing off
 current, r(V) = t(V)/t(V_nom); the intrinsic part of the nominal table scales by r(V), the part
-the input slew adds does not. The low-supply libraries do not exist on this branch: the
-comparison has been run only at the nominal supply against itself (error 0, a plumbing check).
+the input slew adds does not. Measured against the R libraries at TT (reports/scaling.md):
+median of per-cell medians 25 % at 500 mV, 34 % at 350 mV, 25 % at 150 mV -- the 15 % goal is
+not met yet; the comparison took 47 min of Python for 10 cells and needs speeding up.
 
 Measured so far (`reports/corners.md`, from `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,
 TT_350mV_25C,TT_150mV_25C,SS_150mV_100C --lib-dir build/full/lib --matrix reports/corners.md`;
