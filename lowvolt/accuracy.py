@@ -11,7 +11,6 @@ import numpy as np
 from . import liberty
 from .compare import compare_cells
 from .corners import Corner, is_kit_corner
-from .files import write_atomic
 from .kit import Kit
 from .reference import TABLES
 
@@ -43,19 +42,15 @@ def threshold_margins(fit_dir: Path) -> list[str]:
     return out
 
 
-def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: list[Corner],
+def matrix(kit: Kit, checks: list, libs: list[liberty.Library], corners: list[Corner],
            command: str, fit_dir: Path | None = None) -> str:
-    """checks: validate's; libs: every library validated, by path."""
-    where = {lib.name: lib for lib in libs.values()}
+    """checks: validate's; libs: every library validated (read for the shipped comparison)."""
     rows = {}
     for c in checks:
-        if c.table not in TABLES or not c.point.startswith("off-grid"):
-            continue
-        lib = where[c.lib]
-        flavour = lib.cells[0].flavour
-        rows.setdefault((lib.corner.name, flavour, c.table), []).append(c)
+        if c.table in TABLES and c.point.startswith("off-grid"):
+            rows.setdefault((c.corner, c.cell.rsplit("_", 1)[1], c.table), []).append(c)
     shipped = {}
-    for lib in libs.values():
+    for lib in libs:
         if is_kit_corner(kit, lib.corner):
             pts, _ = compare_cells(kit, lib, "ours")
             for p in pts:
@@ -102,8 +97,3 @@ def matrix(kit: Kit, checks: list, libs: dict[Path, liberty.Library], corners: l
     for corner in sorted(per_corner, key=lambda c: order.get(c, 99)):
         lines.append(f"- {corner}: {per_corner[corner].line()}")
     return "\n".join(lines) + "\n"
-
-
-def write_matrix(path: Path, text: str) -> Path:
-    write_atomic(path, text)
-    return path

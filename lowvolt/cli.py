@@ -86,9 +86,9 @@ def cmd_validate(a) -> int:
     if a.corner:
         from .corners import resolve
         corners = [resolve(kit, c) for c in _list(a.corner)]
-        paths = [p for c in corners for p in sorted((Path(a.lib_dir) / c.name).glob("*.lib"))]
-        empty = [c.name for c in corners if not (Path(a.lib_dir) / c.name).is_dir()
-                 or not any((Path(a.lib_dir) / c.name).glob("*.lib"))]
+        found = {c.name: sorted((Path(a.lib_dir) / c.name).glob("*.lib")) for c in corners}
+        empty = [name for name, libs in found.items() if not libs]
+        paths = [p for libs in found.values() for p in libs]
         if empty:
             raise KitError(f"validate: no Liberty under {a.lib_dir} for corner(s) {', '.join(empty)}")
         paths += _existing(a.libs, "validate")
@@ -110,7 +110,7 @@ def cmd_validate(a) -> int:
             print(f"worst {kind}: " + max(these, key=lambda c: abs(c.error)).line())
     print(f"validate: {len(checks)} checks, {len(failed)} failed")
     for corner in corners:
-        these = [c for c in timing if c.point.startswith("off-grid") and f"_{corner.name}__" in c.lib]
+        these = [c for c in timing if c.point.startswith("off-grid") and c.corner == corner.name]
         if these:
             w = max(these, key=lambda c: abs(c.error))
             print(f"worst off-grid at {corner.name} ({len(these)} values): {w.line()}")
@@ -119,10 +119,12 @@ def cmd_validate(a) -> int:
         write_atomic(Path(a.report), "\n".join(c.line() for c in checks) + "\n")
     if a.matrix:
         from . import liberty
-        from .accuracy import matrix, write_matrix
-        libs = {p: liberty.read(p) for p in paths}
+        from .accuracy import matrix
+        from .files import write_atomic
+        libs = [liberty.read(p) for p in paths]
         command = "lowvolt validate " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["validate"] else sys.argv[1:])
-        print(f"wrote {write_matrix(Path(a.matrix), matrix(kit, checks, libs, corners, command, Path(a.fit_dir)))}")
+        write_atomic(Path(a.matrix), matrix(kit, checks, libs, corners, command, Path(a.fit_dir)))
+        print(f"wrote {a.matrix}")
     return 1 if failed else 0
 
 

@@ -98,7 +98,7 @@ def write(path: Path, models: list[CellModel], header: Header, corner: Corner,
 
 # --- reading back -------------------------------------------------------------------------
 
-_CORNER_IN_NAME = re.compile(r"(TT|FF|SS)_(\d+)mV_(-?\d+)C")
+CORNER_IN_NAME = re.compile(r"(TT|FF|SS)_(\d+)mV_(-?\d+)C")
 
 
 def _floats(v) -> np.ndarray:
@@ -144,7 +144,7 @@ def read(path: Path) -> Library:
         voltage_unit=_str(lib["voltage_unit"]), current_unit=_str(lib["current_unit"]),
         leakage_power_unit=_str(lib["leakage_power_unit"]),
         pulling_resistance_unit=_str(lib["pulling_resistance_unit"]))
-    m = _CORNER_IN_NAME.search(name)
+    m = CORNER_IN_NAME.search(name)
     if not m:
         raise LibertyError(f"{path}: library name {name} names no corner (e.g. TT_700mV_25C)")
     corner = Corner(m.group(1), header.nom_voltage, header.nom_temperature)

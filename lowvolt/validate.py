@@ -38,6 +38,11 @@ class Check:
     tol: float
 
     @property
+    def corner(self) -> str:
+        # Every library read back names its corner (liberty.read refuses one that does not).
+        return liberty.CORNER_IN_NAME.search(self.lib).group(0)
+
+    @property
     def error(self) -> float:
         if self.direct == 0:
             return 0.0 if self.ours == 0 else float("inf")

@@ -102,11 +102,11 @@ def test_corner_matrix_reports_worst_point_and_its_share_of_the_slew(kit, tmp_pa
     from lowvolt.liberty import Library
     from lowvolt.validate import Check
     lib = Library("lowvolt_asap7_RVT_TT_150mV_25C__INVx2_ASAP7_75t_R", None,
-                  resolve(kit, "TT_150mV_25C"), [type("C", (), {"flavour": "R"})()])
+                  resolve(kit, "TT_150mV_25C"), [])
     checks = [Check(lib.name, "INVx2_ASAP7_75t_R", "A->Y", "cell_rise",
                     "off-grid slew 1000, load 2", ours, direct, 0.05)
               for ours, direct in ((101.0, 100.0), (-40.0, -10.0), (250.0, 250.0))]
-    text = matrix(kit, checks, {tmp_path / "x.lib": lib}, [lib.corner], "lowvolt validate ...")
+    text = matrix(kit, checks, [lib], [lib.corner], "lowvolt validate ...")
     row = next(l for l in text.splitlines() if l.startswith("| TT_150mV_25C | R | cell_rise"))
     cells = [c.strip() for c in row.split("|")]
     assert cells[4] == "3" and cells[5] == "1.00" and cells[6] == "300.00"
