@@ -68,10 +68,18 @@ def test_scaling_against_own_liberty(kit, sample, tmp_path):
     run = run_fits(kit, corners, tmp_path, ["R"])
     rows, missing = run_scaling(kit, run, corners, out / "lib", ["INVx2", "NAND3xp33"], ["R"],
                                 tmp_path / "scaling.md")
-    # At the nominal supply the prediction is the table itself; the low supplies have no
-    # Liberty yet and must be listed, not skipped silently.
-    assert rows and all(r.worst < 1e-9 and r.ratio == pytest.approx(1.0) for r in rows)
-    assert len(missing) == 4
+    # At the nominal supply the prediction is the table itself (r = 1, zero error). The
+    # sample has TT_150mV_25C: there r(V) is the predicted slow-down, thousands of times,
+    # and the error is a measured number, not zero. TT_350mV_25C has no Liberty in the
+    # sample and must be listed, not skipped silently.
+    nominal = [r for r in rows if r.corner == "TT_700mV_25C"]
+    low = [r for r in rows if r.corner == "TT_150mV_25C"]
+    assert {(r.cell, r.table) for r in nominal} == {(c, t) for c in ("INVx2", "NAND3xp33")
+                                                   for t in ("cell_rise", "cell_fall")}
+    assert all(r.worst < 1e-9 and r.ratio == pytest.approx(1.0) for r in nominal)
+    assert {(r.cell, r.table) for r in low} == {(r.cell, r.table) for r in nominal}
+    assert all(300 < r.ratio < 30000 and np.isfinite(r.median) and r.median > 0 for r in low)
+    assert len(missing) == 2 and all("TT_350mV_25C" in m for m in missing)
     assert "TT_150mV_25C" in (tmp_path / "scaling.md").read_text()
 
 
