@@ -11,11 +11,11 @@ from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
 from .decks import Deck, drive_resistance, arc_deck, coarse_loads, logic_deck, unsettled_loads
-from .grid import (SHIPPED_NOTE, Extreme, SlewGrid, extremes, refine_loads, round_sig,
-                   scaled_grid, subdivisions)
+from .grid import (REFINE_PASSES, REFINE_TOL, SHIPPED_NOTE, Extreme, SlewGrid, extremes,
+                   interpolation_error, round_sig, scaled_grid, untested)
 from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
-from .measure import edge_tables, input_capacitance
+from .measure import edge_point, edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
 from .reference import TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
@@ -53,6 +53,7 @@ class CellModel:
     ngspice_cpu: float = 0.0
     cached: int = 0
     grid_note: str = SHIPPED_NOTE
+    refined: str = ""        # which points refinement added to this cell's grid, and why
 
 
 @dataclass
@@ -69,6 +70,7 @@ class CellPlan:
     area: float
     netlist_kind: str
     grid_note: str = SHIPPED_NOTE
+    refined: str = ""
     # output voltages (V) at DC per input vector, from ngspice (check_logic): where a ratioed
     # or leaky output settles, which below threshold is up to ~8 % of VDD off the rail
     levels: dict[tuple[int, ...], dict[str, float]] | None = None
@@ -238,9 +240,8 @@ def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int |
                                           table, job.loads[k]))
         fastest, slowest = extremes(small, large)
         used, slew = slew, float(np.sqrt(fastest.transition * slowest.transition))
-    sub = subdivisions(corner.vdd)
-    return SlewGrid(scaled_grid(kit_grid, fastest.transition, slowest.transition, sub),
-                    fastest, slowest, round_sig(used), sub)
+    return SlewGrid(scaled_grid(kit_grid, fastest.transition, slowest.transition),
+                    fastest, slowest, round_sig(used))
 
 
 def library_slews(sim: Simulator, kit: Kit, flavour: str, corner: Corner, netlist_kind: str,
@@ -312,31 +313,136 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                 for p in plans:
                     if (p.flavour, p.corner) == (f, k):
                         p.index_1, p.grid_note = np.array(grid.index_1), grid.note
-                        p.index_2 = np.array(refine_loads(p.index_2, grid.subdivide))
+    store = Points()
     work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
             for p in plans for a in p.arcs for s in p.index_1]
-    done = run_all(work, lambda j: run_arc_job(sim, j), jobs, progress)
-    by_plan: dict[int, list[tuple[ArcJob, Deck, Result]]] = {}
-    for job, (deck, res) in zip(work, done):
-        by_plan.setdefault(id(job.plan), []).append((job, deck, res))
-    return [_model(p, by_plan[id(p)]) for p in plans]
+    store.add(work, run_all(work, lambda j: run_arc_job(sim, j), jobs, progress))
+    refine(sim, kit, [p for p in plans if not is_kit_corner(kit, p.corner)], store, jobs, progress)
+    return [_model(p, store) for p in plans]
 
 
-def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel:
-    per_arc: dict[str, list[tuple[Deck, dict]]] = {}
-    for job, deck, res in runs:
-        per_arc.setdefault(job.arc.key, []).append((deck, res.values))
+class Points:
+    """Every measured (slew, load) point of every arc: (deck, values, load index in the deck).
+    Tables are assembled from it on whatever grid a cell ends with."""
+
+    def __init__(self):
+        self.at: dict[tuple[int, str], dict[tuple[float, float], tuple[Deck, dict, int]]] = {}
+        self.runs: dict[int, list[Result]] = {}
+
+    def add(self, jobs: list["ArcJob"], done: list[tuple[Deck, Result]]) -> None:
+        for job, (deck, res) in zip(jobs, done):
+            here = self.at.setdefault((id(job.plan), job.arc.key), {})
+            for k, load in enumerate(job.load_axis):
+                here[(float(job.slew), float(load))] = (deck, res.values, k)
+            self.runs.setdefault(id(job.plan), []).append(res)
+
+    def tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
+        here = self.at[(id(plan), arc.key)]
+        out = {t: np.empty((len(slews), len(loads))) for t in TABLES}
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                deck, values, k = here[(float(s), float(c))]
+                one = edge_point(deck, values, k, plan.header)
+                for t in TABLES:
+                    out[t][i, j] = one[t]
+        return out
+
+    def point(self, plan: CellPlan, arc: Arc, slew: float, load: float) -> tuple[Deck, dict, int]:
+        return self.at[(id(plan), arc.key)][(float(slew), float(load))]
+
+
+def refine(sim: Simulator, kit: Kit, plans: list[CellPlan], store: Points, jobs: int | None,
+           progress: bool) -> None:
+    """Add grid points where interpolation needs them (grid.py): each pass measures the log
+    midpoint of every untested slew interval (at all of the cell's loads) and of every untested
+    load interval (at the two ends of its slew axis), keeps the midpoints where linear interpolation between
+    the ends missed by more than REFINE_TOL on any table of any arc, and fills in the rows and
+    columns the kept points need."""
+    tested = {id(p): (set(), set()) for p in plans}
+    added = {id(p): ([], []) for p in plans}
+    for pass_ in range(REFINE_PASSES):
+        probes, cands = [], []
+        for p in plans:
+            card = kit.model_card(p.corner.process)
+            s_mid = untested(p.index_1, tested[id(p)][0])
+            c_mid = untested(p.index_2, tested[id(p)][1])
+            cands.append((p, s_mid, c_mid))
+            probes += [ArcJob(p, a, m, card, kit.osdi, tuple(float(c) for c in p.index_2))
+                       for a in p.arcs for _, _, m in s_mid]
+            if c_mid:
+                # Load midpoints are probed at the two ends of the slew axis only: a load
+                # interval missed (31 of 261 misses on SL at TT_500mV_25C) where the delay
+                # crosses zero at the slowest slew or bends at the fastest. A kept load gets
+                # its whole column below.
+                probes += [ArcJob(p, a, float(s), card, kit.osdi, tuple(m for _, _, m in c_mid))
+                           for a in p.arcs for s in _ends(p.index_1)]
+        if not probes:
+            return
+        store.add(probes, run_all(probes, lambda j: run_arc_job(sim, j), jobs, progress))
+        fill = []
+        for p, s_mid, c_mid in cands:
+            new_s = [m for a, b, m in s_mid
+                     if _worst(store, p, lambda x, c: (x, c), a, b, m, p.index_2) > REFINE_TOL]
+            new_c = [m for a, b, m in c_mid
+                     if _worst(store, p, lambda x, s: (s, x), a, b, m, _ends(p.index_1)) > REFINE_TOL]
+            tested[id(p)][0].update((a, b) for a, b, _ in s_mid)
+            tested[id(p)][1].update((a, b) for a, b, _ in c_mid)
+            added[id(p)][0].extend(new_s)
+            added[id(p)][1].extend(new_c)
+            if new_c:
+                card = kit.model_card(p.corner.process)
+                inner = [float(s) for s in p.index_1 if float(s) not in _ends(p.index_1)] + new_s
+                fill += [ArcJob(p, a, s, card, kit.osdi, tuple(new_c)) for a in p.arcs for s in inner]
+            p.index_1 = np.array(sorted(set(map(float, p.index_1)) | set(new_s)))
+            p.index_2 = np.array(sorted(set(map(float, p.index_2)) | set(new_c)))
+            s_add, c_add = added[id(p)]
+            p.refined = (f"refined where a midpoint missed linear interpolation by more than "
+                         f"{REFINE_TOL:.1%} (a delay: of at least its step-input delay): "
+                         f"{len(s_add)} slew(s) added"
+                         + (f" ({', '.join(f'{x:.4g}' for x in sorted(s_add))})" if s_add else "")
+                         + f", {len(c_add)} load(s) added"
+                         + (f" ({', '.join(f'{x:.4g}' for x in sorted(c_add))})" if c_add else ""))
+        if progress:
+            kept = sum(len(added[id(p)][0]) + len(added[id(p)][1]) for p in plans)
+            print(f"refinement pass {pass_ + 1}: {len(probes)} probe decks, {kept} grid points "
+                  f"added so far over {len(plans)} cells", flush=True)
+        if fill:
+            store.add(fill, run_all(fill, lambda j: run_arc_job(sim, j), jobs, progress))
+
+
+def _ends(axis) -> tuple[float, float]:
+    return float(axis[0]), float(axis[-1])
+
+
+def _worst(store: Points, plan: CellPlan, key, a: float, b: float, m: float, across) -> float:
+    """Worst interpolation error at midpoint m of [a, b] over every table and arc of the cell,
+    at every grid point of the other axis; delays relative to at least their step-input delay
+    (grid.py)."""
+    worst = 0.0
+    fastest = float(plan.index_1[0])
+    for arc in plan.arcs:
+        for other in across:
+            ends = []
+            for x in (a, b, m):
+                t = edge_point(*store.point(plan, arc, *key(x, float(other))), plan.header)
+                ends.append([t[n] for n in TABLES])
+            s, c = key(m, float(other))
+            step = edge_point(*store.point(plan, arc, fastest, c), plan.header)
+            scale = [abs(step[n]) if n.startswith("cell_") else 0.0 for n in TABLES]
+            worst = max(worst, interpolation_error(a, b, m, *ends, scale=scale))
+    return worst
+
+
+def _model(plan: CellPlan, store: Points) -> CellModel:
     groups: list[TimingGroup] = []
     caps: dict[str, list[tuple[float, float]]] = {}
     mid_slew, mid_load = cap_reference(plan.index_1, plan.index_2)
     for arc in plan.arcs:
-        results = per_arc[arc.key]
-        tables = edge_tables(results, plan.header)
+        tables = store.tables(plan, arc, plan.index_1, plan.index_2)
         groups.append(TimingGroup(arc.pin, arc.related_pin, arc.timing_sense, arc.when,
                                   arc.sdf_cond, tables))
-        deck, values = results[mid_slew]
-        caps.setdefault(arc.related_pin, []).append(
-            input_capacitance(deck, values, plan.header, mid_load))
+        deck, values, k = store.point(plan, arc, plan.index_1[mid_slew], plan.index_2[mid_load])
+        caps.setdefault(arc.related_pin, []).append(input_capacitance(deck, values, plan.header, k))
     out_groups: list[TimingGroup] = []
     for out in plan.logic.outputs:
         for pin in plan.logic.inputs:
@@ -350,6 +456,7 @@ def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel
         rise = float(np.median([r for r, _ in caps[pin]]))
         fall = float(np.median([f for _, f in caps[pin]]))
         capacitance[pin] = (max(rise, fall), rise, fall)
+    runs = store.runs[id(plan)]
     return CellModel(
         cell=plan.cell, flavour=plan.flavour, corner=plan.corner,
         name=cell_name(plan.cell, plan.flavour), area=plan.area,
@@ -357,4 +464,5 @@ def _model(plan: CellPlan, runs: list[tuple[ArcJob, Deck, Result]]) -> CellModel
         functions={o: function_string(plan.logic, o) for o in plan.logic.outputs},
         index_1=plan.index_1, index_2=plan.index_2, capacitance=capacitance, timing=out_groups,
         netlist_kind=plan.netlist_kind, decks=len(runs), grid_note=plan.grid_note,
-        ngspice_cpu=sum(r.cpu for _, _, r in runs), cached=sum(r.cached for _, _, r in runs))
+        refined=plan.refined, ngspice_cpu=sum(r.cpu for r in runs),
+        cached=sum(r.cached for r in runs))

@@ -145,14 +145,18 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         model_card=model_card, temperature=corner.temperature, abstol=f"{abstol(vdd):.3g}",
         netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
         instance=_instance_fn(net, arc.related_pin, dict(arc.side.state), outputs)(""))
-    expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvq")
-    name = f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
+    expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvqeg")
+    name = (f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
+            f".loads{loads_lib[0]:g}-{loads_lib[-1]:g}x{n_loads}")
     if len(which) < n_loads:
         name += ".loads" + "-".join(map(str, which))
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
                 meta=dict(edges=[(e["n"], e["out_rise"]) for e in runs[0]["edges"]], vdd=vdd,
                           copies=n_loads, loads=which, ramp=ramp, stretch=stretch,
-                          tmax={r["k"]: r["tmax"] for r in runs}))
+                          tmax={r["k"]: r["tmax"] for r in runs},
+                          # the supply-charge integration window of each edge, per load (s)
+                          windows={r["k"]: [(float(e["td"]), float(e["settled_at"]))
+                                            for e in r["edges"]] for r in runs}))
 
 
 def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window) -> dict:
@@ -184,7 +188,8 @@ def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: P
         temperature=corner.temperature, netlist=net.text, vdd=f"{corner.vdd:.6g}",
         inputs=logic.inputs, vectors=vectors, instance=net.instance("0", nodes),
         outputs=logic.outputs)
-    expect = tuple(f"r{k}_{o}" for k in range(len(vectors)) for o in logic.outputs)
+    expect = tuple(f"r{k}_{o}" for k in range(len(vectors)) for o in logic.outputs) + \
+        tuple(f"{m}{k}" for k in range(len(vectors)) for m in "lg")
     return Deck(name=f"{net.cell}.{corner.name}.logic_dc", text=text, includes=(model_card, osdi),
                 expect=expect, meta=dict(vectors=vectors))
 

@@ -29,62 +29,83 @@ class SlewGrid:
     fastest: Extreme
     slowest: Extreme
     calibration_slew: float
-    subdivide: int = 1
-
-    @property
-    def extra(self) -> str:
-        return (f" with {self.subdivide - 1} point(s) added between each pair (subthreshold: "
-                f"interpolation needs them)" if self.subdivide > 1 else "")
 
     @property
     def note(self) -> str:
         f, s = self.fastest, self.slowest
         return (f"index_1 chosen by lowvolt from measurement at this corner: {len(self.index_1)} "
-                f"points spaced as the kit's{self.extra}, from the fastest output transition of the "
+                f"points spaced as the kit's, from the fastest output transition of the "
                 f"library's cells ({f.transition:.4g}, {f.cell} {f.arc} {f.table} at "
                 f"{f.load:g}) to the slowest ({s.transition:.4g}, {s.cell} {s.arc} {s.table} "
                 f"at {s.load:g}), input slew {self.calibration_slew:.4g}; index_2: the kit "
-                f"cell's own loads{self.extra}")
+                f"cell's own loads; both then refined per cell where a midpoint missed linear "
+                f"interpolation by more than {REFINE_TOL:.1%} (see each cell's comment)")
 
 
 def round_sig(x: float, digits: int = 3) -> float:
     return float(f"{x:.{digits}g}")
 
 
-# Below every flavour's threshold the delay bends harder with input slew (the pull-up and
-# pull-down currents follow the input exponentially while it ramps): with the kit's 7 points
-# NAND3xp33 C->Y cell_rise at SS_150mV_100C interpolated 7.6 % off a direct run between grid
-# points, and INVx2 A->Y cell_rise 17 % between load points (at slow inputs the delay crosses
-# zero as the load grows). There a midpoint (in log space) is added between each pair of the
-# kit's points, on both axes; the kit's loads are all kept.
-SUBTHRESHOLD_SUPPLY = 0.2   # V
+# Where interpolation needs points: below the kit's supply the delay bends harder with input
+# slew (the pull-up and pull-down currents follow the input exponentially while it ramps) and,
+# at slow inputs, with load (the delay crosses zero as the load grows). With the kit's 7
+# points NAND3xp33 C->Y cell_rise at SS_150mV_100C interpolated 7.6 % off a direct run between
+# grid points, INVx2 A->Y cell_rise 17 % between load points, and NAND3xp33_SL C->Y cell_fall
+# 16.6 % at TT_500mV_25C. So after the grid is measured every interval of each axis is tested
+# at its log midpoint, against the linear interpolation OpenSTA does between its ends; where
+# any table of any arc of the cell misses by more than REFINE_TOL, the midpoint joins the
+# cell's grid (it has been measured), and its two half-intervals are tested in the next pass.
+# REFINE_TOL is half the 5 % off-grid bound, one half per axis of a bilinear lookup.
+#
+# A delay is judged against max(|delay|, its step-input delay): with a slow input and a small
+# load the output switches around the input's 50 % point and the delay crosses zero, where a
+# relative error grows without bound however fine the grid (tried: three passes on SL at
+# TT_500mV_25C added up to 11 slews per cell, all crowding the zero crossing, for 7x the
+# decks). The step-input delay -- the same arc and load at the grid's fastest slew -- is the
+# delay's own scale, and the scale timing engineers read a zero-crossing error on. Transitions
+# do not cross zero and are judged relatively.
+REFINE_TOL = 0.025
+# One pass: a second one on SL at TT_500mV_25C probed 829 more decks (after 741) to move
+# misses of 2.5-4 % that a bilinear lookup mostly halves anyway.
+REFINE_PASSES = 1
 
 
-def subdivisions(vdd: float) -> int:
-    return 2 if vdd <= SUBTHRESHOLD_SUPPLY else 1
+def midpoint(a: float, b: float) -> float:
+    return round_sig(math.sqrt(a * b), 4)
 
 
-def scaled_grid(kit_grid, lo: float, hi: float, subdivide: int = 1) -> tuple[float, ...]:
-    """The kit's grid mapped onto [lo, hi] in log space, keeping its relative spacing, each
-    interval split into `subdivide` equal log steps; three significant figures so the numbers
-    read as a library engineer writes them."""
+def untested(axis, tested: set[tuple[float, float]]) -> list[tuple[float, float, float]]:
+    """(low end, high end, midpoint) of every interval of the axis not yet tested."""
+    out = []
+    for a, b in zip(axis, axis[1:]):
+        a, b = float(a), float(b)
+        m = midpoint(a, b)
+        if (a, b) not in tested and a < m < b:
+            out.append((a, b, m))
+    return out
+
+
+def interpolation_error(a: float, b: float, m: float, at_a, at_b, at_m, scale=0.0) -> float:
+    """Worst error of linear interpolation between the values at a and b against the values
+    measured at m (arrays of like shape), relative to max(|value at m|, scale)."""
+    at_a, at_b, at_m = (np.asarray(x, dtype=float) for x in (at_a, at_b, at_m))
+    lin = at_a + (at_b - at_a) * (m - a) / (b - a)
+    ref = np.maximum(np.abs(at_m), np.broadcast_to(np.asarray(scale, dtype=float), at_m.shape))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        err = np.abs(lin - at_m) / ref
+    err[~np.isfinite(err)] = np.inf
+    return float(np.max(err)) if err.size else 0.0
+
+
+def scaled_grid(kit_grid, lo: float, hi: float) -> tuple[float, ...]:
+    """The kit's grid mapped onto [lo, hi] in log space, keeping its relative spacing; three
+    significant figures so the numbers read as a library engineer writes them."""
     g = np.log(np.asarray(kit_grid, dtype=float))
     frac = (g - g[0]) / (g[-1] - g[0])
-    frac = np.concatenate([np.linspace(a, b, subdivide, endpoint=False) for a, b in zip(frac, frac[1:])]
-                          + [frac[-1:]])
     out = tuple(round_sig(math.exp(math.log(lo) + f * (math.log(hi) - math.log(lo)))) for f in frac)
     if len(set(out)) != len(out) or not lo < hi:
         raise ValueError(f"slew grid collapses: transitions span {lo:.4g} to {hi:.4g}")
     return out
-
-
-def refine_loads(kit_loads, subdivide: int) -> tuple[float, ...]:
-    """The kit cell's loads, every one kept, with log-spaced points added between them."""
-    kit = [float(c) for c in kit_loads]
-    out = []
-    for a, b in zip(kit, kit[1:]):
-        out += [a] + [round_sig(a * (b / a) ** (k / subdivide), 4) for k in range(1, subdivide)]
-    return tuple(out + kit[-1:])
 
 
 def extremes(at_smallest: list[Extreme], at_largest: list[Extreme]) -> tuple[Extreme, Extreme]:

@@ -47,7 +47,8 @@ def _cell_context(m: CellModel) -> dict:
     tmpl = template_name(m.index_1, m.index_2)
     return dict(
         name=m.name, area=m.area, index_1=m.index_1, index_2=m.index_2,
-        note=f"characterised by lowvolt from the kit's {m.netlist_kind} netlist, {m.corner.name}",
+        note=f"characterised by lowvolt from the kit's {m.netlist_kind} netlist, {m.corner.name}"
+             + (f"; grid {m.refined}" if m.refined else ""),
         input_pins=[dict(name=p, capacitance=m.capacitance[p][0],
                          rise_capacitance=m.capacitance[p][1], fall_capacitance=m.capacitance[p][2],
                          max_transition=float(m.index_1[-1]))
@@ -118,9 +119,13 @@ def _flavour_of(cell: str) -> str:
     return suffix
 
 
+_REFINED = re.compile(r"cell \((\w+)\) \{\s*/\*[^*]*?; grid (refined [^*]*?) \*/")
+
+
 def read(path: Path) -> Library:
+    text = Path(path).read_text()
     try:
-        lib = parse_liberty(Path(path).read_text())
+        lib = parse_liberty(text)
     except Exception as e:  # the parser raises its own assorted types
         raise LibertyError(f"{path}: not readable as Liberty: {e}") from e
     name = str(lib.args[0]).strip('"')
@@ -152,6 +157,8 @@ def read(path: Path) -> Library:
         raise LibertyError(f"{path}: library name says {m.group(0)}, nom_voltage/nom_temperature say {corner.name}")
     netlist_m = re.search(r"netlist=(\w+)", _str(lib["comment"]) or "")
     grid_m = re.search(r"grid: (.*)$", _str(lib["comment"]) or "")
+    # Our writer says in each cell's opening comment how its grid was refined.
+    refined = {m.group(1): m.group(2) for m in _REFINED.finditer(text)}
     cells = []
     for c in lib.get_groups("cell"):
         cname = str(c.args[0]).strip('"')
@@ -184,7 +191,7 @@ def read(path: Path) -> Library:
             area=float(c["area"]), inputs=tuple(inputs), outputs=tuple(outputs), functions=funcs,
             index_1=index_1, index_2=index_2, capacitance=caps, timing=timing,
             netlist_kind=netlist_m.group(1) if netlist_m else "?",
-            grid_note=grid_m.group(1) if grid_m else "?"))
+            grid_note=grid_m.group(1) if grid_m else "?", refined=refined.get(cname, "")))
     return Library(name, header, corner, cells)
 
 

@@ -7,24 +7,25 @@ from .decks import Deck
 from .reference import Header
 
 
-def edge_tables(results: list[tuple[Deck, dict[str, float]]], header: Header) -> dict[str, np.ndarray]:
-    """cell_rise, cell_fall, rise_transition, fall_transition over (slew row, load column).
-
-    `results` holds one deck per slew, in index_1 order; each deck has both input edges for
-    every load of index_2.
-    """
+def edge_point(deck: Deck, values: dict[str, float], k: int, header: Header) -> dict[str, float]:
+    """cell_rise, cell_fall, rise_transition, fall_transition at load k of one deck."""
     ts = header.time_scale
-    rows: dict[str, list[list[float]]] = {k: [] for k in
-                                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    for deck, values in results:
-        for n, out_rise in deck.meta["edges"]:
-            delay = [values[f"d{n}_{k}"] / ts for k in range(deck.meta["copies"])]
-            # Liberty's transition is the measured threshold-to-threshold time times the derate.
-            slew = [values[f"s{n}_{k}"] * header.slew_derate_from_library / ts
-                    for k in range(deck.meta["copies"])]
-            rows["cell_rise" if out_rise else "cell_fall"].append(delay)
-            rows["rise_transition" if out_rise else "fall_transition"].append(slew)
-    return {k: np.array(v) for k, v in rows.items()}
+    out = {}
+    for n, out_rise in deck.meta["edges"]:
+        out["cell_rise" if out_rise else "cell_fall"] = values[f"d{n}_{k}"] / ts
+        # Liberty's transition is the measured threshold-to-threshold time times the derate.
+        out["rise_transition" if out_rise else "fall_transition"] = \
+            values[f"s{n}_{k}"] * header.slew_derate_from_library / ts
+    return out
+
+
+def edge_tables(results: list[tuple[Deck, dict[str, float]]], header: Header) -> dict[str, np.ndarray]:
+    """The four tables over (slew row, load column): one deck per slew, in index_1 order,
+    each with both input edges for every load of its load axis."""
+    rows = [[edge_point(deck, values, k, header) for k in range(deck.meta["copies"])]
+            for deck, values in results]
+    return {t: np.array([[p[t] for p in row] for row in rows])
+            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 def input_capacitance(deck: Deck, values: dict[str, float], header: Header, k: int) -> tuple[float, float]:

@@ -8,7 +8,7 @@ import pytest
 from lowvolt.characterize import ArcJob, NoSwitchError, check_logic, plan_cell, run_arc_job
 from lowvolt.corners import Corner, all_corners, resolve
 from lowvolt.decks import unsettled_loads
-from lowvolt.grid import refine_loads, scaled_grid, subdivisions
+from lowvolt.grid import REFINE_TOL, interpolation_error, midpoint, scaled_grid, untested
 from lowvolt.kit import KitError
 from lowvolt.simulate import Simulator
 
@@ -39,13 +39,28 @@ def test_scaled_grid_keeps_the_kit_spacing():
     assert scaled_grid(KIT_SLEWS, 5, 320) == tuple(float(x) for x in KIT_SLEWS)
 
 
-def test_subthreshold_grid_adds_midpoints_and_keeps_every_kit_load():
-    assert subdivisions(0.15) == 2 and subdivisions(0.35) == 1
-    loads = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
-    fine = refine_loads(loads, 2)
-    assert len(fine) == 13 and set(loads) <= set(fine)
-    assert fine[1] == pytest.approx(np.sqrt(1.44 * 2.88), rel=1e-3)
-    assert len(scaled_grid(KIT_SLEWS, 2e4, 1.3e6, 2)) == 13
+def test_refinement_tests_each_interval_once_at_its_log_midpoint():
+    axis = [20.0, 80.0, 320.0]
+    first = untested(axis, set())
+    assert [(a, b) for a, b, _ in first] == [(20.0, 80.0), (80.0, 320.0)]
+    assert first[0][2] == midpoint(20, 80) == 40.0
+    assert untested(axis, {(20.0, 80.0)}) == [first[1]]
+    # A kept midpoint makes two new intervals; the tested parent is not tested again.
+    assert [(a, b) for a, b, _ in untested([20.0, 40.0, 80.0], {(20.0, 80.0)})] == [(20.0, 40.0), (40.0, 80.0)]
+
+
+def test_interpolation_error_is_linear_in_the_index_value_as_opensta_interpolates():
+    # A straight line in the index value interpolates exactly; a bend does not.
+    assert interpolation_error(10, 30, 17.3, [1.0], [3.0], [1.73]) == pytest.approx(0.0, abs=1e-12)
+    e = interpolation_error(10, 40, 20, [10.0, 1.0], [40.0, 2.0], [20.0, 1.2])
+    assert e == pytest.approx((1 + 1 / 3) / 1.2 - 1)
+    assert e > REFINE_TOL
+    # A delay measured as exactly zero cannot be judged relatively: it always refines.
+    assert interpolation_error(1, 2, 1.5, [-1.0], [1.0], [0.0]) == float("inf")
+    # Judged against its step-input delay (scale), a delay crossing zero no longer refines
+    # for ever: 0.1 off at a zero crossing is 1 % of a 10-unit step-input delay.
+    assert interpolation_error(1, 2, 1.5, [-1.0], [1.2], [0.0], scale=[10.0]) == pytest.approx(0.01)
+    assert interpolation_error(1, 2, 1.5, [9.0], [13.0], [10.0], scale=[1.0]) == pytest.approx(0.1)
 
 
 def test_settled_means_at_the_dc_level_not_the_rail():
@@ -86,15 +101,23 @@ def test_subthreshold_library_in_the_sample(sample):
     assert "voltage_map (VDD, 0.15);" in text and "vih : 0.15;" in text
     assert "index_1 chosen by lowvolt from measurement" in text
     kit = find_kit()
+    lib_slews = set.intersection(*(set(c.index_1) for c in lib.cells))
+    assert len(lib_slews) == 7
+    # Below threshold interpolation needs more points than the kit's 7 somewhere, and the
+    # cell's comment says which were added and why.
+    assert any(len(c.index_1) > 7 or len(c.index_2) > 7 for c in lib.cells)
+    assert all(c.refined.startswith("refined where a midpoint missed") for c in lib.cells)
     for cell in lib.cells:
         # The kit's slews end at 320 ps; at 150 mV the fastest output edge is nanoseconds.
-        assert cell.index_1[0] > 1000 and len(cell.index_1) == 13
+        assert cell.index_1[0] > 1000 and len(cell.index_1) >= 7
         assert set(read_cell(kit, cell.cell, "R", "TT").index_2) <= set(cell.index_2)
+        # The library's scaled slews are all kept; refinement only adds.
+        assert set(lib_slews) <= set(cell.index_1)
         for g in cell.timing:
             for t in g.tables.values():
                 assert np.all(np.isfinite(t))
-    assert f"default_max_transition : {lib.cells[0].index_1[-1]:.6g};" in text
-    assert f"max_transition : {lib.cells[0].index_1[-1]:.6g};" in text
+    assert f"default_max_transition : {max(lib_slews):.6g};" in text
+    assert f"max_transition : {max(lib_slews):.6g};" in text
 
 
 def test_corner_matrix_reports_worst_point_and_its_share_of_the_slew(kit, tmp_path):

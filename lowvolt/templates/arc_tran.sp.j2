@@ -36,6 +36,10 @@ let s{{ e.n }}_{{ k }} = b{{ e.n }}_{{ k }} - a{{ e.n }}_{{ k }}
 print s{{ e.n }}_{{ k }}
 meas tran v{{ e.n }}_{{ k }} FIND v({{ output }}) AT={{ e.settled_at }}
 meas tran q{{ e.n }}_{{ k }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
+* charge drawn from the supply from the input edge until the output has settled (internal
+* energy = VDD x this charge, less the load's share and the leakage over the window)
+meas tran e{{ e.n }}_{{ k }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.settled_at }}
+meas tran g{{ e.n }}_{{ k }} INTEG i(vss) FROM={{ e.td }} TO={{ e.settled_at }}
 {% endfor %}
 destroy all
 {% endfor %}

@@ -22,6 +22,11 @@ op
 let r{{ k }}_{{ out }} = v(o_{{ out }})
 print r{{ k }}_{{ out }}
 {% endfor %}
+* leakage at this input vector, A: l from VDD, g out through VSS. rshunt adds a few 1e-13 A
+* to l (shunts of nodes near VDD return through ground, not VSS); g is the channel's own.
+let l{{ k }} = -vdd#branch
+let g{{ k }} = vss#branch
+print l{{ k }} g{{ k }}
 destroy all
 {% endfor %}
 .endc
