@@ -31,16 +31,25 @@ class Deck:
     meta: dict = field(default_factory=dict, compare=False, hash=False)
 
 
-def drive_resistance(vdd: float) -> float:
+# Where each flavour's drive turns exponential: its constant-current threshold plus ~60 mV
+# (reports/devicefit.md, TT: VT0 R 289-293 mV, L 225-228, SL 163-167). With R's knee for
+# every flavour, BUFx8_SL at TT_150mV_25C got windows ~40x longer than its edges needed
+# (microseconds of 3 ps steps) and two of its decks were killed at 900 s.
+KNEE = {"R": 0.35, "L": 0.29, "SL": 0.225}
+
+
+def drive_resistance(vdd: float, flavour: str = "R") -> float:
     """A pessimistic effective drive resistance (ohm) of the weakest cell at this supply.
 
     About 6 kohm at 0.7 V for an xp33 stack; it rises as 1/V above threshold and
-    exponentially (about 80 mV/decade) below ~0.35 V. It only sizes the first window; an
-    output that has not settled within it is re-run with the window doubled.
+    exponentially (about 80 mV/decade) below the flavour's knee (R: ~0.35 V). It only sizes
+    the first window; an output that has not settled within it is re-run with the window
+    doubled.
     """
     r = 6e3 * 0.7 / vdd
-    if vdd < 0.35:
-        r *= 10 ** ((0.35 - vdd) / 0.08)
+    knee = KNEE[flavour]
+    if vdd < knee:
+        r *= 10 ** ((knee - vdd) / 0.08)
     return r
 
 
@@ -77,13 +86,13 @@ STEPS_PER_EDGE = 25
 
 
 def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
-           tmax: float | None = None) -> Window:
+           tmax: float | None = None, flavour: str = "R") -> Window:
     """Time axis of one transient: the first edge, time to settle, the second edge, settle.
 
     The settle time is pessimistic (it re-runs doubled if the output has not reached its
     rail); the step cap is optimistic (it re-runs finer if an output edge was faster).
     """
-    r = drive_resistance(vdd)
+    r = drive_resistance(vdd, flavour)
     tau = r * (load_f + 2.0) * 1e-15      # load plus a guess at the cell's own output load
     settle = (2.0 * ramp + 6.0 * tau) * 2 ** stretch
     t_first = 0.05 * ramp + 0.5 * tau
@@ -128,7 +137,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
     runs = []
     for k in which:
         c = loads_lib[k]
-        w = window(vdd, ramp, c * cs / 1e-15, stretch[k], tmax[k])
+        w = window(vdd, ramp, c * cs / 1e-15, stretch[k], tmax[k], net.flavour)
         # A "timestep too small" is retried with a finer step cap. The factor is not a power
         # of two: FAx1 at FF failed at the same time point with the cap halved or quartered
         # (the time points stay aligned) and ran with it x0.7 or x1.3.

@@ -42,6 +42,11 @@ class CellNetlist:
     kind: str = "pex"
 
     @property
+    def flavour(self) -> str:
+        """R, L or SL, from the kit's cell name (INVx2_ASAP7_75t_SL)."""
+        return self.cell.rsplit("_", 1)[1]
+
+    @property
     def inputs_outputs(self) -> tuple[str, ...]:
         return tuple(p for p in self.ports if p not in SUPPLY_PINS)
 

@@ -170,7 +170,7 @@ def path_deck(kit: Kit, spec: PathSpec, netlist_kind: str, stretch: int = 0,
     ramp = pwl.full_ramp(spec.slew * ts, h.slew_lower_threshold_pct_rise,
                          h.slew_upper_threshold_pct_rise, h.slew_derate_from_library)
     # One stage's window, widened for four stages in series.
-    w = window(vdd, ramp, spec.load * cs / 1e-15 + 2.0, stretch, tmax)
+    w = window(vdd, ramp, spec.load * cs / 1e-15 + 2.0, stretch, tmax, spec.flavour)
     gap = len(spec.stages) * (w.t_second - w.t_first)
     t_first, t_second = w.t_first, w.t_first + gap
     tstop = t_second + gap

@@ -101,8 +101,11 @@ def test_subthreshold_library_in_the_sample(sample):
     assert "voltage_map (VDD, 0.15);" in text and "vih : 0.15;" in text
     assert "index_1 chosen by lowvolt from measurement" in text
     kit = find_kit()
-    lib_slews = set.intersection(*(set(c.index_1) for c in lib.cells))
-    assert len(lib_slews) == 7
+    # The library's 7 slews, spaced as the kit's between its ends, are in every cell's grid.
+    ends = {(c.index_1[0], c.index_1[-1]) for c in lib.cells}
+    assert len(ends) == 1
+    lo, hi = ends.pop()
+    lib_slews = np.exp(np.linspace(np.log(lo), np.log(hi), 7))
     # Below threshold interpolation needs more points than the kit's 7 somewhere, and the
     # cell's comment says which were added and why.
     assert any(len(c.index_1) > 7 or len(c.index_2) > 7 for c in lib.cells)
@@ -111,8 +114,8 @@ def test_subthreshold_library_in_the_sample(sample):
         # The kit's slews end at 320 ps; at 150 mV the fastest output edge is nanoseconds.
         assert cell.index_1[0] > 1000 and len(cell.index_1) >= 7
         assert set(read_cell(kit, cell.cell, "R", "TT").index_2) <= set(cell.index_2)
-        # The library's scaled slews are all kept; refinement only adds.
-        assert set(lib_slews) <= set(cell.index_1)
+        # The library's scaled slews are all kept (to their 3 figures); refinement only adds.
+        assert all(np.min(np.abs(cell.index_1 / s - 1)) < 0.005 for s in lib_slews)
         for g in cell.timing:
             for t in g.tables.values():
                 assert np.all(np.isfinite(t))

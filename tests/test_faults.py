@@ -20,9 +20,9 @@ FAULTS = {f["id"]: f for f in json.loads((CASES / "faults.json").read_text())["f
 CORNER = "TT_700mV_25C"
 
 
-def _pristine(sample, cell, flavour):
+def _pristine(sample, cell, flavour, corner=CORNER):
     out, _ = sample
-    return out / "lib" / CORNER / f"{cell}_ASAP7_75t_{flavour}.lib"
+    return out / "lib" / corner / f"{cell}_ASAP7_75t_{flavour}.lib"
 
 
 def _write(lib: liberty.Library, path: Path) -> Path:
@@ -95,6 +95,16 @@ def test_fault_is_caught_on_its_arc_and_table(kit, sample, tmp_path, fid):
 def test_pristine_sample_passes(kit, sample, tmp_path):
     paths = [_pristine(sample, c, "R") for c in ("INVx2", "NAND3xp33", "AOI22xp5", "XNOR2xp5", "FAx1")]
     checks, _ = validate(kit, paths, tmp_path / "validate", points=2, seed=7, progress=False)
+    failed = [c.line() for c in checks if not c.ok]
+    assert not failed, failed
+
+
+def test_pristine_subthreshold_sample_passes(kit, sample, tmp_path):
+    """The CI sample's 150 mV library, at points its tables never saw: worst error <= 5 %."""
+    paths = [_pristine(sample, c, "R", "TT_150mV_25C") for c in ("INVx2", "NAND3xp33", "XNOR2xp5", "FAx1")]
+    checks, _ = validate(kit, paths, tmp_path / "validate", points=2, seed=7, progress=False)
+    off_grid = [c for c in checks if c.table in TABLES and c.point.startswith("off-grid")]
+    assert len(off_grid) >= 4 * 20
     failed = [c.line() for c in checks if not c.ok]
     assert not failed, failed
 

@@ -162,12 +162,22 @@ them the slew axis is chosen per library (flavour x corner) from measurement: ev
 ten cells runs at the smallest and the largest load of its cell, first at an input slew guessed
 from a drive estimate, then at the geometric middle of the transitions that gave; index_1 then
 spans the fastest output transition at a smallest load to the slowest at a largest, with the
-kit's 7 points and log spacing, so a subset run writes the same grid as a full one. At 150 mV
-(below every flavour's threshold) a log midpoint is added between each pair of points on both
-axes (13 x 13), because the delay bends harder there (measured: 7.6 % interpolation error with
-7 slews, 17 % with 7 loads, see `grid.py`); every kit load is kept. The Liberty `comment`
-says which cell, arc and load set each end of the grid. `max_transition`, `max_capacitance` and
-`default_max_transition` are the grid's ends.
+kit's 7 points and log spacing, so a subset run writes the same grid as a full one. Every
+kit load is kept. Then each cell's grid is refined where interpolation needs it: every slew
+interval is probed at its log midpoint (all loads), every load interval at its log midpoint
+(at the fastest and slowest slew), and a midpoint joins the cell's grid (its row or column
+completed) where OpenSTA's linear interpolation between the ends missed the measured value by
+more than 2.5 % -- half the 5 % off-grid bound, one half per axis -- on any table of any arc.
+A delay is judged against the larger of itself and its step-input delay (the same arc and
+load at the grid's fastest slew): with a slow input and a small load the delay crosses zero,
+where no grid makes a relative error small (three passes on SL at TT_500mV_25C crowded up to
+11 slews per cell around the crossing, for 7x the decks). One pass. Measured: SL at
+TT_500mV_25C went from 16.6 % worst off-grid (NAND3xp33 C->Y cell_fall, 7 x 7) to 2.91 %,
+R at TT_150mV_25C from 36 % (13 x 13 everywhere) to one value outside 5 %, a delay crossing
+zero (NOR2xp33 A->Y cell_rise at 2.6 us slew: table -127 ps, direct +813 ps, 0.04 % of the
+slew); 2.5x the decks of the unrefined grid. Each cell's Liberty comment lists the slews and
+loads added; the library `comment` says which cell, arc and load set each end of the grid.
+`max_transition`, `max_capacitance` and `default_max_transition` are the grid's ends.
 
 Below threshold an output settles where its on-network out-pulls the off-network's leakage,
 up to 7 % of VDD off the rail (FAx1 SN at SS_150mV_100C): the transient's "settled" test is
