@@ -20,7 +20,7 @@ STAMP := $(BUILD)/.characterized.$(subst $(comma),-,$(CELLS)).$(subst $(comma),-
 ALL_CELLS := INVx2,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,OAI211xp5,XNOR2xp5,MAJIxp5,FAx1,BUFx8
 ALL_CORNERS := TT_700mV_25C,TT_500mV_25C,TT_350mV_25C,TT_150mV_25C,FF_770mV_0C,FF_500mV_0C,FF_350mV_0C,FF_150mV_0C,SS_630mV_100C,SS_500mV_100C,SS_350mV_100C,SS_150mV_100C
 
-.PHONY: all setup characterize merge compare corners test bench clean
+.PHONY: all setup characterize merge compare corners datasheet test bench clean
 all: merge
 
 setup: $(VENV)/.done
@@ -51,6 +51,11 @@ corners: $(VENV)/.done
 	$(MAKE) merge CELLS=$(ALL_CELLS) FLAVOURS=R,L,SL CORNERS=$(ALL_CORNERS)
 	OMP_WAIT_POLICY=passive $(PY) -m lowvolt validate --corner $(ALL_CORNERS) --lib-dir $(BUILD)/lib \
 	  --build $(BUILD)/validate --matrix reports/corners.md
+
+# A PDF and PNGs per cell under $(BUILD)/datasheet from whatever Liberty lies under $(BUILD)/lib
+# (missing corners are listed on the sheet).
+datasheet: $(VENV)/.done
+	$(PY) -m lowvolt datasheet --lib-dir $(BUILD)/lib --fit-dir $(BUILD)/fit/predicted --out $(BUILD)/datasheet
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -rs

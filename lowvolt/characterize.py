@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +17,9 @@ from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_point, edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
-from .reference import TABLES, Header, header_for, read_cell, use_disk_cache
+from .power import (EdgeContext, LeakageCurrent, LeakageState, PowerGroup, energy_point,
+                    leakage_currents, leakage_states)
+from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 
 CELLS = ("INVx2", "NAND2xp5", "NOR2xp33", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
@@ -54,6 +56,9 @@ class CellModel:
     cached: int = 0
     grid_note: str = SHIPPED_NOTE
     refined: str = ""        # which points refinement added to this cell's grid, and why
+    leakage: list[LeakageState] = field(default_factory=list)
+    cell_leakage: float | None = None     # leakage_power_unit
+    power: list[PowerGroup] = field(default_factory=list)
 
 
 @dataclass
@@ -74,6 +79,13 @@ class CellPlan:
     # output voltages (V) at DC per input vector, from ngspice (check_logic): where a ratioed
     # or leaky output settles, which below threshold is up to ~8 % of VDD off the rail
     levels: dict[tuple[int, ...], dict[str, float]] | None = None
+    # DC currents per input vector (check_logic)
+    leakage: dict[tuple[int, ...], LeakageCurrent] | None = None
+    # the plain (.cdl) netlist, for the leakage operating points: on the extracted one the VDD
+    # source's current moved by up to 1e-11 A between solver settings (40 % of a NAND3xp33
+    # state's leakage), on the plain one by 1.3e-12 A at most; at DC the nets' resistors
+    # carry pA, so the two are the same circuit
+    dc_net: CellNetlist | None = None
 
 
 class NoSwitchError(RuntimeError):
@@ -105,7 +117,8 @@ def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: s
         raise KitError(f"{net.cell}: {netlist_kind} ports {net.ports} differ from the plain netlist's {ports}")
     return CellPlan(cell, flavour, corner, header, logic, cell_arcs(cell, logic), net,
                     ref.index_1, ref.index_2, lef.area(kit.lef(flavour), cell_name(cell, flavour)),
-                    netlist_kind)
+                    netlist_kind,
+                    dc_net=load_cell(kit, cell, flavour, "cdl", length_override, model_map))
 
 
 @dataclass(frozen=True)
@@ -129,15 +142,32 @@ class ArcJob:
                         refine=refine, which=which)
 
 
+def edge_vectors(plan: CellPlan, arc: Arc) -> dict[int, tuple[tuple[int, ...], tuple[int, ...]]]:
+    """The input vector before and after each input edge of the arc's deck (1: rises, 2: falls)."""
+    state = dict(arc.side.state)
+
+    def vec(v):
+        return tuple({**state, arc.related_pin: v}[p] for p in plan.logic.inputs)
+    return {1: (vec(0), vec(1)), 2: (vec(1), vec(0))}
+
+
 def final_levels(plan: CellPlan, arc: Arc) -> dict[int, float]:
     """The DC output voltage after each input edge of the arc's deck (1: input rose, 2: fell)."""
     if plan.levels is None:
         raise RuntimeError(f"{plan.net.cell}: DC levels missing; run check_logic first")
-    state = dict(arc.side.state)
+    return {n: plan.levels[after][arc.pin] for n, (_, after) in edge_vectors(plan, arc).items()}
+
+
+def edge_contexts(plan: CellPlan, arc: Arc) -> dict[int, EdgeContext]:
+    """Leakage before and after each edge, and how many outputs rise on it (every output
+    carries the deck's load, so each rising one takes C V^2 from the supply)."""
+    if plan.levels is None or plan.leakage is None:
+        raise RuntimeError(f"{plan.net.cell}: DC levels missing; run check_logic first")
+    half = plan.corner.vdd / 2
     out = {}
-    for n, v in ((1, 1), (2, 0)):
-        vec = tuple({**state, arc.related_pin: v}[p] for p in plan.logic.inputs)
-        out[n] = plan.levels[vec][arc.pin]
+    for n, (before, after) in edge_vectors(plan, arc).items():
+        rising = sum(plan.levels[after][o] - plan.levels[before][o] > half for o in plan.logic.outputs)
+        out[n] = EdgeContext(plan.leakage[before], plan.leakage[after], rising)
     return out
 
 
@@ -165,7 +195,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     finals = final_levels(job.plan, job.arc)
     n = len(job.load_axis)
     stretch, tmax, refine = [0] * n, [None] * n, 0
-    pending, values = list(range(n)), {}
+    pending, values, windows = list(range(n)), {}, {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
     for _ in range(2 * MAX_STRETCH + 4):
         deck = job.deck(stretch, tmax, refine, pending)
@@ -209,10 +239,12 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
         for k in pending:
             if k not in late and k not in coarse:
                 values.update({m: v for m, v in res.values.items() if m.rsplit("_", 1)[1] == str(k)})
+                windows[k] = deck.meta["windows"][k]
         pending = sorted(set(late) | set(coarse))
         if not pending:
-            # the last deck's meta (edges, supply, grid size) describes every run of this row
-            return deck, Result(values, cpu, cached)
+            # the last deck's meta (edges, supply, grid size) describes every run of this row;
+            # the integration windows are each load's own, from the run it was kept from
+            return replace(deck, meta={**deck.meta, "windows": windows}), Result(values, cpu, cached)
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
 
 
@@ -256,10 +288,13 @@ def library_slews(sim: Simulator, kit: Kit, flavour: str, corner: Corner, netlis
 def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
     """Cross-check the switch-level truth table with one ngspice DC run, and keep the DC
     output levels that the transients settle to."""
-    deck = logic_deck(plan.logic, plan.net, plan.corner, kit.model_card(plan.corner.process), kit.osdi)
+    card = kit.model_card(plan.corner.process)
+    deck = logic_deck(plan.logic, plan.net, plan.corner, card, kit.osdi)
     res = sim.run(deck)
     vdd = plan.corner.vdd
     store_levels(plan, deck, res.values)
+    bare = sim.run(logic_deck(plan.logic, plan.dc_net, plan.corner, card, kit.osdi, shunts=False))
+    plan.leakage = leakage_currents(deck, res.values, bare.values)
     for k, vec in enumerate(deck.meta["vectors"]):
         for o in plan.logic.outputs:
             want = plan.logic.truth[o][vec]
@@ -344,6 +379,18 @@ class Points:
                 deck, values, k = here[(float(s), float(c))]
                 one = edge_point(deck, values, k, plan.header)
                 for t in TABLES:
+                    out[t][i, j] = one[t]
+        return out
+
+    def power_tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
+        here = self.at[(id(plan), arc.key)]
+        ctx = edge_contexts(plan, arc)
+        out = {t: np.empty((len(slews), len(loads))) for t in POWER_TABLES}
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                deck, values, k = here[(float(s), float(c))]
+                one = energy_point(deck, values, k, float(c) * plan.header.cap_scale, plan.header, ctx)
+                for t in POWER_TABLES:
                     out[t][i, j] = one[t]
         return out
 
@@ -435,12 +482,16 @@ def _worst(store: Points, plan: CellPlan, key, a: float, b: float, m: float, acr
 
 def _model(plan: CellPlan, store: Points) -> CellModel:
     groups: list[TimingGroup] = []
+    power: list[PowerGroup] = []
     caps: dict[str, list[tuple[float, float]]] = {}
     mid_slew, mid_load = cap_reference(plan.index_1, plan.index_2)
     for arc in plan.arcs:
         tables = store.tables(plan, arc, plan.index_1, plan.index_2)
         groups.append(TimingGroup(arc.pin, arc.related_pin, arc.timing_sense, arc.when,
                                   arc.sdf_cond, tables))
+        # One group per sensitising state, none for the worst case: as the shipped library.
+        power.append(PowerGroup(arc.pin, arc.related_pin, arc.when,
+                                store.power_tables(plan, arc, plan.index_1, plan.index_2)))
         deck, values, k = store.point(plan, arc, plan.index_1[mid_slew], plan.index_2[mid_load])
         caps.setdefault(arc.related_pin, []).append(input_capacitance(deck, values, plan.header, k))
     out_groups: list[TimingGroup] = []
@@ -457,6 +508,7 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
         fall = float(np.median([f for _, f in caps[pin]]))
         capacitance[pin] = (max(rise, fall), rise, fall)
     runs = store.runs[id(plan)]
+    leakage, cell_leakage = leakage_states(plan.logic.inputs, plan.leakage, plan.corner.vdd, plan.header)
     return CellModel(
         cell=plan.cell, flavour=plan.flavour, corner=plan.corner,
         name=cell_name(plan.cell, plan.flavour), area=plan.area,
@@ -465,4 +517,5 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
         index_1=plan.index_1, index_2=plan.index_2, capacitance=capacitance, timing=out_groups,
         netlist_kind=plan.netlist_kind, decks=len(runs), grid_note=plan.grid_note,
         refined=plan.refined, ngspice_cpu=sum(r.cpu for r in runs),
-        cached=sum(r.cached for r in runs))
+        cached=sum(r.cached for r in runs), leakage=leakage, cell_leakage=cell_leakage,
+        power=[g for o in plan.logic.outputs for g in power if g.pin == o])

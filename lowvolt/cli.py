@@ -1,4 +1,4 @@
-"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | fit."""
+"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | fit | datasheet."""
 from __future__ import annotations
 
 import argparse
@@ -231,9 +231,42 @@ def cmd_fit(a) -> int:
     if a.lib_dir:
         cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
         rows, missing = run_scaling(kit, run, corners, Path(a.lib_dir), cells, flavours,
-                                    reports / "scaling.md")
+                                    reports / "scaling.md", out / "fit" / "predicted")
         print(f"scaling: {len(rows)} rows compared, {len(missing)} libraries missing -> "
               f"{reports / 'scaling.md'}")
+    return 0
+
+
+def cmd_datasheet(a) -> int:
+    from .characterize import CELLS, check_cells
+    from .reference import use_disk_cache
+    kit = find_kit()
+    cells = check_cells(_list(a.cell) if a.cell else list(CELLS))
+    from .datasheet import ACTIVITY, DEPTH, write_datasheet
+    use_disk_cache(Path(a.out).parent / "cache" / "shipped")
+    fit_dir = Path(a.fit_dir) if a.fit_dir else None
+    if not Path(a.lib_dir).is_dir():
+        raise KitError(f"datasheet: library folder {a.lib_dir} does not exist")
+    if not a.cell:
+        # every cell: those with no Liberty at all are named, the others drawn
+        have = [c for c in cells if any(Path(a.lib_dir).glob(f"*/{c}_ASAP7_75t_*.lib"))]
+        for c in cells:
+            if c not in have:
+                print(f"{c}: no Liberty under {a.lib_dir}, no datasheet")
+        if not have:
+            raise KitError(f"datasheet: no Liberty of any cell under {a.lib_dir}")
+        cells = have
+    for cell in cells:
+        ds = write_datasheet(kit, cell, Path(a.lib_dir), Path(a.out), fit_dir)
+        print(f"{cell}: {len(ds.views.found)} corner x flavour views, {len(ds.views.missing)} "
+              f"missing -> {ds.pdf} and {len(ds.pngs)} PNGs")
+        for m in ds.minima:
+            where = (f"{m.estimate:.3f} V, {m.estimate_energy:.4g} (interpolated between "
+                     f"{m.between[0]:g} and {m.between[1]:g} V)" if m.estimate is not None
+                     else "an end of the characterised range")
+            print(f"{cell} {m.flavour} TT: minimum energy per cycle at {where}; lowest "
+                  f"characterised: {m.supply:g} V, {m.energy:.4g} (library energy unit); "
+                  f"activity {ACTIVITY:g}, logic depth {DEPTH}")
     return 0
 
 
@@ -331,6 +364,14 @@ def main(argv: list[str] | None = None) -> int:
     f.add_argument("--cells", default="", help="cells for the scaling comparison; default all eight")
     f.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs (default 3)")
     f.set_defaults(fn=cmd_fit)
+
+    d = sub.add_parser("datasheet", help="a cell's PDF and PNGs from the Liberty under --lib-dir")
+    d.add_argument("--cell", default="", help="comma list; default all ten")
+    d.add_argument("--lib-dir", default="build/lib", help="DIR/<corner>/<CELL>_ASAP7_75t_<F>.lib")
+    d.add_argument("--fit-dir", default="build/fit/predicted",
+                   help="device-fit predictions from `lowvolt fit --lib-dir` (where they exist)")
+    d.add_argument("--out", default="build/datasheet")
+    d.set_defaults(fn=cmd_datasheet)
 
     a = p.parse_args(argv)
     try:

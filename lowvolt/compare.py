@@ -12,7 +12,13 @@ from . import liberty
 from .corners import parse_corner
 from .files import write_atomic
 from .kit import Kit, KitError, vt_name
-from .reference import TABLES, read_cell
+from .reference import POWER_TABLES, TABLES, read_cell, read_cell_power
+
+LEAKAGE = "leakage_power"
+# rise_power + fall_power at one grid point: what STA charges per output cycle (OpenSTA averages
+# the two and adds the groups of every pg pin); ours against the shipped VDD plus VSS groups
+CYCLE = "cycle_energy"
+POWER = (LEAKAGE, *POWER_TABLES, CYCLE)
 
 
 def when_key(when: str | None) -> frozenset:
@@ -66,6 +72,8 @@ def compare_cells(kit: Kit, lib: liberty.Library, label: str,
                         points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, arc, t,
                                             float(s), float(c), float(g.tables[t][i, j]),
                                             float(ref_vals[i, j])))
+        if cell.power or cell.leakage:
+            power_points(kit, lib, cell, label, points, unmatched)
         for pin, (cap, rise, fall) in cell.capacitance.items():
             rc = ref.capacitance[pin]
             for t, ours, theirs in (("capacitance", cap, rc[0]), ("rise_capacitance", rise, rc[1]),
@@ -73,6 +81,48 @@ def compare_cells(kit: Kit, lib: liberty.Library, label: str,
                 points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, pin, t,
                                     np.nan, np.nan, ours, theirs))
     return points, unmatched
+
+
+def power_points(kit: Kit, lib: liberty.Library, cell, label: str, points: list[Point],
+                 unmatched: list[str]) -> None:
+    """Leakage per input state against the shipped VDD group of the same state; rise_power and
+    fall_power against the shipped VDD group at each grid point; and the cycle energy."""
+    ref = read_cell_power(kit, cell.cell, cell.flavour, lib.corner.process)
+    inputs = set(cell.inputs)
+
+    def state(when):   # the shipped `when` also names the outputs' values
+        return frozenset((n, v) for n, v in when_key(when) if n in inputs)
+
+    leak = {state(x.when): x.value for x in ref.leakage if x.related_pg_pin == "VDD" and x.when}
+    for x in cell.leakage:
+        theirs = leak.get(state(x.when))
+        if theirs is None:
+            unmatched.append(f"{cell.name} leakage_power when {x.when}")
+            continue
+        points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, x.when, LEAKAGE,
+                            np.nan, np.nan, x.value, theirs))
+    groups = {}
+    for g in ref.internal:
+        groups.setdefault((g.pin, g.related_pin, when_key(g.when)), {})[g.related_pg_pin] = g
+    for g in cell.power:
+        arc = f"{g.related_pin}->{g.pin}" + (f" when {g.when}" if g.when else "")
+        pg = groups.get((g.pin, g.related_pin, when_key(g.when)), {})
+        if "VDD" not in pg:
+            unmatched.append(f"{cell.name} internal_power {arc}")
+            continue
+        i1, i2, _ = pg["VDD"].tables["rise_power"]
+        if not (np.allclose(i1, cell.index_1) and np.allclose(i2, cell.index_2)):
+            raise KitError(f"{cell.name} {arc} internal_power: our index grid differs from the shipped one")
+        for i, s in enumerate(i1):
+            for j, c in enumerate(i2):
+                for t in POWER_TABLES:
+                    points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, arc, t,
+                                        float(s), float(c), float(g.tables[t][i, j]),
+                                        float(pg["VDD"].tables[t][2][i, j])))
+                ours = sum(float(g.tables[t][i, j]) for t in POWER_TABLES)
+                theirs = sum(float(x.tables[t][2][i, j]) for x in pg.values() for t in POWER_TABLES)
+                points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, arc, CYCLE,
+                                    float(s), float(c), ours, theirs))
 
 
 def _stats(df: pd.DataFrame) -> pd.Series:
@@ -115,7 +165,8 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
     arc_counts = pd.DataFrame(counts).drop_duplicates(["cell", "ours", "shipped"])[["cell", "ours", "shipped"]]
     out.mkdir(parents=True, exist_ok=True)
     timing = df[df.table.isin(TABLES)]
-    caps = df[~df.table.isin(TABLES)]
+    caps = df[~df.table.isin(TABLES + POWER)]
+    power = df[df.table.isin(POWER)]
     by_table = timing.groupby(["label", "corner", "flavour", "table"]).apply(_stats, include_groups=False).reset_index()
     by_flavour = timing.groupby(["label", "corner", "flavour"]).apply(_stats, include_groups=False).reset_index()
     by_cell = timing.groupby(["label", "corner", "flavour", "cell"]).apply(_stats, include_groups=False).reset_index()
@@ -164,13 +215,49 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
     text += ["## Timing groups per cell, ours and shipped", "",
              "FAx1: the shipped SN groups run from the output CON (OpenSTA rejects them); ours "
              "run from A, B and CI, one per side state.", "", _md(arc_counts), ""]
+    if not power.empty:
+        text += power_sections(power)
     if unmatched:
-        text += ["## Timing groups with no shipped counterpart", "",
+        text += ["## Timing and power groups with no shipped counterpart", "",
                  *[f"- {u}" for u in unmatched], ""]
     report = out / "nominal_vs_shipped.md"
     write_atomic(report, "\n".join(text))
     _histograms(timing, out)
     return report
+
+
+def power_sections(power: pd.DataFrame) -> list[str]:
+    by_table = power.groupby(["label", "corner", "flavour", "table"]).apply(_stats, include_groups=False).reset_index()
+    ratio = power[power.table.isin(POWER_TABLES)].assign(ratio=lambda d: d.ours / d.shipped) \
+        .groupby(["label", "flavour", "table"]).ratio.median().reset_index() \
+        .rename(columns={"ratio": "median ours / shipped VDD group"})
+    by_cell = power[power.table.isin((LEAKAGE, CYCLE))] \
+        .groupby(["label", "corner", "flavour", "table", "cell"]).apply(_stats, include_groups=False).reset_index()
+    leak = power[power.table == LEAKAGE]
+    states = []
+    if not leak.empty:
+        corner = "TT_700mV_25C" if "TT_700mV_25C" in set(leak.corner) else sorted(set(leak.corner))[0]
+        per_state = leak[leak.corner == corner][["label", "flavour", "cell", "arc", "ours", "shipped"]] \
+            .rename(columns={"arc": "when"}).assign(**{"ours / shipped": lambda d: d.ours / d.shipped})
+        states = [f"### Leakage per input state at {corner}", "", _md(per_state), ""]
+    return [
+        "## Power: leakage_power and internal_power",
+        "",
+        "`leakage_power`: ours per input state (related_pg_pin VDD) against the shipped VDD group "
+        "of the same input state. `rise_power` / `fall_power`: ours against the shipped group "
+        "with related_pg_pin VDD at the same index point. `cycle_energy`: rise_power + "
+        "fall_power at one index point, ours against the shipped VDD plus VSS groups: what "
+        "OpenSTA charges per output cycle (it averages rise and fall and adds the groups of "
+        "every pg pin). Units: leakage in the library's leakage_power_unit, energy in "
+        "capacitive_load_unit x voltage_unit^2 (fJ).",
+        "", _md(by_table), "",
+        "The shipped library splits each edge's energy between its two pg pins: per table, ours "
+        "(the whole VDD energy) is this many times its VDD group:",
+        "", _md(ratio), "",
+        "### Leakage and cycle energy per cell",
+        "", _md(by_cell), "",
+        *states,
+    ]
 
 
 def _histograms(timing: pd.DataFrame, out: Path) -> None:

@@ -60,6 +60,17 @@ def abstol(vdd: float) -> float:
 
 ABSTOL_FLOOR = 1e-12
 
+# ohm from every node to ground (.option rshunt)
+RSHUNT = 1e12
+# Newton's current tolerance for the leakage operating points: the drive-scaled abstol
+# (1.2e-10 A at 0.7 V) is larger than a NAND3xp33's whole leakage and left it 0.6 % off a run
+# with ngspice's default; 1e-15 A is far below any cell's leakage at any corner here.
+LEAKAGE_ABSTOL = 1e-15
+
+
+def _rshunt() -> str:
+    return f"{RSHUNT:.0e}".replace("e+", "e")
+
 
 @dataclass(frozen=True)
 class Window:
@@ -143,7 +154,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         cell=net.cell, related_pin=arc.related_pin, output=f"o_{arc.pin}", when=arc.when,
         corner=corner.name, slew_lib=slew_lib, time_unit=header.time_unit,
         model_card=model_card, temperature=corner.temperature, abstol=f"{abstol(vdd):.3g}",
-        netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
+        rshunt=_rshunt(), netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
         instance=_instance_fn(net, arc.related_pin, dict(arc.side.state), outputs)(""))
     expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvqeg")
     name = (f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
@@ -178,20 +189,25 @@ def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window
 
 
 def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: Path,
-               osdi: Path) -> Deck:
-    """A DC operating point per input vector, one copy of the cell, one ngspice process."""
+               osdi: Path, shunts: bool = True) -> Deck:
+    """A DC operating point per input vector, one copy of the cell, one ngspice process.
+    shunts=False leaves out .option rshunt and tightens abstol, for the leakage currents
+    (power.py; given the plain netlist, see CellPlan.dc_net)."""
     vectors = list(itertools.product((0, 1), repeat=len(logic.inputs)))
     nodes = {"VDD": "vdd", "VSS": "vss", **{p: f"i_{p}" for p in logic.inputs},
              **{o: f"o_{o}" for o in logic.outputs}}
     text = _ENV.get_template("logic_dc.sp.j2").render(
-        cell=net.cell, abstol=f"{abstol(corner.vdd):.3g}", model_card=model_card,
+        cell=net.cell, abstol=f"{abstol(corner.vdd) if shunts else LEAKAGE_ABSTOL:.3g}",
+        rshunt=_rshunt() if shunts else None,
+        model_card=model_card,
         temperature=corner.temperature, netlist=net.text, vdd=f"{corner.vdd:.6g}",
         inputs=logic.inputs, vectors=vectors, instance=net.instance("0", nodes),
         outputs=logic.outputs)
     expect = tuple(f"r{k}_{o}" for k in range(len(vectors)) for o in logic.outputs) + \
         tuple(f"{m}{k}" for k in range(len(vectors)) for m in "lg")
-    return Deck(name=f"{net.cell}.{corner.name}.logic_dc", text=text, includes=(model_card, osdi),
-                expect=expect, meta=dict(vectors=vectors))
+    name = f"{net.cell}.{corner.name}." + ("logic_dc" if shunts else "leakage_dc")
+    return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
+                meta=dict(vectors=vectors))
 
 
 def unsettled_loads(deck: Deck, values: dict[str, float], finals: dict[int, float]) -> list[int]:

@@ -230,9 +230,11 @@ def _plots(run: FitRun, plots: Path) -> list[str]:
 # --- supply scaling against Liberty ----------------------------------------------------------
 
 def run_scaling(kit: Kit, run: FitRun, corners: list[Corner], lib_dir: Path, cells: list[str],
-                flavours: list[str], report: Path) -> tuple[list, list[str]]:
+                flavours: list[str], report: Path,
+                predicted: Path | None = None) -> tuple[list, list[str]]:
     """Every corner of `corners` below its process's kit supply, predicted from the kit corner.
-    A corner at the kit supply is compared with itself (r = 1), which checks the plumbing."""
+    A corner at the kit supply is compared with itself (r = 1), which checks the plumbing.
+    The predicted tables go under `predicted` (the datasheet draws them beside the measured)."""
     from .scaling import compare_cell, scaling_report, table_iv
     fits = {(cf.corner, cf.flavour, cf.kind): cf for cf in run.corner_fits}
     rows, missing = [], []
@@ -252,9 +254,13 @@ def run_scaling(kit: Kit, run: FitRun, corners: list[Corner], lib_dir: Path, cel
                 used.add("Eq.1" if inside else "sweep")
             for cell in cells:
                 try:
-                    rows += compare_cell(kit, cell, f, nominal, c, lib_dir, ivs_nom, ivs_v,
-                                         "+".join(sorted(used)))
+                    these, pred = compare_cell(kit, cell, f, nominal, c, lib_dir, ivs_nom, ivs_v,
+                                               "+".join(sorted(used)))
                 except FileNotFoundError as e:
                     missing.append(str(e))
+                    continue
+                rows += these
+                if predicted is not None:
+                    pred.write(predicted)
     scaling_report(rows, report, missing)
     return rows, missing

@@ -15,7 +15,8 @@ from .characterize import CellModel, TimingGroup
 from .corners import Corner
 from .files import write_atomic
 from .kit import FLAVOURS
-from .reference import TABLES, Header, parse_liberty
+from .power import LeakageState, PowerGroup
+from .reference import POWER_TABLES, TABLES, Header, parse_liberty, power_variables, table_arrays
 
 _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("lowvolt", "templates"),
@@ -37,16 +38,19 @@ class Library:
     cells: list[CellModel]
 
 
-def template_name(index_1, index_2) -> str:
+def template_name(index_1, index_2, kind: str = "delay") -> str:
+    """delay_template_... (lu_table_template) or power_template_... (power_lut_template), one
+    per grid, with the same index."""
     digest = hashlib.sha1((",".join(f"{x:.6g}" for x in index_1) + "|" +
                            ",".join(f"{x:.6g}" for x in index_2)).encode()).hexdigest()[:8]
-    return f"delay_template_{len(index_1)}x{len(index_2)}_{digest}"
+    return f"{kind}_template_{len(index_1)}x{len(index_2)}_{digest}"
 
 
 def _cell_context(m: CellModel) -> dict:
     tmpl = template_name(m.index_1, m.index_2)
     return dict(
         name=m.name, area=m.area, index_1=m.index_1, index_2=m.index_2,
+        cell_leakage=m.cell_leakage, leakage=m.leakage,
         note=f"characterised by lowvolt from the kit's {m.netlist_kind} netlist, {m.corner.name}"
              + (f"; grid {m.refined}" if m.refined else ""),
         input_pins=[dict(name=p, capacitance=m.capacitance[p][0],
@@ -54,11 +58,15 @@ def _cell_context(m: CellModel) -> dict:
                          max_transition=float(m.index_1[-1]))
                     for p in m.inputs],
         output_pins=[dict(name=o, function=m.functions[o], template=tmpl,
+                          power_template=template_name(m.index_1, m.index_2, "power"),
                           max_capacitance=float(m.index_2[-1]),
                           timing=[dict(related_pin=t.related_pin, timing_sense=t.timing_sense,
                                        when=t.when, sdf_cond=t.sdf_cond,
                                        tables=[(k, t.tables[k]) for k in TABLES])
-                                  for t in m.timing if t.pin == o])
+                                  for t in m.timing if t.pin == o],
+                          power=[dict(related_pin=g.related_pin, when=g.when,
+                                      tables=[(k, g.tables[k]) for k in POWER_TABLES])
+                                 for g in m.power if g.pin == o])
                      for o in m.outputs])
 
 
@@ -73,18 +81,26 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
            comment: str = "") -> str:
     if not models:
         raise LibertyError(f"library {name}: no cells to write")
-    templates = {}
+    templates, power_templates = {}, {}
     for m in models:
         if m.corner != corner:
             raise LibertyError(f"library {name} is {corner.name}; cell {m.name} is {m.corner.name}")
         templates.setdefault(template_name(m.index_1, m.index_2),
                              dict(name=template_name(m.index_1, m.index_2),
                                   index_1=m.index_1, index_2=m.index_2))
+        if m.power:
+            if header.power_variables is None:
+                raise LibertyError(f"library {name}: cell {m.name} has internal power but the "
+                                   f"header {header.library} names no power_lut_template axes")
+            power_templates.setdefault(template_name(m.index_1, m.index_2, "power"),
+                                       dict(name=template_name(m.index_1, m.index_2, "power"),
+                                            index_1=m.index_1, index_2=m.index_2))
     return _ENV.get_template("library.lib.j2").render(
         name=name, h=header, corner=corner, comment=comment or "lowvolt_datasheet",
         date=datetime.date.today().isoformat(), revision="lowvolt 0.1",
         default_max_transition=max(float(m.index_1[-1]) for m in models),
         templates=sorted(templates.values(), key=lambda t: t["name"]),
+        power_templates=sorted(power_templates.values(), key=lambda t: t["name"]),
         cells=[_cell_context(m) for m in models])
 
 
@@ -102,12 +118,6 @@ def write(path: Path, models: list[CellModel], header: Header, corner: Corner,
 CORNER_IN_NAME = re.compile(r"(TT|FF|SS)_(\d+)mV_(-?\d+)C")
 
 
-def _floats(v) -> np.ndarray:
-    if isinstance(v, list):
-        v = v[0]
-    return np.array([float(x) for x in str(v).strip('"').split(",")])
-
-
 def _str(v) -> str:
     return str(v).strip('"') if v is not None else None
 
@@ -120,6 +130,33 @@ def _flavour_of(cell: str) -> str:
 
 
 _REFINED = re.compile(r"cell \((\w+)\) \{\s*/\*[^*]*?; grid (refined [^*]*?) \*/")
+
+
+def _tables(path, cname: str, pname: str, group, kinds, what: str):
+    """index_1, index_2 and the named tables of one timing or internal_power group."""
+    tables, index = {}, None
+    for kind in kinds:
+        t = group.get_groups(kind)
+        if not t:
+            raise LibertyError(f"{path}: {cname} {pname} {what} from "
+                               f"{_str(group['related_pin'])} has no {kind}")
+        i1, i2, tables[kind] = table_arrays(t[0])
+        if index is not None and not (np.array_equal(i1, index[0]) and np.array_equal(i2, index[1])):
+            raise LibertyError(f"{path}: {cname} {pname} {what} from "
+                               f"{_str(group['related_pin'])}: {kind} is on another grid")
+        index = (i1, i2)
+    return index[0], index[1], tables
+
+
+def _power_groups(path, cname: str, pin, pname: str, index_1, index_2) -> list[PowerGroup]:
+    out = []
+    for g in pin.get_groups("internal_power"):
+        i1, i2, tables = _tables(path, cname, pname, g, POWER_TABLES, "internal_power")
+        if not (np.array_equal(i1, index_1) and np.array_equal(i2, index_2)):
+            raise LibertyError(f"{path}: {cname} {pname} internal_power from "
+                               f"{_str(g['related_pin'])} is not on the cell's delay grid")
+        out.append(PowerGroup(pname, _str(g["related_pin"]), _str(g["when"]), tables))
+    return out
 
 
 def read(path: Path) -> Library:
@@ -148,7 +185,8 @@ def read(path: Path) -> Library:
         time_unit=_str(lib["time_unit"]), capacitive_load_unit=(float(cap[0]), str(cap[1])),
         voltage_unit=_str(lib["voltage_unit"]), current_unit=_str(lib["current_unit"]),
         leakage_power_unit=_str(lib["leakage_power_unit"]),
-        pulling_resistance_unit=_str(lib["pulling_resistance_unit"]))
+        pulling_resistance_unit=_str(lib["pulling_resistance_unit"]),
+        power_variables=power_variables(lib))
     m = CORNER_IN_NAME.search(name)
     if not m:
         raise LibertyError(f"{path}: library name {name} names no corner (e.g. TT_700mV_25C)")
@@ -162,7 +200,7 @@ def read(path: Path) -> Library:
     cells = []
     for c in lib.get_groups("cell"):
         cname = str(c.args[0]).strip('"')
-        inputs, outputs, funcs, caps, timing = [], [], {}, {}, []
+        inputs, outputs, funcs, caps, timing, power = [], [], {}, {}, [], []
         index_1 = index_2 = None
         for pin in c.get_groups("pin"):
             pname = str(pin.args[0]).strip('"')
@@ -175,23 +213,21 @@ def read(path: Path) -> Library:
             outputs.append(pname)
             funcs[pname] = _str(pin["function"])
             for t in pin.get_groups("timing"):
-                tables = {}
-                for kind in TABLES:
-                    g = t.get_groups(kind)
-                    if not g:
-                        raise LibertyError(f"{path}: {cname} {pname} timing from "
-                                           f"{_str(t['related_pin'])} has no {kind}")
-                    i1, i2 = _floats(g[0]["index_1"]), _floats(g[0]["index_2"])
-                    tables[kind] = np.array([_floats(r) for r in g[0]["values"]]).reshape(len(i1), len(i2))
-                    index_1, index_2 = i1, i2
+                index_1, index_2, tables = _tables(path, cname, pname, t, TABLES, "timing")
                 timing.append(TimingGroup(pname, _str(t["related_pin"]), str(t["timing_sense"]),
                                           _str(t["when"]), _str(t["sdf_cond"]), tables))
+            power += _power_groups(path, cname, pin, pname, index_1, index_2)
+        leakage = [LeakageState(_str(g["when"]), float(g["value"]))
+                   for g in c.get_groups("leakage_power") if _str(g["related_pg_pin"]) == "VDD"]
+        cell_leakage = c["cell_leakage_power"]
         cells.append(CellModel(
             cell=cname.split("_ASAP7")[0], flavour=_flavour_of(cname), corner=corner, name=cname,
             area=float(c["area"]), inputs=tuple(inputs), outputs=tuple(outputs), functions=funcs,
             index_1=index_1, index_2=index_2, capacitance=caps, timing=timing,
             netlist_kind=netlist_m.group(1) if netlist_m else "?",
-            grid_note=grid_m.group(1) if grid_m else "?", refined=refined.get(cname, "")))
+            grid_note=grid_m.group(1) if grid_m else "?", refined=refined.get(cname, ""),
+            leakage=leakage, cell_leakage=float(cell_leakage) if cell_leakage is not None else None,
+            power=power))
     return Library(name, header, corner, cells)
 
 

@@ -40,10 +40,28 @@ class Header:
     current_unit: str
     leakage_power_unit: str
     pulling_resistance_unit: str
+    # variable_1, variable_2 of the library's two-axis power_lut_template (None: no power)
+    power_variables: tuple[str, str] | None = None
 
     @property
     def time_scale(self) -> float:
         return _si(self.time_unit, "s")
+
+    @property
+    def voltage_scale(self) -> float:
+        return _si(self.voltage_unit, "V")
+
+    @property
+    def power_scale(self) -> float:
+        """W per leakage_power_unit."""
+        return _si(self.leakage_power_unit, "W")
+
+    @property
+    def energy_scale(self) -> float:
+        """J per unit of an internal_power table: Liberty has no energy unit of its own; the
+        tables are in capacitive_load_unit x voltage_unit^2 (1 fF x 1 V^2 = 1 fJ here), which
+        is what OpenSTA multiplies by (checked in tests/test_power.py with report_power)."""
+        return self.cap_scale * self.voltage_scale ** 2
 
     @property
     def cap_scale(self) -> float:
@@ -146,7 +164,7 @@ def _disk_cached(kind: str, stamp, compute):
     """compute(), kept under the disk cache folder (when set) by `stamp`."""
     if not _DISK_CACHE:
         return compute()
-    key = hashlib.sha256(repr((kind, stamp, 1)).encode()).hexdigest()
+    key = hashlib.sha256(repr((kind, stamp, 2)).encode()).hexdigest()
     path = _DISK_CACHE[0] / f"{kind}.{key}.pkl"
     if path.exists():
         return pickle.loads(path.read_bytes())
@@ -199,14 +217,29 @@ def _read_header(path: Path) -> Header:
         voltage_unit=text_attr("voltage_unit"), current_unit=text_attr("current_unit"),
         leakage_power_unit=text_attr("leakage_power_unit"),
         pulling_resistance_unit=text_attr("pulling_resistance_unit"),
+        power_variables=power_variables(lib),
     )
+
+
+def power_variables(lib) -> tuple[str, str] | None:
+    """The axes of the library's two-variable power_lut_template (the internal_power tables);
+    several such templates must agree."""
+    found = set()
+    for t in lib.get_groups("power_lut_template"):
+        v1, v2 = t["variable_1"], t["variable_2"]
+        if v1 is not None and v2 is not None:
+            found.add((str(v1), str(v2)))
+    if len(found) > 1:
+        raise KitError(f"library {lib.args[0]}: power templates disagree on their axes {sorted(found)}")
+    return found.pop() if found else None
 
 
 def _floats(v) -> np.ndarray:
     return np.array([float(x) for x in str(v).strip('"').split(",")])
 
 
-def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+def table_arrays(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """index_1, index_2 and values (index_1 x index_2) of one table group."""
     i1 = _floats(group["index_1"][0] if isinstance(group["index_1"], list) else group["index_1"])
     i2 = _floats(group["index_2"][0] if isinstance(group["index_2"], list) else group["index_2"])
     vals = np.array([_floats(row) for row in group["values"]])
@@ -219,16 +252,21 @@ def read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
     return _disk_cached("cell", stamp, lambda: _read_cell(kit, cell, flavour, process))
 
 
-def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
+def _parse_cell(kit: Kit, cell: str, flavour: str, process: str, drop: tuple[str, ...]):
+    """One cell group of the shipped library, parsed without the named groups; and its file."""
     path = kit.shipped_lib_for(cell, flavour, process)
     text = _lib_text(path)
     full = cell_name(cell, flavour)
     m = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(full) + r"\"?\s*\)", text, re.M)
     if not m:
         raise KitError(f"{path.name}: no cell {full}")
-    body = _drop_groups(_slice_group(text, m.start()), ("internal_power", "leakage_power"))
-    lib = parse_liberty("library (x) {\n" + body + "\n}\n")
-    c = lib.get_groups("cell")[0]
+    body = _drop_groups(_slice_group(text, m.start()), drop)
+    return parse_liberty("library (x) {\n" + body + "\n}\n").get_groups("cell")[0], path
+
+
+def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
+    c, path = _parse_cell(kit, cell, flavour, process, ("internal_power", "leakage_power"))
+    full = cell_name(cell, flavour)
     functions, caps, maxcap, arcs = {}, {}, {}, []
     index_1 = index_2 = None
     for pin in c.get_groups("pin"):
@@ -248,7 +286,7 @@ def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
             for kind in TABLES:
                 groups = t.get_groups(kind)
                 if groups:
-                    arc.tables[kind] = _table(groups[0])
+                    arc.tables[kind] = table_arrays(groups[0])
                     if index_1 is None:
                         index_1, index_2 = arc.tables[kind][0], arc.tables[kind][1]
             arcs.append(arc)
@@ -265,3 +303,62 @@ def header_for(kit: Kit, flavour: str, process: str) -> Header:
     if any(k != keys[0] for k in keys[1:]):
         raise KitError(f"shipped {flavour} {process} libraries disagree on header conventions")
     return heads[0]
+
+
+# --- the shipped power groups, for compare only -----------------------------------------------
+
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+@dataclass
+class ShippedLeakage:
+    when: str | None
+    related_pg_pin: str
+    value: float                 # leakage_power_unit
+
+
+@dataclass
+class ShippedInternalPower:
+    pin: str
+    related_pin: str
+    when: str | None
+    related_pg_pin: str
+    tables: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]] = field(default_factory=dict)
+
+
+@dataclass
+class ShippedPower:
+    leakage: list[ShippedLeakage]
+    internal: list[ShippedInternalPower]   # output pins' groups (input pins' hidden power left out)
+
+
+@lru_cache(maxsize=None)
+def read_cell_power(kit: Kit, cell: str, flavour: str, process: str) -> ShippedPower:
+    stamp = ([_stamp(p) for p in kit.shipped_libs(flavour, process)], cell, flavour, process)
+    return _disk_cached("power", stamp, lambda: _read_cell_power(kit, cell, flavour, process))
+
+
+def _str_or_none(v) -> str | None:
+    return str(v).strip('"') if v is not None else None
+
+
+def _read_cell_power(kit: Kit, cell: str, flavour: str, process: str) -> ShippedPower:
+    c, path = _parse_cell(kit, cell, flavour, process, ("timing",))
+    full = cell_name(cell, flavour)
+    leakage = [ShippedLeakage(_str_or_none(g["when"]), str(g["related_pg_pin"]), float(g["value"]))
+               for g in c.get_groups("leakage_power")]
+    internal = []
+    for pin in c.get_groups("pin"):
+        if pin["direction"] != "output":
+            continue
+        for g in pin.get_groups("internal_power"):
+            ip = ShippedInternalPower(str(pin.args[0]).strip('"'), _str_or_none(g["related_pin"]),
+                                      _str_or_none(g["when"]), str(g["related_pg_pin"]))
+            for kind in POWER_TABLES:
+                groups = g.get_groups(kind)
+                if groups:
+                    ip.tables[kind] = table_arrays(groups[0])
+            internal.append(ip)
+    if not leakage or not internal:
+        raise KitError(f"{path.name}: cell {full} has no leakage_power or internal_power groups")
+    return ShippedPower(leakage, internal)

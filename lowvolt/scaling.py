@@ -21,8 +21,9 @@ ignored: the sweeps show none (reports/devicefit.md).
 """
 from __future__ import annotations
 
+import json
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -174,15 +175,40 @@ def _interp(model, table: str, group_key, i1, i2) -> np.ndarray:
     return f(np.stack([g1, g2], -1))
 
 
+@dataclass
+class Prediction:
+    """Predicted cell_rise / cell_fall of one cell at one corner, on the target library's grid
+    (library time unit), one entry per timing group as (pin, related_pin, when)."""
+    cell: str
+    flavour: str
+    nominal: str
+    corner: str
+    index_1: list[float]
+    index_2: list[float]
+    groups: list[dict]
+
+    def write(self, folder: Path) -> Path:
+        path = Path(folder) / self.corner / f"{self.cell}_ASAP7_75t_{self.flavour}.json"
+        write_atomic(path, json.dumps(asdict(self), indent=1) + "\n")
+        return path
+
+
+def read_prediction(folder: Path, corner: str, cell: str, flavour: str) -> Prediction | None:
+    """The prediction `lowvolt fit --lib-dir` wrote, or None where it has not been made."""
+    path = Path(folder) / corner / f"{cell}_ASAP7_75t_{flavour}.json"
+    return Prediction(**json.loads(path.read_text())) if path.exists() else None
+
+
 def compare_cell(kit: Kit, cell: str, flavour: str, nominal: Corner, target: Corner,
                  lib_dir: Path, ivs_nom: dict[str, DeviceIV], ivs_v: dict[str, DeviceIV],
-                 source: str) -> list[Row]:
+                 source: str) -> tuple[list[Row], Prediction]:
     paths = [lib_path(lib_dir, c.name, cell, flavour) for c in (nominal, target)]
     for p in paths:
         if not p.exists():
             raise FileNotFoundError(f"no Liberty {p}")
     nom, tgt = (liberty.read(p).cells[0] for p in paths)
     rows = []
+    predicted = {(t.pin, t.related_pin, t.when): {} for t in tgt.timing}
     for table in DELAY_TABLES:
         errs, ratios = [], []
         for tg in tgt.timing:
@@ -193,13 +219,16 @@ def compare_cell(kit: Kit, cell: str, flavour: str, nominal: Corner, target: Cor
             t_nom = _interp(nom, table, key, tgt.index_1, tgt.index_2)
             t_nom_min = _interp(nom, table, key, [nom.index_1[0]], tgt.index_2)
             pred = r * t_nom_min + (t_nom - t_nom_min)
+            predicted[key][table] = pred.tolist()
             meas = tg.tables[table]
             errs.append((pred / meas - 1).ravel())
             ratios.append(r)
         e = np.abs(np.concatenate(errs))
         rows.append(Row(cell, flavour, target.name, target.vdd, table, len(e), float(np.median(e)),
                         float(np.max(e)), float(np.mean(ratios)), source))
-    return rows
+    groups = [dict(pin=k[0], related_pin=k[1], when=k[2], **v) for k, v in predicted.items()]
+    return rows, Prediction(cell, flavour, nominal.name, target.name, tgt.index_1.tolist(),
+                            tgt.index_2.tolist(), groups)
 
 
 def scaling_report(rows: list[Row], path: Path, missing: list[str]) -> Path:

@@ -5,7 +5,8 @@ import pytest
 from lowvolt import liberty
 from lowvolt.characterize import CellModel, TimingGroup
 from lowvolt.corners import Corner
-from lowvolt.reference import TABLES, header_for
+from lowvolt.power import LeakageState, PowerGroup
+from lowvolt.reference import POWER_TABLES, TABLES, header_for
 
 
 def _model(name="NAND2xp5_ASAP7_75t_R", corner=Corner("TT", 0.7, 25.0), scale=1.0):
@@ -18,7 +19,14 @@ def _model(name="NAND2xp5_ASAP7_75t_R", corner=Corner("TT", 0.7, 25.0), scale=1.
                      index_1=i1, index_2=i2, capacitance={"A": (0.6, 0.6, 0.55), "B": (0.62, 0.61, 0.62)},
                      timing=[TimingGroup("Y", "A", "negative_unate", None, None, tables),
                              TimingGroup("Y", "B", "negative_unate", "A", "A", tables)],
-                     netlist_kind="pex")
+                     netlist_kind="pex",
+                     leakage=[LeakageState("(A * B)", 61.25), LeakageState("(A * !B)", 17.5),
+                              LeakageState("(!A * B)", 19.0), LeakageState("(!A * !B)", 8.0)],
+                     cell_leakage=26.4375,
+                     power=[PowerGroup("Y", "A", None, {"rise_power": scale * tables["cell_rise"] / 100,
+                                                        "fall_power": -scale * tables["cell_fall"] / 1000}),
+                            PowerGroup("Y", "B", "A", {"rise_power": scale * tables["cell_fall"] / 50,
+                                                       "fall_power": scale * tables["cell_rise"] / 80})])
 
 
 def test_roundtrip(kit, tmp_path):
@@ -34,6 +42,43 @@ def test_roundtrip(kit, tmp_path):
         assert (h.related_pin, h.when, h.sdf_cond) == (g.related_pin, g.when, g.sdf_cond)
         for t in TABLES:
             np.testing.assert_allclose(h.tables[t], g.tables[t], rtol=1e-6)
+
+
+def test_power_roundtrip(kit, tmp_path):
+    """leakage_power per state, cell_leakage_power and internal_power tables read back equal,
+    with the shipped power template's axes and our delay grid."""
+    m = _model()
+    path = tmp_path / "one.lib"
+    header = header_for(kit, "R", "TT")
+    liberty.write(path, [m], header, m.corner, name="lowvolt_asap7_RVT_TT_700mV_25C__x")
+    text = path.read_text()
+    assert "variable_1 : input_transition_time;" in text
+    assert text.count("related_pg_pin : VDD;") == 4 + 2
+    back = liberty.read(path)
+    assert back.header.power_variables == header.power_variables
+    c = back.cells[0]
+    assert [(x.when, x.value) for x in c.leakage] == [(x.when, x.value) for x in m.leakage]
+    assert c.cell_leakage == pytest.approx(26.4375, rel=1e-9)
+    assert [(g.pin, g.related_pin, g.when) for g in c.power] == [("Y", "A", None), ("Y", "B", "A")]
+    for g, h in zip(m.power, c.power):
+        for t in POWER_TABLES:
+            np.testing.assert_allclose(h.tables[t], g.tables[t], rtol=1e-6)
+    # a merge keeps them
+    merged = liberty.read(liberty.merge([path], tmp_path / "lowvolt_asap7_RVT_TT_700mV_25C.lib"))
+    np.testing.assert_allclose(merged.cells[0].power[1].tables["fall_power"],
+                               m.power[1].tables["fall_power"], rtol=1e-6)
+
+
+def test_power_table_off_grid_is_refused(kit, tmp_path):
+    m = _model()
+    path = tmp_path / "one.lib"
+    liberty.write(path, [m], header_for(kit, "R", "TT"), m.corner, name="lowvolt_asap7_RVT_TT_700mV_25C__x")
+    text = path.read_text()
+    at = text.index("rise_power (")
+    bad = text[:at] + text[at:].replace('index_2 ("0.5, 1")', 'index_2 ("0.5, 2")', 2)
+    path.write_text(bad)
+    with pytest.raises(liberty.LibertyError, match="internal_power from A is not on the cell.s delay grid"):
+        liberty.read(path)
 
 
 def test_merge_rejects_mixed_corners(kit, tmp_path):

@@ -2,7 +2,7 @@
 * corner {{ corner }}, input slew {{ "%.4g"|format(slew_lib) }} {{ time_unit }}: one transient per load,
 * each with its own window and step cap
 .include {{ model_card }}
-.option klu noopiter rshunt=1e12 abstol={{ abstol }} itl1=1000
+.option klu noopiter rshunt={{ rshunt }} abstol={{ abstol }} itl1=1000
 .temp {{ temperature }}
 
 {{ netlist }}

@@ -1,3 +1,14 @@
+{% macro table(kind, template, c, values) %}
+        {{ kind }} ({{ template }}) {
+          index_1 ("{{ c.index_1|nums }}");
+          index_2 ("{{ c.index_2|nums }}");
+          values ( \
+{% for row in values %}
+            "{{ row|nums }}"{{ ", \\" if not loop.last else " \\" }}
+{% endfor %}
+          );
+        }
+{% endmacro %}
 library ({{ name }}) {
   comment : "{{ comment }}";
   delay_model : table_lookup;
@@ -44,6 +55,14 @@ library ({{ name }}) {
     index_2 ("{{ t.index_2|nums }}");
   }
 {% endfor %}
+{% for t in power_templates %}
+  power_lut_template ({{ t.name }}) {
+    variable_1 : {{ h.power_variables[0] }};
+    variable_2 : {{ h.power_variables[1] }};
+    index_1 ("{{ t.index_1|nums }}");
+    index_2 ("{{ t.index_2|nums }}");
+  }
+{% endfor %}
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
     vih : {{ corner.vdd|num }};
@@ -60,6 +79,9 @@ library ({{ name }}) {
   cell ({{ c.name }}) {
     /* {{ c.note }} */
     area : {{ c.area|num }};
+{% if c.cell_leakage is not none %}
+    cell_leakage_power : {{ c.cell_leakage|num }};
+{% endif %}
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -68,6 +90,13 @@ library ({{ name }}) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+{% for l in c.leakage %}
+    leakage_power () {
+      value : {{ l.value|num }};
+      when : "{{ l.when }}";
+      related_pg_pin : VDD;
+    }
+{% endfor %}
 {% for p in c.input_pins %}
     pin ({{ p.name }}) {
       direction : input;
@@ -98,16 +127,18 @@ library ({{ name }}) {
         sdf_cond : "{{ t.sdf_cond }}";
 {% endif %}
 {% for kind, values in t.tables %}
-        {{ kind }} ({{ p.template }}) {
-          index_1 ("{{ c.index_1|nums }}");
-          index_2 ("{{ c.index_2|nums }}");
-          values ( \
-{% for row in values %}
-            "{{ row|nums }}"{{ ", \\" if not loop.last else " \\" }}
+{{ table(kind, p.template, c, values) }}{% endfor %}
+      }
 {% endfor %}
-          );
-        }
-{% endfor %}
+{% for g in p.power %}
+      internal_power () {
+        related_pin : "{{ g.related_pin }}";
+{% if g.when %}
+        when : "{{ g.when }}";
+{% endif %}
+        related_pg_pin : VDD;
+{% for kind, values in g.tables %}
+{{ table(kind, p.power_template, c, values) }}{% endfor %}
       }
 {% endfor %}
     }

@@ -1,6 +1,6 @@
 * lowvolt logic check: {{ cell }}, a DC operating point per input vector
 .include {{ model_card }}
-.option klu noopiter rshunt=1e12 abstol={{ abstol }} itl1=1000
+.option klu noopiter {% if rshunt %}rshunt={{ rshunt }} {% endif %}abstol={{ abstol }} itl1=1000
 .temp {{ temperature }}
 
 {{ netlist }}
@@ -22,8 +22,9 @@ op
 let r{{ k }}_{{ out }} = v(o_{{ out }})
 print r{{ k }}_{{ out }}
 {% endfor %}
-* leakage at this input vector, A: l from VDD, g out through VSS. rshunt adds a few 1e-13 A
-* to l (shunts of nodes near VDD return through ground, not VSS); g is the channel's own.
+* leakage at this input vector, A: l from VDD, g out through VSS. rshunt adds V/rshunt for
+* every node near VDD to l (the extracted nets have tens of nodes; their shunts return through
+* ground, not VSS), so the cell's leakage comes from a second run without it (power.py).
 let l{{ k }} = -vdd#branch
 let g{{ k }} = vss#branch
 print l{{ k }} g{{ k }}

@@ -1,0 +1,135 @@
+"""Power in the sample's Liberty: internal energy and leakage against hand-written ngspice
+decks, the units as OpenSTA applies them, and the comparison with the shipped library."""
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from lowvolt import liberty
+from lowvolt.compare import CYCLE, LEAKAGE, collect
+from lowvolt.corners import resolve
+from lowvolt.netlist import load_cell
+
+from conftest import CASES
+
+
+def _ngspice(kit, template: str, **kw) -> dict[str, float]:
+    deck = jinja2.Template((CASES / template).read_text()).render(**kw)
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+        Path(d, "deck.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
+                             env=dict(os.environ, OMP_WAIT_POLICY="passive"))
+    assert run.returncode == 0, run.stdout[-2000:]
+    return {l.split()[0]: float(l.split()[2]) for l in run.stdout.splitlines()
+            if len(l.split()) >= 3 and l.split()[1] == "=" and l.split()[0].isidentifier()}
+
+
+def _lib(out, corner, cell, flavour="R"):
+    return liberty.read(out / "lib" / corner / f"{cell}_ASAP7_75t_{flavour}.lib")
+
+
+def test_inverter_energy_balance(kit, sample):
+    """Output rise of INVx2 at 20 ps, 5.76 fF: the supply gives C V^2 to the load plus the
+    internal energy in the table, and the internal energy is positive."""
+    out, _ = sample
+    lib = _lib(out, "TT_700mV_25C", "INVx2")
+    cell, h = lib.cells[0], lib.header
+    i, j = 2, 2
+    slew, load = float(cell.index_1[i]), float(cell.index_2[j])
+    assert (slew, load) == (20.0, 5.76)
+    net = load_cell(kit, "INVx2", "R", "pex")
+    corner = resolve(kit, "TT_700mV_25C")
+    settle = 1500.0
+    v = _ngspice(kit, "direct_inv_energy.sp.j2", model_card=kit.model_card("TT"),
+                 temperature=corner.temperature, netlist=net.text, vdd=corner.vdd, slew_ps=slew,
+                 load_ff=load, settle_ps=settle,
+                 instance=net.instance("1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}))
+    assert v["v_end"] == pytest.approx(corner.vdd, abs=0.005)
+    supply = -corner.vdd * v["q_vdd"]
+    # leakage of the final state (A low) over the window: the Liberty's own figure
+    leak = next(x.value for x in cell.leakage if x.when == "!A") * h.power_scale
+    window = (slew / 0.8 + settle) * 1e-12
+    c_v2 = load * h.cap_scale * corner.vdd ** 2
+    internal = cell.power[0].tables["rise_power"][i, j] * h.energy_scale
+    assert internal > 0
+    assert supply == pytest.approx(c_v2 + internal + leak * window, rel=0.005)
+    # the internal energy alone, to 3 % (a 10 x finer step than the characteriser's)
+    assert supply - c_v2 - leak * window == pytest.approx(internal, rel=0.03)
+
+
+@pytest.mark.parametrize("rshunt", [None, "1e12"])
+def test_leakage_per_state_against_direct_dc(kit, sample, rshunt):
+    """NAND3xp33 leakage_power per input state against a hand-written DC run with no shunts;
+    with ngspice's node shunts the VDD current is higher in every state, and over 10 % higher
+    on the mean, which is why the library takes its leakage from a run without them."""
+    out, _ = sample
+    lib = _lib(out, "TT_700mV_25C", "NAND3xp33")
+    cell, h = lib.cells[0], lib.header
+    states = [tuple((p, int(not lit.startswith("!"))) for p, lit in
+                    zip(cell.inputs, x.when.strip("()").split(" * "))) for x in cell.leakage]
+    assert len(states) == 8 and all(len(s) == 3 for s in states)
+    # The plain netlist, as the library's leakage run: on the extracted one the VDD current
+    # moves by up to 1e-11 A between solver settings.
+    net = load_cell(kit, "NAND3xp33", "R", "cdl")
+    corner = resolve(kit, "TT_700mV_25C")
+    nodes = {"VDD": "vdd", "VSS": "vss", "Y": "y", **{p: f"n_{p}" for p in cell.inputs}}
+    v = _ngspice(kit, "direct_leakage.sp.j2", model_card=kit.model_card("TT"), rshunt=rshunt,
+                 temperature=corner.temperature, netlist=net.text, vdd=corner.vdd,
+                 pins=cell.inputs, states=states, instance=net.instance("1", nodes))
+    direct = [corner.vdd * v[f"leak{k}"] / h.power_scale for k in range(len(cell.leakage))]
+    if rshunt is None:
+        # 1 %: ngspice's KLU and its default solver differ by up to 0.7 % on these currents
+        for x, d in zip(cell.leakage, direct):
+            assert x.value == pytest.approx(d, rel=0.01), x.when
+    else:
+        assert all(d > x.value for x, d in zip(cell.leakage, direct))
+        assert np.mean(direct) > 1.1 * cell.cell_leakage
+    assert cell.cell_leakage == pytest.approx(np.mean([x.value for x in cell.leakage]), rel=1e-5)
+
+
+def test_opensta_applies_our_units(sample, tmp_path):
+    """OpenSTA's report_power on one INVx2: internal = density x mean(rise, fall) energy at the
+    grid point, in fJ (capacitive_load_unit x voltage_unit^2); leakage from the `when` groups."""
+    out, _ = sample
+    path = out / "lib" / "TT_700mV_25C" / "INVx2_ASAP7_75t_R.lib"
+    cell = liberty.read(path).cells[0]
+    (tmp_path / "top.v").write_text("module top (a, y);\n  input a; output y;\n"
+                                    "  INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule\n")
+    script = tmp_path / "p.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "create_clock -name clk -period 1000\n"
+                      "set_input_delay 0 -clock clk [get_ports a]\n"
+                      "set_input_transition 20 [get_ports a]\nset_load 5.76 [get_ports y]\n"
+                      "set_power_activity -input -activity 0.1 -duty 0.5\n"
+                      "report_power -instances [get_cells u1] -digits 6\n")
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    assert not [l for l in proc.stdout.splitlines() if l.startswith("Warning")], proc.stdout
+    row = next(l for l in proc.stdout.splitlines() if l.strip().endswith("u1")).split()
+    internal, switching, leakage = (float(x) for x in row[:3])
+    density = 0.1 / 1000e-12
+    i, j = 2, 2
+    g = cell.power[0].tables
+    assert internal == pytest.approx(density * (g["rise_power"][i, j] + g["fall_power"][i, j]) / 2
+                                     * 1e-15, rel=1e-4)
+    assert switching == pytest.approx(density * 0.5 * 5.76e-15 * 0.7 ** 2, rel=1e-4)
+    assert leakage == pytest.approx(np.mean([x.value for x in cell.leakage]) * 1e-12, rel=1e-4)
+
+
+def test_power_against_shipped(kit, sample):
+    """The shipped library puts half of each edge's energy in a VDD group and half in a VSS
+    group (OpenSTA adds them): ours, the whole VDD energy, is twice its VDD group, and the
+    cycle energy (rise + fall) agrees with its VDD + VSS groups. Leakage is measured, not bound."""
+    out, _ = sample
+    df, unmatched = collect(kit, {"pex": out / "lib"}, ["TT_700mV_25C"], ["R"])
+    assert not [u for u in unmatched if "power" in u], unmatched
+    ratio = df[df.table == "rise_power"].eval("ours / shipped")
+    assert 1.8 < float(np.median(ratio)) < 2.2
+    cycle = df[df.table == CYCLE]
+    assert len(cycle) > 500 and float(np.median(cycle.error.abs())) < 0.15
+    leak = df[df.table == LEAKAGE]
+    assert len(leak) > 20 and np.isfinite(leak.error).all()

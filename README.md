@@ -36,6 +36,7 @@ lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,S
                 --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
 lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
 lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--matrix reports/corners.md]
+lowvolt datasheet --cell NAND3xp33 [--lib-dir build/lib] [--fit-dir build/fit/predicted] [--out build/datasheet]
 ```
 
 (`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
@@ -62,12 +63,14 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `measure.py` | measurements to tables and pin capacitance in the library's units |
 | `characterize.py` | plans cells, runs the DC logic check and the arc decks, builds cell models |
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
+| `power.py` | leakage per input state and internal energy per edge from the decks' currents |
 | `compare.py` | every written value against the shipped one at the same index point |
 | `validate.py` | any Liberty played back against direct ngspice runs of the pristine netlists |
 | `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
 | `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
 | `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
 | `scaling.py` | supply-scaling prediction of cell delay, against Liberty |
+| `datasheet.py` | `lowvolt datasheet`: a cell's PDF and PNGs from the Liberty files found |
 
 Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
 thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
@@ -228,6 +231,106 @@ library (R, 10 cells, 8 cores shared): 6-10 min at 500/350 mV, 10 min at 150 mV 
 The device fits put 150 mV 12-13 mV below SLVT's threshold at TT and FF, and 22 mV *above*
 it at SS/100 C (VT0 pmos 128 mV): the SS_150mV_100C SLVT corner is not subthreshold.
 
+## Power: leakage_power and internal_power
+
+Every characterised cell carries, from the same ngspice runs as its timing:
+
+- `leakage_power` groups, one per input state (`when : "(A * !B * C)"`, `related_pg_pin : VDD`,
+  `value` in the shipped `leakage_power_unit`, 1 pW), and `cell_leakage_power`, their mean
+  (equally likely states, as the shipped unconditional group). Measured as the VDD source's
+  current times VDD in a DC operating point per input vector, on the *plain* (.cdl) netlist,
+  with no `rshunt` and `abstol=1e-15` (`decks.logic_deck(shunts=False)`, `power.py`). Why not the
+  logic-check run: its `rshunt` puts V/1e12 ohm of every node near VDD on the VDD current (the
+  extracted nets have tens of nodes: +20 pA on an INVx2's 101 pA with its input low, +60 % on a NAND3xp33 with
+  all inputs low), while the VSS current lacks the gate leakage that leaves through the inputs
+  (10 pA of that NAND3xp33's 35 pA). On the extracted netlist the source current of one
+  state moved by up to 1e-11 A (40 % of a NAND3xp33 state's leakage) between ngspice's solver
+  settings (KLU or not, reltol 1e-3 or 1e-6); on the plain netlist, identical at DC but for the
+  nets' resistors, by at most 1.3e-12 A (0.8 % between KLU and the default solver on
+  NAND3xp33 R at TT, 5 % on its all-low state at 28 pA).
+- `internal_power` groups, one per timing arc (`related_pin`, `when` for the arcs of a pin pair
+  with several sensitising states, `related_pg_pin : VDD`), `rise_power` / `fall_power` tables
+  on the cell's delay grid (a `power_lut_template` with the delay template's index and the
+  shipped template's variables, `input_transition_time` x `total_output_net_capacitance`, read
+  from the shipped header at run time). Energy per output transition, in capacitive_load_unit x
+  voltage_unit^2 = fJ (what OpenSTA multiplies the tables by: `tests/test_power.py` checks its
+  `report_power` against the table):
+
+      E = VDD * Q_VDD - n_rise * C_load * VDD^2 - VDD * (I_before * (t50 - td) + I_after * (t_end - t50))
+
+  Q_VDD is the charge the arc deck integrates from the VDD source (`e<n>_<k>` in
+  `arc_tran.sp.j2`) from the input edge's start td to just before the next edge t_end (the
+  window the output must settle in); n_rise the outputs that rise on the edge (each carries the
+  load); I the DC VDD current (with shunts, as in the transient) of the input state before and
+  after the edge, split at the output's 50 % crossing t50. STA adds 1/2 C V^2 per transition as
+  switching power, so internal plus switching over a cycle is the measured supply energy. The
+  energy of an output fall is small and often negative at VDD (charge returned through the
+  Miller coupling), as in the shipped library.
+
+The shipped ASAP7 library writes each group twice, `related_pg_pin : VDD` and `VSS`, each with
+half of the edge's energy: ours (the whole VDD energy) is 1.6-2.0 times its VDD group per table,
+and its VSS and VDD groups agree to 1 % over a cycle. OpenSTA adds the groups of every pg pin, so
+we write VDD only and compare the *cycle energy* (rise_power + fall_power at one index point,
+what OpenSTA charges per output cycle) with the shipped VDD + VSS groups. Hidden power on input
+pins (the shipped input-pin `internal_power`) is not characterised.
+
+Measured against the shipped library (`reports/nominal_vs_shipped.md`, from `lowvolt compare
+--corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL --lib-dir pex=build/kit/lib
+--out reports` on `lowvolt characterize --cells INVx2,NAND2xp5,NOR2xp33,NAND3xp33,XNOR2xp5,BUFx8
+--flavours R,L,SL --corners TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --out build/kit`), median
+|error| per flavour x kit corner:
+
+| corner | leakage R / L / SL | cycle energy R / L / SL |
+|---|---|---|
+| TT_700mV_25C | 25.4 / 39.7 / 41.2 % | 3.9 / 5.0 / 10.0 % |
+| FF_770mV_0C | 25.4 / 34.7 / 41.5 % | 2.9 / 5.4 / 8.1 % |
+| SS_630mV_100C | 37.0 / 38.8 / 38.5 % | 5.1 / 13.2 / 33.0 % |
+
+Our leakage is below the shipped everywhere (bias = -median). Measured cause: the gap depends
+on how many off transistors hold the supply, not on the method. NAND3xp33 R at TT, ours /
+shipped per state: one off nmos under the full VDD (A B !C and the like) 0.63-0.65, two in series
+0.77-0.80, three 0.90; INVx2 0.66 / 0.77. A single off device's current under full VDS is ~1.5x
+ours in the shipped numbers, and a stack (lower VDS per device) closes the gap: a difference in
+the device model's off current at high VDS (the shipped library came from HSPICE's level-72
+BSIM-CMG, we run the OSDI build on the same cards), while our own leakage agrees with a
+hand-written ngspice operating point to 0.8 % (`test_leakage_per_state_against_direct_dc`).
+The SLVT cycle energy at SS_630mV_100C (-33 %) is not explained: the shipped SLVT groups there
+are 1.8x its RVT ones (INVx2, fastest slew, smallest load; 1.15x at TT) while ours are 0.99x (1.03x at TT); leaving the leakage in over our
+windows does not reproduce it (ours / shipped would then vary 0.56-1.4 with load).
+
+## Datasheet: `lowvolt datasheet`
+
+```
+lowvolt datasheet --cell NAND3xp33 --lib-dir build/lib --fit-dir build/fit/predicted --out build/datasheet
+make datasheet        # every cell, from $(BUILD)/lib
+```
+
+writes `build/datasheet/<CELL>.pdf` (5 pages) and one PNG per page. It reads the Liberty files
+under `--lib-dir` (`<corner>/<CELL>_ASAP7_75t_<F>.lib`) for every corner (kit and low supply)
+x flavour, lists on the first page and on the supply plots every one it did not find, and
+never simulates: every number plotted is a Liberty value at a stated index point
+(`tests/test_datasheet.py` reads the files back, leakage from the file text, and compares with
+the lines drawn). Pages: pins, function, arcs with nominal delays, the median error against the
+shipped library at the kit corners, the missing corners; delay against load per arc at
+TT_700mV_25C (middle slew); the worst cell_rise/cell_fall against supply per process and
+flavour at each corner's first slew (its library's fastest transition) and the kit's middle load,
+with the device-fit prediction (`lowvolt fit --lib-dir`, written to `OUT/fit/predicted/`) where
+it exists; R / L / SL bars of delay and cell_leakage_power at each TT supply; energy per output
+transition (internal + 1/2 C V^2), leakage, and the energy per clock cycle of a path of depth
+20 clocked at 20 x the worst delay with 0.1 output transitions per cycle,
+E = 0.1 (E_int + 1/2 C V^2) + P_leak x 20 t_d, with its minimum: between two characterised
+supplies the dynamic part is interpolated as a power of V and the leakage part as exponential
+in V.
+
+Measured (`lowvolt datasheet --cell NAND3xp33,INVx2 --lib-dir build/kit/lib`, libraries from
+`lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_500mV_25C,
+TT_350mV_25C,TT_150mV_25C --out build/kit` plus the kit corners above): minimum energy per cycle
+of NAND3xp33 at 2.88 fF, activity 0.1, depth 20: 199 mV (R), 197 mV (L), 198 mV (SL),
+interpolated between the characterised 150 and 350 mV (the lowest characterised point, 150 mV,
+takes 37 % (R) more energy than the interpolated minimum); INVx2 at 11.52 fF: 172 / 161 / 153 mV.
+The committed sample `reports/datasheet_NAND3xp33.pdf` was drawn from these libraries; FF and SS
+below their kit supply were not characterised and are listed on it.
+
 ## Validation
 
 `lowvolt validate LIB...` reads any Liberty, works out cell, flavour and corner from its
@@ -246,15 +349,19 @@ checks that each is caught on the arc and table it was planted in.
 
 ## Measured (reports/nominal_vs_shipped.md)
 
-All 8 cells x R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, 3339 decks per netlist
-kind. Median |error| against the shipped tables per flavour x corner: 1.7-3.8 % with the
-extracted netlists, 5.4-7.1 % with the plain ones (which run 4.5-6.8 % fast, as expected
-without wiring parasitics). Relative errors of hundreds of per cent occur only where the
-shipped delay is within a few ps of zero (slow input, tiny load); the median error of
-cell_fall grows from 3.9 % at 5 ps input slew to 8.4 % at 320 ps while cell_rise stays near
-2 %. Pin capacitance, stated at the middle of the grid as the charge the input source
-delivers during its ramp, is 10-20 % below the shipped values (extracted). OpenSTA and Yosys
-read all 153 files (per-cell and merged) without a warning.
+The report now comes from six cells (INVx2, NAND2xp5, NOR2xp33, NAND3xp33, XNOR2xp5, BUFx8) x
+R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, extracted netlists, 819 decks, with the
+power comparison above (commands in the power section). Median |error| of the four timing
+tables against the shipped ones per flavour x corner: 1.6-3.8 %; relative errors of hundreds
+of per cent occur only where the shipped delay is within a few ps of zero (slow input, tiny
+load); the median error of cell_fall grows from 3.6 % at 5 ps input slew to 7.4 % at 320 ps
+while cell_rise stays near 2 %. Pin capacitance, stated at the middle of the grid as the charge
+the input source delivers during its ramp, is 10-20 % below the shipped values. The report
+before it (commit 2d1fede: 8 cells, 3339 decks per netlist kind) had 1.7-3.8 % with the
+extracted netlists and 5.4-7.1 % with the plain ones (which run 4.5-6.8 % fast, as expected
+without wiring parasitics). OpenSTA and Yosys read all 90 files of build/kit (72 per-cell
+files at the kit and TT low-supply corners, 18 merged), with their power groups, without a
+warning.
 
 ## Layout
 
