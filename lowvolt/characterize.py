@@ -159,15 +159,16 @@ def final_levels(plan: CellPlan, arc: Arc) -> dict[int, float]:
 
 
 def edge_contexts(plan: CellPlan, arc: Arc) -> dict[int, EdgeContext]:
-    """Leakage before and after each edge, and how many outputs rise on it (every output
-    carries the deck's load, so each rising one takes C V^2 from the supply)."""
+    """Leakage before and after each edge, how many outputs rise on it (every output carries
+    the deck's load, so each rising one takes C V^2 from the supply) and how many switch."""
     if plan.levels is None or plan.leakage is None:
         raise RuntimeError(f"{plan.net.cell}: DC levels missing; run check_logic first")
     half = plan.corner.vdd / 2
     out = {}
     for n, (before, after) in edge_vectors(plan, arc).items():
-        rising = sum(plan.levels[after][o] - plan.levels[before][o] > half for o in plan.logic.outputs)
-        out[n] = EdgeContext(plan.leakage[before], plan.leakage[after], rising)
+        step = [plan.levels[after][o] - plan.levels[before][o] for o in plan.logic.outputs]
+        out[n] = EdgeContext(plan.leakage[before], plan.leakage[after],
+                             sum(d > half for d in step), sum(abs(d) > half for d in step))
     return out
 
 

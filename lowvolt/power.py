@@ -5,6 +5,7 @@ Internal energy of one edge (what Liberty's rise_power / fall_power hold, per tr
 
     E = VDD * Q_VDD  -  n_rise * C_load * VDD^2  -  VDD * (I_before * (t50 - td) + I_after * (t_end - t50))
 
+divided equally among the outputs that switch on the edge.
 Q_VDD is the charge drawn from the VDD source from the input edge's start td to just before the
 next edge t_end; n_rise the number of outputs that rise on the edge (each carries C_load); I the
 DC current from VDD of the input state before and after the edge, split at the measured output's
@@ -78,6 +79,7 @@ class EdgeContext:
     before: LeakageCurrent
     after: LeakageCurrent
     rising_outputs: int     # outputs that rise on this edge, each on the deck's load
+    switching_outputs: int = 1   # outputs that rise or fall on it (FAx1: CON and SN together)
 
 
 def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: float,
@@ -94,7 +96,11 @@ def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: fl
     # i(vdd) flows into the source's + node: drawing charge from VDD reads negative
     supply = -vdd * values[f"e{n}_{k}"]
     leak = vdd * (ctx.before.supply * (t50 - td) + ctx.after.supply * (t_end - t50))
-    return supply - leak - ctx.rising_outputs * load_f * vdd ** 2
+    # STA adds the internal_power of every output pin that toggles on an input edge: where
+    # several outputs switch together (FAx1's CON and SN) each group holds an equal share of
+    # the cell's one internal energy, so that the edge is not counted twice.
+    internal = supply - leak - ctx.rising_outputs * load_f * vdd ** 2
+    return internal / max(ctx.switching_outputs, 1)
 
 
 def energy_point(deck: Deck, values: dict[str, float], k: int, load_f: float, header: Header,

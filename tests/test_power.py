@@ -133,3 +133,19 @@ def test_power_against_shipped(kit, sample):
     assert len(cycle) > 500 and float(np.median(cycle.error.abs())) < 0.15
     leak = df[df.table == LEAKAGE]
     assert len(leak) > 20 and np.isfinite(leak.error).all()
+
+
+def test_edge_shared_by_outputs_that_switch_together():
+    """FAx1's CON and SN both switch on some edges: each group holds half, so that STA, which
+    adds the groups of every toggling output, counts the cell's energy once."""
+    from lowvolt.decks import Deck
+    from lowvolt.power import EdgeContext, LeakageCurrent, edge_energy
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.7, ramp=10e-12, windows={0: [(1e-9, 3e-9)]}))
+    values = {"d1_0": 5e-12, "e1_0": -2e-15}          # 2 fC drawn from VDD
+    leak = LeakageCurrent(0.0, 0.0)
+    from types import SimpleNamespace
+    h = SimpleNamespace(input_threshold_pct_rise=50.0)   # all edge_energy reads of a Header
+    one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 1), h)
+    two = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 2), h)
+    assert one == pytest.approx(0.7 * 2e-15 - 1e-15 * 0.49)
+    assert two == pytest.approx(one / 2)
