@@ -230,8 +230,13 @@ def cmd_fit(a) -> int:
           f"{len(bad)} of {len(run.corner_fits)} fits exceed 5 % held out (causes in the report)")
     if a.lib_dir:
         cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
-        rows, missing = run_scaling(kit, run, corners, Path(a.lib_dir), cells, flavours,
-                                    reports / "scaling.md")
+        # The report names the command that produced it, options as given.
+        command = "lowvolt fit" + "".join(
+            f" --{k.replace('_', '-')} {v}" for k, v in
+            (("corners", a.corners), ("flavours", a.flavours), ("out", a.out),
+             ("lib_dir", a.lib_dir), ("cells", a.cells), ("jobs", a.jobs)) if v not in ("", None))
+        rows, missing = run_scaling(kit, run, corners, _list(a.lib_dir), cells, flavours,
+                                    reports / "scaling.md", a.jobs, command)
         print(f"scaling: {len(rows)} rows compared, {len(missing)} libraries missing -> "
               f"{reports / 'scaling.md'}")
     return 0
@@ -326,10 +331,12 @@ def main(argv: list[str] | None = None) -> int:
     f.add_argument("--flavours", default="R,L,SL")
     f.add_argument("--out", default="build", help="fit files go to OUT/fit/, cache to OUT/cache/")
     f.add_argument("--reports", default="reports", help="devicefit.md (and scaling.md) go here")
-    f.add_argument("--lib-dir", default="", help="DIR holding <corner>/<CELL>_ASAP7_75t_<F>.lib: "
+    f.add_argument("--lib-dir", default="", help="DIR[,DIR...] holding "
+                   "<corner>/<CELL>_ASAP7_75t_<F>.lib (the first that has a file wins): "
                    "compare the scaling prediction with these tables")
-    f.add_argument("--cells", default="", help="cells for the scaling comparison; default all eight")
-    f.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs (default 3)")
+    f.add_argument("--cells", default="", help="cells for the scaling comparison; default all ten")
+    f.add_argument("--jobs", type=int, default=3,
+                   help="parallel ngspice runs and stage-model workers (default 3)")
     f.set_defaults(fn=cmd_fit)
 
     a = p.parse_args(argv)

@@ -18,7 +18,7 @@ from .netlist import parse_subckts
 from .simulate import Simulator, run_all
 
 VGS_STEP = 0.01
-VGS_MAX = 0.6            # above every flavour's constant-current threshold at every corner
+VGS_MAX = 0.77           # the highest supply (FF): the scaling model needs the on current at VGS = VDD
 # VDS values the fits see; each supply corner takes those <= its VDD. Every supply of the
 # project (150, 350, 500, 630, 700, 770 mV) is among them so that VDS = VDD is fitted.
 VDS_FIT = (0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3, 0.35, 0.4, 0.5, 0.6, 0.63, 0.7, 0.77)

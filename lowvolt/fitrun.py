@@ -229,32 +229,21 @@ def _plots(run: FitRun, plots: Path) -> list[str]:
 
 # --- supply scaling against Liberty ----------------------------------------------------------
 
-def run_scaling(kit: Kit, run: FitRun, corners: list[Corner], lib_dir: Path, cells: list[str],
-                flavours: list[str], report: Path) -> tuple[list, list[str]]:
-    """Every corner of `corners` below its process's kit supply, predicted from the kit corner.
-    A corner at the kit supply is compared with itself (r = 1), which checks the plumbing."""
-    from .scaling import compare_cell, scaling_report, table_iv
-    fits = {(cf.corner, cf.flavour, cf.kind): cf for cf in run.corner_fits}
-    rows, missing = [], []
+def run_scaling(kit: Kit, run: FitRun, corners: list[Corner], lib_dirs, cells: list[str],
+                flavours: list[str], report: Path, jobs: int = 3,
+                command: str = "lowvolt fit --lib-dir") -> tuple[list, list[str]]:
+    """Every corner of `corners` predicted from its process's kit corner. A corner at the kit
+    supply is compared with itself (r = 1), which checks the plumbing."""
+    from .scalecompare import compare
+    from .scalereport import scaling_report
+    wanted = []
     for c in corners:
         nominal = parse_corner(f"{c.process}_{KIT_SUPPLY[c.process]}mV_{TEMPERATURE[c.process]}C")
         if c.temperature != nominal.temperature:
             continue
-        for f in flavours:
-            sw = {k: run.sweeps[DeviceKey(c.process, c.temperature, f, k)] for k in "np"}
-            ivs_nom = {k: table_iv(sw[k]) for k in "np"}
-            ivs_v, used = {}, set()
-            for k in "np":
-                cf = fits.get((c.name, f, k))
-                inside = cf is not None and c.vdd <= cf.domain.vgs_max + 1e-9
-                ivs_v[k] = table_iv(sw[k], cf.fit if inside else None,
-                                    cf.domain.vgs_max if inside else -1.0)
-                used.add("Eq.1" if inside else "sweep")
-            for cell in cells:
-                try:
-                    rows += compare_cell(kit, cell, f, nominal, c, lib_dir, ivs_nom, ivs_v,
-                                         "+".join(sorted(used)))
-                except FileNotFoundError as e:
-                    missing.append(str(e))
-    scaling_report(rows, report, missing)
+        wanted += [(cell, f, nominal, c) for f in flavours for cell in cells]
+    rows, missing, seconds = compare(kit, run, wanted, lib_dirs, jobs)
+    scaling_report(rows, report, missing, command, seconds)
+    print(f"scaling comparison: {seconds:.1f} s for {len({(r.cell, r.flavour, r.corner) for r in rows})} "
+          "cell x flavour x corner tables")
     return rows, missing

@@ -1,236 +1,113 @@
-"""Supply-scaling prediction of each cell's delay from the fitted devices, against Liberty.
+"""Supply-scaling prediction of a cell's delay table from the kit-supply table and the devices.
 
-The form: the output stage discharges (or charges) its load through the cell's own series stack
-with every gate of the stack at the supply V, from a step input. With C constant,
+The form. If every current of a cell scaled by 1/r between the nominal supply V_nom and V,
+an input slowed by r would give the same output slowed by r (time similarity):
 
-    t(V) = C * integral_{V/2}^{V} dv / I_stack(V, v)
+    t(V, s, C) = r * t_nom(s / r, C)
 
-where I_stack is the current of k series devices (k from the netlist) whose top drain sits at
-the output voltage v; the opposing network's off current is subtracted. A cell whose related pin
-does not gate its output stage (BUFx8) counts as two stages of equal share, the first a single
-device of the other polarity. The prediction at a supply V scales the nominal table:
+with the nominal table read at s / r, inside or near its grid, never thousands of times beyond
+it. Currents do not scale uniformly (square-law-ish above threshold, exponential below; the
+n/p balance moves), so each arc is modelled as its chain of stages (lowvolt/stages.py: the
+cell's own series paths from the netlist) and the similarity is corrected by what the device
+model says breaks it:
 
-    t_pred(V, slew, load) = r(V) * t_nom(slew_min, load) + (t_nom(slew, load) - t_nom(slew_min, load))
-    r(V) = t(V) / t(V_nom)
+    r_i         = step-input delay per farad of stage i at V / the same at V_nom; the step
+                  delay integrates C dv / (I_pull - I_oppose) from the DC level to V/2, the
+                  path currents from the fitted devices (Eq. (1) inside its domain, else the
+                  ngspice sweep) with the netlist's fins (lowvolt/stack.py, lowvolt/ramp.py)
+    t0(C)       = the nominal table extrapolated to a zero input slew
+    L(C)        = beta_last(V_nom) * C, the load's share of t0 (beta: the model's step delay
+                  per farad of the output stage, which matches the tables' load slope)
+    t1(C)       = t0 - L for a chain of stages (the earlier stages and the output's own
+                  capacitance), t0 for a single stage: the input-driven stage's step time
+    psi_V(z)    = the input-driven stage's delay / its step delay under a full ramp of z step
+                  delays (ramp.py: an ODE of the stage's node with the ramp on its gate)
+    z           = T / (r_1 t1), T the full ramp of the input slew s (10-90 % / 0.8)
 
-i.e. the intrinsic part scales with r and the part the input slew adds stays in absolute time.
-The device current is Eq. (1) with the fit of the target supply corner when V lies inside that
-fit's domain (V <= VT0 - 50 mV of the on device); otherwise (the nominal supply, and supplies
-above threshold) it is the ngspice sweep itself, interpolated in log current. Body bias is
-ignored: the sweeps show none (reports/devicefit.md).
+    t_pred(V, s, C) = r_last L + r_1 (t0 - L)                      (step part)
+                    + r_1 t1 (psi_V(z) - 1)                        (slew part, modelled at V)
+                    + r_1 [t_nom(s / r_1, C) - t0 - t1 (psi_nom(z) - 1)]   (nominal residual)
+
+For a single stage this is r t_nom(s/r, C) + r t0 (psi_V(z) - psi_nom(z)): the similarity form
+plus the model's own departure from similarity. Where s / r_1 lies beyond the nominal grid the
+nominal residual is held at the grid's last slew instead of being extrapolated. Nothing is
+fitted to the tables compared against: the parameters are the device fits and sweeps, the
+netlist's paths and fins, and the nominal table. Capacitances are taken as constant with V;
+the measured error is what that assumption costs.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
-from scipy.optimize import brentq
 
-from . import liberty
-from .corners import Corner
-from .devicefit import Fit
-from .devsweep import Sweep, sizes
-from .kit import Kit
-from .files import write_atomic
-
-DELAY_TABLES = ("cell_rise", "cell_fall")
-N_INTEGRAL = 24
+from .ramp import Shape
 
 
 @dataclass(frozen=True)
-class DeviceIV:
-    """I(VGS, VDS) per fin of one device at one process: Eq. (1) inside its fitted domain,
-    else the sweep."""
-    fit: Fit | None
-    vgs_max: float
-    table: RegularGridInterpolator
+class ArcModel:
+    """The model's stages of one arc, first stage first, at V_nom and at V."""
+    nominal: tuple[Shape, ...]
+    target: tuple[Shape, ...]
 
-    def __call__(self, vgs: float, vds: float) -> float:
-        if vds <= 0:
-            return 0.0
-        if self.fit is not None and vgs <= self.vgs_max + 1e-9:
-            return float(self.fit.current(vgs, vds))
-        g = min(max(vgs, 0.0), self.table.grid[0][-1])
-        d = min(max(vds, self.table.grid[1][0]), self.table.grid[1][-1])
-        lin = float(np.exp(self.table((g, d))))
-        # Below the sweep's smallest VDS the (1 - exp(-VDS/V_TH)) shape is exact enough.
-        return lin * (1 - math.exp(-vds / 0.02585)) / (1 - math.exp(-d / 0.02585))
+    @property
+    def ratios(self) -> np.ndarray:
+        return np.array([t.step_per_farad / n.step_per_farad
+                         for n, t in zip(self.nominal, self.target)])
 
-
-def table_iv(sw: Sweep, fit: Fit | None = None, vgs_max: float = -1.0) -> DeviceIV:
-    b0 = int(np.argmin(abs(sw.vbs)))
-    interp = RegularGridInterpolator((sw.vgs, sw.vds), np.log(sw.current[b0].T / sw.key.nfin))
-    return DeviceIV(fit, vgs_max, interp)
-
-
-def stack_current(dev: DeviceIV, k: int, vg: float, vout: float) -> float:
-    """Current of k identical series devices, gates at vg, bottom source at 0, top drain at vout."""
-    if vout <= 0:
-        return 0.0
-    if k == 1:
-        return dev(vg, vout)
-
-    def top_vds(i: float) -> float:
-        # Walk up the stack: each device's VDS carrying current i, its source where the last ended.
-        s = 0.0
-        for _ in range(k):
-            vgs = vg - s
-            room = vout - s
-            if room <= 1e-12 or dev(vgs, room) < i:
-                return math.inf
-            s += brentq(lambda v: dev(vgs, v) - i, 1e-13, room, xtol=1e-12)
-        return s
-
-    hi = dev(vg, vout)
-    return brentq(lambda i: top_vds(i) - vout, hi * 1e-6, hi * (1 - 1e-12), xtol=hi * 1e-10)
-
-
-def stage_time(on: DeviceIV, off: DeviceIV, k: int, v: float) -> float:
-    """integral_{V/2}^{V} dv / (I_stack - I_off) in V/A (C left out: it cancels in the ratio)."""
-    xs = np.linspace(v / 2, v, N_INTEGRAL + 1)
-    # v is the voltage across the discharging stack; the opposing off device sees V - v.
-    f = [1.0 / (stack_current(on, k, v, x) - off(0.0, v - x)) for x in xs]
-    return float(np.trapezoid(f, xs))
-
-
-@dataclass(frozen=True)
-class Stage:
-    kind: str     # "n" pulls down (output falls), "p" pulls up
-    depth: int
-
-
-def output_stages(kit: Kit, cell: str, flavour: str, output: str, related: str,
-                  out_rise: bool) -> list[Stage]:
-    """The series depth of the network that moves the output, and a first stage if the
-    related pin does not gate the output stage."""
-    devs = sizes(kit, cell, flavour)
-    kind = "p" if out_rise else "n"
-    rail = "VDD" if out_rise else "VSS"
-    mine = [d for d in devs if d.kind == kind]
-    # Shortest path from the output to the rail through this network (breadth first).
-    depth, frontier, seen = 0, {output}, {output}
-    found = None
-    while frontier and found is None and depth < 8:
-        depth += 1
-        nxt = set()
-        for d in mine:
-            for a, b in ((d.drain, d.source), (d.source, d.drain)):
-                if a in frontier and b not in seen:
-                    if b == rail:
-                        found = depth
-                    nxt.add(b)
-        seen |= nxt
-        frontier = nxt
-    if found is None:
-        raise ValueError(f"{cell}_{flavour}: no {kind} path from {output} to {rail}")
-    stages = [Stage(kind, found)]
-    # The output stage: this network's devices between the output and the rail.
-    stage_gates = {d.gate for d in mine if {d.drain, d.source} <= seen | {rail}}
-    if related not in stage_gates:
-        stages.insert(0, Stage("n" if kind == "p" else "p", 1))
-    return stages
-
-
-def cell_ratio(stages: list[Stage], ivs_v: dict[str, DeviceIV], ivs_nom: dict[str, DeviceIV],
-               v: float, v_nom: float) -> float:
-    """r(V) = t(V)/t(V_nom), the stages' times summed with equal shares at nominal."""
-    r = 0.0
-    for st in stages:
-        other = "p" if st.kind == "n" else "n"
-        t_v = stage_time(ivs_v[st.kind], ivs_v[other], st.depth, v)
-        t_n = stage_time(ivs_nom[st.kind], ivs_nom[other], st.depth, v_nom)
-        r += t_v / t_n / len(stages)
-    return r
-
-
-# --- against Liberty -------------------------------------------------------------------------
 
 @dataclass
-class Row:
-    cell: str
-    flavour: str
-    corner: str
-    supply: float
-    table: str
-    points: int
-    median: float
-    worst: float
-    ratio: float
-    source: str          # "Eq.1" or "sweep" for the target supply's devices
+class Prediction:
+    values: np.ndarray       # (slews, loads) in the table's time unit
+    step: np.ndarray         # the predicted step-input delay per point, same shape
 
 
-def lib_path(lib_dir: Path, corner: str, cell: str, flavour: str) -> Path:
-    return Path(lib_dir) / corner / f"{cell}_ASAP7_75t_{flavour}.lib"
+def zero_slew(slews: np.ndarray, table: np.ndarray) -> np.ndarray:
+    """The table's delay at zero input slew per load, extrapolated from its first two slews."""
+    s0, s1 = slews[0], slews[1]
+    return table[0] - (table[1] - table[0]) / (s1 - s0) * s0
 
 
-def _interp(model, table: str, group_key, i1, i2) -> np.ndarray:
-    tg = next(t for t in model.timing if (t.pin, t.related_pin, t.when) == group_key)
-    f = RegularGridInterpolator((model.index_1, model.index_2), tg.tables[table],
-                                bounds_error=False, fill_value=None)
-    g1, g2 = np.meshgrid(i1, i2, indexing="ij")
-    return f(np.stack([g1, g2], -1))
+def predict(arc: ArcModel, nom_slews: np.ndarray, nom_loads: np.ndarray, nom_table: np.ndarray,
+            slews: np.ndarray, loads: np.ndarray, ramp_per_slew: float,
+            beta_to_table: float, shape_correction: bool = True) -> Prediction:
+    """The predicted table at the target's own (slews, loads).
 
-
-def compare_cell(kit: Kit, cell: str, flavour: str, nominal: Corner, target: Corner,
-                 lib_dir: Path, ivs_nom: dict[str, DeviceIV], ivs_v: dict[str, DeviceIV],
-                 source: str) -> list[Row]:
-    paths = [lib_path(lib_dir, c.name, cell, flavour) for c in (nominal, target)]
-    for p in paths:
-        if not p.exists():
-            raise FileNotFoundError(f"no Liberty {p}")
-    nom, tgt = (liberty.read(p).cells[0] for p in paths)
-    rows = []
-    for table in DELAY_TABLES:
-        errs, ratios = [], []
-        for tg in tgt.timing:
-            key = (tg.pin, tg.related_pin, tg.when)
-            out_rise = table == "cell_rise"
-            stages = output_stages(kit, cell, flavour, tg.pin, tg.related_pin, out_rise)
-            r = cell_ratio(stages, ivs_v, ivs_nom, target.vdd, nominal.vdd)
-            t_nom = _interp(nom, table, key, tgt.index_1, tgt.index_2)
-            t_nom_min = _interp(nom, table, key, [nom.index_1[0]], tgt.index_2)
-            pred = r * t_nom_min + (t_nom - t_nom_min)
-            meas = tg.tables[table]
-            errs.append((pred / meas - 1).ravel())
-            ratios.append(r)
-        e = np.abs(np.concatenate(errs))
-        rows.append(Row(cell, flavour, target.name, target.vdd, table, len(e), float(np.median(e)),
-                        float(np.max(e)), float(np.mean(ratios)), source))
-    return rows
-
-
-def scaling_report(rows: list[Row], path: Path, missing: list[str]) -> Path:
-    lines = ["# Supply-scaling prediction of cell delay from the fitted devices", "",
-             "Generated by `lowvolt fit --lib-dir`. Form (lowvolt/scaling.py): "
-             "t(V) = C * integral_{V/2}^{V} dv / (I_stack(V, v) - I_off(V - v)) for a step input, "
-             "I_stack the current of the cell's own series stack (depth from the netlist) with "
-             "every gate at V; r(V) = t(V)/t(V_nom); predicted table = r(V) x (nominal table at "
-             "the smallest slew) + (the part the input slew adds at nominal, unscaled), at the "
-             "target library's own index points (nominal table interpolated bilinearly). "
-             "Devices: Eq. (1) with the target corner's fit where V <= VT0 - 50 mV, else the "
-             "ngspice sweep. Error = predicted / measured - 1 over cell_rise and cell_fall.", ""]
-    if not rows:
-        lines.append("No target library found: nothing compared.")
+    ramp_per_slew turns a table slew into the full 0-100 % ramp (1/0.8 for 10-90 %);
+    beta_to_table turns beta (s/F) x a table load into table time: cap unit / time unit (fF
+    and ps give 1e-15 / 1e-12 = 1e-3). shape_correction=False takes psi_V = psi_nom: time
+    similarity alone (with the per-stage r and the held residual), to measure what the
+    ramp model adds.
+    """
+    nom_slews, nom_loads = np.asarray(nom_slews, float), np.asarray(nom_loads, float)
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    t0_nom = zero_slew(nom_slews, nom_table)
+    # The nominal table with its zero-slew row, linear in slew and in load.
+    grid = RegularGridInterpolator((np.concatenate([[0.0], nom_slews]), nom_loads),
+                                   np.vstack([t0_nom, nom_table]), bounds_error=False,
+                                   fill_value=None)
+    r = arc.ratios
+    r1, rl = r[0], r[-1]
+    first_n = arc.nominal[0]
+    first_v = arc.target[0] if shape_correction else first_n
+    t0 = np.asarray(grid(np.stack([np.zeros_like(loads), loads], -1)))
+    if len(arc.nominal) == 1:
+        load_part = np.zeros_like(t0)
+        t1 = t0
     else:
-        lines += ["## Summary per supply x flavour", "",
-                  "| supply (V) | flavour | cell x corner x table rows | median of medians % | worst % |",
-                  "|---|---|---|---|---|"]
-        for (v, fl) in sorted({(r.supply, r.flavour) for r in rows}, reverse=True):
-            these = [r for r in rows if (r.supply, r.flavour) == (v, fl)]
-            lines.append(f"| {v:g} | {fl} | {len(these)} | "
-                         f"{100 * float(np.median([r.median for r in these])):.2f} | "
-                         f"{100 * max(r.worst for r in these):.2f} |")
-        lines += ["", "Goal: median <= 15 % at 350 mV and 150 mV.", "",
-                  "## Per cell x flavour x corner x table", "",
-                  "| cell | F | corner | table | points | median % | worst % | r(V) | devices |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for r in rows:
-            lines.append(f"| {r.cell} | {r.flavour} | {r.corner} | {r.table} | {r.points} | "
-                         f"{100 * r.median:.2f} | {100 * r.worst:.2f} | {r.ratio:.4g} | {r.source} |")
-    if missing:
-        lines += ["", "## Not compared (no Liberty)", ""] + [f"- {m}" for m in missing]
-    write_atomic(path, "\n".join(lines) + "\n")
-    return path
+        load_part = arc.nominal[-1].step_per_farad * loads * beta_to_table
+        t1 = t0 - load_part
+        if np.any(t1 <= 0):
+            raise ValueError(f"the output stage's modelled load delay {load_part.max():.4g} "
+                             f"reaches the table's zero-slew delay {t0[np.argmin(t1)]:.4g}: "
+                             "no time left for the earlier stages")
+    step = rl * load_part + r1 * (t0 - load_part)
+    s_nom, c = np.broadcast_arrays(slews[:, None] / r1, loads[None, :])   # nominal-equivalent slew
+    s_held = np.minimum(s_nom, nom_slews[-1])
+    z = ramp_per_slew * s_nom / t1[None, :]              # = T / (r_1 t1)
+    z_held = ramp_per_slew * s_held / t1[None, :]
+    residual = (grid(np.stack([s_held, c], -1)) - t0[None, :]
+                - t1[None, :] * (first_n(z_held) - 1))
+    values = step[None, :] + r1 * t1[None, :] * (first_v(z) - 1) + r1 * residual
+    return Prediction(values, np.broadcast_to(step[None, :], values.shape).copy())

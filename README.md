@@ -67,7 +67,12 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
 | `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
 | `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
-| `scaling.py` | supply-scaling prediction of cell delay, against Liberty |
+| `stack.py` | device I-V per fin (Eq. (1) or the sweep), its inverse, series-path currents |
+| `stages.py` | the chain of stages behind an arc: each node's pulling and opposing paths, fins |
+| `ramp.py` | one stage's response to a linear input ramp (an ODE of its node), normalised |
+| `scaling.py` | the supply-scaling form: a nominal table -> the table at a lower supply |
+| `scalecompare.py`, `scalereport.py` | the prediction against Liberty; reports/scaling.md |
+| `invcheck.py`, `templates/inverter_step.sp.j2` | a direct ngspice check of the model's r(V) |
 
 Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
 thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
@@ -181,11 +186,11 @@ iterations a step at SS_150mV_100C.
 
 ```
 lowvolt fit [--corners TT_700mV_25C,TT_350mV_25C,...] [--flavours R,L,SL] [--out build] \
-            [--reports reports] [--lib-dir DIR --cells INVx2,...] [--jobs 3]
+            [--reports reports] [--lib-dir DIR[,DIR...] --cells INVx2,...] [--jobs 3]
 ```
 
 Fits Eq. (1) of the first reference paper (subthreshold drain current with the body term) to
-ngspice DC sweeps of single kit devices (`templates/device_dc.sp.j2`: VGS 0-0.6 V in 10 mV
+ngspice DC sweeps of single kit devices (`templates/device_dc.sp.j2`: VGS 0-0.77 V in 10 mV
 steps, 26 VDS values 10-770 mV, VBS 0 to -0.7 V, nfin=1 and the cells' own nfin, l=20n, at the
 corner's temperature). Any supply corner name is accepted (the fit needs only process, supply,
 temperature); the default is the kit's three corners plus each process at 500, 350 and 150 mV.
@@ -204,15 +209,44 @@ mV/dec at FF (0 C), 60.5-62 at TT (25 C), 76-81 at SS (100 C). The body terminal
 effect on `ids` in these cards (under 1e-5 relative over VBS 0 to -0.7 V), so gamma = alpha = 0.
 `ids` scales exactly with nfin.
 
-With `--lib-dir DIR` (layout `DIR/<corner>/<CELL>_ASAP7_75t_<F>.lib`) it also predicts each
-cell's cell_rise/cell_fall at every lower-supply corner from the kit corner of the same
-process and writes `reports/scaling.md` (median and worst error per cell x flavour x corner x
-table; libraries not found are listed). The form, in `lowvolt/scaling.py`: a step input, the
-cell's own series stack (depth from the .cdl) discharging C from V to V/2 less the opposing off
-current, r(V) = t(V)/t(V_nom); the intrinsic part of the nominal table scales by r(V), the part
-the input slew adds does not. Measured against the R libraries at TT (reports/scaling.md):
-median of per-cell medians 25 % at 500 mV, 34 % at 350 mV, 25 % at 150 mV -- the 15 % goal is
-not met yet; the comparison took 47 min of Python for 10 cells and needs speeding up.
+With `--lib-dir DIR[,DIR...]` (layout `DIR/<corner>/<CELL>_ASAP7_75t_<F>.lib`, the first
+directory holding a file wins) it also predicts each cell's cell_rise/cell_fall at every
+lower-supply corner from the kit corner of the same process and writes `reports/scaling.md`
+(median and worst error per cell x flavour x corner x table, where the worst lie, libraries not
+found). The form (`lowvolt/scaling.py`): time similarity, t(V, s, C) = r * t_nom(s / r, C), the
+nominal table read at s / r inside its grid instead of far beyond it, corrected where the
+devices say similarity breaks. Each arc is its chain of stages from the netlist (`stages.py`:
+the series path that pulls each node with its parallel fins, the path it switches off); r per
+stage is the ratio of step-input delays per farad from the fitted devices (Eq. (1) inside its
+domain, else the sweep); an ODE of the input-driven stage's node under a linear ramp
+(`ramp.py`) gives its delay against ramp time at V and at nominal, and the difference is added:
+r t_nom(s/r, C) + r t0 (psi_V(z) - psi_nom(z)). A chain scales the load's share of the
+zero-slew delay by the output stage's r, the rest by the first stage's. Beyond the nominal grid
+the nominal residual is held. Nothing is fitted to the compared tables.
+
+Measured (reports/scaling.md, `lowvolt fit --out build --lib-dir
+build/lib,/work/build-full/lib,/work/build-exp/lib --jobs 3`; TT_700/500/350mV R and TT_700mV
+L, SL characterised here, TT_150mV R/L and TT_350mV L/SL by the full run, TT_500mV SL from
+build-exp), median of per-cell medians and worst, all ten cells:
+
+| TT | 500 mV | 350 mV | 150 mV |
+|---|---|---|---|
+| R | 0.93 % / 22 % | 1.31 % / 20 % | 2.94 % / 564 % |
+| L | - | 1.41 % / 25 % | 2.91 % / 175 % |
+| SL | 1.07 % / 1003 % | 1.64 % / 54 % | - |
+
+The worst lie at the slowest input and smallest load, where the delay falls towards zero
+(measured -0.7 ps against 6.2 ps predicted for SL AOI22xp5 at 500 mV; 10.7 ns against 70.9 ns
+for R AOI22xp5 at 150 mV, 3.98 us slew); the report also gives each error against
+max(|measured|, step-input delay). FF and SS: no libraries yet (listed in the report). Time
+similarity alone (same r, no ramp model) gives 18, 21 and 9 % (R) at 500, 350 and 150 mV: the
+ramp model is what brings 350 and 500 mV down. The first model's 25-34 % had a measured cause
+besides its form: the sweeps stopped at VGS = 0.6 V, so the nominal on current
+was clipped (-30 %) and r(V) came out 1.4x low. An inverter's r(V) from the devices agrees with
+a direct ngspice delay ratio to 0.7 % (tests/test_fit.py). The comparison takes 15 s of wall
+time for the ten cells x three supplies of one flavour (`bench/bench_scaling.py --lib-dir
+build/lib,/work/build-full/lib`, 3 workers, 8 shared cores at load 5; 28 s at load 22), 35 s
+for all 100 tables above; the first model took 47 min.
 
 Measured so far (`reports/corners.md`, from `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,
 TT_350mV_25C,TT_150mV_25C,SS_150mV_100C --lib-dir build/full/lib --matrix reports/corners.md`;
