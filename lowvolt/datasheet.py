@@ -197,7 +197,7 @@ def delay_vs_load(views: Views, flavour: str) -> tuple[list[Series], float]:
 
 
 def delay_vs_supply(views: Views, fit_dir: Path | None) -> list[Series]:
-    from .scaling import read_prediction    # scipy: only when a datasheet is drawn
+    from .predicted import read_prediction
     out = []
     for p in PROCESSES:
         for f in FLAVOURS:
