@@ -156,15 +156,17 @@ def cmd_sdf(a) -> int:
 
 def cmd_path(a) -> int:
     from .files import write_atomic
-    from .path import GOAL, TOLERANCE, compare_path, report
+    from .path import GOAL, TOLERANCE, compare_path, report, stage_waveforms
     from .playback import RESOLUTION_PS, play
     from .verilog import write_models
     kit = find_kit()
-    rows, bad = [], []
+    rows, bad, stages = [], [], []
     for lib in _existing(a.libs, "path"):
         work = Path(a.out) / lib.stem
         spec, sta, these = compare_path(kit, lib, work, Path(a.build), a.netlist or None)
         rows += these
+        if any(abs(r.error) > GOAL for r in these):
+            stages += stage_waveforms(kit, spec, sta, these[0].netlist_kind, Path(a.build))
         for r in these:
             flag = "ok" if abs(r.error) <= GOAL else ("over goal" if abs(r.error) <= TOLERANCE else "FAIL")
             print(f"{r.corner} {r.flavour} {r.netlist_kind} out {'rise' if r.out_rise else 'fall'}: "
@@ -179,7 +181,8 @@ def cmd_path(a) -> int:
             if worst > RESOLUTION_PS:
                 bad.append(spec)
     if a.report:
-        write_atomic(Path(a.report), report(rows, "Four-cell path: OpenSTA on our Liberty vs ngspice"))
+        write_atomic(Path(a.report), report(rows, "Four-cell path: OpenSTA on our Liberty vs ngspice",
+                                                stages))
         print(f"wrote {a.report}")
     return 1 if bad else 0
 

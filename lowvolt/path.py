@@ -210,6 +210,7 @@ def path_deck(kit: Kit, spec: PathSpec, netlist_kind: str, stretch: int = 0,
 class SpiceResult:
     arrival: dict[tuple[str, bool], float]   # as StaResult, library time units
     deck: str
+    slew: dict[tuple[str, bool], float] | None = None   # 10-90 (the library's) per stage output
 
 
 def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> SpiceResult:
@@ -236,13 +237,14 @@ def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> Spice
             tmax = (fastest if fastest > 0 else deck.meta["tmax"]) / STEPS_PER_EDGE / 1.2
             continue
         ts = spec.header.time_scale
-        arrival = {}
+        arrival, slew = {}, {}
         for n, in_rise in ((1, True), (2, False)):
             dirs = spec.out_rises(in_rise)
             for k, s in enumerate(spec.stages):
-                arrival[(f"{spec.instance_name(k)}/{s.output}", dirs[k + 1])] = \
-                    (v[f"t{n}_{k + 1}"] - v[f"t{n}_0"]) / ts
-        return SpiceResult(arrival, deck.name)
+                key = (f"{spec.instance_name(k)}/{s.output}", dirs[k + 1])
+                arrival[key] = (v[f"t{n}_{k + 1}"] - v[f"t{n}_0"]) / ts
+                slew[key] = v[f"s{n}_{k + 1}"] / ts
+        return SpiceResult(arrival, deck.name, slew)
     raise SimulationError(deck.name, None, "path window and step did not settle after re-runs")
 
 
@@ -288,7 +290,60 @@ def compare_path(kit: Kit, liberty_path: Path, work: Path, build: Path,
     return spec, sta, rows
 
 
-def report(rows: list[PathRow], title: str) -> str:
+@dataclass
+class StageRow:
+    """One stage's delay three ways: OpenSTA, ngspice inside the path (driven by the previous
+    cell's real edge), and ngspice driven by a linear ramp of that edge's measured slew."""
+    corner: str
+    flavour: str
+    stage: str
+    out_rise: bool
+    in_slew: float
+    sta_in_slew: float
+    sta: float
+    driven: float
+    ramp: float
+
+
+def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
+                    build: Path) -> list[StageRow]:
+    """Where the path misses, which part is the table and which the input's shape: every stage
+    after the first is re-simulated alone (with the stages after it) from a linear ramp of the
+    10-90 % slew its input had in the path. The ramp run agreeing with OpenSTA and the driven
+    one not says the Liberty holds for the ramps it was characterised with, and the edge the
+    previous cell makes is not such a ramp."""
+    full = run_spice(kit, spec, netlist_kind, build)
+    names = [f"{spec.instance_name(k)}/{s.output}" for k, s in enumerate(spec.stages)]
+    rows = []
+    for k in range(1, len(spec.stages)):
+        for in_rise in (True, False):
+            dirs = spec.out_rises(in_rise)
+            prev, this = (names[k - 1], dirs[k]), (names[k], dirs[k + 1])
+            sub = PathSpec(spec.flavour, spec.corner, spec.header, spec.stages[k:],
+                           spec.sides[k:], spec.senses[k:], full.slew[prev], spec.load)
+            alone = run_spice(kit, sub, netlist_kind, build)
+            # the sub-path's input rises on its first edge: pick the edge matching the path's
+            first = f"{sub.instance_name(0)}/{sub.stages[0].output}"
+            ramp = alone.arrival[(first, sub.out_rises(dirs[k])[1])]
+            rows.append(StageRow(spec.corner.name, spec.flavour,
+                                 f"{spec.stages[k].cell}.{spec.stages[k].pin}", this[1],
+                                 full.slew[prev], sta.slew[prev], sta.arrival[this] - sta.arrival[prev],
+                                 full.arrival[this] - full.arrival[prev], ramp))
+    return rows
+
+
+def stage_report(rows: list[StageRow]) -> str:
+    lines = ["| corner | flavour | stage | output edge | input slew, ngspice ps | input slew, OpenSTA ps | OpenSTA ps | "
+             "ngspice, driven ps | ngspice, ramp ps | OpenSTA vs driven % | OpenSTA vs ramp % |",
+             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for r in rows:
+        lines.append(f"| {r.corner} | {r.flavour} | {r.stage} | {'rise' if r.out_rise else 'fall'} | "
+                     f"{r.in_slew:.4g} | {r.sta_in_slew:.4g} | {r.sta:.4g} | {r.driven:.4g} | {r.ramp:.4g} | "
+                     f"{100 * (r.sta / r.driven - 1):+.1f} | {100 * (r.sta / r.ramp - 1):+.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None) -> str:
     lines = [f"# {title}", "",
              "Path delay, input 50 % to output 50 %, of " +
              " -> ".join(f"{s.cell} ({s.pin})" for s in PATH) +
@@ -306,4 +361,12 @@ def report(rows: list[PathRow], title: str) -> str:
     worst = max(rows, key=lambda r: abs(r.error))
     lines += ["", f"Worst: {worst.corner} {worst.flavour} output "
                   f"{'rise' if worst.out_rise else 'fall'}, {100 * worst.error:+.2f} %."]
+    if stages:
+        lines += ["", "## Per stage, where a path misses the 5 % goal", "",
+                  "Each stage after the first, timed three ways: OpenSTA; ngspice inside the path, "
+                  "driven by the previous cell's real edge; ngspice alone (with the stages after it) "
+                  "from a linear ramp of the 10-90 % slew its input had in the path -- the input "
+                  "the tables were characterised with. Where OpenSTA agrees with the ramp and not "
+                  "with the driven stage, the error is the edge's shape, which NLDM (one slew per "
+                  "edge) cannot carry, not the tables.", "", stage_report(stages).rstrip()]
     return "\n".join(lines) + "\n"

@@ -16,10 +16,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 # gate and crashes (status B) on a library without a buffer; MAJIxp5 so that the mapped test
 # design shows FAx1, MAJIxp5 and XNOR2xp5 together.
 # TT_150mV_25C is the subthreshold corner the project exists for: its slew grid is chosen by
-# calibrating all ten cells of the library (two loads, one slew, two passes); the cells are
-# the four the CI issue names plus the two-input gate and buffer that Yosys' ABC needs. Its
-# 13 x 13 grid makes it the costliest part of the sample (~20 min on 2 cores with MAJIxp5 and
-# NOR2xp33 in it too, so they are left to the TT_700mV_25C sample).
+# calibrating all ten cells of the library (two loads, one slew, two passes), then each cell's
+# grid is refined where interpolation needs it; the cells are the four the CI issue names plus
+# the two-input gate and buffer that Yosys' ABC needs. It is the costliest part of the sample,
+# so MAJIxp5 and NOR2xp33 are left to the TT_700mV_25C sample.
 SAMPLE = [("INVx2,BUFx8,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,XNOR2xp5,MAJIxp5,FAx1", "R", "TT_700mV_25C"),
           ("INVx2,BUFx8,NAND2xp5,NAND3xp33", "SL", "TT_700mV_25C"),
           ("INVx2,BUFx8,NAND2xp5,NAND3xp33,XNOR2xp5,FAx1", "R", "TT_150mV_25C")]

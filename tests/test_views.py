@@ -7,7 +7,7 @@ import pytest
 
 from lowvolt import liberty, sdf, synth, verilog
 from lowvolt.compare import collect
-from lowvolt.path import GOAL, TOLERANCE, compare_path
+from lowvolt.path import GOAL, TOLERANCE, compare_path, stage_waveforms
 from lowvolt.playback import RESOLUTION_PS, play
 
 from conftest import CASES, ROOT
@@ -107,3 +107,19 @@ def test_path_delay_within_bound_of_ngspice(path_run):
         assert abs(r.error) <= TOLERANCE, r
     # the goal is reported, not asserted
     print("path errors:", [f"{100 * r.error:+.2f} %" for r in rows], f"goal {GOAL:.0%}")
+
+
+def test_stage_from_a_ramp_agrees_with_its_table(kit, sample, path_run):
+    """The first stage fed by a linear ramp of the slew its input had in the path is the
+    case the tables were characterised for: OpenSTA must agree there within the 5 % off-grid
+    bound. (At SS_150mV_100C the same stage driven by the real edge is 27 % off: shape, not
+    tables; reports/paths.md.)"""
+    _, _, spec, sta, _ = path_run
+    rows = stage_waveforms(kit, spec, sta, "pex", sample[0])
+    assert len(rows) == 2 * (len(spec.stages) - 1)
+    first = [r for r in rows if r.stage == f"{spec.stages[1].cell}.{spec.stages[1].pin}"]
+    assert len(first) == 2
+    for r in first:
+        assert abs(r.sta_in_slew / r.in_slew - 1) < 0.05, r   # OpenSTA saw the same input
+        assert abs(r.sta / r.ramp - 1) <= 0.05, r
+        assert r.driven > 0 and r.ramp > 0
