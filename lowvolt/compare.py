@@ -150,11 +150,14 @@ def collect(kit: Kit, lib_dirs: dict[str, Path], corners: list[str], flavours: l
 
 
 def _md(df: pd.DataFrame) -> str:
+    if "n" in df.columns:
+        df = df.astype({"n": int})   # a count, however the aggregation typed it
     cols = list(df.columns)
     lines = ["| " + " | ".join(map(str, cols)) + " |", "|" + "---|" * len(cols)]
-    for _, row in df.iterrows():
+    # itertuples keeps each column's dtype (iterrows would print counts as floats)
+    for row in df.itertuples(index=False):
         lines.append("| " + " | ".join(f"{v:.2f}" if isinstance(v, float) else str(v)
-                                      for v in row.values) + " |")
+                                      for v in row) + " |")
     return "\n".join(lines)
 
 

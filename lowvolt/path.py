@@ -303,6 +303,9 @@ class StageRow:
     sta: float
     driven: float
     ramp: float
+    out_slew_sta: float = 0.0       # the stage's output transition, three ways as the delay
+    out_slew_driven: float = 0.0
+    out_slew_ramp: float = 0.0
 
 
 def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
@@ -324,22 +327,25 @@ def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
             alone = run_spice(kit, sub, netlist_kind, build)
             # the sub-path's input rises on its first edge: pick the edge matching the path's
             first = f"{sub.instance_name(0)}/{sub.stages[0].output}"
-            ramp = alone.arrival[(first, sub.out_rises(dirs[k])[1])]
+            out = (first, sub.out_rises(dirs[k])[1])
             rows.append(StageRow(spec.corner.name, spec.flavour,
                                  f"{spec.stages[k].cell}.{spec.stages[k].pin}", this[1],
                                  full.slew[prev], sta.slew[prev], sta.arrival[this] - sta.arrival[prev],
-                                 full.arrival[this] - full.arrival[prev], ramp))
+                                 full.arrival[this] - full.arrival[prev], alone.arrival[out],
+                                 sta.slew[this], full.slew[this], alone.slew[out]))
     return rows
 
 
 def stage_report(rows: list[StageRow]) -> str:
     lines = ["| corner | flavour | stage | output edge | input slew, ngspice ps | input slew, OpenSTA ps | OpenSTA ps | "
-             "ngspice, driven ps | ngspice, ramp ps | OpenSTA vs driven % | OpenSTA vs ramp % |",
-             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+             "ngspice, driven ps | ngspice, ramp ps | OpenSTA vs driven % | OpenSTA vs ramp % | "
+             "output slew: OpenSTA / driven / ramp ps |",
+             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
         lines.append(f"| {r.corner} | {r.flavour} | {r.stage} | {'rise' if r.out_rise else 'fall'} | "
                      f"{r.in_slew:.4g} | {r.sta_in_slew:.4g} | {r.sta:.4g} | {r.driven:.4g} | {r.ramp:.4g} | "
-                     f"{100 * (r.sta / r.driven - 1):+.1f} | {100 * (r.sta / r.ramp - 1):+.1f} |")
+                     f"{100 * (r.sta / r.driven - 1):+.1f} | {100 * (r.sta / r.ramp - 1):+.1f} | "
+                     f"{r.out_slew_sta:.4g} / {r.out_slew_driven:.4g} / {r.out_slew_ramp:.4g} |")
     return "\n".join(lines) + "\n"
 
 

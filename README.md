@@ -152,11 +152,33 @@ compile; every merged sample library maps; the R one holds FAx1 (4), MAJIxp5, XN
 reads every SDF without a warning and annotates every cell arc; Icarus edges equal OpenSTA's
 arrivals; the path is within 10 % of ngspice. Measured figures: `reports/paths.md`.
 
-Measured (R, extracted netlists): path error +2.14/+0.26 % (output rise/fall) at TT_700mV_25C,
-+3.13/+1.43 % at FF_770mV_0C, +1.69/-0.65 % at SS_630mV_100C; Icarus edges within 1.03 fs of
-OpenSTA's arrivals; no OpenSTA warning on any Liberty or SDF written. NAND2xp5 and NOR2xp33
-against the shipped tables (R, three kit corners, 2352 values): median |error| 2.79 %
-(2.0-3.8 % per cell and corner).
+Measured (`lowvolt path /work/build-full/lib/lowvolt_asap7_*.lib --icarus --report
+reports/paths.md`, every merged library of the corner run, extracted netlists): at the kit
+corners the path is within +3.5 % of ngspice (all flavours, rise and fall). Below them OpenSTA
+is slower than ngspice everywhere, mostly by +3 to +9 %, and in four cases beyond the 10 %
+bound: SS_150mV_100C R fall +20.6 %, L fall +18.1 %, SL fall +23.3 %; FF_150mV_0C SL rise
++11.8 %. Icarus edges land within 146 fs of OpenSTA's arrivals (1 ps
+resolution) at every corner. No OpenSTA warning on any Liberty or SDF written.
+
+Where a path misses 5 %, `lowvolt path` re-simulates each later stage alone from a linear ramp
+of the 10-90 % slew its input had in the path (`path.stage_waveforms`, the second table of
+`reports/paths.md`). Two measured causes, neither in the tables:
+
+- the shape of the edge. AOI22xp5 driven by NAND3xp33's real output is up to 27 % faster than
+  the same stage driven by a ramp of the same 10-90 % slew, and OpenSTA agrees with the ramp
+  within 1.5 % (SS_150mV_100C R, output fall: OpenSTA 49.4 ns, ramp 49.5 ns, driven 38.9 ns). Below
+  threshold an output edge is far from linear (NAND3's rising output there takes 60 ns from 10
+  to 50 % and 28 ns from 50 to 90 %), and one slew per edge cannot carry that; a driver-shaped
+  input in the characterisation decks (or CCS) would be the cure, not a finer grid.
+- OpenSTA 3.1.0's slew merge. At a cell output it propagates the largest slew of all the
+  timing groups of the arc, the `when` groups that case analysis makes false included, while it
+  takes the delay from the true one: at TT_500mV_25C R, AOI22xp5 A1->Y rise (A2 & !B1 & !B2)
+  has a table transition of 100.1 ps (ngspice, ramp-driven, 97.4 ps), but OpenSTA passes 124.9
+  ps, another state's, on to XNOR2xp5.A (`report_dcalc -from u3/A`), and XNOR2's delay comes out
+  7-15 % long. (OpenSTA pull request 401 fixed the same kind of leak for arcs from constant pins.)
+
+NAND2xp5 and NOR2xp33 against the shipped tables (R, three kit corners, 2352 values): median
+|error| 2.79 % (2.0-3.8 % per cell and corner).
 
 ## Low-supply corners
 
@@ -195,6 +217,36 @@ whose DC level does not pass its far slew threshold is an error naming the cell 
 ("does not switch at this corner"): measured at SS and 140 mV and below for FAx1. Newton's
 `abstol` has a floor of 1e-12 A (see `decks.abstol`): below it the extracted FAx1 took 30
 iterations a step at SS_150mV_100C.
+
+Measured (`reports/corners.md`). The corner run: `make merge CELLS=<all ten> FLAVOURS=F
+CORNERS=C BUILD=/work/build-full JOBS=4..6`, one flavour x corner at a time, two or three at
+once on 8 shared cores (a low-supply library took 10-45 min of wall time; FAx1 is 60 % of its
+ngspice CPU). 29 of the 36 merged libraries were characterised: R at all 12 corners; L at TT
+(4), FF 770/350/150 mV, SS 630/150 mV; SL at TT (4), FF 770/150 mV, SS 630/150 mV. Not done
+(time, not a failure): L at FF_500mV_0C, SS_500mV_100C, SS_350mV_100C; SL at FF_500mV_0C,
+FF_350mV_0C, SS_500mV_100C, SS_350mV_100C. Every run at 150 mV converged at SS and FF without
+hand-tuning. `lowvolt validate --corner <all 12> --lib-dir /work/build-full/lib --fit-dir
+/work/build-full/fit --matrix reports/corners.md`: 112 367 checks, 48 024 off-grid values
+(414 per corner x flavour x table, every cell), 95 outside 5 %, all of them cell_rise or
+cell_fall; every transition table is within 5 % at every corner. The worst is within 5 % for
+every table at TT_500/350/150mV, FF_500/350/150mV and SS_500/350mV (e.g. TT_150mV_25C worst
+-3.65 %, NAND2xp5 B->Y cell_rise at 1.15 us slew). Outside it:
+
+- kit corners, SL only (TT 325 %, FF 20 %, SS 17 %): the kit's own 7 x 7 grids (not refined at
+  the kit corners, so that they stay comparable with the shipped tables), at delays of -2 to
+  +6 ps under 180-310 ps input slews, e.g. OAI211xp5 C->Y cell_fall: table -0.07 ps, direct
+  +0.03 ps; the worst absolute error is 0.20 % of the input slew.
+- SS_150mV_100C, all flavours (cell_rise up to 761 %, cell_fall up to 110 %): hot and leaky,
+  the cells there switch near their input's 50 % point, so that at the slow slews of the grid
+  most delays are small against the slew and cross zero (INVx2 R A->Y cell_rise at load 8.654
+  fF: +11.8 ns at 325 ns slew, +4.0 ns at 415 ns, -0.2 ns at 460 ns). The refinement judges a
+  delay against its step-input delay and does not add slews there; a step cap 10x finer moved
+  these delays by under 0.05 ns, so they are not simulation noise. Worst absolute error 0.43 %
+  of the input slew.
+
+The device fits (`reports/corners.md`, "150 mV against the device thresholds") put 150 mV 12-13 mV below SLVT's threshold
+at TT and FF and 22 mV *above* it at SS/100 C (VT0 pmos 128 mV): the SS_150mV_100C SLVT
+corner is not subthreshold; R is 102-142 mV and L 40-75 mV below.
 
 ## Device fit and supply scaling: `lowvolt fit`
 
@@ -238,21 +290,28 @@ r t_nom(s/r, C) + r t0 (psi_V(z) - psi_nom(z)). A chain scales the load's share 
 zero-slew delay by the output stage's r, the rest by the first stage's. Beyond the nominal grid
 the nominal residual is held. Nothing is fitted to the compared tables.
 
-Measured (reports/scaling.md, `lowvolt fit --out build --lib-dir
-build/lib,/work/build-full/lib,/work/build-exp/lib --jobs 3`; TT_700/500/350mV R and TT_700mV
-L, SL characterised here, TT_150mV R/L and TT_350mV L/SL by the full run, TT_500mV SL from
-build-exp), median of per-cell medians and worst, all ten cells:
+Measured (reports/scaling.md, `lowvolt fit --lib-dir /work/build-full/lib --out
+/work/build-full --reports reports --jobs 3`, every library of the corner run, see "Low-supply
+corners"), median of per-cell medians / worst, all ten cells, cell_rise and cell_fall:
 
-| TT | 500 mV | 350 mV | 150 mV |
+| | 500 mV | 350 mV | 150 mV |
 |---|---|---|---|
-| R | 0.93 % / 22 % | 1.31 % / 20 % | 2.94 % / 564 % |
-| L | - | 1.41 % / 25 % | 2.91 % / 175 % |
-| SL | 1.07 % / 1003 % | 1.64 % / 54 % | - |
+| TT R | 0.93 % / 22 % | 1.31 % / 20 % | 2.94 % / 564 % |
+| TT L | 0.92 % / 36 % | 1.41 % / 25 % | 2.90 % / 175 % |
+| TT SL | 1.07 % / 1003 % | 1.64 % / 54 % | 3.27 % / 192 % |
+| FF R | 1.15 % / 18 % | 1.61 % / 29 % | 3.61 % / 45 % |
+| FF L | - | 1.93 % / 23 % | 3.52 % / 416 % |
+| FF SL | - | - | 4.55 % / 610 % |
+| SS R | 0.78 % / 42 % | 1.21 % / 38 % | 5.18 % / 3613 % |
+| SS L | - | - | 5.05 % / 3848 % |
+| SS SL | - | - | 6.73 % / 2846 % |
 
-The worst lie at the slowest input and smallest load, where the delay falls towards zero
+(- : library not characterised; the rows at the kit supply compare a library with itself, r = 1,
+and read 0.00 by construction.) The goal, median <= 15 % at 350 and 150 mV, holds for every
+flavour x process characterised. The worst lie at the slowest input and smallest load, where the delay falls towards zero
 (measured -0.7 ps against 6.2 ps predicted for SL AOI22xp5 at 500 mV; 10.7 ns against 70.9 ns
 for R AOI22xp5 at 150 mV, 3.98 us slew); the report also gives each error against
-max(|measured|, step-input delay). FF and SS: no libraries yet (listed in the report). Time
+max(|measured|, step-input delay). Time
 similarity alone (same r, no ramp model) gives 18, 21 and 9 % (R) at 500, 350 and 150 mV: the
 ramp model is what brings 350 and 500 mV down. The first model's 25-34 % had a measured cause
 besides its form: the sweeps stopped at VGS = 0.6 V, so the nominal on current
@@ -261,20 +320,6 @@ a direct ngspice delay ratio to 0.7 % (tests/test_fit.py). The comparison takes 
 time for the ten cells x three supplies of one flavour (`bench/bench_scaling.py --lib-dir
 build/lib,/work/build-full/lib`, 3 workers, 8 shared cores at load 5; 28 s at load 22), 35 s
 for all 100 tables above; the first model took 47 min.
-
-Measured so far (`reports/corners.md`, from `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,
-TT_350mV_25C,TT_150mV_25C,SS_150mV_100C --lib-dir build/full/lib --matrix reports/corners.md`;
-libraries from `lowvolt characterize --flavours R|SL --corners C --out build/full`, all ten
-cells): 29 513 checks, 11 592 off-grid table values. Median off-grid |error| 0.03-0.6 % at every
-corner x flavour x table; the worst is within 5 % at TT_700mV_25C and TT_350mV_25C (R, SL) and
-for every transition table; 25 values lie outside, all cell_rise/cell_fall values whose size
-is 0.03-2 % of their input slew (a slow input and a small load: the output switches around the
-input's 50 % point and the delay crosses zero), e.g. NOR2xp33 B->Y at TT_150mV_25C,
-2.5 us slew: table -5.6 ns, direct -4.1 ns. Not yet characterised: L at the low corners, SL at
-the 150 mV and SS/FF corners, R at SS/FF 350 and 500 mV; FF_150mV_0C R is running. Cost per
-library (R, 10 cells, 8 cores shared): 6-10 min at 500/350 mV, 10 min at 150 mV (13 x 13).
-The device fits put 150 mV 12-13 mV below SLVT's threshold at TT and FF, and 22 mV *above*
-it at SS/100 C (VT0 pmos 128 mV): the SS_150mV_100C SLVT corner is not subthreshold.
 
 ## Power: leakage_power and internal_power
 
@@ -367,14 +412,13 @@ E = 0.1 (E_int + 1/2 C V^2) + P_leak x 20 t_d, with its minimum: between two cha
 supplies the dynamic part is interpolated as a power of V and the leakage part as exponential
 in V.
 
-Measured (`lowvolt datasheet --cell NAND3xp33,INVx2 --lib-dir build/kit/lib`, libraries from
-`lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_500mV_25C,
-TT_350mV_25C,TT_150mV_25C --out build/kit` plus the kit corners above): minimum energy per cycle
-of NAND3xp33 at 2.88 fF, activity 0.1, depth 20: 199 mV (R), 197 mV (L), 198 mV (SL),
+Measured (`lowvolt datasheet --cell NAND3xp33 --lib-dir /work/build-full/lib --fit-dir
+/work/build-full/fit/predicted`, the libraries of the corner run): minimum energy per cycle of
+NAND3xp33 at 2.88 fF, activity 0.1, depth 20, at TT: 199 mV (R), 197 mV (L), 198 mV (SL),
 interpolated between the characterised 150 and 350 mV (the lowest characterised point, 150 mV,
-takes 37 % (R) more energy than the interpolated minimum); INVx2 at 11.52 fF: 172 / 161 / 153 mV.
-The committed sample `reports/datasheet_NAND3xp33.pdf` was drawn from these libraries; FF and SS
-below their kit supply were not characterised and are listed on it.
+takes 37 % (R) more energy than the interpolated minimum). An earlier run gave INVx2 at
+11.52 fF: 172 / 161 / 153 mV. The committed sample `reports/datasheet_NAND3xp33.pdf` is drawn
+from the corner run's libraries; the flavour x corner views not characterised are listed on it.
 
 ## Validation
 
@@ -394,24 +438,29 @@ checks that each is caught on the arc and table it was planted in.
 
 ## Measured (reports/nominal_vs_shipped.md)
 
-The report now comes from six cells (INVx2, NAND2xp5, NOR2xp33, NAND3xp33, XNOR2xp5, BUFx8) x
-R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, extracted netlists, 819 decks, with the
-power comparison above (commands in the power section). Median |error| of the four timing
-tables against the shipped ones per flavour x corner: 1.6-3.8 %; relative errors of hundreds
-of per cent occur only where the shipped delay is within a few ps of zero (slow input, tiny
-load); the median error of cell_fall grows from 3.6 % at 5 ps input slew to 7.4 % at 320 ps
-while cell_rise stays near 2 %. Pin capacitance, stated at the middle of the grid as the charge
-the input source delivers during its ramp, is 10-20 % below the shipped values. The report
-before it (commit 2d1fede: 8 cells, 3339 decks per netlist kind) had 1.7-3.8 % with the
-extracted netlists and 5.4-7.1 % with the plain ones (which run 4.5-6.8 % fast, as expected
-without wiring parasitics). OpenSTA and Yosys read all 90 files of build/kit (72 per-cell
-files at the kit and TT low-supply corners, 18 merged), with their power groups, without a
-warning.
+All ten cells x R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, extracted netlists
+(libraries under /work/build-full from `make merge CELLS=<all ten> FLAVOURS=F CORNERS=C
+BUILD=/work/build-full`, one flavour x corner at a time), compared by `lowvolt compare --corner
+TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL --lib-dir pex=/work/build-full/lib
+--out reports`: 13 524 values per flavour x corner. Median |error| of the four timing tables
+together: TT R 2.68 %, L 2.17 %, SL 2.05 %; FF 1.98 / 1.67 / 1.67 %; SS 3.78 / 3.00 / 2.76 %
+(bound 10 %, goal 5 %, met everywhere). The relative worst (up to 15 669 %) are all where the
+shipped delay is within a few ps of zero (SL AOI22xp5 B1->Y cell_fall at 320 ps, 0.72 fF: ours
+4.0 ps, shipped 0.03 ps); the worst absolute difference is FAx1 B->SN cell_fall at SS R, 5 ps /
+46.08 fF, +108.7 ps (+7.7 %). cell_fall's median error grows with the input slew (3.9 % at 5 ps
+to 8.5 % at 320 ps) while cell_rise stays near 2 %. Pin capacitance is 10-17 % below the
+shipped values (median per flavour x corner). Power (bound not set, reported): leakage_power median
+23-41 % below the shipped (ours lower everywhere); energy per output cycle (rise + fall power)
+4.3-8.3 % at FF, 4.8-10.9 % at TT, 6.6 % (R), 15.5 % (L) and 36.6 % (SL) at SS, the SS SL gap
+not explained. The report of commit 2d1fede (8 cells, plain and extracted) had 5.4-7.1 % with
+the plain (.cdl) netlists, which run 4.5-6.8 % fast without wiring parasitics; the plain
+netlists were not re-run for the ten cells.
 
 ## Layout
 
 - `lowvolt/`: the package; `lowvolt/templates/`: SPICE and Liberty templates.
 - `tests/`: pytest; `tests/cases/`: inputs this project wrote; `tests/fixtures/`: inputs taken from elsewhere.
 - `bench/`: benchmarks that print figures (`make bench`).
-- `reports/`: short committed reports; `samples/`: a small committed Liberty sample.
+- `reports/`: short committed reports; `samples/`: small committed Liberty samples
+  (NAND3xp33, R and SL, at TT_700mV_25C and TT_150mV_25C, with their power groups).
 - `build/` (ignored): caches, runs, failed decks, bulk Liberty.
