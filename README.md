@@ -164,9 +164,9 @@ Where a path misses 5 %, `lowvolt path` re-simulates each later stage alone from
 of the 10-90 % slew its input had in the path (`path.stage_waveforms`, the second table of
 `reports/paths.md`). Two measured causes, neither in the tables:
 
-- the shape of the edge. AOI22xp5 driven by NAND3xp33's real output is up to 27 % faster than
-  the same stage driven by a ramp of the same 10-90 % slew, and OpenSTA agrees with the ramp
-  within 1.5 % (SS_150mV_100C R, output fall: OpenSTA 49.4 ns, ramp 49.5 ns, driven 38.9 ns). Below
+- the shape of the edge. AOI22xp5 driven by NAND3xp33's real output is up to 31 % faster than
+  the same stage driven by a ramp of the same 10-90 % slew (OpenSTA minus driven: -0.7 to +31 %
+  over the 28 edges of the 14 libraries that missed 5 %), and OpenSTA agrees with the ramp within 1.4 % (SS_150mV_100C R, output fall: OpenSTA 49.4 ns, ramp 49.5 ns, driven 38.9 ns). Below
   threshold an output edge is far from linear (NAND3's rising output there takes 60 ns from 10
   to 50 % and 28 ns from 50 to 90 %), and one slew per edge cannot carry that; a driver-shaped
   input in the characterisation decks (or CCS) would be the cure, not a finer grid.
