@@ -58,7 +58,7 @@ datasheet: $(VENV)/.done
 	$(PY) -m lowvolt datasheet --lib-dir $(BUILD)/lib --fit-dir $(BUILD)/fit/predicted --out $(BUILD)/datasheet
 
 test: $(VENV)/.done
-	$(PY) -m pytest -q -rs
+	$(PY) -m pytest -q -rs --durations=20
 
 bench: $(VENV)/.done
 	$(PY) bench/bench_characterize.py

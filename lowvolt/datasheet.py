@@ -440,7 +440,8 @@ def page_flavours(views: Views):
         ax.set_xlabel("supply VDD (V), process TT")
         ax.set_ylabel(ylabel)
         ax.grid(True, axis="y", which="both", alpha=0.3)
-        ax.legend(fontsize=8, title="flavour", title_fontsize=8)
+        if series:    # no TT library at all: the "no F" marks say so, a legend would be empty
+            ax.legend(fontsize=8, title="flavour", title_fontsize=8)
     fig.suptitle(f"{views.cell}: flavours R / L / SL at each TT supply (delay at the fastest "
                  f"slew and {views.ref_load:g} {u['cap']})", fontsize=10)
     fig.tight_layout(rect=(0, 0, 1, 0.94))
