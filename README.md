@@ -436,6 +436,28 @@ naming every failing arc, table, point and error. `tests/cases/faults.json` plan
 SL device models under an R cell, delays in ns under a ps unit) and `tests/test_faults.py`
 checks that each is caught on the arc and table it was planted in.
 
+## CI
+
+`.ci/run` runs `make test` on a clean clone and prints its own wall time. The tests
+characterise a fixed sample afresh into a temporary folder (no cache is committed or reused;
+`tests/conftest.py`, `SAMPLE`): nine cells in R at TT_700mV_25C (INVx2, BUFx8, NAND2xp5,
+NOR2xp33, NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1), four in SL at TT_700mV_25C, and six in R
+at TT_150mV_25C (INVx2, BUFx8, NAND2xp5, NAND3xp33, XNOR2xp5, FAx1; its slew grid calibrated on
+all ten cells). On it: the merged and per-cell Liberty, Verilog models and SDF are read by
+OpenSTA with no `Warning`/`Error` line and by Yosys, which maps `tests/cases/adder_cmp.v`; the
+median error against the shipped tables (<= 10 %, extracted); the worst off-grid error against
+direct ngspice runs (<= 5 %, at TT_700mV_25C and TT_150mV_25C); the 4-cell path against ngspice
+(<= 10 %) and in Icarus against OpenSTA; the device fit played back against an ngspice inverter;
+power against a direct run; the datasheet against the Liberty it reads; and the six planted
+faults, each caught by value on its arc and table.
+
+Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, the 8-core machine otherwise idle:
+118 passed, CI wall time 2572 s (43 min). `make test` prints the 20 slowest tests: the sample's
+characterisation is 2188 s of it (the TT_150mV_25C library about 22 min, the R TT_700mV_25C
+nine cells about 10 min), the pristine-sample validations 105 s and 83 s, fault 5 (a BUFx8
+characterisation) 37 s. The same run with the other six cores busy with a corner run took
+3186 s.
+
 ## Measured (reports/nominal_vs_shipped.md)
 
 All ten cells x R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, extracted netlists
