@@ -11,6 +11,7 @@ from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
 from .decks import Deck, drive_resistance, arc_deck, coarse_loads, logic_deck, unsettled_loads
+from .driver import Driver, derive as derive_driver, linear
 from .grid import (REFINE_PASSES, REFINE_TOL, SHIPPED_NOTE, Extreme, SlewGrid, extremes,
                    interpolation_error, round_sig, scaled_grid, untested)
 from .kit import Kit, KitError, cell_name
@@ -59,6 +60,7 @@ class CellModel:
     leakage: list[LeakageState] = field(default_factory=list)
     cell_leakage: float | None = None     # leakage_power_unit
     power: list[PowerGroup] = field(default_factory=list)
+    driver: Driver | None = None   # the input waveform the tables hold for (None: linear ramps)
 
 
 @dataclass
@@ -74,6 +76,7 @@ class CellPlan:
     index_2: np.ndarray
     area: float
     netlist_kind: str
+    driver: Driver
     grid_note: str = SHIPPED_NOTE
     refined: str = ""
     # output voltages (V) at DC per input vector, from ngspice (check_logic): where a ratioed
@@ -105,9 +108,11 @@ def check_cells(cells: list[str]) -> list[str]:
 
 def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: str = "pex",
               length_override: dict[str, str] | None = None,
-              model_map: dict[str, str] | None = None, header: Header | None = None) -> CellPlan:
+              model_map: dict[str, str] | None = None, header: Header | None = None,
+              driver: Driver | None = None) -> CellPlan:
     """Everything needed to deck one cell at one corner. length_override and model_map exist
-    to plant faults; header (default: the shipped one) sets thresholds and units."""
+    to plant faults; header (default: the shipped one) sets thresholds and units; driver is the
+    input waveform (default a linear ramp until characterize derives the library's own)."""
     header = header or header_for(kit, flavour, corner.process)
     ref = read_cell(kit, cell, flavour, corner.process)
     ports, fets = cell_transistors(kit, cell, flavour)
@@ -117,7 +122,7 @@ def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: s
         raise KitError(f"{net.cell}: {netlist_kind} ports {net.ports} differ from the plain netlist's {ports}")
     return CellPlan(cell, flavour, corner, header, logic, cell_arcs(cell, logic), net,
                     ref.index_1, ref.index_2, lef.area(kit.lef(flavour), cell_name(cell, flavour)),
-                    netlist_kind,
+                    netlist_kind, driver or linear(header),
                     dc_net=load_cell(kit, cell, flavour, "cdl", length_override, model_map))
 
 
@@ -137,7 +142,7 @@ class ArcJob:
     def deck(self, stretch: list[int] | None = None, tmax: list[float | None] | None = None,
              refine: int = 0, which: list[int] | None = None) -> Deck:
         p = self.plan
-        return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, self.model_card,
+        return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, p.driver, self.model_card,
                         self.osdi, self.slew, self.load_axis, stretch=stretch, tmax=tmax,
                         refine=refine, which=which)
 
@@ -278,10 +283,10 @@ def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int |
 
 
 def library_slews(sim: Simulator, kit: Kit, flavour: str, corner: Corner, netlist_kind: str,
-                  jobs: int | None, progress: bool = False) -> SlewGrid:
+                  driver: Driver, jobs: int | None, progress: bool = False) -> SlewGrid:
     """The slew grid of one whole library, whichever of its cells this run characterises, so
     that a subset run and a full run write the same grid. Pristine netlists only."""
-    plans = [plan_cell(kit, c, flavour, corner, netlist_kind) for c in CELLS]
+    plans = [plan_cell(kit, c, flavour, corner, netlist_kind, driver=driver) for c in CELLS]
     run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
     return calibrate_slews(sim, kit, plans, jobs, progress)
 
@@ -342,10 +347,18 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                        (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
              for k in corners for f in flavours for c in check_cells(cells)]
     run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
+    # One driver waveform per library, from the pristine chain (a planted fault is in the
+    # cell under test, not in the driver that feeds it).
+    libs = [(f, k) for f in flavours for k in corners]
+    drivers = dict(zip(libs, run_all(libs, lambda fk: derive_driver(
+        sim, kit, fk[0], fk[1], header_for(kit, fk[0], fk[1].process), netlist_kind), jobs,
+        progress=False)))
+    for p in plans:
+        p.driver = drivers[(p.flavour, p.corner)]
     for f in flavours:
         for k in corners:
             if not is_kit_corner(kit, k):
-                grid = library_slews(sim, kit, f, k, netlist_kind, jobs, progress)
+                grid = library_slews(sim, kit, f, k, netlist_kind, drivers[(f, k)], jobs, progress)
                 for p in plans:
                     if (p.flavour, p.corner) == (f, k):
                         p.index_1, p.grid_note = np.array(grid.index_1), grid.note
@@ -519,4 +532,4 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
         netlist_kind=plan.netlist_kind, decks=len(runs), grid_note=plan.grid_note,
         refined=plan.refined, ngspice_cpu=sum(r.cpu for r in runs),
         cached=sum(r.cached for r in runs), leakage=leakage, cell_leakage=cell_leakage,
-        power=[g for o in plan.logic.outputs for g in power if g.pin == o])
+        power=[g for o in plan.logic.outputs for g in power if g.pin == o], driver=plan.driver)

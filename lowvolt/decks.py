@@ -6,8 +6,10 @@ import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import jinja2
+import numpy as np
 
 from . import pwl
 from .arcs import Arc
@@ -15,6 +17,9 @@ from .corners import Corner
 from .logic import CellLogic
 from .netlist import CellNetlist
 from .reference import Header
+
+if TYPE_CHECKING:
+    from .driver import Driver
 
 _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("lowvolt", "templates"),
@@ -77,7 +82,7 @@ RSHUNT = 1e12
 LEAKAGE_ABSTOL = 1e-15
 
 
-def _rshunt() -> str:
+def rshunt_option() -> str:
     return f"{RSHUNT:.0e}".replace("e+", "e")
 
 
@@ -130,17 +135,25 @@ def _instance_fn(net: CellNetlist, related_pin: str | None, state: dict[str, int
 
 
 def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corner,
-             header: Header, model_card: Path, osdi: Path, slew_lib: float,
+             header: Header, driver: "Driver", model_card: Path, osdi: Path, slew_lib: float,
              loads_lib: list[float], stretch: list[int] | None = None,
              tmax: list[float | None] | None = None, refine: int = 0,
              which: list[int] | None = None) -> Deck:
     """Both input edges of one arc at one input slew, for the loads of the grid listed in
     `which` (default all): one transient per load in a single ngspice process. Every output
-    of the cell carries the same load as the measured one."""
+    of the cell carries the same load as the measured one. The input's edges are the library's
+    driver waveform (driver.py) at this slew."""
     vdd = corner.vdd
     ts, cs = header.time_scale, header.cap_scale
-    ramp = pwl.full_ramp(slew_lib * ts, header.slew_lower_threshold_pct_rise,
-                         header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)
+    derate = header.slew_derate_from_library
+    shapes = {True: driver.rise.edge(slew_lib, derate, ts), False: driver.fall.edge(slew_lib, derate, ts)}
+    duration = {r: float(shapes[r][0][-1]) for r in shapes}
+    # when the input crosses its threshold, from its edge's start (the stimulus is linear
+    # between its points, so this is exact)
+    pct_in = {True: header.input_threshold_pct_rise, False: 100 - header.input_threshold_pct_fall}
+    in_cross = {n: float(np.interp(pct_in[r] / 100, shapes[r][1], shapes[r][0]))
+                for n, r in ((1, True), (2, False))}
+    ramp = max(duration.values())     # the longer edge sizes the window
     n_loads = len(loads_lib)
     stretch = stretch or [0] * n_loads
     tmax = tmax or [None] * n_loads
@@ -153,17 +166,17 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         # of two: FAx1 at FF failed at the same time point with the cap halved or quartered
         # (the time points stay aligned) and ran with it x0.7 or x1.3.
         w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax * 0.7 ** refine)
-        points = pwl.pulse(0.0, vdd, w.t_first, ramp, w.t_second)
+        points = pwl.pulse(0.0, vdd, w.t_first, shapes[True], w.t_second, shapes[False])
         # The input rises first (the related pin starts at 0), then falls.
         runs.append(dict(k=k, load=c * cs, pwl_values=pwl.values(points), pwl=pwl.spice(points),
                          tmax=w.tmax, tstop=w.tstop, stretch=stretch[k],
-                         edges=[_edge(n, in_rise, arc, header, vdd, w)
+                         edges=[_edge(n, in_rise, arc, header, vdd, w, duration[in_rise])
                                 for n, in_rise in ((1, True), (2, False))]))
     text = _ENV.get_template("arc_tran.sp.j2").render(
         cell=net.cell, related_pin=arc.related_pin, output=f"o_{arc.pin}", when=arc.when,
         corner=corner.name, slew_lib=slew_lib, time_unit=header.time_unit,
         model_card=model_card, temperature=corner.temperature, abstol=f"{abstol(vdd):.3g}",
-        rshunt=_rshunt(), netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
+        rshunt=rshunt_option(), netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
         instance=_instance_fn(net, arc.related_pin, dict(arc.side.state), outputs)(""))
     expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvqeg")
     name = (f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
@@ -172,14 +185,15 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         name += ".loads" + "-".join(map(str, which))
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
                 meta=dict(edges=[(e["n"], e["out_rise"]) for e in runs[0]["edges"]], vdd=vdd,
-                          copies=n_loads, loads=which, ramp=ramp, stretch=stretch,
+                          copies=n_loads, loads=which, in_cross=in_cross, stretch=stretch,
                           tmax={r["k"]: r["tmax"] for r in runs},
                           # the supply-charge integration window of each edge, per load (s)
                           windows={r["k"]: [(float(e["td"]), float(e["settled_at"]))
                                             for e in r["edges"]] for r in runs}))
 
 
-def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window) -> dict:
+def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window,
+          duration: float) -> dict:
     out_rise = in_rise == (arc.timing_sense == "positive_unate")
     td = w.t_first if n == 1 else w.t_second
     pct_in = header.input_threshold_pct_rise if in_rise else header.input_threshold_pct_fall
@@ -194,7 +208,7 @@ def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window
         slew_to=f"{vdd * (hi if out_rise else lo):.6g}",
         # Just before the next edge, and just inside the end (AT=tstop can fall outside it).
         settled_at=f"{(w.t_second if n == 1 else w.tstop - 1e-3 * (w.tstop - w.t_second)):.6e}",
-        ramp_end=f"{td + w.ramp:.6e}")
+        ramp_end=f"{td + duration:.6e}")
 
 
 def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: Path,
@@ -207,7 +221,7 @@ def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: P
              **{o: f"o_{o}" for o in logic.outputs}}
     text = _ENV.get_template("logic_dc.sp.j2").render(
         cell=net.cell, abstol=f"{abstol(corner.vdd) if shunts else LEAKAGE_ABSTOL:.3g}",
-        rshunt=_rshunt() if shunts else None,
+        rshunt=rshunt_option() if shunts else None,
         model_card=model_card,
         temperature=corner.temperature, netlist=net.text, vdd=f"{corner.vdd:.6g}",
         inputs=logic.inputs, vectors=vectors, instance=net.instance("0", nodes),

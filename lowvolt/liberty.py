@@ -13,6 +13,7 @@ import numpy as np
 
 from .characterize import CellModel, TimingGroup
 from .corners import Corner
+from .driver import Driver, Waveform
 from .files import write_atomic
 from .kit import FLAVOURS
 from .power import LeakageState, PowerGroup
@@ -77,6 +78,29 @@ def grid_note(models: list[CellModel]) -> str:
     return notes.pop().replace('"', "'")
 
 
+def _driver_context(models: list[CellModel], name: str, header: Header) -> dict | None:
+    """The library's normalized_driver_waveform groups: one driver for every cell (the one its
+    tables were characterised with); a linear ramp is Liberty's default and is not written."""
+    first = models[0].driver
+    for m in models[1:]:
+        if (m.driver is None) != (first is None) or (first is not None and not first.same_shape(m.driver)):
+            raise LibertyError(f"library {name}: cells {models[0].name} and {m.name} were "
+                               "characterised with different input waveforms")
+    if first is None or not first.name:
+        return None
+    # The rows scale with the slew; two rows at the ends of the cells' slews suffice.
+    index_1 = (min(float(m.index_1[0]) for m in models), max(float(m.index_1[-1]) for m in models))
+    index_2 = first.rise.index_2
+    if tuple(first.fall.index_2) != tuple(index_2):
+        raise LibertyError(f"library {name}: rise and fall driver waveforms on different levels")
+    derate = header.slew_derate_from_library
+    return dict(note=first.note.replace('"', "'").replace("*/", "* /"),
+                template=template_name(index_1, index_2, "driver_waveform"),
+                index_1=index_1, index_2=index_2,
+                waveforms=[dict(name=f"{first.name}:{edge}", rows=w.values(index_1, derate))
+                           for edge, w in (("rise", first.rise), ("fall", first.fall))])
+
+
 def render(models: list[CellModel], name: str, header: Header, corner: Corner,
            comment: str = "") -> str:
     if not models:
@@ -101,6 +125,7 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
         default_max_transition=max(float(m.index_1[-1]) for m in models),
         templates=sorted(templates.values(), key=lambda t: t["name"]),
         power_templates=sorted(power_templates.values(), key=lambda t: t["name"]),
+        driver=_driver_context(models, name, header),
         cells=[_cell_context(m) for m in models])
 
 
@@ -146,6 +171,48 @@ def _tables(path, cname: str, pname: str, group, kinds, what: str):
                                f"{_str(group['related_pin'])}: {kind} is on another grid")
         index = (i1, i2)
     return index[0], index[1], tables
+
+
+_DRIVER_NOTE = re.compile(r"/\*\s*(normalized_driver_waveform [^*]*?)\s*\*/")
+# rows that scale with the slew within this are one shape (a Liberty keeps 6 digits)
+SAME_ROW = 1e-4
+
+
+def _waveforms(path, lib, derate: float) -> dict[str, Waveform]:
+    """normalized_driver_waveform groups by driver_waveform_name ("" for the unnamed default)."""
+    out = {}
+    for g in lib.get_groups("normalized_driver_waveform"):
+        i1, i2, vals = table_arrays(g)
+        if np.any(i1 <= 0):
+            raise LibertyError(f"{path}: normalized_driver_waveform index_1 must be positive slews")
+        rows = vals * derate / i1[:, None]
+        if np.allclose(rows, rows[0], rtol=SAME_ROW, atol=SAME_ROW * 1e-2):
+            i1, rows = np.array([1.0]), rows[:1]
+        out[_str(g["driver_waveform_name"]) or ""] = Waveform(
+            tuple(map(float, i1)), tuple(map(float, i2)), tuple(tuple(map(float, r)) for r in rows))
+    return out
+
+
+def _cell_driver(path, cname: str, pins, waves: dict[str, Waveform], note: str) -> Driver | None:
+    """The waveform the cell's input pins name (driver_waveform_rise/fall, else the library's
+    unnamed default); None where there is none: linear ramps, Liberty's default."""
+    names = set()
+    for pin in pins:
+        rise = _str(pin["driver_waveform_rise"]) or _str(pin["driver_waveform"]) or ""
+        fall = _str(pin["driver_waveform_fall"]) or _str(pin["driver_waveform"]) or ""
+        names.add((rise, fall))
+    if len(names) > 1:
+        raise LibertyError(f"{path}: cell {cname}: input pins name different driver waveforms {sorted(names)}")
+    rise, fall = names.pop() if names else ("", "")
+    if rise not in waves and fall not in waves:
+        if rise or fall:
+            raise LibertyError(f"{path}: cell {cname} names driver waveform {rise or fall}, which the library lacks")
+        return None
+    missing = [n for n in (rise, fall) if n not in waves]
+    if missing:
+        raise LibertyError(f"{path}: cell {cname} names driver waveform {missing[0]}, which the library lacks")
+    stem = {n.rsplit(":", 1)[0] for n in (rise, fall)}
+    return Driver(stem.pop() if len(stem) == 1 else f"{rise}|{fall}", waves[rise], waves[fall], note)
 
 
 def _power_groups(path, cname: str, pin, pname: str, index_1, index_2) -> list[PowerGroup]:
@@ -197,11 +264,15 @@ def read(path: Path) -> Library:
     grid_m = re.search(r"grid: (.*)$", _str(lib["comment"]) or "")
     # Our writer says in each cell's opening comment how its grid was refined.
     refined = {m.group(1): m.group(2) for m in _REFINED.finditer(text)}
+    waves = _waveforms(path, lib, header.slew_derate_from_library)
+    note_m = _DRIVER_NOTE.search(text)
     cells = []
     for c in lib.get_groups("cell"):
         cname = str(c.args[0]).strip('"')
         inputs, outputs, funcs, caps, timing, power = [], [], {}, {}, [], []
         index_1 = index_2 = None
+        driver = _cell_driver(path, cname, [p for p in c.get_groups("pin") if p["direction"] == "input"],
+                              waves, note_m.group(1) if note_m else "")
         for pin in c.get_groups("pin"):
             pname = str(pin.args[0]).strip('"')
             if pin["direction"] == "input":
@@ -227,7 +298,7 @@ def read(path: Path) -> Library:
             netlist_kind=netlist_m.group(1) if netlist_m else "?",
             grid_note=grid_m.group(1) if grid_m else "?", refined=refined.get(cname, ""),
             leakage=leakage, cell_leakage=float(cell_leakage) if cell_leakage is not None else None,
-            power=power))
+            power=power, driver=driver))
     return Library(name, header, corner, cells)
 
 

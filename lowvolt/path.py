@@ -16,6 +16,7 @@ from . import pwl, tools
 from . import sdf as sdfmod
 from .corners import Corner
 from .decks import Deck, STEPS_PER_EDGE, abstol, window
+from .driver import Driver, linear
 from .files import write_atomic
 from .kit import Kit, cell_name
 from .liberty import Library
@@ -55,6 +56,7 @@ class PathSpec:
     senses: list[str]               # per stage: positive_unate / negative_unate in that state
     slew: float                     # input slew, library time units
     load: float                     # extra load per stage output, library cap units
+    driver: Driver                  # the library's input waveform, for the path's input too
 
     @property
     def nets(self) -> list[str]:
@@ -95,7 +97,11 @@ def path_spec(kit: Kit, lib: Library, flavour: str, stages=PATH) -> PathSpec:
     first = cells[stages[0].cell]
     # The middle of the first cell's slew axis: a slew the library was characterised around.
     slew = float(first.index_1[len(first.index_1) // 2])
-    return PathSpec(flavour, lib.corner, lib.header, tuple(stages), sides, senses, slew, EXTRA_LOAD)
+    # The path's input has the shape the library's tables assume (OpenSTA's input slew means
+    # that waveform); a library without a driver waveform assumes linear ramps.
+    driver = first.driver or linear(lib.header)
+    return PathSpec(flavour, lib.corner, lib.header, tuple(stages), sides, senses, slew, EXTRA_LOAD,
+                    driver)
 
 
 # --- OpenSTA ------------------------------------------------------------------------------
@@ -167,8 +173,9 @@ def path_deck(kit: Kit, spec: PathSpec, netlist_kind: str, stretch: int = 0,
         nodes = {"VDD": "vdd", "VSS": "vss", s.pin: nets[k], s.output: nets[k + 1]}
         nodes.update({p: "side_hi" if v else "side_lo" for p, v in spec.sides[k].items()})
         instances.append(net.instance(str(k + 1), nodes))
-    ramp = pwl.full_ramp(spec.slew * ts, h.slew_lower_threshold_pct_rise,
-                         h.slew_upper_threshold_pct_rise, h.slew_derate_from_library)
+    derate = h.slew_derate_from_library
+    edge_in = {r: spec.driver.waveform(r).edge(spec.slew, derate, ts) for r in (True, False)}
+    ramp = max(float(e[0][-1]) for e in edge_in.values())
     # One stage's window, widened for four stages in series.
     w = window(vdd, ramp, spec.load * cs / 1e-15 + 2.0, stretch, tmax, spec.flavour)
     gap = len(spec.stages) * (w.t_second - w.t_first)
@@ -189,7 +196,7 @@ def path_deck(kit: Kit, spec: PathSpec, netlist_kind: str, stretch: int = 0,
         settled = t_second if n == 1 else tstop - 1e-3 * gap
         edges.append(dict(n=n, td=f"{td:.6e}", nets=xs, settled_at=f"{settled:.6e}",
                           out_rise=spec.out_rises(in_rise)[-1]))
-    points = pwl.pulse(0.0, vdd, t_first, ramp, t_second)
+    points = pwl.pulse(0.0, vdd, t_first, edge_in[True], t_second, edge_in[False])
     text = _ENV.get_template("path_tran.sp.j2").render(
         title=spec.title, corner=spec.corner.name, slew_lib=spec.slew, time_unit=h.time_unit,
         extra_load=spec.load * cs, model_card=kit.model_card(spec.corner.process),
@@ -293,7 +300,8 @@ def compare_path(kit: Kit, liberty_path: Path, work: Path, build: Path,
 @dataclass
 class StageRow:
     """One stage's delay three ways: OpenSTA, ngspice inside the path (driven by the previous
-    cell's real edge), and ngspice driven by a linear ramp of that edge's measured slew."""
+    cell's real edge), and ngspice driven by the library's input waveform (driver.py; a
+    linear ramp for a library without one) at that edge's measured slew."""
     corner: str
     flavour: str
     stage: str
@@ -302,19 +310,19 @@ class StageRow:
     sta_in_slew: float
     sta: float
     driven: float
-    ramp: float
+    lib_input: float                # driven by the library's input waveform
     out_slew_sta: float = 0.0       # the stage's output transition, three ways as the delay
     out_slew_driven: float = 0.0
-    out_slew_ramp: float = 0.0
+    out_slew_lib_input: float = 0.0
 
 
 def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
                     build: Path) -> list[StageRow]:
     """Where the path misses, which part is the table and which the input's shape: every stage
-    after the first is re-simulated alone (with the stages after it) from a linear ramp of the
-    10-90 % slew its input had in the path. The ramp run agreeing with OpenSTA and the driven
-    one not says the Liberty holds for the ramps it was characterised with, and the edge the
-    previous cell makes is not such a ramp."""
+    after the first is re-simulated alone (with the stages after it) from the library's input
+    waveform at the 10-90 % slew its input had in the path. That run agreeing with OpenSTA and
+    the driven one not says the Liberty holds for the input it was characterised with, and the
+    edge the previous cell makes has another shape."""
     full = run_spice(kit, spec, netlist_kind, build)
     names = [f"{spec.instance_name(k)}/{s.output}" for k, s in enumerate(spec.stages)]
     rows = []
@@ -323,7 +331,7 @@ def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
             dirs = spec.out_rises(in_rise)
             prev, this = (names[k - 1], dirs[k]), (names[k], dirs[k + 1])
             sub = PathSpec(spec.flavour, spec.corner, spec.header, spec.stages[k:],
-                           spec.sides[k:], spec.senses[k:], full.slew[prev], spec.load)
+                           spec.sides[k:], spec.senses[k:], full.slew[prev], spec.load, spec.driver)
             alone = run_spice(kit, sub, netlist_kind, build)
             # the sub-path's input rises on its first edge: pick the edge matching the path's
             first = f"{sub.instance_name(0)}/{sub.stages[0].output}"
@@ -338,14 +346,14 @@ def stage_waveforms(kit: Kit, spec: PathSpec, sta: StaResult, netlist_kind: str,
 
 def stage_report(rows: list[StageRow]) -> str:
     lines = ["| corner | flavour | stage | output edge | input slew, ngspice ps | input slew, OpenSTA ps | OpenSTA ps | "
-             "ngspice, driven ps | ngspice, ramp ps | OpenSTA vs driven % | OpenSTA vs ramp % | "
-             "output slew: OpenSTA / driven / ramp ps |",
+             "ngspice, driven ps | ngspice, library input ps | OpenSTA vs driven % | "
+             "OpenSTA vs library input % | output slew: OpenSTA / driven / library input ps |",
              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
         lines.append(f"| {r.corner} | {r.flavour} | {r.stage} | {'rise' if r.out_rise else 'fall'} | "
-                     f"{r.in_slew:.4g} | {r.sta_in_slew:.4g} | {r.sta:.4g} | {r.driven:.4g} | {r.ramp:.4g} | "
-                     f"{100 * (r.sta / r.driven - 1):+.1f} | {100 * (r.sta / r.ramp - 1):+.1f} | "
-                     f"{r.out_slew_sta:.4g} / {r.out_slew_driven:.4g} / {r.out_slew_ramp:.4g} |")
+                     f"{r.in_slew:.4g} | {r.sta_in_slew:.4g} | {r.sta:.4g} | {r.driven:.4g} | {r.lib_input:.4g} | "
+                     f"{100 * (r.sta / r.driven - 1):+.1f} | {100 * (r.sta / r.lib_input - 1):+.1f} | "
+                     f"{r.out_slew_sta:.4g} / {r.out_slew_driven:.4g} / {r.out_slew_lib_input:.4g} |")
     return "\n".join(lines) + "\n"
 
 
@@ -371,8 +379,9 @@ def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None
         lines += ["", "## Per stage, where a path misses the 5 % goal", "",
                   "Each stage after the first, timed three ways: OpenSTA; ngspice inside the path, "
                   "driven by the previous cell's real edge; ngspice alone (with the stages after it) "
-                  "from a linear ramp of the 10-90 % slew its input had in the path -- the input "
-                  "the tables were characterised with. Where OpenSTA agrees with the ramp and not "
-                  "with the driven stage, the error is the edge's shape, which NLDM (one slew per "
-                  "edge) cannot carry, not the tables.", "", stage_report(stages).rstrip()]
+                  "from the library's input waveform (its normalized_driver_waveform, else a linear "
+                  "ramp) at the 10-90 % slew its input had in the path -- the input the tables were "
+                  "characterised with. Where OpenSTA agrees with that run and not with the driven "
+                  "stage, the error is the edge's shape, which NLDM (one slew per edge) cannot "
+                  "carry, not the tables.", "", stage_report(stages).rstrip()]
     return "\n".join(lines) + "\n"

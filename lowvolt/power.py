@@ -83,13 +83,12 @@ class EdgeContext:
 
 
 def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: float,
-                ctx: EdgeContext, header: Header) -> float:
+                ctx: EdgeContext) -> float:
     """Internal energy (J) of edge n (1: input rises, 2: falls) at load k of an arc deck."""
     vdd = deck.meta["vdd"]
     td, t_end = deck.meta["windows"][k][n - 1]
-    # the output's crossing: the linear input ramp's threshold crossing plus the delay
-    pct = header.input_threshold_pct_rise if n == 1 else header.input_threshold_pct_fall
-    t50 = td + deck.meta["ramp"] * pct / 100 + values[f"d{n}_{k}"]
+    # the output's crossing: the input's threshold crossing plus the delay
+    t50 = td + deck.meta["in_cross"][n] + values[f"d{n}_{k}"]
     if not td <= t50 <= t_end:
         raise ValueError(f"deck {deck.name}: output 50 % crossing {t50:.4g} s of edge {n}, load "
                          f"{k} lies outside its integration window {td:.4g}-{t_end:.4g} s")
@@ -109,5 +108,5 @@ def energy_point(deck: Deck, values: dict[str, float], k: int, load_f: float, he
     out = {}
     for n, out_rise in deck.meta["edges"]:
         out["rise_power" if out_rise else "fall_power"] = \
-            edge_energy(deck, values, k, n, load_f, ctx[n], header) / header.energy_scale
+            edge_energy(deck, values, k, n, load_f, ctx[n]) / header.energy_scale
     return out

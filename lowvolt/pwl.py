@@ -1,4 +1,5 @@
-"""Piecewise-linear stimulus: the input waveform of an arc, as points and as SPICE text."""
+"""Piecewise-linear stimulus: the input waveform of an arc (linear ramps or a driver
+waveform's shaped edges), as points and as SPICE text."""
 from __future__ import annotations
 
 
@@ -15,11 +16,33 @@ def full_ramp(slew: float, lower_pct: float, upper_pct: float, derate: float) ->
     return slew / derate / ((upper_pct - lower_pct) / 100.0)
 
 
-def pulse(v0: float, v1: float, t_first: float, ramp: float, t_second: float) -> list[tuple[float, float]]:
-    """v0 until t_first, ramp to v1, hold, ramp back to v0 starting at t_second."""
-    if not (0 < t_first and t_first + ramp <= t_second):
-        raise ValueError(f"edges overlap or start at 0: t_first={t_first}, ramp={ramp}, t_second={t_second}")
-    return [(0.0, v0), (t_first, v0), (t_first + ramp, v1), (t_second, v1), (t_second + ramp, v0)]
+def ramp_edge(duration: float) -> tuple[tuple[float, float], tuple[float, float]]:
+    """A linear edge: (times from its start, share of the swing done)."""
+    if duration <= 0:
+        raise ValueError(f"edge duration must be positive, got {duration}")
+    return (0.0, duration), (0.0, 1.0)
+
+
+def edge(t0: float, v_from: float, v_to: float, shape) -> list[tuple[float, float]]:
+    """One edge from v_from to v_to starting at t0; shape = (times from the start, share of the
+    swing done), the share rising from 0 to 1 (a driver waveform, or ramp_edge)."""
+    times, share = (list(map(float, a)) for a in shape)
+    if len(times) != len(share) or len(times) < 2:
+        raise ValueError("an edge needs matching times and shares, at least two of each")
+    if times[0] != 0.0 or share[0] != 0.0 or share[-1] != 1.0:
+        raise ValueError(f"an edge starts at time 0, share 0 and ends at share 1: {times}, {share}")
+    if any(b <= a for a, b in zip(times, times[1:])) or any(b < a for a, b in zip(share, share[1:])):
+        raise ValueError("an edge's times must increase and its share must not fall")
+    return [(t0 + t, v_from + x * (v_to - v_from)) for t, x in zip(times, share)]
+
+
+def pulse(v0: float, v1: float, t_first: float, rise, t_second: float, fall) -> list[tuple[float, float]]:
+    """v0 until t_first, the `rise` edge to v1, hold, the `fall` edge back to v0 from t_second
+    (each edge a shape as `edge` takes)."""
+    if not 0 < t_first or t_first + float(rise[0][-1]) > t_second:
+        raise ValueError(f"edges overlap or start at 0: t_first={t_first}, rise lasts "
+                         f"{float(rise[0][-1])}, t_second={t_second}")
+    return [(0.0, v0)] + edge(t_first, v0, v1, rise) + edge(t_second, v1, v0, fall)
 
 
 def values(points: list[tuple[float, float]]) -> str:

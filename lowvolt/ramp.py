@@ -1,14 +1,16 @@
-"""One stage's response to a linear input ramp, from the device currents alone.
+"""One stage's response to its input edge, from the device currents alone.
 
 The stage's node (capacitance C) is pulled by its series path, whose switching device's gate
-follows the ramp u(t) while the path's other devices are held on, and opposed by the other
-network's path, whose switching device turns off as the ramp proceeds:
+follows the input edge u(t) while the path's other devices are held on, and opposed by the
+other network's path, whose switching device turns off as the edge proceeds:
 
-    C dv/dt = -(I_pull(u, v) - I_oppose(V - u, V - v)),   u(t) = V min(t / T, 1)
+    C dv/dt = -(I_pull(u, v) - I_oppose(V - u, V - v)),   u(t) = V g(t / T)
 
-(v the voltage across the pulling path, starting at its DC level). In the units
-tau = C V / I_on (I_on the pulling path's current at u = v = V), the delay to v = V/2 after
-the input's 50 % point is tau * phi(T / tau): one function per stage and supply, whatever C.
+(v the voltage across the pulling path, starting at its DC level; g the edge's share of its
+swing done against its time from start to end, T: g(s) = s for a linear ramp, else the
+library's driver waveform, driver.py). In the units tau = C V / I_on (I_on the pulling path's
+current at u = v = V), the delay to v = V/2 after the input's 50 % point is tau * phi(T / tau):
+one function per stage, supply and edge shape, whatever C.
 `Shape` keeps phi as the normalised delay psi(z) = phi(z a) / a against z = T / t_step
 (a = phi(0), t_step the step-input delay), so that psi(0) = 1. A time-similar stage has the
 same psi at every supply; how psi moves with V is the I-V shape (square-law above threshold,
@@ -92,15 +94,42 @@ class Shape:
         return np.where(z > self.z[-1], self.psi[-1] + slope * (z - self.z[-1]), inside)
 
 
+LINEAR = ((0.0, 1.0), (0.0, 1.0))    # (time / T, share of the swing done)
+
+
+def _share(edge) -> tuple[callable, float]:
+    """g(s) as a plain-Python function, and s at which g = 1/2 (the input's 50 % point)."""
+    ts, xs = (list(map(float, a)) for a in edge)
+    if ts[0] != 0.0 or abs(ts[-1] - 1.0) > 1e-9 or xs[0] != 0.0 or xs[-1] != 1.0:
+        raise ValueError(f"edge shape must run from (0, 0) to (1, 1): {edge}")
+    n = len(ts) - 1
+
+    def g(s: float) -> float:
+        if s >= 1.0:
+            return 1.0
+        if s <= 0.0:
+            return 0.0
+        lo, hi = 0, n
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if ts[mid] <= s:
+                lo = mid
+            else:
+                hi = mid
+        return xs[lo] + (xs[hi] - xs[lo]) * (s - ts[lo]) / (ts[hi] - ts[lo])
+    return g, float(np.interp(0.5, xs, ts))
+
+
 def _delays(pull: PathTable, oppose: PathTable | None, vdd: float, i_on: float,
-            ys, x0: float) -> np.ndarray:
-    """phi(y) for each full-ramp time y (units tau): from the input's 50 % point to x = 1/2."""
+            ys, x0: float, edge=LINEAR) -> np.ndarray:
+    """phi(y) for each full-edge time y (units tau): from the input's 50 % point to x = 1/2."""
     fp = pull.scalar()
     fo = oppose.scalar() if oppose is not None else (lambda u, v: 0.0)
+    g, s50 = _share(edge)
     out = []
     for y in ys:
         def rate(t, x, y=y):
-            u = vdd * min(t / y, 1.0) if y > 0 else vdd
+            u = vdd * g(t / y) if y > 0 else vdd
             return [-(fp(u, x[0] * vdd) - fo(vdd - u, (1 - x[0]) * vdd)) / i_on]
 
         def half(t, x):
@@ -111,8 +140,8 @@ def _delays(pull: PathTable, oppose: PathTable | None, vdd: float, i_on: float,
                         rtol=RTOL, atol=RTOL * 1e-3, max_step=max(y, 1.0) / 20)
         if not sol.t_events[0].size:
             raise RuntimeError(f"ramp model: node never reached V/2 within {horizon:.3g} tau "
-                               f"(full ramp {y:.3g} tau)")
-        out.append(float(sol.t_events[0][0]) - y / 2)
+                               f"(full edge {y:.3g} tau)")
+        out.append(float(sol.t_events[0][0]) - y * s50)
     return np.array(out)
 
 
@@ -132,11 +161,12 @@ def _dc_level(pull: PathTable, oppose: PathTable | None, vdd: float) -> float:
 
 
 def stage_shape(pull: PathTable, oppose: PathTable | None, vdd: float,
-                full: bool = True) -> Shape:
-    """The stage's step delay and, if full, its normalised ramp response psi(z)."""
+                full: bool = True, edge=LINEAR) -> Shape:
+    """The stage's step delay and, if full, its normalised response psi(z) to the input edge
+    of this shape (time / T, share of the swing done; default a linear ramp), z = T / t_step."""
     x0 = _dc_level(pull, oppose, vdd)
     a = float(_delays(pull, oppose, vdd, pull.i_on, [0.0], x0)[0])
     if not full:
         return Shape(vdd, pull.i_on, a, Z_GRID[:1], np.ones(1))
-    psi = _delays(pull, oppose, vdd, pull.i_on, Z_GRID * a, x0) / a
+    psi = _delays(pull, oppose, vdd, pull.i_on, Z_GRID * a, x0, edge) / a
     return Shape(vdd, pull.i_on, a, Z_GRID, psi)

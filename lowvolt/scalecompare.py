@@ -17,8 +17,8 @@ from .kit import Kit
 from .logic import derive, side_states
 from .netlist import cell_transistors
 from .predicted import PredictedTables
-from .pwl import full_ramp
-from .ramp import Shape, path_table, stage_shape
+from .driver import Driver, linear
+from .ramp import LINEAR, Shape, path_table, stage_shape
 from .scaling import ArcModel, predict
 from .stack import DeviceIV, table_iv
 from .stages import Stage, arc_stages
@@ -45,8 +45,10 @@ def corner_devices(run, corner: Corner, flavour: str) -> tuple[dict[str, DeviceI
     return devs, "+".join(sorted(used))
 
 
-def stage_model(devs: dict[str, DeviceIV], stage: Stage, vdd: float, full: bool) -> Shape:
-    """The stage's step delay (and, if full, its ramp response) from the devices at vdd."""
+def stage_model(devs: dict[str, DeviceIV], stage: Stage, vdd: float, full: bool,
+                edge=LINEAR) -> Shape:
+    """The stage's step delay (and, if full, its response to the input edge of this shape)
+    from the devices at vdd."""
     other = "p" if stage.kind == "n" else "n"
     # A step input needs only the off and fully-on rows of the path tables.
     kw = {} if full else {"n_gate": 2}
@@ -55,7 +57,7 @@ def stage_model(devs: dict[str, DeviceIV], stage: Stage, vdd: float, full: bool)
     opp = (path_table(devs[other], [d.nfin for d in stage.oppose],
                       [d.switching for d in stage.oppose], vdd, **kw) if stage.oppose else None)
     try:
-        return stage_shape(pull, opp, vdd, full)
+        return stage_shape(pull, opp, vdd, full, edge)
     except RuntimeError as e:
         raise RuntimeError(f"stage {stage.node} ({stage.kind}, {stage.pull}) at {vdd} V: {e}") from e
 
@@ -181,20 +183,34 @@ def load_pair(kit: Kit, cell: str, flavour: str, nominal: Corner, target: Corner
     return CellPair(cell, flavour, nominal, target, nom, tgt, arcs)
 
 
+def driver_of(lib) -> Driver:
+    """The input waveform a library's tables hold for (linear ramps where it names none)."""
+    return lib.cells[0].driver or linear(lib.header)
+
+
+def edge_shape(driver: Driver, input_rise: bool) -> tuple[tuple, tuple]:
+    """The input edge as the stage model takes it: (time / its whole duration, share done)."""
+    w = driver.waveform(input_rise)
+    t = w.normalised(w.index_1[0])
+    return tuple(float(x) for x in t / t[-1]), tuple(float(x) for x in w.index_2)
+
+
+def edge_per_slew(lib, input_rise: bool) -> float:
+    """The input edge's whole duration per unit index slew (1/0.8 for a 10-90 % ramp)."""
+    w = driver_of(lib).waveform(input_rise)
+    return float(w.normalised(w.index_1[0])[-1]) / lib.header.slew_derate_from_library
+
+
 def wanted_shapes(pair: CellPair, devs: dict[str, dict]) -> dict[tuple, tuple]:
     out = {}
     for _, _, stages in pair.arcs:
         for i, st in enumerate(stages):
-            for c in (pair.nominal, pair.target):
+            for c, lib in ((pair.nominal, pair.nom), (pair.target, pair.tgt)):
                 full = i == 0
-                out[(c.name, pair.flavour, _key(st), full)] = (devs[c.name], st, c.vdd, full)
+                # the first stage's pulling path is switched by the input: an n path by its rise
+                edge = edge_shape(driver_of(lib), st.kind == "n") if full else LINEAR
+                out[(c.name, pair.flavour, _key(st), full)] = (devs[c.name], st, c.vdd, full, edge)
     return out
-
-
-def _ramp_per_slew(h, input_rise: bool) -> float:
-    lo = h.slew_lower_threshold_pct_rise if input_rise else h.slew_lower_threshold_pct_fall
-    hi = h.slew_upper_threshold_pct_rise if input_rise else h.slew_upper_threshold_pct_fall
-    return full_ramp(1.0, lo, hi, h.slew_derate_from_library)
 
 
 def compare_pair(pair: CellPair, book: ShapeBook, source: str) -> tuple[list[Row], PredictedTables]:
@@ -222,7 +238,8 @@ def compare_pair(pair: CellPair, book: ShapeBook, source: str) -> tuple[list[Row
             out_rise = table == "cell_rise"
             input_rise = out_rise == (tg.timing_sense != "negative_unate")
             args = (arc, nom_cell.index_1, nom_cell.index_2, ng.tables[table],
-                    tgt_cell.index_1, tgt_cell.index_2, _ramp_per_slew(h, input_rise),
+                    tgt_cell.index_1, tgt_cell.index_2,
+                    (edge_per_slew(pair.nom, input_rise), edge_per_slew(pair.tgt, input_rise)),
                     beta_to_table)
             p = predict(*args)
             predicted.setdefault((tg.pin, tg.related_pin, tg.when), {})[table] = p.values.tolist()

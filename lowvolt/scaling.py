@@ -20,9 +20,11 @@ model says breaks it:
                   per farad of the output stage, which matches the tables' load slope)
     t1(C)       = t0 - L for a chain of stages (the earlier stages and the output's own
                   capacitance), t0 for a single stage: the input-driven stage's step time
-    psi_V(z)    = the input-driven stage's delay / its step delay under a full ramp of z step
-                  delays (ramp.py: an ODE of the stage's node with the ramp on its gate)
-    z           = T / (r_1 t1), T the full ramp of the input slew s (10-90 % / 0.8)
+    psi_V(z)    = the input-driven stage's delay / its step delay under an input edge of z
+                  step delays (ramp.py: an ODE of the stage's node with the edge on its gate;
+                  the edge has the shape of the library's input waveform, driver.py)
+    z           = T / (r_1 t1), T the whole input edge of slew s (each library's own shape:
+                  1/0.8 of a 10-90 % slew for a linear ramp)
 
     t_pred(V, s, C) = r_last L + r_1 (t0 - L)                      (step part)
                     + r_1 t1 (psi_V(z) - 1)                        (slew part, modelled at V)
@@ -70,11 +72,12 @@ def zero_slew(slews: np.ndarray, table: np.ndarray) -> np.ndarray:
 
 
 def predict(arc: ArcModel, nom_slews: np.ndarray, nom_loads: np.ndarray, nom_table: np.ndarray,
-            slews: np.ndarray, loads: np.ndarray, ramp_per_slew: float,
+            slews: np.ndarray, loads: np.ndarray, edge_per_slew: tuple[float, float],
             beta_to_table: float, shape_correction: bool = True) -> Prediction:
     """The predicted table at the target's own (slews, loads).
 
-    ramp_per_slew turns a table slew into the full 0-100 % ramp (1/0.8 for 10-90 %);
+    edge_per_slew turns a table slew into the input edge's whole duration, at nominal and at
+    the target (each library's own input waveform; 1/0.8 for a 10-90 % linear ramp);
     beta_to_table turns beta (s/F) x a table load into table time: cap unit / time unit (fF
     and ps give 1e-15 / 1e-12 = 1e-3). shape_correction=False takes psi_V = psi_nom: time
     similarity alone (with the per-stage r and the held residual), to measure what the
@@ -105,8 +108,9 @@ def predict(arc: ArcModel, nom_slews: np.ndarray, nom_loads: np.ndarray, nom_tab
     step = rl * load_part + r1 * (t0 - load_part)
     s_nom, c = np.broadcast_arrays(slews[:, None] / r1, loads[None, :])   # nominal-equivalent slew
     s_held = np.minimum(s_nom, nom_slews[-1])
-    z = ramp_per_slew * s_nom / t1[None, :]              # = T / (r_1 t1)
-    z_held = ramp_per_slew * s_held / t1[None, :]
+    per_nom, per_tgt = edge_per_slew
+    z = per_tgt * s_nom / t1[None, :]                    # = T / (r_1 t1), T the target's edge
+    z_held = per_nom * s_held / t1[None, :]
     residual = (grid(np.stack([s_held, c], -1)) - t0[None, :]
                 - t1[None, :] * (first_n(z_held) - 1))
     values = step[None, :] + r1 * t1[None, :] * (first_v(z) - 1) + r1 * residual

@@ -115,8 +115,10 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 3, seed: in
         lib = liberty.read(path)
         corner = _corner_for(lib, kit)
         for cell in lib.cells:
-            # The pristine netlist, decked with the Liberty's own thresholds and units.
-            plan = plan_cell(kit, cell.cell, cell.flavour, corner, netlist, header=lib.header)
+            # The pristine netlist, decked with the Liberty's own thresholds, units and driver
+            # waveform (linear ramps where it has none).
+            plan = plan_cell(kit, cell.cell, cell.flavour, corner, netlist, header=lib.header,
+                             driver=cell.driver)
             plans[(lib.name, cell.name)] = (lib, cell, plan)
             checks += _function_checks(lib, cell, plan)
             pairs = {(g.related_pin, g.pin) for g in cell.timing}

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -53,3 +54,16 @@ def sample(tmp_path_factory):
         lowvolt("merge", target, *sorted((out / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib")))
         merged.append(target)
     return out, merged
+
+
+def driver_edge(text: str, slew: float, edge: str) -> list[tuple[float, float]]:
+    """A Liberty's normalized_driver_waveform named "...:<edge>" at this slew, read from the
+    file's text (not through lowvolt's reader): (time from the edge's start in the library's
+    time unit, share of the swing done), its first index_1 row scaled to the slew."""
+    m = re.search(r'normalized_driver_waveform \(\w+\) \{\s*driver_waveform_name : "[^"]*:' + edge +
+                  r'";\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \( \\\s*"([^"]+)"', text)
+    assert m, f"no {edge} normalized_driver_waveform in the Liberty"
+    index_1 = [float(x) for x in m.group(1).split(",")]
+    share = [float(x) for x in m.group(2).split(",")]
+    first_row = [float(x) for x in m.group(3).split(",")]
+    return [(t * slew / index_1[0], x) for t, x in zip(first_row, share)]

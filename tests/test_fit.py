@@ -140,21 +140,21 @@ def test_similarity_transform_on_synthetic_table():
     same = ArcModel((nom,), (_shape(0.15, r * 1e3, psi_n),))
     assert same.ratios[0] == pytest.approx(r)
     tgt_slews = np.array([300.0, 1000, 5000, 16000])               # s / r = 6 .. 320
-    p = predict(same, slews, loads, table, tgt_slews, loads, 1.25, 1e-3)
+    p = predict(same, slews, loads, table, tgt_slews, loads, (1.25, 1.25), 1e-3)
     # Equal shapes: exactly time similarity, the nominal table read at s / r.
     assert np.allclose(p.values, r * t_nom(tgt_slews[:, None] / r, loads[None, :]), rtol=1e-12)
     assert np.allclose(p.step, r * (2 + 1.5 * loads)[None, :].repeat(4, 0))
     # A shape that moves with V adds r t0 (psi_V(z) - psi_nom(z)), z = ramp / (r t0).
     psi_v = lambda z: 1 + 0.25 * z + 0.1 * np.sqrt(z)             # noqa: E731
     moved = ArcModel((nom,), (_shape(0.15, r * 1e3, psi_v),))
-    q = predict(moved, slews, loads, table, tgt_slews, loads, 1.25, 1e-3)
+    q = predict(moved, slews, loads, table, tgt_slews, loads, (1.25, 1.25), 1e-3)
     t0 = 2 + 1.5 * loads[None, :]
     z = 1.25 * tgt_slews[:, None] / (r * t0)
     assert np.allclose(q.values - p.values, r * t0 * (moved.target[0](z) - nom(z)), rtol=1e-9)
     assert np.allclose(q.values - p.values, r * t0 * 0.1 * np.sqrt(z), rtol=0.05)
     # Beyond the nominal grid the nominal residual is held at its last slew, not extrapolated.
     far = np.array([40000.0])                                      # s / r = 800 > 320
-    f = predict(moved, slews, loads, table, far, loads, 1.25, 1e-3)
+    f = predict(moved, slews, loads, table, far, loads, (1.25, 1.25), 1e-3)
     z_far, z_edge = 1.25 * far[0] / (r * t0), 1.25 * 320 / t0
     residual = t_nom(320, loads[None, :]) - t0 - t0 * (nom(z_edge) - 1)
     assert np.allclose(f.values, r * t0 * moved.target[0](z_far) + r * residual, rtol=1e-9)
@@ -162,7 +162,7 @@ def test_similarity_transform_on_synthetic_table():
     # the first stage's.
     chain = ArcModel((nom, _shape(0.7, 0.5e3, psi_n)),
                      (_shape(0.15, r * 1e3, psi_n), _shape(0.15, 2 * r * 0.5e3, psi_n)))
-    c = predict(chain, slews, loads, table, np.array([1e-6]), loads, 1.25, 1e-3)
+    c = predict(chain, slews, loads, table, np.array([1e-6]), loads, (1.25, 1.25), 1e-3)
     load_part = 0.5e3 * loads * 1e-3
     assert np.allclose(c.step[0], 2 * r * load_part + r * (t0[0] - load_part))
 

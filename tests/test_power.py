@@ -14,7 +14,7 @@ from lowvolt.compare import CYCLE, LEAKAGE, collect
 from lowvolt.corners import resolve
 from lowvolt.netlist import load_cell
 
-from conftest import CASES
+from conftest import CASES, driver_edge
 
 
 def _ngspice(kit, template: str, **kw) -> dict[str, float]:
@@ -29,8 +29,12 @@ def _ngspice(kit, template: str, **kw) -> dict[str, float]:
             if len(l.split()) >= 3 and l.split()[1] == "=" and l.split()[0].isidentifier()}
 
 
+def _path(out, corner, cell, flavour="R") -> Path:
+    return out / "lib" / corner / f"{cell}_ASAP7_75t_{flavour}.lib"
+
+
 def _lib(out, corner, cell, flavour="R"):
-    return liberty.read(out / "lib" / corner / f"{cell}_ASAP7_75t_{flavour}.lib")
+    return liberty.read(_path(out, corner, cell, flavour))
 
 
 def test_inverter_energy_balance(kit, sample):
@@ -45,15 +49,16 @@ def test_inverter_energy_balance(kit, sample):
     net = load_cell(kit, "INVx2", "R", "pex")
     corner = resolve(kit, "TT_700mV_25C")
     settle = 1500.0
+    edge = driver_edge(_path(out, "TT_700mV_25C", "INVx2").read_text(), slew, "fall")
     v = _ngspice(kit, "direct_inv_energy.sp.j2", model_card=kit.model_card("TT"),
-                 temperature=corner.temperature, netlist=net.text, vdd=corner.vdd, slew_ps=slew,
+                 temperature=corner.temperature, netlist=net.text, vdd=corner.vdd, edge=edge,
                  load_ff=load, settle_ps=settle,
                  instance=net.instance("1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}))
     assert v["v_end"] == pytest.approx(corner.vdd, abs=0.005)
     supply = -corner.vdd * v["q_vdd"]
     # leakage of the final state (A low) over the window: the Liberty's own figure
     leak = next(x.value for x in cell.leakage if x.when == "!A") * h.power_scale
-    window = (slew / 0.8 + settle) * 1e-12
+    window = (edge[-1][0] + settle) * 1e-12
     c_v2 = load * h.cap_scale * corner.vdd ** 2
     internal = cell.power[0].tables["rise_power"][i, j] * h.energy_scale
     assert internal > 0
@@ -140,12 +145,10 @@ def test_edge_shared_by_outputs_that_switch_together():
     adds the groups of every toggling output, counts the cell's energy once."""
     from lowvolt.decks import Deck
     from lowvolt.power import EdgeContext, LeakageCurrent, edge_energy
-    deck = Deck("d", "", (), (), meta=dict(vdd=0.7, ramp=10e-12, windows={0: [(1e-9, 3e-9)]}))
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.7, in_cross={1: 5e-12}, windows={0: [(1e-9, 3e-9)]}))
     values = {"d1_0": 5e-12, "e1_0": -2e-15}          # 2 fC drawn from VDD
     leak = LeakageCurrent(0.0, 0.0)
-    from types import SimpleNamespace
-    h = SimpleNamespace(input_threshold_pct_rise=50.0)   # all edge_energy reads of a Header
-    one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 1), h)
-    two = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 2), h)
+    one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 1))
+    two = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(leak, leak, 1, 2))
     assert one == pytest.approx(0.7 * 2e-15 - 1e-15 * 0.49)
     assert two == pytest.approx(one / 2)

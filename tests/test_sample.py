@@ -15,21 +15,26 @@ from lowvolt.corners import resolve
 from lowvolt.netlist import load_cell
 from lowvolt.reference import TABLES
 
-from conftest import CASES, SAMPLE
+from conftest import CASES, SAMPLE, driver_edge
 
 
 def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
     out, _ = sample
-    lib = liberty.read(out / "lib" / "TT_700mV_25C" / "INVx2_ASAP7_75t_R.lib")
+    path = out / "lib" / "TT_700mV_25C" / "INVx2_ASAP7_75t_R.lib"
+    lib = liberty.read(path)
     cell = lib.cells[0]
     i, j = 2, 2       # slew 20 ps, load 5.76 fF in the kit's INVx2 grid
     slew, load = cell.index_1[i], cell.index_2[j]
     assert (slew, load) == (20.0, 5.76)
+    edge = driver_edge(path.read_text(), slew, "rise")
+    # the waveform's 10-90 % is the index slew (slew_derate_from_library 1)
+    t10, t90 = (float(np.interp(x, [e[1] for e in edge], [e[0] for e in edge])) for x in (0.1, 0.9))
+    assert t90 - t10 == pytest.approx(slew, rel=1e-4)
     net = load_cell(kit, "INVx2", "R", "pex")
     corner = resolve(kit, "TT_700mV_25C")
     deck = jinja2.Template((CASES / "direct_inv.sp.j2").read_text()).render(
         model_card=kit.model_card("TT"), temperature=corner.temperature, netlist=net.text,
-        vdd=corner.vdd, slew_ps=slew, load_ff=load,
+        vdd=corner.vdd, edge=edge, load_ff=load,
         instance=net.instance("1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}))
     with tempfile.TemporaryDirectory() as d:
         Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\n")

@@ -109,11 +109,11 @@ def test_path_delay_within_bound_of_ngspice(path_run):
     print("path errors:", [f"{100 * r.error:+.2f} %" for r in rows], f"goal {GOAL:.0%}")
 
 
-def test_stage_from_a_ramp_agrees_with_its_table(kit, sample, path_run):
-    """The first stage fed by a linear ramp of the slew its input had in the path is the
-    case the tables were characterised for: OpenSTA must agree there within the 5 % off-grid
-    bound. (At SS_150mV_100C the same stage driven by the real edge is 27 % off: shape, not
-    tables; reports/paths.md.)"""
+def test_stage_from_the_library_input_agrees_with_its_table(kit, sample, path_run):
+    """The first stage fed by the library's own input waveform (its normalized_driver_waveform)
+    at the slew its input had in the path is the case the tables were characterised for:
+    OpenSTA must agree there within the 5 % off-grid bound. (Driven by the previous cell's
+    real edge it may not: that is the edge's shape, not the tables; reports/paths.md.)"""
     _, _, spec, sta, _ = path_run
     rows = stage_waveforms(kit, spec, sta, "pex", sample[0])
     assert len(rows) == 2 * (len(spec.stages) - 1)
@@ -121,5 +121,5 @@ def test_stage_from_a_ramp_agrees_with_its_table(kit, sample, path_run):
     assert len(first) == 2
     for r in first:
         assert abs(r.sta_in_slew / r.in_slew - 1) < 0.05, r   # OpenSTA saw the same input
-        assert abs(r.sta / r.ramp - 1) <= 0.05, r
-        assert r.driven > 0 and r.ramp > 0
+        assert abs(r.sta / r.lib_input - 1) <= 0.05, r
+        assert r.driven > 0 and r.lib_input > 0

@@ -63,6 +63,27 @@ library ({{ name }}) {
     index_2 ("{{ t.index_2|nums }}");
   }
 {% endfor %}
+{% if driver %}
+  /* {{ driver.note }} */
+  lu_table_template ({{ driver.template }}) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("{{ driver.index_1|nums }}");
+    index_2 ("{{ driver.index_2|nums }}");
+  }
+{% for w in driver.waveforms %}
+  normalized_driver_waveform ({{ driver.template }}) {
+    driver_waveform_name : "{{ w.name }}";
+    index_1 ("{{ driver.index_1|nums }}");
+    index_2 ("{{ driver.index_2|nums }}");
+    values ( \
+{% for row in w.rows %}
+      "{{ row|nums }}"{{ ", \\" if not loop.last else " \\" }}
+{% endfor %}
+    );
+  }
+{% endfor %}
+{% endif %}
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
     vih : {{ corner.vdd|num }};
@@ -103,6 +124,10 @@ library ({{ name }}) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
+{% if driver %}
+      driver_waveform_rise : "{{ driver.waveforms[0].name }}";
+      driver_waveform_fall : "{{ driver.waveforms[1].name }}";
+{% endif %}
       capacitance : {{ p.capacitance|num }};
       rise_capacitance : {{ p.rise_capacitance|num }};
       fall_capacitance : {{ p.fall_capacitance|num }};

@@ -58,6 +58,7 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `netlist.py` | a cell and the parasitic subckts it calls from the .sp or .cdl; M->N, no w= |
 | `logic.py` | switch-level evaluation of the transistors: function, timing_sense, side states |
 | `arcs.py` | one arc per related_pin x output x sensitising side-input state |
+| `driver.py`, `templates/driver_chain.sp.j2` | each library's input waveform (normalized_driver_waveform) from an INVx2 chain |
 | `pwl.py`, `decks.py`, `templates/` | jinja2 decks: one process per arc x input slew, one transient per load |
 | `simulate.py` | ngspice batch runs, cache by hash, pool of workers, progress, errors naming the deck |
 | `measure.py` | measurements to tables and pin capacitance in the library's units |
@@ -71,16 +72,17 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
 | `stack.py` | device I-V per fin (Eq. (1) or the sweep), its inverse, series-path currents |
 | `stages.py` | the chain of stages behind an arc: each node's pulling and opposing paths, fins |
-| `ramp.py` | one stage's response to a linear input ramp (an ODE of its node), normalised |
+| `ramp.py` | one stage's response to its input edge (an ODE of its node), normalised |
 | `scaling.py` | the supply-scaling form: a nominal table -> the table at a lower supply |
 | `scalecompare.py`, `scalereport.py` | the prediction against Liberty; reports/scaling.md |
 | `invcheck.py`, `templates/inverter_step.sp.j2` | a direct ngspice check of the model's r(V) |
 | `predicted.py` | the predicted tables `lowvolt fit --lib-dir` writes for the datasheet |
 | `datasheet.py` | `lowvolt datasheet`: a cell's PDF and PNGs from the Liberty files found |
 
-Measurement conventions: the input is a linear ramp whose 10-90 % time (the library's slew
-thresholds, divided by `slew_derate_from_library`) equals the index_1 slew; delays are 50 %
-to 50 % and transitions 10-90 %, as the shipped header says. Every output of a multi-output
+Measurement conventions: the input edge is the library's driver waveform (below) scaled so
+that its 10-90 % time (the library's slew thresholds, divided by `slew_derate_from_library`)
+equals the index_1 slew; delays are 50 % to 50 % and transitions 10-90 %, as the shipped
+header says. Every output of a multi-output
 cell (FAx1) carries the same load as the measured one. Side inputs come from the
 switch-level truth table, cross-checked by one ngspice DC run per cell (an operating point per
 input vector). Non-unate arcs (XNOR2xp5, FAx1's SN) get one timing group per side state with
@@ -88,6 +90,22 @@ input vector). Non-unate arcs (XNOR2xp5, FAx1's SN) get one timing group per sid
 plus an unconditional group holding the worst case over the states, like the shipped library.
 FAx1's SN arcs are given from A, B and CI (the shipped ones run from the output CON, which
 OpenSTA rejects).
+
+Input waveform (`driver.py`): an NLDM table holds for one input shape per slew, and below
+threshold a real cell's output edge is far from a linear ramp. Each library (flavour x corner)
+is therefore characterised with the edge a real driver makes at its own corner: stage 3 of a
+chain of four INVx2 of the library's flavour, each stage on the kit INVx2 grid's middle load
+(a capacitor beside the next stage's input), from the chain's own ngspice run
+(`templates/driver_chain.sp.j2`, one small deck per library, cached like the rest). The edge is
+measured between its DC levels at 17 levels of its swing (0.2 % and 99.8 % for its ends),
+normalised to its own 10-90 % time and scaled in time to each slew. The Liberty carries it as
+`normalized_driver_waveform` (`INVx2_chain:rise` / `:fall`, with `driver_waveform_rise/fall`
+on every input pin), as the shipped ASAP7 libraries carry their "PreDriver" one; OpenSTA and
+Yosys read it without a warning. `lowvolt validate` plays a library back with the waveform it
+names, and linear ramps where it names none (Liberty's default); the 4-cell path's input has
+the library's waveform too. Gate loads instead of a capacitor (an INVx2 chain at fanout 4) put
+the Miller kinks of the switching loads into the edge, which the cell under test then adds a
+second time: the path at TT_700mV_25C came out 8-10 % slow that way.
 
 Simulation: each transient is sized from an estimate of the weakest cell's drive at the supply,
 then re-run with the window doubled for any load whose output had not reached its rail, and
@@ -160,16 +178,17 @@ bound: SS_150mV_100C R fall +20.6 %, L fall +18.1 %, SL fall +23.3 %; FF_150mV_0
 +11.8 %. Icarus edges land within 146 fs of OpenSTA's arrivals (1 ps
 resolution) at every corner. No OpenSTA warning on any Liberty or SDF written.
 
-Where a path misses 5 %, `lowvolt path` re-simulates each later stage alone from a linear ramp
-of the 10-90 % slew its input had in the path (`path.stage_waveforms`, the second table of
-`reports/paths.md`). Two measured causes, neither in the tables:
+Where a path misses 5 %, `lowvolt path` re-simulates each later stage alone from the
+library's input waveform at the 10-90 % slew its input had in the path (`path.stage_waveforms`,
+the second table of `reports/paths.md`). Two measured causes, neither in the tables (figures of
+the libraries built with linear ramps, before the driver waveform):
 
 - the shape of the edge. AOI22xp5 driven by NAND3xp33's real output is up to 31 % faster than
   the same stage driven by a ramp of the same 10-90 % slew (OpenSTA minus driven: -0.7 to +31 %
   over the 28 edges of the 14 libraries that missed 5 %), and OpenSTA agrees with the ramp within 1.4 % (SS_150mV_100C R, output fall: OpenSTA 49.4 ns, ramp 49.5 ns, driven 38.9 ns). Below
   threshold an output edge is far from linear (NAND3's rising output there takes 60 ns from 10
-  to 50 % and 28 ns from 50 to 90 %), and one slew per edge cannot carry that; a driver-shaped
-  input in the characterisation decks (or CCS) would be the cure, not a finer grid.
+  to 50 % and 28 ns from 50 to 90 %), and one slew per edge cannot carry that. This is what
+  the driver waveform addresses: tables characterised with a real cell's edge.
 - OpenSTA 3.1.0's slew merge. At a cell output it propagates the largest slew of all the
   timing groups of the arc, the `when` groups that case analysis makes false included, while it
   takes the delay from the true one: at TT_500mV_25C R, AOI22xp5 A1->Y rise (A2 & !B1 & !B2)
@@ -284,8 +303,9 @@ nominal table read at s / r inside its grid instead of far beyond it, corrected 
 devices say similarity breaks. Each arc is its chain of stages from the netlist (`stages.py`:
 the series path that pulls each node with its parallel fins, the path it switches off); r per
 stage is the ratio of step-input delays per farad from the fitted devices (Eq. (1) inside its
-domain, else the sweep); an ODE of the input-driven stage's node under a linear ramp
-(`ramp.py`) gives its delay against ramp time at V and at nominal, and the difference is added:
+domain, else the sweep); an ODE of the input-driven stage's node under its input edge
+(`ramp.py`; the edge has each library's own driver-waveform shape, read from the Liberty) gives
+its delay against edge time at V and at nominal, and the difference is added:
 r t_nom(s/r, C) + r t0 (psi_V(z) - psi_nom(z)). A chain scales the load's share of the
 zero-slew delay by the output stage's r, the rest by the first stage's. Beyond the nominal grid
 the nominal residual is held. Nothing is fitted to the compared tables.
