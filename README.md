@@ -471,12 +471,12 @@ direct ngspice runs (<= 5 %, at TT_700mV_25C and TT_150mV_25C); the 4-cell path 
 power against a direct run; the datasheet against the Liberty it reads; and the six planted
 faults, each caught by value on its arc and table.
 
-Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, the 8-core machine otherwise idle:
-118 passed, CI wall time 2572 s (43 min). `make test` prints the 20 slowest tests: the sample's
-characterisation is 2188 s of it (the TT_150mV_25C library about 22 min, the R TT_700mV_25C
-nine cells about 10 min), the pristine-sample validations 105 s and 83 s, fault 5 (a BUFx8
-characterisation) 37 s. The same run with the other six cores busy with a corner run took
-3186 s.
+Measured: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 222079a (the driver
+waveform), the machine's other six cores busy with the corner run: 129 passed, CI wall time
+2540 s (42 min). `make test` prints the 20 slowest tests: the sample's characterisation is
+2119 s of it, the two pristine-sample validations 80 s and 75 s, fault 5 (a BUFx8
+characterisation) 50 s. Before the driver waveform (commit 43c2df4, linear ramps) the same
+command took 2572 s with the machine otherwise idle and 3186 s beside a six-core corner run.
 
 ## Measured (reports/nominal_vs_shipped.md)
 
