@@ -4,6 +4,7 @@ function against simulation; its pin capacitance against a direct measurement; a
 kit's corners, the shipped tables for information."""
 from __future__ import annotations
 
+import hashlib
 import itertools
 import re
 from dataclasses import dataclass
@@ -106,7 +107,6 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 3, seed: in
              jobs: int | None = None, netlist: str = "pex", tol: float = TOLERANCE,
              progress: bool = True) -> tuple[list[Check], list[str]]:
     sim = Simulator(build, kit.osdi)
-    rng = np.random.default_rng(seed)
     checks: list[Check] = []
     info: list[str] = []
     work = []   # (lib, cell, group_key, state, kind, slew, loads, job)
@@ -114,6 +114,10 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 3, seed: in
     for path in paths:
         lib = liberty.read(path)
         corner = _corner_for(lib, kit)
+        # Each library's points come from the seed and its own name, not from what else is
+        # validated in the same call: one corner validated alone checks (and caches) the same
+        # points as in a run over all of them.
+        rng = np.random.default_rng([seed, int(hashlib.sha256(lib.name.encode()).hexdigest()[:12], 16)])
         for cell in lib.cells:
             # The pristine netlist, decked with the Liberty's own thresholds, units and driver
             # waveform (linear ramps where it has none).
