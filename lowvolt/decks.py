@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import TYPE_CHECKING
 
@@ -17,6 +17,7 @@ from .corners import Corner
 from .logic import CellLogic
 from .netlist import CellNetlist
 from .reference import Header
+from .simulate import Deck
 
 if TYPE_CHECKING:
     from .driver import Driver
@@ -25,15 +26,6 @@ _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("lowvolt", "templates"),
     undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
     keep_trailing_newline=True)
-
-
-@dataclass(frozen=True)
-class Deck:
-    name: str            # readable, unique within a run; used to name failed decks
-    text: str
-    includes: tuple[Path, ...]   # files the text pulls in: their content is part of the cache key
-    expect: tuple[str, ...]      # measurement names that must come back
-    meta: dict = field(default_factory=dict, compare=False, hash=False)
 
 
 # Where each flavour's drive turns exponential: its constant-current threshold plus ~60 mV

@@ -15,13 +15,30 @@ import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 from typing import Callable, Iterable
 
-from .decks import Deck
 from .files import write_atomic
+
+
+@dataclass(frozen=True)
+class Deck:
+    """One ngspice batch run: its text and what must come back. Whoever writes decks (the
+    characteriser, the independent reference of validate, the fits) hands them here."""
+    name: str            # readable, unique within a run; used to name failed decks
+    text: str
+    includes: tuple[Path, ...]   # files the text pulls in: their content is part of the cache key
+    expect: tuple[str, ...]      # measurement names that must come back
+    meta: dict = field(default_factory=dict, compare=False, hash=False)
+
+
+def spiceinit(osdi: Path) -> str:
+    """The .spiceinit of every run folder. ngspice links libgomp and sets its own OpenMP thread
+    count (2) whatever OMP_NUM_THREADS says; one thread per run measured 1.18x (TT, 150 mV) to
+    1.44x (TT, 700 mV) less CPU for the same Liberty, and the pool runs one process per core."""
+    return f"osdi {osdi}\nset num_threads=1\n"
 
 
 class SimulationError(RuntimeError):
@@ -98,32 +115,31 @@ class Simulator:
     def failed_dir(self) -> Path:
         return self.build / "failed"
 
-    def run(self, deck: Deck, timeout: float = 900.0) -> Result:
+    def run(self, deck: Deck) -> Result:
+        # No wall-clock limit: a loaded machine must not turn a slow run into a failure. ngspice
+        # bounds every run by count (itl1 Newton iterations at the operating point, itl4 per
+        # time point, and "timestep too small" below its minimum step), so a run ends.
         key = deck_hash(deck)
         cached = self.cache_dir / key[:2] / f"{key}.json"
         if cached.exists():
             return Result(json.loads(cached.read_text())["values"], 0.0, True)
         work = Path(tempfile.mkdtemp(prefix="run.", dir=self._tmp()))
-        (work / ".spiceinit").write_text(f"osdi {self.osdi}\n")
+        (work / ".spiceinit").write_text(spiceinit(self.osdi))
         (work / "deck.sp").write_text(deck.text)
         env = dict(os.environ, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
         try:
             proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, env=env,
                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            killer = threading.Timer(timeout, proc.kill)
-            killer.start()
             try:
                 out = proc.stdout.read()
                 # wait4 gives this child's own CPU time, which the overhead benchmark needs.
                 _, status, usage = os.wait4(proc.pid, 0)
             finally:
-                killer.cancel()
                 proc.stdout.close()
             proc.returncode = os.waitstatus_to_exitcode(status)
             cpu = usage.ru_utime + usage.ru_stime
             if proc.returncode < 0:
-                raise self._fail(deck, work, out, f"killed (signal {-proc.returncode}); "
-                                 f"timeout {timeout:.0f} s")
+                raise self._fail(deck, work, out, f"killed (signal {-proc.returncode})")
             values = parse_values(out)
             missing = [m for m in deck.expect if m.lower() not in values]
             if proc.returncode != 0 or missing:

@@ -23,9 +23,10 @@ def _need(exe: str) -> str:
     return path
 
 
-def _run(cmd: list[str], what: str, env: dict | None = None, cwd: Path | None = None,
-         timeout: float = 600.0) -> str:
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, timeout=timeout,
+def _run(cmd: list[str], what: str, env: dict | None = None, cwd: Path | None = None) -> str:
+    # No wall-clock limit: OpenSTA, Yosys and Icarus end on their own on these small inputs,
+    # and a limit in seconds fails a correct run on a loaded machine.
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=cwd,
                           env=dict(os.environ, **(env or {})))
     out = proc.stdout + proc.stderr
     if proc.returncode != 0:

@@ -20,7 +20,7 @@ from conftest import CASES, driver_edge
 def _ngspice(kit, template: str, **kw) -> dict[str, float]:
     deck = jinja2.Template((CASES / template).read_text()).render(**kw)
     with tempfile.TemporaryDirectory() as d:
-        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
         Path(d, "deck.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
                              env=dict(os.environ, OMP_WAIT_POLICY="passive"))

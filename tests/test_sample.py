@@ -37,7 +37,7 @@ def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
         vdd=corner.vdd, edge=edge, load_ff=load,
         instance=net.instance("1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}))
     with tempfile.TemporaryDirectory() as d:
-        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+        Path(d, ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
         Path(d, "deck.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
     vals = {l.split()[0]: float(l.split()[2]) for l in run.stdout.splitlines()
