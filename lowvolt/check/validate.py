@@ -1,0 +1,757 @@
+"""`lowvolt validate`: any Liberty, whatever wrote it, against the independent reference
+(lowvolt.check.direct), entry type by entry type, each with its stated tolerance.
+
+Cell, flavour and corner come from the Liberty's contents (cell names, library name, nom_*),
+the netlist kind from the comment our writer records (`netlist=pex|cdl`) unless given. What is
+checked, and against what:
+
+- function: every input vector's DC operating point against the Liberty `function`;
+- timing_sense and `when`: the output's direction on each input edge in each state the group
+  stands for (its own `when`, else every side state in which the pin toggles the output);
+- cell_rise, cell_fall, rise_transition, fall_transition: on grid and at seeded off-grid
+  points through OpenSTA's bilinear interpolation, each edge from a DC start; a group without
+  `when` against the worst (max) over the states it stands for;
+- capacitance, rise_capacitance, fall_capacitance: the charge into the pin over its own edge,
+  over the swing, at the middle of the cell's grid, median over the pin's timing arcs (output
+  x sensitising state); capacitance against the larger of the two;
+- leakage_power per `when` and cell_leakage_power (their mean): DC VDD current x VDD;
+- internal_power rise_power / fall_power: at grid points, the supply's energy from the edge's
+  start until the supply current is back at the new state's leakage, less the loads' C VDD^2
+  and the leakage, shared among the outputs that switch;
+- max_transition, max_capacitance, default_max_transition: the grid's ends;
+- nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions,
+  default_operating_conditions, input_voltage / output_voltage: the corner the library names;
+- normalized_driver_waveform: our own run of the chain its note names.
+"""
+from __future__ import annotations
+
+import hashlib
+import math
+import re
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import FLAVOURS, PROCESSES, Kit, KitError, cell_name, read_text
+from ..reference import POWER_TABLES, TABLES
+from ..simulate import Simulator, run_all
+from . import boolexpr, libfile
+from .direct import runs, stimulus, subckt
+
+# Tolerances, each with its reason (reports/validate.md gives the measured figures).
+# Delay and transition: the project's bound for off-grid values (issue 4), on grid as well.
+TIMING_TOL = 0.05
+# A delay near zero (a slow input, a small load: the output crosses before the input's
+# threshold) has no relative scale: it is judged against this share of the input slew too.
+DELAY_FLOOR = 0.005
+POWER_TOL = 0.05
+# An internal energy near zero (an output fall, where the Miller charge returns) is judged
+# against this share of the arc's energy per cycle (|rise_power| + |fall_power|) too.
+POWER_FLOOR = 0.02
+LEAKAGE_TOL = 0.02
+# A, times VDD: ngspice's DC VDD current of one state moved by up to 1.1e-12 A between its two
+# solvers (KLU or not) and by 5e-13 A between two KLU decks of the same circuit (NAND3xp33 R,
+# TT_700mV_25C, plain netlist): the reference knows a leakage no better than that.
+LEAKAGE_FLOOR = 2e-12
+# The same charge over the same edge from a DC start: the reference repeats a rise-first
+# characterisation to 0.05 % (FAx1 R, TT_700mV_25C); its step cap moves it by 0.15 %.
+CAPACITANCE_TOL = 0.01
+# A driver waveform's time at each level, 50 % point to level, against this share of the slew.
+DRIVER_TOL = 0.01
+# Values the Liberty carries with 6 significant digits against what they must equal.
+EXACT = 1e-5
+# The leakage operating points run on the plain netlist: at DC it is the extracted one less
+# the nets' resistors, and the extracted VDD current moved by up to 1e-11 A between solver
+# settings (README, Power).
+LEAKAGE_NETLIST = "cdl"
+
+CORNER = re.compile(r"(TT|FF|SS)_(\d+)mV_(-?\d+)C")
+# What the project's driver note says (liberty.py writes it; README "Input waveform")
+_CHAIN = re.compile(r"stage (\d+) of a chain of (\d+) (\w+?)_(R|L|SL) drives at (\w+), each stage "
+                    r"on ([0-9.eE+-]+)")
+_TAILS = re.compile(r"from ([0-9.]+)% to ([0-9.]+)% of its swing")
+
+
+@dataclass
+class Check:
+    lib: str
+    cell: str
+    arc: str          # a timing arc, a pin, a state or the library attribute
+    table: str        # the Liberty entry type
+    point: str
+    ours: float
+    direct: float
+    tol: float
+    floor: float = 0.0     # absolute, in the entry's unit
+
+    @property
+    def corner(self) -> str:
+        m = CORNER.search(self.lib)
+        return m.group(0) if m else "?"
+
+    @property
+    def error(self) -> float:
+        if self.direct == 0:
+            return 0.0 if self.ours == 0 else math.inf
+        return self.ours / self.direct - 1.0
+
+    @property
+    def ok(self) -> bool:
+        if not (math.isfinite(self.ours) and math.isfinite(self.direct)):
+            return False
+        return abs(self.ours - self.direct) <= max(self.tol * abs(self.direct), self.floor)
+
+    def line(self) -> str:
+        bound = f"tolerance {self.tol:.3g}" if self.tol < 0.001 else f"tolerance {self.tol:.1%}"
+        if self.floor:
+            bound += f" or {self.floor:.4g} absolute"
+        return (f"{'ok  ' if self.ok else 'FAIL'} {self.cell} {self.arc} {self.table} at {self.point}: "
+                f"liberty {self.ours:.6g}, reference {self.direct:.6g}, error {self.error:+.2%} ({bound})")
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    """Bilinear in the index values, extrapolating from the end segments, as OpenSTA does."""
+    def seg(axis, v):
+        i = int(np.clip(np.searchsorted(axis, v) - 1, 0, len(axis) - 2))
+        return i, (v - axis[i]) / (axis[i + 1] - axis[i])
+    i, fx = seg(np.asarray(index_1), x)
+    j, fy = seg(np.asarray(index_2), y)
+    v = np.asarray(values)
+    return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
+                 + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])
+
+
+# --- the corner a library names -----------------------------------------------------------------
+
+def named_corner(name: str) -> runs.Corner:
+    m = CORNER.search(name)
+    if not m:
+        raise KitError(f"library {name} names no corner (e.g. TT_700mV_25C)")
+    return runs.Corner(m.group(0), m.group(1), int(m.group(2)) / 1000, float(m.group(3)))
+
+
+def operating_conditions_name(c: runs.Corner) -> str:
+    """Liberty-style PVT name: PVT_0P15V_25C."""
+    volts = f"{c.vdd:g}".replace(".", "P")
+    temp = f"{c.temperature:g}".replace(".", "p")
+    return f"PVT_{volts}V_{temp}C"
+
+
+def _kit_nom_process(kit: Kit, flavour: str, process: str) -> float:
+    head = libfile.shipped_head(kit.shipped_libs(flavour, process)[0])
+    m = re.search(r"^\s*nom_process\s*:\s*([0-9.eE+-]+)", head, re.M)
+    if not m:
+        raise KitError(f"shipped {flavour} {process} library states no nom_process")
+    return float(m.group(1))
+
+
+def _kit_chain_load(kit: Kit, cell: str, flavour: str, process: str) -> tuple[float, float]:
+    """The middle of the kit cell's own load axis (its library's unit) and that unit in F."""
+    path = kit.shipped_lib_for(cell, flavour, process)
+    text = read_text(path)
+    m = re.search(r"cell\s*\(\s*\"?" + re.escape(cell_name(cell, flavour)) + r"\"?\s*\)", text)
+    if not m:
+        raise KitError(f"{path.name}: no cell {cell_name(cell, flavour)}")
+    loads = re.search(r"index_2\s*\(\s*\"([^\"]+)\"", text[m.end():])
+    unit = re.search(r"capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)", text)
+    if not loads or not unit:
+        raise KitError(f"{path.name}: cannot read {cell}'s load axis")
+    axis = [float(x) for x in loads.group(1).split(",")]
+    return axis[len(axis) // 2], float(unit.group(1)) * libfile.unit("1" + unit.group(2), "f")
+
+
+# --- header and limits ----------------------------------------------------------------------
+
+def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavour: str,
+                  lib_cells: list) -> list[Check]:
+    name, out = facts.name, []
+
+    def eq(entry: str, what: str, ours, want):
+        ok_type = isinstance(ours, (int, float)) and ours is not None
+        out.append(Check(name, "library", what, entry, corner.name,
+                         float(ours) if ok_type else math.nan, float(want), EXACT))
+
+    def named(entry: str, what: str, ours: str | None, want: str):
+        out.append(Check(name, "library", f"{what} {ours!r} (want {want!r})", entry, corner.name,
+                         0.0 if ours == want else 1.0, 0.0, 0.0))
+
+    eq("nom_voltage", "nom_voltage", facts.nom_voltage, corner.vdd)
+    eq("nom_temperature", "nom_temperature", facts.nom_temperature, corner.temperature)
+    kit_process = _kit_nom_process(kit, flavour, corner.process)
+    eq("nom_process", "nom_process", facts.nom_process, kit_process)
+    eq("voltage_map", "VDD", facts.voltage_map.get("VDD"), corner.vdd)
+    eq("voltage_map", "VSS", facts.voltage_map.get("VSS"), 0.0)
+    want = operating_conditions_name(corner)
+    ocs = facts.operating_conditions
+    named("operating_conditions", "name", ",".join(ocs) or None, want)
+    oc = ocs.get(want, {})
+    eq("operating_conditions", f"{want} process", oc.get("process"), kit_process)
+    eq("operating_conditions", f"{want} voltage", oc.get("voltage"), corner.vdd)
+    eq("operating_conditions", f"{want} temperature", oc.get("temperature"), corner.temperature)
+    named("default_operating_conditions", "name", facts.default_operating_conditions, want)
+    for kind, groups, keys in (("input_voltage", facts.input_voltage, ("vil", "vih", "vimin", "vimax")),
+                               ("output_voltage", facts.output_voltage, ("vol", "voh", "vomin", "vomax"))):
+        for gname, levels in groups.items():
+            for k in keys:
+                eq(kind, f"{gname} {k}", levels.get(k), corner.vdd if k[1:] in ("ih", "imax", "oh", "omax") else 0.0)
+    # limits: the grid's ends
+    ends = [float(c.index_1[-1]) for c in lib_cells]
+    eq("default_max_transition", "default_max_transition", facts.default_max_transition, max(ends))
+    for c in lib_cells:
+        pins = facts.pins.get(c.name, {})
+        for p in c.inputs:
+            out.append(Check(name, c.name, p, "max_transition", "index_1 end",
+                             _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]), EXACT))
+        for o in c.outputs:
+            out.append(Check(name, c.name, o, "max_capacitance", "index_2 end",
+                             _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]), EXACT))
+    return out
+
+
+def _or_nan(x) -> float:
+    return math.nan if x is None else float(x)
+
+
+# --- per cell: what its states do -----------------------------------------------------------------
+
+@dataclass
+class CellRef:
+    """One cell of one library and everything the reference knows of it."""
+    facts: libfile.LibFacts
+    model: libfile.CellFacts
+    corner: runs.Corner
+    kind: str
+    net: subckt.Cell
+    dc: dict = field(default_factory=dict)
+    dc_leak: dict = field(default_factory=dict)
+    shapes: dict = field(default_factory=dict)       # input rising -> WaveTable | Ramp
+    thresholds: runs.Thresholds | None = None
+    points: list = field(default_factory=list)       # (kind, slew, loads)
+
+    @property
+    def inputs(self):
+        return self.model.inputs
+
+    @property
+    def outputs(self):
+        return self.model.outputs
+
+    def vector(self, values: dict[str, int]) -> tuple[int, ...]:
+        return tuple(values[p] for p in self.inputs)
+
+    def sides_of(self, pin: str) -> tuple[str, ...]:
+        return tuple(p for p in self.inputs if p != pin)
+
+    def switches(self, pin: str, side: dict[str, int], out: str) -> dict[bool, bool]:
+        """For each input edge (True: rising) that toggles `out` in this side state, whether the
+        output rises."""
+        vdd = self.corner.vdd
+        lo = self.dc[self.vector({**side, pin: 0})].levels[out]
+        hi = self.dc[self.vector({**side, pin: 1})].levels[out]
+        if abs(hi - lo) <= vdd / 2:
+            return {}
+        return {True: hi > lo, False: lo > hi}
+
+    def sensitising(self, pin: str, out: str) -> list[dict[str, int]]:
+        sides = self.sides_of(pin)
+        return [s for s in boolexpr.parse("1").satisfying(sides) if self.switches(pin, s, out)]
+
+    def group_states(self, pin: str, out: str, when: str | None) -> tuple[list[dict], list[dict]]:
+        """(states the group stands for that sensitise the arc, states its `when` names that
+        do not)."""
+        if not when:
+            return self.sensitising(pin, out), []
+        states = boolexpr.parse(when).satisfying(self.sides_of(pin))
+        good = [s for s in states if self.switches(pin, s, out)]
+        return good, [s for s in states if not self.switches(pin, s, out)]
+
+
+def _state_key(side: dict[str, int]) -> tuple[tuple[str, int], ...]:
+    return tuple(sorted(side.items()))
+
+
+def _state_text(side: dict[str, int]) -> str:
+    return " ".join(f"{p}={v}" for p, v in sorted(side.items())) or "-"
+
+
+def _arc(g) -> str:
+    return f"{g.related_pin}->{g.pin}" + (f" when {g.when}" if g.when else "")
+
+
+def logic_checks(ref: CellRef) -> list[Check]:
+    out = []
+    m, name = ref.model, ref.facts.name
+    vdd = ref.corner.vdd
+    for o in ref.outputs:
+        text = m.functions.get(o)
+        try:
+            f = boolexpr.parse(text) if text else None
+        except boolexpr.ExprError:
+            f = None
+        bad = []
+        for vec, st in ref.dc.items():
+            want = int(st.levels[o] > vdd / 2)
+            try:
+                got = f(dict(zip(ref.inputs, vec))) if f else None
+            except boolexpr.ExprError:
+                got = None
+            if got != want:
+                bad.append(vec)
+        out.append(Check(name, m.name, o, "function", f"{text or '(none)'}: {len(bad)} of "
+                         f"{len(ref.dc)} vectors differ from DC", float(len(bad)), 0.0, 0.0))
+    pairs = {(g.related_pin, g.pin) for g in m.timing}
+    for o in ref.outputs:
+        for p in ref.inputs:
+            has = bool(ref.sensitising(p, o))
+            if has != ((p, o) in pairs):
+                out.append(Check(name, m.name, f"{p}->{o}", "timing",
+                                 "arc toggles in DC" if has else "arc never toggles in DC",
+                                 float((p, o) in pairs), float(has), 0.0))
+    for g in m.timing:
+        good, bad = ref.group_states(g.related_pin, g.pin, g.when)
+        if g.when:
+            out.append(Check(name, m.name, _arc(g), "when",
+                             f"{len(bad)} of {len(good) + len(bad)} states do not toggle {g.pin}",
+                             float(len(bad) or not good), 0.0, 0.0))
+        senses = set()
+        for s in good:
+            for rising, out_rises in ref.switches(g.related_pin, s, g.pin).items():
+                if rising:
+                    senses.add("positive_unate" if out_rises else "negative_unate")
+        sim = senses.pop() if len(senses) == 1 else ("non_unate" if senses else "none")
+        out.append(Check(name, m.name, _arc(g), "timing_sense",
+                         f"liberty {g.timing_sense}, reference {sim}",
+                         0.0 if sim == g.timing_sense else 1.0, 0.0, 0.0))
+    return out
+
+
+def leakage_checks(ref: CellRef) -> list[Check]:
+    out = []
+    m, name = ref.model, ref.facts.name
+    vdd, scale = ref.corner.vdd, ref.facts.units.leakage
+    per = {vec: st.supply * vdd / scale for vec, st in ref.dc_leak.items()}
+    floor = LEAKAGE_FLOOR * vdd / scale
+    for x in m.leakage:
+        if x.related_pg_pin not in (None, "VDD"):
+            continue
+        try:
+            states = boolexpr.parse(x.when).satisfying(ref.inputs) if x.when else \
+                [dict(zip(ref.inputs, v)) for v in per]
+        except boolexpr.ExprError as e:
+            out.append(Check(name, m.name, str(x.when), "leakage_power", str(e), x.value, math.nan, LEAKAGE_TOL))
+            continue
+        want = float(np.mean([per[ref.vector(s)] for s in states])) if states else math.nan
+        out.append(Check(name, m.name, x.when or "-", "leakage_power", "DC, VDD current x VDD",
+                         x.value, want, LEAKAGE_TOL, floor))
+    if m.cell_leakage is not None:
+        out.append(Check(name, m.name, "all states", "cell_leakage_power", "mean over the input states",
+                         _or_nan(m.cell_leakage), float(np.mean(list(per.values()))), LEAKAGE_TOL, floor))
+    return out
+
+
+# --- points ----------------------------------------------------------------------------------------
+
+def _points(model, corner: runs.Corner, seed: int, n: int,
+            extra: list[tuple[float, float]] = ()) -> list[tuple[str, float, tuple[float, ...]]]:
+    """Grid points (first, middle and last slew, each at the first, middle and last load) and
+    n off-grid decks, each at a log-uniform slew inside the grid and two log-uniform loads. The
+    random points come from the seed, the cell and the corner, not from the file they are in,
+    so a cell is checked at the same points (from the same cached runs) wherever it is."""
+    i1, i2 = np.asarray(model.index_1, float), np.asarray(model.index_2, float)
+    pick = lambda a: sorted({float(a[0]), float(a[len(a) // 2]), float(a[-1])})
+    out = [("on-grid", s, tuple(pick(i2))) for s in pick(i1)]
+    h = int(hashlib.sha256(f"{model.name} {corner.name}".encode()).hexdigest()[:12], 16)
+    rng = np.random.default_rng([seed, h])
+    for _ in range(n):
+        s = float(np.exp(rng.uniform(np.log(i1[0]), np.log(i1[-1]))))
+        loads = tuple(sorted(float(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1])))) for _ in range(2)))
+        out.append(("off-grid", s, loads))
+    # points asked for by name (--at): grid points where they are on the grid
+    for s, c in extra:
+        on = np.any(np.isclose(i1, s, rtol=1e-9)) and np.any(np.isclose(i2, c, rtol=1e-9))
+        if on:
+            s, c = float(i1[np.isclose(i1, s, rtol=1e-9)][0]), float(i2[np.isclose(i2, c, rtol=1e-9)][0])
+        if not any(s == x and c in loads for _, x, loads in out):
+            out.append(("on-grid" if on else "off-grid", float(s), (float(c),)))
+    return out
+
+
+def mid_point(model) -> tuple[float, float]:
+    return float(model.index_1[len(model.index_1) // 2]), float(model.index_2[len(model.index_2) // 2])
+
+
+def edge_requests(ref: CellRef) -> dict[tuple, set]:
+    """(pin, rising, state, slew, energy) -> loads (library units): every edge of every
+    sensitising state of every pin at every point; the energy waits for the supply to settle,
+    which only the grid points (where the power tables are checked) need."""
+    want: dict[tuple, set] = {}
+    for p in ref.inputs:
+        states = {_state_key(s) for o in ref.outputs for s in ref.sensitising(p, o)}
+        for st in sorted(states):
+            for rising in (True, False):
+                for kind, slew, loads in ref.points:
+                    want.setdefault((p, rising, st, slew, kind == "on-grid"), set()).update(loads)
+    return want
+
+
+# --- the driver waveform --------------------------------------------------------------------------
+
+@dataclass
+class ChainPlan:
+    lib: str
+    flavour: str
+    corner: runs.Corner
+    kind: str
+    facts: libfile.LibFacts
+    stages: int
+    probe: int
+    inv: str
+    load: float        # F
+    problems: list[str]
+
+
+def chain_plan(kit: Kit, facts: libfile.LibFacts, flavour: str, corner: runs.Corner,
+               kind: str) -> ChainPlan | None:
+    if not facts.waveforms:
+        return None
+    problems = []
+    m = _CHAIN.search(facts.driver_note)
+    inv, stages, probe = "INVx2", 4, 3
+    kit_load, unit = _kit_chain_load(kit, inv, flavour, corner.process)
+    if not m:
+        problems.append("its note names no chain this reference can run")
+    else:
+        probe, stages, inv = int(m.group(1)), int(m.group(2)), m.group(3)
+        if m.group(4) != flavour or m.group(5) != corner.name:
+            problems.append(f"its note names {inv}_{m.group(4)} at {m.group(5)}")
+        if inv != "INVx2" or abs(float(m.group(6)) / kit_load - 1) > EXACT:
+            problems.append(f"its note names {inv} on {m.group(6)}; the kit INVx2 grid's middle load is {kit_load:g}")
+    return ChainPlan(facts.name, flavour, corner, kind, facts, stages, probe, inv,
+                     kit_load * unit, problems)
+
+
+def driver_checks(plan: ChainPlan, edges: dict[bool, runs.ChainEdge]) -> list[Check]:
+    """Each waveform the library writes against the chain's edge in the same direction, as
+    times from its 50 % point to each level, the chain's edge scaled to each index_1 slew."""
+    f, out = plan.facts, []
+    th = f.thresholds
+    tails = _TAILS.search(f.driver_note)
+    if plan.problems:
+        out.append(Check(plan.lib, "library", "; ".join(plan.problems), "normalized_driver_waveform",
+                         "note", 1.0, 0.0, 0.0))
+    for name, w in f.waveforms.items():
+        rising = not name.endswith(":fall")
+        e = edges[rising]
+        lo = th["slew_lower_threshold_pct_rise" if rising else "slew_upper_threshold_pct_fall"] / 100
+        hi = th["slew_upper_threshold_pct_rise" if rising else "slew_lower_threshold_pct_fall"] / 100
+        if not rising:
+            lo, hi = 1 - lo, 1 - hi
+        levels = np.array(e.levels)
+        # the chain's edge in shares of its swing done, its measured slew, its 50 % point
+        t_ref = e.times
+        slew_ref = np.interp(hi, levels, t_ref) - np.interp(lo, levels, t_ref)
+        half_ref = np.interp(0.5, levels, t_ref)
+        x = np.array(w.index_2)
+        use = (x > 0) & (x < 1)
+        if tails:
+            use = np.ones_like(x, bool)
+        x_meas = x.copy()
+        if tails:
+            x_meas[0], x_meas[-1] = float(tails.group(1)) / 100, float(tails.group(2)) / 100
+        for i, slew in enumerate(w.index_1):
+            row = np.array(w.values[i])
+            lib_t = row - np.interp(0.5, x, row)
+            ref_t = (np.interp(x_meas, levels, t_ref) - half_ref) / slew_ref * slew * f.slew_derate
+            for j in np.flatnonzero(use):
+                out.append(Check(plan.lib, "library", name, "normalized_driver_waveform",
+                                 f"slew {slew:.4g}, level {x[j]:.4g} (time from 50 %)",
+                                 float(lib_t[j]), float(ref_t[j]), 0.0, DRIVER_TOL * slew))
+    return out
+
+
+# --- the whole run --------------------------------------------------------------------------------
+
+def _thresholds(f: libfile.LibFacts) -> runs.Thresholds:
+    t = {k: v / 100 for k, v in f.thresholds.items()}
+    return runs.Thresholds(t["input_threshold_pct_rise"], t["input_threshold_pct_fall"],
+                           t["output_threshold_pct_rise"], t["output_threshold_pct_fall"],
+                           t["slew_lower_threshold_pct_rise"], t["slew_upper_threshold_pct_rise"],
+                           t["slew_lower_threshold_pct_fall"], t["slew_upper_threshold_pct_fall"])
+
+
+def _shapes(ref: CellRef) -> dict[bool, stimulus.WaveTable | stimulus.Ramp]:
+    """The input edge the Liberty says its tables hold: the waveform its input pins name (or
+    the library's unnamed one), else linear ramps."""
+    f, th = ref.facts, ref.facts.thresholds
+    pins = f.pins.get(ref.model.name, {})
+    names = {(pins[p].driver_rise, pins[p].driver_fall) for p in ref.inputs if p in pins}
+    if len(names) > 1:
+        raise KitError(f"{ref.facts.name}: {ref.model.name}'s input pins name different driver waveforms")
+    rise, fall = names.pop() if names else (None, None)
+    out = {}
+    for rising, named in ((True, rise), (False, fall)):
+        key = named if named is not None else ("" if "" in f.waveforms else None)
+        if key is not None:
+            if key not in f.waveforms:
+                raise KitError(f"{ref.facts.name}: {ref.model.name} names driver waveform {key}, "
+                               "which the library lacks")
+            out[rising] = f.waveforms[key]
+        elif rising:
+            out[rising] = stimulus.Ramp(th["slew_lower_threshold_pct_rise"] / 100,
+                                        th["slew_upper_threshold_pct_rise"] / 100, f.slew_derate)
+        else:
+            out[rising] = stimulus.Ramp(1 - th["slew_upper_threshold_pct_fall"] / 100,
+                                        1 - th["slew_lower_threshold_pct_fall"] / 100, f.slew_derate)
+    return out
+
+
+def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: int = 1,
+             jobs: int | None = None, netlist: str | None = None, progress: bool = True,
+             results: dict | None = None, at: list[tuple[float, float]] = (),
+             shipped: bool = True) -> tuple[list[Check], list[str]]:
+    """Every entry of every Liberty in `paths` against the reference. points: off-grid decks
+    per cell; at: (slew, load) points to check besides; shipped: also compare the timing
+    tables with the shipped ones at the kit's corners (information only). results, when
+    given, is filled with the reference's own runs (for the report)."""
+    sim = Simulator(Path(build), kit.osdi)
+    # every ngspice run is a child process that the runner waits for: their CPU, cached runs
+    # costing nothing, is what the reference adds to a run
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    checks: list[Check] = []
+    info: list[str] = []
+    cells: list[CellRef] = []
+    chains: list[ChainPlan] = []
+    for path in paths:
+        facts = libfile.read(path)
+        corner = named_corner(facts.name)
+        if corner.process not in PROCESSES:
+            raise KitError(f"{path}: unknown process {corner.process}")
+        flavours = {c.flavour for c in facts.cells}
+        unknown = flavours - set(FLAVOURS)
+        if unknown:
+            raise KitError(f"{path}: cannot tell the flavour of cells ending in {sorted(unknown)}")
+        if len(flavours) != 1:
+            raise KitError(f"{path}: cells of flavours {sorted(flavours)} in one library")
+        flavour = flavours.pop()
+        kind = netlist or facts.netlist_kind
+        if kind not in ("pex", "cdl"):
+            raise KitError(f"{path}: its comment records no netlist kind (netlist=pex|cdl): give --netlist")
+        checks += header_checks(kit, facts, corner, flavour, facts.cells)
+        plan = chain_plan(kit, facts, flavour, corner, kind)
+        if plan:
+            chains.append(plan)
+        for m in facts.cells:
+            ref = CellRef(facts, m, corner, kind, subckt.cell(kit, m.name, m.flavour, kind))
+            ref.thresholds = _thresholds(facts)
+            ref.shapes = _shapes(ref)
+            ref.points = _points(m, corner, seed, points, at)
+            cells.append(ref)
+    # DC: the validated netlist for the logic, the plain one for the leakage
+    dc_jobs = [(ref, k) for ref in cells for k in (ref.kind, "leakage")]
+
+    def dc(job):
+        ref, k = job
+        if k == ref.kind:
+            return runs.dc_states(sim, runs.Setup(kit, ref.corner, k), ref.net, ref.inputs, ref.outputs)
+        net = subckt.cell(kit, ref.model.name, ref.model.flavour, LEAKAGE_NETLIST)
+        return runs.dc_states(sim, runs.Setup(kit, ref.corner, LEAKAGE_NETLIST), net, ref.inputs,
+                              ref.outputs, shunt=False)
+    for (ref, k), states in zip(dc_jobs, run_all(dc_jobs, dc, jobs, progress=False)):
+        if k == ref.kind:
+            ref.dc = states
+        else:
+            ref.dc_leak = states
+    for ref in cells:
+        checks += logic_checks(ref)
+        checks += leakage_checks(ref)
+    # transients: every edge, and each library's driver chain
+    jobs_: list = []
+    for ref in cells:
+        for (p, rising, st, slew, energy), loads in edge_requests(ref).items():
+            jobs_.append(("edge", ref, (p, rising, st, slew, tuple(sorted(loads)), energy)))
+    inv_dc = {}
+    for plan in chains:
+        inv = subckt.cell(kit, cell_name(plan.inv, plan.flavour), plan.flavour, plan.kind)
+        inv_dc[plan.lib] = (inv, runs.dc_states(sim, runs.Setup(kit, plan.corner, plan.kind), inv, ("A",), ("Y",)))
+        jobs_.append(("chain", plan, None))
+
+    def work(job):
+        what, obj, arg = job
+        if what == "chain":
+            inv, states = inv_dc[obj.lib]
+            drive = min(s.drive["Y"] for s in states.values())
+            th = obj.facts.thresholds
+            shares = {x for x in obj.facts.waveforms[next(iter(obj.facts.waveforms))].index_2 if 0 < x < 1}
+            shares |= {0.1, 0.5, 0.9}
+            shares |= {th[k] / 100 for k in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise")}
+            shares |= {1 - th[k] / 100 for k in ("slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")}
+            tails = _TAILS.search(obj.facts.driver_note)
+            if tails:
+                shares |= {float(tails.group(1)) / 100, float(tails.group(2)) / 100}
+            levels = sorted({round(x, 9) for x in shares})
+            return runs.chain_edges(sim, runs.Setup(kit, obj.corner, obj.kind), inv, obj.stages,
+                                    obj.probe, obj.load, drive, tuple(levels))
+        ref = obj
+        p, rising, st, slew, loads, energy = arg
+        u = ref.facts.units
+        e = stimulus.edge(ref.shapes[rising], slew, u.time)
+        req = runs.EdgeRequest(p, rising, st, slew, tuple(c * u.cap for c in loads), energy)
+        return runs.edge_runs(sim, runs.Setup(kit, ref.corner, ref.kind), ref.net, ref.inputs,
+                              ref.outputs, ref.thresholds, ref.dc, e, req, _time_unit(u))
+    done = run_all(jobs_, work, jobs, progress)
+    edges: dict = {}
+    for (what, obj, arg), res in zip(jobs_, done):
+        if what == "chain":
+            checks += driver_checks(obj, res)
+            continue
+        p, rising, st, slew, loads, _ = arg
+        for c, r in zip(loads, res):
+            edges[(id(obj), p, rising, st, slew, c)] = r
+    for ref in cells:
+        checks += timing_checks(ref, edges)
+        checks += capacitance_checks(ref, edges)
+        checks += power_checks(ref, edges)
+    if results is not None:
+        results.update(cells=cells, edges=edges)
+    if shipped:
+        info += shipped_info(kit, cells)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    info.append(f"reference ngspice CPU {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f} s "
+                f"({len(jobs_)} edge and chain runs, {len(dc_jobs)} DC decks, {len(cells)} cells)")
+    return checks, info
+
+
+def _time_unit(u: libfile.Units) -> str:
+    return f"{u.time:g} s"
+
+
+def _edge_values(ref: CellRef, edges: dict, pin: str, out: str, states: list[dict], slew: float,
+                 load: float, out_rises: bool) -> list[runs.LoadRun]:
+    """The runs of every state and input edge that move `out` in the direction asked."""
+    got = []
+    for s in states:
+        for rising, rises in ref.switches(pin, s, out).items():
+            if rises == out_rises:
+                got.append(edges[(id(ref), pin, rising, _state_key(s), slew, load)])
+    return got
+
+
+def timing_checks(ref: CellRef, edges: dict) -> list[Check]:
+    out = []
+    m, name = ref.model, ref.facts.name
+    u, derate = ref.facts.units, ref.facts.slew_derate
+    for g in m.timing:
+        states, _ = ref.group_states(g.related_pin, g.pin, g.when)
+        if not states:
+            continue        # logic_checks has failed it
+        for kind, slew, loads in ref.points:
+            for load in loads:
+                for t in TABLES:
+                    rises = t in ("cell_rise", "rise_transition")
+                    got = _edge_values(ref, edges, g.related_pin, g.pin, states, slew, load, rises)
+                    if not got:
+                        continue
+                    if t.startswith("cell_"):
+                        vals = [r.outputs[g.pin].delay / u.time for r in got]
+                        floor = DELAY_FLOOR * slew
+                    else:
+                        # Liberty: the time between the slew thresholds is the table value
+                        # times slew_derate_from_library
+                        vals = [r.outputs[g.pin].transition / derate / u.time for r in got]
+                        floor = 0.0
+                    if t not in g.tables:
+                        continue
+                    ours = interpolate(g.index_1, g.index_2, g.tables[t], slew, load)
+                    out.append(Check(name, m.name, _arc(g), t,
+                                     f"{kind} slew {slew:.4g}, load {load:.4g}"
+                                     + (f", worst of {len(states)} states" if len(states) > 1 else ""),
+                                     ours, max(vals), TIMING_TOL, floor))
+    return out
+
+
+def capacitance_checks(ref: CellRef, edges: dict) -> list[Check]:
+    out = []
+    m, name = ref.model, ref.facts.name
+    slew, load = mid_point(m)
+    for p in m.inputs:
+        # one value per timing arc of the pin: a state counts once for every output it toggles
+        arcs = [_state_key(s) for o in ref.outputs for s in ref.sensitising(p, o)]
+        if not arcs:
+            continue
+        by = {}
+        for rising in (True, False):
+            by[rising] = float(np.median([edges[(id(ref), p, rising, k, slew, load)].pin_capacitance
+                                          for k in arcs])) / ref.facts.units.cap
+        cap, rise, fall = m.capacitance[p]
+        point = f"slew {slew:.4g}, load {load:.4g}, median of {len(arcs)} arcs"
+        out.append(Check(name, m.name, p, "rise_capacitance", point, rise, by[True], CAPACITANCE_TOL))
+        out.append(Check(name, m.name, p, "fall_capacitance", point, fall, by[False], CAPACITANCE_TOL))
+        out.append(Check(name, m.name, p, "capacitance", point + ", the larger of rise and fall",
+                         cap, max(by.values()), CAPACITANCE_TOL))
+    return out
+
+
+def power_checks(ref: CellRef, edges: dict) -> list[Check]:
+    out = []
+    m, name = ref.model, ref.facts.name
+    u, vdd = ref.facts.units, ref.corner.vdd
+    grid = [(s, loads) for kind, s, loads in ref.points if kind == "on-grid"]
+    for g in m.power:
+        states, bad = ref.group_states(g.related_pin, g.pin, g.when)
+        if not states or bad:
+            out.append(Check(name, m.name, _arc(g), "internal_power when",
+                             f"{len(bad)} of {len(states) + len(bad)} states do not toggle {g.pin}",
+                             1.0, 0.0, 0.0))
+            continue
+        for slew, loads in grid:
+            for load in loads:
+                refs = {}
+                for t in POWER_TABLES:
+                    got = _edge_values(ref, edges, g.related_pin, g.pin, states, slew, load,
+                                       t == "rise_power")
+                    if got:
+                        refs[t] = max(r.internal_energy(g.pin) for r in got) / u.energy
+                # an energy near zero (an output fall, where the Miller charge comes back) is
+                # judged against the arc's whole cycle at this point as well
+                floor = POWER_FLOOR * sum(abs(v) for v in refs.values())
+                for t, ref_e in refs.items():
+                    if t not in g.tables:
+                        continue
+                    # a grid point of the cell: the table's own value where the group shares
+                    # the cell's grid, as our writer's do
+                    ours = interpolate(g.index_1, g.index_2, g.tables[t], slew, load)
+                    out.append(Check(name, m.name, _arc(g), t, f"on-grid slew {slew:.4g}, load {load:.4g}"
+                                     + (f", worst of {len(states)} states" if len(states) > 1 else ""),
+                                     ours, ref_e, POWER_TOL, floor))
+    return out
+
+
+def shipped_info(kit: Kit, cells: list[CellRef]) -> list[str]:
+    """At the kit's corners, for information: the timing tables against the shipped ones at
+    the same index points, where the grids are the shipped ones."""
+    from ..compare import when_key
+    from ..corners import kit_corners
+    from ..reference import read_cell
+    out = []
+    kits = {c.name for c in kit_corners(kit)}
+    for ref in cells:
+        if ref.corner.name not in kits:
+            continue
+        m = ref.model
+        shipped = read_cell(kit, m.name.split("_ASAP7")[0], m.flavour, ref.corner.process)
+        by = {(a.pin, a.related_pin, when_key(a.when)): a for a in shipped.arcs}
+        errs = []
+        for g in m.timing:
+            a = by.get((g.pin, g.related_pin, when_key(g.when)))
+            for t in TABLES:
+                if a is None or t not in a.tables or t not in g.tables:
+                    continue
+                i1, i2, v = a.tables[t]
+                if np.array_equal(i1, g.index_1) and np.array_equal(i2, g.index_2):
+                    errs += list(np.abs(g.tables[t] / v - 1).ravel())
+        if errs:
+            out.append(f"{m.name} {ref.corner.name}: against the shipped tables median "
+                       f"{np.median(errs):.1%}, worst {max(errs):.1%} ({len(errs)} values)")
+    return out
