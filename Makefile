@@ -20,7 +20,7 @@ STAMP := $(BUILD)/.characterized.$(subst $(comma),-,$(CELLS)).$(subst $(comma),-
 ALL_CELLS := INVx2,NAND2xp5,NOR2xp33,NAND3xp33,AOI22xp5,OAI211xp5,XNOR2xp5,MAJIxp5,FAx1,BUFx8
 ALL_CORNERS := TT_700mV_25C,TT_500mV_25C,TT_350mV_25C,TT_150mV_25C,FF_770mV_0C,FF_500mV_0C,FF_350mV_0C,FF_150mV_0C,SS_630mV_100C,SS_500mV_100C,SS_350mV_100C,SS_150mV_100C
 
-.PHONY: all setup characterize merge compare corners datasheet test bench clean
+.PHONY: all setup characterize merge compare corners datasheet test unmet bench clean
 all: merge
 
 setup: $(VENV)/.done
@@ -59,6 +59,10 @@ datasheet: $(VENV)/.done
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -rs --durations=20
+
+# Every figure not yet met and every part not yet built (unmet.toml), with its count of rows.
+unmet: $(VENV)/.done
+	@$(PY) -m lowvolt unmet
 
 bench: $(VENV)/.done
 	$(PY) bench/bench_characterize.py

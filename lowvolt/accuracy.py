@@ -11,6 +11,7 @@ import numpy as np
 from . import liberty
 from .compare import compare_cells
 from .corners import Corner, is_kit_corner
+from .figures import stamp
 from .kit import Kit
 from .reference import TABLES
 
@@ -57,7 +58,7 @@ def matrix(kit: Kit, checks: list, libs: list[liberty.Library], corners: list[Co
                 if p.table in TABLES:
                     shipped.setdefault((lib.corner.name, p.flavour, p.table), []).append(abs(p.error))
     lines = [
-        "# Accuracy per corner", "",
+        "# Accuracy per corner", "", stamp("corners.md"), "",
         f"Measured by `{command}`.", "",
         "Off-grid: each table of each written Liberty is interpolated bilinearly (as OpenSTA does) "
         "at seeded, log-uniform (slew, load) points inside the grid that it never saw, and compared "

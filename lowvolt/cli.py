@@ -1,4 +1,4 @@
-"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | fit | datasheet."""
+"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | fit | datasheet | unmet."""
 from __future__ import annotations
 
 import argparse
@@ -211,12 +211,12 @@ def cmd_views(a) -> int:
 def cmd_fit(a) -> int:
     from .characterize import check_cells, CELLS
     from .corners import parse_corner
-    from .fitrun import (default_corners, devicefit_report, run_fits, run_scaling,
+    from .fitrun import (HELD_OUT, default_corners, devicefit_report, run_fits, run_scaling,
                          write_fit_files)
     kit = find_kit()
     out, reports = Path(a.out), Path(a.reports)
     # Any supply: the fit needs only process, supply and temperature from the name.
-    corners = [parse_corner(c) for c in _list(a.corners)] if a.corners else default_corners()
+    corners = [parse_corner(c) for c in _list(a.corners)] if a.corners else default_corners(kit)
     flavours = _list(a.flavours)
     for f in flavours:
         if f not in FLAVOURS:
@@ -224,11 +224,11 @@ def cmd_fit(a) -> int:
     run = run_fits(kit, corners, out, flavours, a.jobs)
     files = write_fit_files(run, out)
     rep = devicefit_report(run, reports / "devicefit.md", reports / "devicefit")
-    bad = [cf for cf in run.corner_fits if cf.hold_worst > 0.05]
+    bad = [cf for cf in run.corner_fits if cf.hold_worst > HELD_OUT]
     for cf in run.corner_fits:
         print(f"{cf.corner} {cf.flavour} {cf.kind}mos: VT0={cf.fit.VT0:.4f} V "
               f"S={cf.fit.S * 1e3:.2f} mV/dec fit worst {cf.fit_worst:.2%}, "
-              f"held-out worst {cf.hold_worst:.2%}" + ("  > 5 %" if cf.hold_worst > 0.05 else ""))
+              f"held-out worst {cf.hold_worst:.2%}" + (f"  > {HELD_OUT:.0%}" if cf.hold_worst > HELD_OUT else ""))
     print(f"wrote {len(files)} fit files under {out / 'fit'} and {rep}; "
           f"{len(bad)} of {len(run.corner_fits)} fits exceed 5 % held out (causes in the report)")
     if a.lib_dir:
@@ -276,6 +276,16 @@ def cmd_datasheet(a) -> int:
             print(f"{cell} {m.flavour} TT: minimum energy per cycle at {where}; lowest "
                   f"characterised: {m.supply:g} V, {m.energy:.4g} (library energy unit); "
                   f"activity {ACTIVITY:g}, logic depth {DEPTH}")
+    return 0
+
+
+def cmd_unmet(a) -> int:
+    from .unmet import UnmetError, load, render
+    try:
+        unmet = load(Path(a.file)) if a.file else load()
+    except UnmetError as e:
+        raise KitError(str(e)) from e
+    print(render(unmet), end="")
     return 0
 
 
@@ -383,6 +393,10 @@ def main(argv: list[str] | None = None) -> int:
                    help="device-fit predictions from `lowvolt fit --lib-dir` (where they exist)")
     d.add_argument("--out", default="build/datasheet")
     d.set_defaults(fn=cmd_datasheet)
+
+    u = sub.add_parser("unmet", help="print the unmet list: every figure not met, every part not built")
+    u.add_argument("--file", default="", help="default: unmet.toml at the repository root")
+    u.set_defaults(fn=cmd_unmet)
 
     a = p.parse_args(argv)
     try:

@@ -10,6 +10,7 @@ import pandas as pd
 
 from . import liberty
 from .corners import parse_corner
+from .figures import stamp
 from .files import write_atomic
 from .kit import Kit, KitError, vt_name
 from .reference import POWER_TABLES, TABLES, read_cell, read_cell_power
@@ -189,6 +190,8 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
                            "shipped", "diff"]].assign(**{"error %": worst_abs.error * 100})
     text = [
         "# Our tables against the shipped ASAP7 NLDM tables",
+        "",
+        stamp("nominal_vs_shipped.md"),
         "",
         "Relative error (ours / shipped - 1) of every cell_rise, cell_fall, rise_transition and "
         "fall_transition value at the shipped index points; `label` names the netlist the tables "

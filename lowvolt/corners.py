@@ -4,6 +4,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
+from . import spec
 from .kit import PROCESSES, Kit, KitError
 from .reference import header_for
 
@@ -20,11 +21,10 @@ class Corner:
 
     @property
     def operating_conditions(self) -> str:
-        volts = f"{self.vdd:g}".replace(".", "P")
-        return f"PVT_{volts}V_{_num(self.temperature)}C"
+        return spec.operating_conditions(f"{self.vdd:g}".replace(".", "P"), _num(self.temperature))
 
     def library_name(self, vt: str) -> str:
-        return f"lowvolt_asap7_{vt}_{self.name}"
+        return spec.library_name(vt, self.name)
 
 
 def _num(x: float) -> str:
@@ -50,13 +50,11 @@ def kit_corners(kit: Kit, flavour: str = "R") -> list[Corner]:
     return out
 
 
-# Supplies the kit lacks, at each process corner's own temperature: two reduced supplies and
-# one below every flavour's constant-current threshold (SLVT's is the lowest, ~155-180 mV).
-LOW_SUPPLIES = (0.5, 0.35, 0.15)
-
-
 def low_corners(kit: Kit) -> list[Corner]:
-    return [Corner(c.process, v, c.temperature) for c in kit_corners(kit) for v in LOW_SUPPLIES]
+    """Supplies the kit lacks (spec.toml), at each process corner's own temperature: two
+    reduced supplies and one below every flavour's constant-current threshold (SLVT's is the
+    lowest, ~155-180 mV)."""
+    return [Corner(c.process, v, c.temperature) for c in kit_corners(kit) for v in spec.low_supplies()]
 
 
 def all_corners(kit: Kit) -> list[Corner]:

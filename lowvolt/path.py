@@ -17,6 +17,7 @@ from . import sdf as sdfmod
 from .corners import Corner
 from .decks import Deck, STEPS_PER_EDGE, abstol, window
 from .driver import Driver, linear
+from .figures import stamp
 from .files import write_atomic
 from .kit import Kit, cell_name
 from .liberty import Library
@@ -24,6 +25,8 @@ from .logic import derive, side_states
 from .netlist import cell_transistors, load_cell
 from .reference import Header
 from .simulate import SimulationError, Simulator
+from .spec import gate
+from .spec import path as path_spec_values
 
 _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("lowvolt", "templates"),
@@ -31,7 +34,6 @@ _ENV = jinja2.Environment(
     keep_trailing_newline=True)
 
 TOP = "lowvolt_path"
-EXTRA_LOAD = 2.0        # library cap units (fF) on every stage output, beside the next input
 MAX_RERUNS = 8
 
 
@@ -42,8 +44,9 @@ class Stage:
     output: str = "Y"
 
 
-PATH = (Stage("NAND3xp33", "A"), Stage("AOI22xp5", "A1"), Stage("XNOR2xp5", "A"),
-        Stage("INVx2", "A"))
+# The path, its loads and its constraints are the spec's (spec.toml [path]).
+PATH = tuple(Stage(cell, pin, path_spec_values()["output"]) for cell, pin in path_spec_values()["stages"])
+EXTRA_LOAD = float(path_spec_values()["extra_load"])   # library cap units on every stage output
 
 
 @dataclass
@@ -122,7 +125,8 @@ def sdc_text(spec: PathSpec) -> str:
     return _ENV.get_template("path.sdc.j2").render(
         title=spec.title, time_unit=spec.header.time_unit,
         cap_unit="".join(map(str, spec.header.capacitive_load_unit)),
-        period=1e9, slew=spec.slew, load=spec.load, nets=spec.nets,
+        clock=path_spec_values()["clock"], period=path_spec_values()["clock_period"],
+        input_delay=path_spec_values()["input_delay"], slew=spec.slew, load=spec.load, nets=spec.nets,
         side_ports=spec.side_ports())
 
 
@@ -257,8 +261,8 @@ def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> Spice
 
 # --- both sides and the report --------------------------------------------------------------
 
-TOLERANCE = 0.10   # issue 6: path delay, OpenSTA on our Liberty vs ngspice, rise and fall
-GOAL = 0.05
+TOLERANCE = gate("path")     # OpenSTA on our Liberty vs ngspice, rise and fall (spec.toml)
+GOAL = gate("path_goal")
 
 
 @dataclass
@@ -358,14 +362,14 @@ def stage_report(rows: list[StageRow]) -> str:
 
 
 def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None) -> str:
-    lines = [f"# {title}", "",
+    lines = [f"# {title}", "", stamp("paths.md"), "",
              "Path delay, input 50 % to output 50 %, of " +
              " -> ".join(f"{s.cell} ({s.pin})" for s in PATH) +
              f"; each stage drives the next plus {EXTRA_LOAD:g} fF; side inputs hold the first "
              "sensitising state of the path pin. OpenSTA times it on our Liberty (case analysis "
              "on the side inputs); ngspice simulates the kit's transistor netlists of the same "
              "cells (the netlist kind the Liberty was characterised from). Written by "
-             "`lowvolt path`. Bound 10 %, goal 5 %.", "",
+             f"`lowvolt path`. Bound {TOLERANCE:.0%}, goal {GOAL:.0%}.", "",
              "| corner | flavour | netlist | input slew ps | output edge | OpenSTA ps | ngspice ps | error % |",
              "|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -376,7 +380,7 @@ def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None
     lines += ["", f"Worst: {worst.corner} {worst.flavour} output "
                   f"{'rise' if worst.out_rise else 'fall'}, {100 * worst.error:+.2f} %."]
     if stages:
-        lines += ["", "## Per stage, where a path misses the 5 % goal", "",
+        lines += ["", f"## Per stage, where a path misses the {GOAL:.0%} goal", "",
                   "Each stage after the first, timed three ways: OpenSTA; ngspice inside the path, "
                   "driven by the previous cell's real edge; ngspice alone (with the stages after it) "
                   "from the library's input waveform (its normalized_driver_waveform, else a linear "

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .gates import _BAD_LINE
+
 TCL = Path(__file__).resolve().parent / "tcl"
 YOSYS = Path(__file__).resolve().parent / "yosys"
 
@@ -35,8 +37,8 @@ def _run(cmd: list[str], what: str, env: dict | None = None, cwd: Path | None = 
 
 
 def warnings(log: str) -> list[str]:
-    """OpenSTA prints warnings and errors on stdout and still exits 0."""
-    return [line for line in log.splitlines() if re.match(r"(Warning|Error)", line)]
+    """OpenSTA prints warnings and errors on stdout and still exits 0 (gates.clean_log)."""
+    return [line for line in log.splitlines() if _BAD_LINE.match(line)]
 
 
 def sta(script: str, env: dict[str, str], allow_warnings: bool = False) -> str:

@@ -8,6 +8,10 @@ import pytest
 
 from lowvolt.kit import find_kit
 
+# Skips and xfails only through the unmet list (unmet.toml): the plugin's hooks, registered here.
+from unmet_plugin import (pytest_collection_modifyitems, pytest_configure,  # noqa: F401
+                          pytest_runtest_makereport)
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -42,8 +46,11 @@ def lowvolt(*args, env=None, check=True):
 
 @pytest.fixture(scope="session")
 def sample(tmp_path_factory):
-    """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner."""
-    out = tmp_path_factory.mktemp("sample")
+    """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner.
+    LOWVOLT_SAMPLE_DIR (a developer's convenience, never set by CI) names a folder to keep it
+    in, so that a re-run is served from that folder's ngspice cache."""
+    keep = os.environ.get("LOWVOLT_SAMPLE_DIR")
+    out = Path(keep) if keep else tmp_path_factory.mktemp("sample")
     jobs = len(os.sched_getaffinity(0))
     merged = []
     for cells, flavour, corner in SAMPLE:

@@ -11,7 +11,7 @@ from conftest import lowvolt
 from lowvolt.corners import parse_corner
 from lowvolt.devicefit import Fit, holdout
 from lowvolt.devsweep import VDS_HOLD, DeviceKey, run_sweeps
-from lowvolt import liberty
+from lowvolt import gates, liberty
 from lowvolt.fitrun import run_fits, run_scaling
 from lowvolt.invcheck import inverter_delay
 from lowvolt.ramp import Shape
@@ -49,7 +49,8 @@ def test_held_out_point_within_5_percent(kit, fitted, tmp_path):
     i = int(round(0.11 / 0.01))
     measured = sw.at(0.0, 0.085)[i]
     model = float(fit.current(0.11, 0.085, 0.0))
-    assert abs(model / measured - 1) <= 0.05
+    verdict = gates.held_out(model / measured - 1, "TT_350mV_25C R nmos at VGS 0.11 V, VDS 0.085 V")
+    assert verdict.ok, verdict.line()
     # And the report's held-out worst agrees with an evaluation from the file alone.
     from lowvolt.devicefit import Domain
     dom = Domain(0.35, fit.meta["domain"]["VGS_max"], 0.35)

@@ -9,7 +9,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from lowvolt import liberty
+from lowvolt import gates, liberty
 from lowvolt.compare import collect
 from lowvolt.corners import resolve
 from lowvolt.netlist import load_cell
@@ -49,14 +49,16 @@ def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
 
 
 def test_sample_against_shipped_tables(kit, sample):
-    """Median |error| per flavour at a kit corner: at most 10 % with the extracted netlist."""
+    """Median |error| per flavour and table at a kit corner, against the shipped tables: the
+    gate for the extracted netlist (spec shipped_median_pex)."""
     out, _ = sample
     flavours = sorted({f for _, f, _ in SAMPLE})
     df, _ = collect(kit, {"pex": out / "lib"}, ["TT_700mV_25C"], flavours)
     timing = df[df.table.isin(TABLES)]
-    for flavour, d in timing.groupby("flavour"):
-        med = float(np.median(np.abs(d.error)))
-        assert med <= 0.10, f"{flavour}: median error {med:.1%} against the shipped tables"
+    verdicts = [gates.shipped_median(d.error, "pex", f"{flavour} {table} TT_700mV_25C")
+                for (flavour, table), d in timing.groupby(["flavour", "table"])]
+    assert len(verdicts) == len(flavours) * len(TABLES)
+    assert all(v.ok for v in verdicts), [v.line() for v in verdicts if not v.ok]
     assert set(timing.cell) == set(SAMPLE[0][0].split(","))
 
 
@@ -76,8 +78,8 @@ def test_opensta_reads_every_liberty_without_warning(sample):
     assert len(files) == sum(len(c.split(",")) for c, _, _ in SAMPLE) + len(merged)
     for path in files:
         log = _sta(f"read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
-        bad = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
-        assert not bad, f"{path}: {bad}"
+        verdict = gates.clean_log(log, f"OpenSTA read_liberty {path}")
+        assert verdict.ok, verdict.line()
         assert "cells: " in log and "cells: 0" not in log, log
 
 
@@ -87,7 +89,8 @@ def test_yosys_reads_merged_liberty(sample):
         proc = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
                               capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
         assert proc.returncode == 0, proc.stderr
-        assert "warning" not in (proc.stdout + proc.stderr).lower()
+        verdict = gates.clean_log(proc.stdout + proc.stderr, f"Yosys read_liberty {path}")
+        assert verdict.ok, verdict.line()
 
 
 def test_merged_library_name_is_file_stem(sample):

@@ -5,10 +5,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from lowvolt import liberty, sdf, synth, verilog
+from lowvolt import gates, liberty, sdf, synth, verilog
 from lowvolt.compare import collect
-from lowvolt.path import GOAL, TOLERANCE, compare_path, stage_waveforms
-from lowvolt.playback import RESOLUTION_PS, play
+from lowvolt.path import GOAL, compare_path, stage_waveforms
+from lowvolt.playback import play
 
 from conftest import CASES, ROOT
 
@@ -46,8 +46,9 @@ def test_nand2_nor2_arcs_and_shipped_error(kit, sample):
     df, _ = collect(kit, {"pex": out / "lib"}, ["TT_700mV_25C"], ["R"])
     d = df[df.cell.isin(["NAND2xp5", "NOR2xp33"]) & df.table.str.startswith(("cell_", "rise_", "fall_"))]
     assert len(d) > 0
-    # Same bound as the rest of the sample against the shipped tables.
-    assert float(np.median(np.abs(d.error))) <= 0.10
+    # Same gate as the rest of the sample against the shipped tables.
+    verdict = gates.shipped_median(d.error, "pex", "NAND2xp5 and NOR2xp33 R TT_700mV_25C")
+    assert verdict.ok, verdict.line()
 
 
 def test_models_have_one_path_per_arc_conditional_where_when(sample, views):
@@ -95,8 +96,8 @@ def test_icarus_edges_land_on_opensta_arrivals(path_run):
     # every stage output, after the input's rise and after its fall
     assert len(edges) == 2 * len(spec.stages)
     assert {e.rise for e in edges} == {True, False}
-    bad = [e for e in edges if abs(e.mismatch) > RESOLUTION_PS]
-    assert not bad, bad
+    verdicts = [gates.icarus(e.icarus, e.sta, f"{e.pin} {'rise' if e.rise else 'fall'}") for e in edges]
+    assert all(v.ok for v in verdicts), [v.line() for v in verdicts if not v.ok]
 
 
 def test_path_delay_within_bound_of_ngspice(path_run):
@@ -104,7 +105,8 @@ def test_path_delay_within_bound_of_ngspice(path_run):
     assert {r.out_rise for r in rows} == {True, False}
     for r in rows:
         assert r.netlist_kind == "pex"
-        assert abs(r.error) <= TOLERANCE, r
+        verdict = gates.path(r.sta, r.spice, f"{r.corner} {r.flavour} out {'rise' if r.out_rise else 'fall'}")
+        assert verdict.ok, verdict.line()
     # the goal is reported, not asserted
     print("path errors:", [f"{100 * r.error:+.2f} %" for r in rows], f"goal {GOAL:.0%}")
 

@@ -1,7 +1,7 @@
 # lowvolt timing path: {{ title }}. Times in {{ time_unit }}, capacitances in {{ cap_unit }}.
 # A virtual clock only gives the input an arrival time of zero; nothing is checked against it.
-create_clock -name vclk -period {{ period }}
-set_input_delay 0 -clock vclk [get_ports in]
+create_clock -name {{ clock }} -period {{ "%.6g"|format(period) }}
+set_input_delay {{ "%.6g"|format(input_delay) }} -clock {{ clock }} [get_ports in]
 set_input_transition {{ "%.6g"|format(slew) }} [get_ports in]
 {% for s in side_ports %}
 set_case_analysis {{ s.value }} [get_ports {{ s.port }}]

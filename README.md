@@ -13,7 +13,55 @@ and as the reference that `lowvolt compare` measures against.
 ```
 make          # sets up .venv, characterises the default sample, merges its Liberty
 make test     # runs the tests (this is what .ci/run calls)
+make unmet    # what the libraries do not deliver yet (unmet.toml), with its count of rows
 ```
+
+## What is not met yet: the unmet list
+
+`unmet.toml` holds, in one place, every figure not yet met and every part of the brief not
+yet built: each entry has an id, the issue, what is not met or not built, the bound, the
+measured value and the command that measured it (or "not built"), the measured cause, and the
+tests it excuses. `make unmet` (`lowvolt unmet`) prints it, and CI prints it after the test
+summary on every run. **The list is empty only when everything is built and met, and no
+release is cut while it holds a row.**
+
+- A test may be skipped or marked xfail only through an entry: `@pytest.mark.unmet("id")`
+  makes it xfail strict (a test that starts passing fails until its entry is removed), and the
+  entry lists the test. Any other skip or xfail (a mark, or `pytest.skip`/`pytest.xfail` at
+  run time), a marker naming no entry, or an entry that does not list the test fails the run
+  (`tests/unmet_plugin.py`, tested in `tests/test_unmet.py` with planted strays).
+- `tests/test_unmet.py` reads the committed reports (`corners.md`, `paths.md`,
+  `nominal_vs_shipped.md`, `devicefit.md`, `scaling.md`; parsed by `lowvolt/figures.py`) and
+  fails if a corner x flavour figure missing from them, or outside its bound there, has no
+  entry; if an entry's figures are all met there (a stale entry); or if a report was measured
+  by other code than today's. Each report's generator stamps it with a fingerprint of the code
+  it depends on (its definitions, not comments or docstrings); a report without the stamp, or
+  with another, is stale and needs its entry until it is re-run.
+
+## The one spec and the gates
+
+`lowvolt/spec.toml` states once what the kit does not: the low supplies (500, 350, 150 mV at
+each process corner's own temperature), library and operating_conditions names, the limits
+(max_transition, max_capacitance, default_max_transition: the ends of each cell's own grid), the
+netlist kind of a run (pex), the path's SDC (stages, extra load, input slew, clock), and every
+gate's bound. The kit's corners and conventions (supply, temperature, thresholds, slew derate,
+units) are read from the shipped headers at run time. `tests/test_spec.py` reads every Liberty
+header and the path SDC the CI sample writes, with its own regular expressions, and compares
+each value with the spec and the shipped headers; one changed value in the file, or in the spec,
+fails it.
+
+The gates, each one function in `lowvolt/gates.py` that CI calls, each tested just past its
+limit on both sides and of each kind it judges, and just inside (`tests/test_gates.py`):
+
+| gate | bound (spec.toml) | judged on |
+|---|---|---|
+| median error against the shipped tables, per flavour x table | 10 % extracted, 25 % plain | cell_rise, cell_fall, rise_transition, fall_transition |
+| off-grid error against a direct ngspice run | 5 % | every table kind: delay, transition, capacitance, power; rise and fall |
+| 4-cell path, OpenSTA vs ngspice | 10 % (goal 5 %) | output rise and fall |
+| device fit on held-out bias points | 5 % | nmos and pmos |
+| Icarus edges against OpenSTA arrivals | 3 fs | rise and fall |
+| OpenSTA / Yosys read | no line starting Warning or Error | every Liberty, SDF |
+| planted fault | caught by value on its own arc and table, nothing else failing | every planted fault |
 
 `make` characterises INVx2 and NAND3xp33, flavour R, at TT_700mV_25C from the extracted
 netlists and writes `build/lib/TT_700mV_25C/<CELL>_ASAP7_75t_R.lib` and the merged
