@@ -34,6 +34,8 @@ def main() -> None:
     ap.add_argument("--cell", required=True)
     ap.add_argument("--pin", default="")
     ap.add_argument("--steps", default="25,50,200")
+    ap.add_argument("--taus", default="", help="instead of --steps: first windows of these many "
+                    "output time constants (runs.SETTLE_TAUS), e.g. 10,40: the energy's own noise")
     ap.add_argument("--build", default="/work/build-ref/bench")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
@@ -53,8 +55,9 @@ def main() -> None:
     reqs = [(st, r, s) for st in states for r in (True, False) for s in pick(m.index_1)]
     loads = tuple(c * facts.units.cap for c in pick(m.index_2))
     results = {}
-    for n in sorted(int(x) for x in a.steps.split(",")):
-        runs.STEPS = n
+    knob = "SETTLE_TAUS" if a.taus else "STEPS"
+    for n in sorted(int(x) for x in (a.taus or a.steps).split(",")):
+        setattr(runs, knob, n)
         c0 = cpu()
         done = run_all(reqs, lambda q: runs.edge_runs(
             sim, setup, ref.net, m.inputs, m.outputs, ref.thresholds, ref.dc,
@@ -64,7 +67,8 @@ def main() -> None:
     finest = max(results)
     print(f"{m.name} {corner.name} ({kind}), pin {pin}: {len(reqs)} edges x {len(loads)} loads")
     for n, (done, c) in sorted(results.items()):
-        worst = {"delay": 0.0, "transition": 0.0, "energy": 0.0, "pin charge": 0.0}
+        worst = {"delay": 0.0, "transition": 0.0, "energy": 0.0, "pin charge": 0.0,
+                 "energy / leakage energy": 0.0}
         for runs_n, runs_f in zip(done, results[finest][0]):
             for x, y in zip(runs_n, runs_f):
                 for o in x.outputs:
@@ -75,8 +79,11 @@ def main() -> None:
                     scale = abs(y.internal_energy(o)) + y.load * y.vdd ** 2
                     worst["energy"] = max(worst["energy"],
                                           abs(x.internal_energy(o) - y.internal_energy(o)) / scale)
+                    worst["energy / leakage energy"] = max(
+                        worst["energy / leakage energy"],
+                        abs(x.internal_energy(o) - y.internal_energy(o)) / min(x.leakage_energy, y.leakage_energy))
                 worst["pin charge"] = max(worst["pin charge"], abs(x.pin_charge / y.pin_charge - 1))
-        print(f"STEPS {n:4d}: ngspice CPU {c:7.1f} s; worst against STEPS {finest}: " +
+        print(f"{knob} {n:4d}: ngspice CPU {c:7.1f} s; worst against {knob} {finest}: " +
               ", ".join(f"{k} {v:.3%}" for k, v in worst.items()))
 
 

@@ -80,8 +80,9 @@ def cmd_compare(a) -> int:
 
 
 def cmd_validate(a) -> int:
+    from .check.report import table
+    from .check.validate import validate
     from .reference import TABLES
-    from .validate import validate
     kit = find_kit()
     if a.corner:
         from .corners import resolve
@@ -96,18 +97,27 @@ def cmd_validate(a) -> int:
         if not a.libs:
             raise KitError("validate: name Liberty files or --corner")
         corners, paths = [], _existing(a.libs, "validate")
+    at = []
+    for spec in a.at:
+        parts = spec.split(":")
+        try:
+            cell = parts[0] if len(parts) == 3 else None
+            slew, load = (float(x) for x in parts[-2:])
+            if len(parts) not in (2, 3):
+                raise ValueError
+        except ValueError:
+            raise KitError(f"validate: --at {spec!r} is not [CELL:]SLEW:LOAD (library units)") from None
+        at.append((slew, load, cell))
+    results: dict = {}
     checks, info = validate(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
-                            netlist=a.netlist)
+                            netlist=a.netlist or None, at=at, results=results)
     failed = [c for c in checks if not c.ok]
-    for c in sorted(failed, key=lambda c: -abs(c.error))[:a.show]:
+    for c in sorted(failed, key=lambda c: -abs(c.error) if c.error == c.error else 0)[:a.show]:
         print(c.line())
     for line in info:
         print(f"info {line}")
+    print("\n".join(table(checks)))
     timing = [c for c in checks if c.table in TABLES]
-    for kind in ("on-grid", "off-grid"):
-        these = [c for c in timing if c.point.startswith(kind)]
-        if these:
-            print(f"worst {kind}: " + max(these, key=lambda c: abs(c.error)).line())
     print(f"validate: {len(checks)} checks, {len(failed)} failed")
     for corner in corners:
         these = [c for c in timing if c.point.startswith("off-grid") and c.corner == corner.name]
@@ -117,6 +127,11 @@ def cmd_validate(a) -> int:
     if a.report:
         from .files import write_atomic
         write_atomic(Path(a.report), "\n".join(c.line() for c in checks) + "\n")
+    if a.summary:
+        from .check import report
+        command = "lowvolt validate " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["validate"] else sys.argv[1:])
+        report.write(Path(a.summary), kit, checks, info, results, command)
+        print(f"wrote {a.summary}")
     if a.matrix:
         from . import liberty
         from .accuracy import matrix
@@ -317,18 +332,24 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--out", default="reports")
     k.set_defaults(fn=cmd_compare)
 
-    v = sub.add_parser("validate", help="play written Liberty back against direct ngspice runs")
+    v = sub.add_parser("validate", help="every entry of written Liberty against the independent reference")
     v.add_argument("libs", nargs="*")
     v.add_argument("--corner", default="", help="comma list: validate every Liberty under --lib-dir/<corner>/")
     v.add_argument("--lib-dir", default="build/lib")
     v.add_argument("--matrix", default="", help="write the corner x flavour x table summary (markdown)")
     v.add_argument("--fit-dir", default="build/fit", help="device fits, for the threshold margins")
-    v.add_argument("--points", type=int, default=3, help="off-grid decks per pin pair")
+    v.add_argument("--points", type=int, default=2, help="off-grid decks per cell (each a slew and two loads)")
+    v.add_argument("--at", action="append", default=[], metavar="[CELL:]SLEW:LOAD",
+                   help="a (slew, load) point to check besides, library units, in every cell or "
+                        "in CELL (e.g. AOI22xp5) only; repeat")
     v.add_argument("--seed", type=int, default=1)
     v.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")
-    v.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
+    v.add_argument("--netlist", choices=("pex", "cdl"), default="",
+                   help="the kit netlist to play back against; default: the one the Liberty records")
     v.add_argument("--build", default="build/validate", help="its own cache and failed decks")
     v.add_argument("--report", default="", help="write every check to this file")
+    v.add_argument("--summary", default="", help="write the per-library, per-entry report "
+                   "(markdown, e.g. reports/validate.md)")
     v.add_argument("--show", type=int, default=40, help="failed checks to print")
     v.set_defaults(fn=cmd_validate)
 
@@ -406,11 +427,16 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except Exception as e:  # noqa: BLE001 - every failure ends in a named, non-zero exit
         from .characterize import NoSwitchError
+        from .check.boolexpr import ExprError
+        from .check.direct.runs import ReferenceError
+        from .check.direct.stimulus import StimulusError
+        from .check.libfile import LibFileError
         from .liberty import LibertyError
         from .sdf import SdfError
         from .simulate import SimulationError
         from .tools import ToolError
-        if isinstance(e, (SimulationError, LibertyError, ToolError, SdfError, NoSwitchError)):
+        if isinstance(e, (SimulationError, LibertyError, ToolError, SdfError, NoSwitchError,
+                          ReferenceError, LibFileError, StimulusError, ExprError)):
             print(f"lowvolt: error: {e}", file=sys.stderr)
             return 3
         raise

@@ -31,7 +31,10 @@ SOURCES = {
                      "characterize.py", "liberty.py", "reference.py", "corners.py",
                      "templates/arc_tran.sp.j2", "templates/logic_dc.sp.j2",
                      "templates/driver_chain.sp.j2", "templates/library.lib.j2"),
-    "validate": ("validate.py", "accuracy.py"),
+    "validate": ("check/validate.py", "check/libfile.py", "check/boolexpr.py", "check/direct/runs.py",
+                 "check/direct/stimulus.py", "check/direct/subckt.py", "check/direct/templates/dc.sp.j2",
+                 "check/direct/templates/edge.sp.j2", "check/direct/templates/chain.sp.j2",
+                 "accuracy.py"),
     "compare": ("compare.py",),
     "path": ("path.py", "sdf.py", "playback.py", "tools.py", "tcl/path.tcl", "tcl/write_sdf.tcl",
              "templates/path_tran.sp.j2", "templates/path_netlist.v.j2", "templates/path.sdc.j2"),
@@ -45,6 +48,7 @@ DEPENDS = {
     "nominal_vs_shipped.md": ("characterise", "compare"),
     "devicefit.md": ("fit",),
     "scaling.md": ("characterise", "fit", "scaling"),
+    "validate.md": ("characterise", "validate"),
 }
 
 
@@ -158,6 +162,10 @@ def read(report: str, text: str) -> dict[str, Figure]:
             # the goal holds at 350 and 150 mV; 500 mV is reported
             bound = gate("scaling_median") if float(r[1]) in (0.35, 0.15) else None
             add(f"{report}:{r[0]}:{supply}:{r[2]}", _pct(r[4]), bound)
+    elif report == "validate.md":
+        # the share of its own bound the worst check of each entry type uses: above 1 it fails
+        for r in _rows(text, "| corner | flavour | entry |"):
+            add(f"{report}:{r[0]}:{r[1]}:{r[2]}", _pct(r[8]), 1.0)
     else:
         raise KeyError(f"no figures known for report {report}")
     return out
@@ -173,6 +181,8 @@ def expected(report: str, corners, kit_corner_names) -> list[str]:
         return [f"{report}:pex:{c}:{f}" for c in kit_corner_names for f in FLAVOURS]
     if report == "devicefit.md":
         return [f"{report}:{c}:{f}:{d}" for c in corners for f in FLAVOURS for d in ("n", "p")]
+    if report == "validate.md":
+        return []          # the libraries it was run on; what it holds is judged
     if report == "scaling.md":
         low = [c for c in corners if c not in kit_corner_names]
         return sorted({f"{report}:{c.split('_')[0]}:{int(c.split('_')[1][:-2]) / 1000:g}:{f}"

@@ -74,3 +74,56 @@ def driver_edge(text: str, slew: float, edge: str) -> list[tuple[float, float]]:
     share = [float(x) for x in m.group(2).split(",")]
     first_row = [float(x) for x in m.group(3).split(",")]
     return [(t * slew / index_1[0], x) for t, x in zip(first_row, share)]
+
+
+@pytest.fixture(scope="session")
+def refbuild(tmp_path_factory):
+    """The independent reference's ngspice cache for the session, shared by every test that
+    validates (LOWVOLT_REF_DIR: a developer's folder to keep it in; CI never sets it). A
+    planted copy of a library asks the reference for the very runs its pristine file did."""
+    keep = os.environ.get("LOWVOLT_REF_DIR")
+    return Path(keep) if keep else tmp_path_factory.mktemp("reference")
+
+
+# points and seed of every validation in the tests: the same runs, from the cache
+REF_POINTS, REF_SEED = 2, 1
+# lines for the end of the run's summary (the reference's CPU, for the CI's time budget)
+SUMMARY: list[str] = []
+REF_CPU = [0.0, 0]      # ngspice CPU seconds of every validation in the tests, and their count
+
+
+def check_library(kit, paths, refbuild, **kw):
+    """validate() as every test calls it (same points, seed, cache), its CPU added up."""
+    from lowvolt.check.validate import validate
+    checks, info = validate(kit, list(paths), refbuild, points=REF_POINTS, seed=REF_SEED,
+                            progress=False, shipped=False, **kw)
+    line = next(l for l in info if l.startswith("reference ngspice CPU"))
+    REF_CPU[0] += float(line.split("CPU ")[1].split(" s")[0])
+    REF_CPU[1] += 1
+    return checks, info
+
+
+def pytest_terminal_summary(terminalreporter):
+    if SUMMARY or REF_CPU[1]:
+        terminalreporter.section("independent reference")
+        for line in SUMMARY:
+            terminalreporter.write_line(line)
+        terminalreporter.write_line(f"reference ngspice CPU over the run: {REF_CPU[0]:.1f} s in "
+                                    f"{REF_CPU[1]} validations (cached runs cost nothing)")
+
+
+@pytest.fixture(scope="session")
+def baseline(kit, sample, refbuild):
+    """A pristine per-cell file of the sample at a corner, checked once: (path, checks). What
+    already fails there (issue 14's defects) is not a planted fault's doing."""
+    out, _ = sample
+    memo = {}
+
+    def get(cell, corner="TT_700mV_25C", flavour="R"):
+        key = (cell, corner, flavour)
+        if key not in memo:
+            path = out / "lib" / corner / f"{cell}_ASAP7_75t_{flavour}.lib"
+            memo[key] = (path, check_library(kit, [path], refbuild)[0])
+        return memo[key]
+    return get
+

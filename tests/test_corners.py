@@ -126,7 +126,7 @@ def test_subthreshold_library_in_the_sample(sample):
 def test_corner_matrix_reports_worst_point_and_its_share_of_the_slew(kit, tmp_path):
     from lowvolt.accuracy import matrix, threshold_margins
     from lowvolt.liberty import Library
-    from lowvolt.validate import Check
+    from lowvolt.check.validate import Check
     lib = Library("lowvolt_asap7_RVT_TT_150mV_25C__INVx2_ASAP7_75t_R", None,
                   resolve(kit, "TT_150mV_25C"), [])
     checks = [Check(lib.name, "INVx2_ASAP7_75t_R", "A->Y", "cell_rise",

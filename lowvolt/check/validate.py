@@ -37,31 +37,38 @@ import numpy as np
 from ..kit import FLAVOURS, PROCESSES, Kit, KitError, cell_name, read_text
 from ..reference import POWER_TABLES, TABLES
 from ..simulate import Simulator, run_all
+from .. import spec
+from ..spec import gate
 from . import boolexpr, libfile
 from .direct import runs, stimulus, subckt
 
-# Tolerances, each with its reason (reports/validate.md gives the measured figures).
-# Delay and transition: the project's bound for off-grid values (issue 4), on grid as well.
-TIMING_TOL = 0.05
+# Tolerances, from lowvolt/spec.toml (each with its reason there; measured figures in
+# reports/validate.md). Delay and transition: the project's off-grid bound (issue 4), on grid too.
+TIMING_TOL = gate("offgrid_worst")
 # A delay near zero (a slow input, a small load: the output crosses before the input's
 # threshold) has no relative scale: it is judged against this share of the input slew too.
-DELAY_FLOOR = 0.005
-POWER_TOL = 0.05
+DELAY_FLOOR = gate("reference_delay_floor")
+POWER_TOL = gate("reference_power")
 # An internal energy near zero (an output fall, where the Miller charge returns) is judged
 # against this share of the arc's energy per cycle (|rise_power| + |fall_power|) too.
-POWER_FLOOR = 0.02
-LEAKAGE_TOL = 0.02
+POWER_FLOOR = gate("reference_power_floor")
+# ...and against this share of the leakage energy over the reference's window: below threshold
+# the leakage the energy is corrected for is 100x the energy itself, and the reference knows
+# it to about 1e-3 (measured: 1.24e-3 at worst, FAx1 R, TT_150mV_25C, windows of 40 against 80
+# output time constants).
+POWER_LEAK_FLOOR = gate("reference_power_leak_floor")
+LEAKAGE_TOL = gate("reference_leakage")
 # A, times VDD: ngspice's DC VDD current of one state moved by up to 1.1e-12 A between its two
 # solvers (KLU or not) and by 5e-13 A between two KLU decks of the same circuit (NAND3xp33 R,
 # TT_700mV_25C, plain netlist): the reference knows a leakage no better than that.
-LEAKAGE_FLOOR = 2e-12
-# The same charge over the same edge from a DC start: the reference repeats a rise-first
-# characterisation to 0.05 % (FAx1 R, TT_700mV_25C); its step cap moves it by 0.15 %.
-CAPACITANCE_TOL = 0.01
+LEAKAGE_FLOOR = gate("reference_leakage_floor")
+# The same charge over the same edge from a DC start: the reference repeats the writer's
+# first-edge (rise) values to 0.05 % (FAx1 R, TT_700mV_25C); its step cap moves it by 0.15 %.
+CAPACITANCE_TOL = gate("reference_capacitance")
 # A driver waveform's time at each level, 50 % point to level, against this share of the slew.
-DRIVER_TOL = 0.01
+DRIVER_TOL = gate("reference_driver")
 # Values the Liberty carries with 6 significant digits against what they must equal.
-EXACT = 1e-5
+EXACT = gate("reference_exact")
 # The leakage operating points run on the plain netlist: at DC it is the extracted one less
 # the nets' resistors, and the extracted VDD current moved by up to 1e-11 A between solver
 # settings (README, Power).
@@ -133,10 +140,8 @@ def named_corner(name: str) -> runs.Corner:
 
 
 def operating_conditions_name(c: runs.Corner) -> str:
-    """Liberty-style PVT name: PVT_0P15V_25C."""
-    volts = f"{c.vdd:g}".replace(".", "P")
-    temp = f"{c.temperature:g}".replace(".", "p")
-    return f"PVT_{volts}V_{temp}C"
+    """The spec's PVT name for the corner, e.g. PVT_0P15V_25C."""
+    return spec.operating_conditions(f"{c.vdd:g}".replace(".", "P"), f"{c.temperature:g}".replace(".", "p"))
 
 
 def _kit_nom_process(kit: Kit, flavour: str, process: str) -> float:
@@ -354,7 +359,7 @@ def leakage_checks(ref: CellRef) -> list[Check]:
 # --- points ----------------------------------------------------------------------------------------
 
 def _points(model, corner: runs.Corner, seed: int, n: int,
-            extra: list[tuple[float, float]] = ()) -> list[tuple[str, float, tuple[float, ...]]]:
+            extra: list[tuple] = ()) -> list[tuple[str, float, tuple[float, ...]]]:
     """Grid points (first, middle and last slew, each at the first, middle and last load) and
     n off-grid decks, each at a log-uniform slew inside the grid and two log-uniform loads. The
     random points come from the seed, the cell and the corner, not from the file they are in,
@@ -369,7 +374,11 @@ def _points(model, corner: runs.Corner, seed: int, n: int,
         loads = tuple(sorted(float(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1])))) for _ in range(2)))
         out.append(("off-grid", s, loads))
     # points asked for by name (--at): grid points where they are on the grid
-    for s, c in extra:
+    for s, c, *only in extra:
+        if only and only[0] and only[0] not in (model.name, model.name.split("_ASAP7")[0]):
+            continue
+        if not (i1[0] <= s <= i1[-1] and i2[0] <= c <= i2[-1]):
+            continue        # outside this cell's grid: no table holds it
         on = np.any(np.isclose(i1, s, rtol=1e-9)) and np.any(np.isclose(i2, c, rtol=1e-9))
         if on:
             s, c = float(i1[np.isclose(i1, s, rtol=1e-9)][0]), float(i2[np.isclose(i2, c, rtol=1e-9)][0])
@@ -509,10 +518,10 @@ def _shapes(ref: CellRef) -> dict[bool, stimulus.WaveTable | stimulus.Ramp]:
 
 def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: int = 1,
              jobs: int | None = None, netlist: str | None = None, progress: bool = True,
-             results: dict | None = None, at: list[tuple[float, float]] = (),
+             results: dict | None = None, at: list[tuple] = (),
              shipped: bool = True) -> tuple[list[Check], list[str]]:
     """Every entry of every Liberty in `paths` against the reference. points: off-grid decks
-    per cell; at: (slew, load) points to check besides; shipped: also compare the timing
+    per cell; at: (slew, load[, cell]) points to check besides (in that cell only); shipped: also compare the timing
     tables with the shipped ones at the kit's corners (information only). results, when
     given, is filled with the reference's own runs (for the report)."""
     sim = Simulator(Path(build), kit.osdi)
@@ -615,6 +624,7 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
         checks += power_checks(ref, edges)
     if results is not None:
         results.update(cells=cells, edges=edges)
+    info += drive_info(cells, edges)
     if shipped:
         info += shipped_info(kit, cells)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -707,15 +717,20 @@ def power_checks(ref: CellRef, edges: dict) -> list[Check]:
             continue
         for slew, loads in grid:
             for load in loads:
-                refs = {}
+                refs, leak, tail = {}, 0.0, 0.0
                 for t in POWER_TABLES:
                     got = _edge_values(ref, edges, g.related_pin, g.pin, states, slew, load,
                                        t == "rise_power")
                     if got:
                         refs[t] = max(r.internal_energy(g.pin) for r in got) / u.energy
+                        leak = max([leak] + [r.leakage_energy / u.energy for r in got])
+                        tail = max([tail] + [r.energy_tail / u.energy for r in got])
                 # an energy near zero (an output fall, where the Miller charge comes back) is
-                # judged against the arc's whole cycle at this point as well
-                floor = POWER_FLOOR * sum(abs(v) for v in refs.values())
+                # judged against the arc's whole cycle at this point as well, and below
+                # threshold against what the reference knows of the leakage it corrects for,
+                # and of a window its energy had not settled in (its last fifth, twice)
+                floor = max(POWER_FLOOR * sum(abs(v) for v in refs.values()), POWER_LEAK_FLOOR * leak,
+                            2 * tail)
                 for t, ref_e in refs.items():
                     if t not in g.tables:
                         continue
@@ -725,6 +740,29 @@ def power_checks(ref: CellRef, edges: dict) -> list[Check]:
                     out.append(Check(name, m.name, _arc(g), t, f"on-grid slew {slew:.4g}, load {load:.4g}"
                                      + (f", worst of {len(states)} states" if len(states) > 1 else ""),
                                      ours, ref_e, POWER_TOL, floor))
+    return out
+
+
+def drive_info(cells: list[CellRef], edges: dict) -> list[str]:
+    """For information (not a gate): whether max_capacitance is a load the cell drives within
+    the library's largest slew -- the reference's slowest output transition at the largest
+    load from the fastest input, against default_max_transition."""
+    out = []
+    for ref in cells:
+        m, lim = ref.model, ref.facts.default_max_transition
+        slew, load = float(m.index_1[0]), float(m.index_2[-1])
+        worst = None
+        for (rid, p, rising, st, s, c), r in edges.items():
+            if rid != id(ref) or s != slew or c != load:
+                continue
+            for o, e in r.outputs.items():
+                t = e.transition / ref.facts.slew_derate / ref.facts.units.time
+                if worst is None or t > worst[0]:
+                    worst = (t, f"{p}->{o}")
+        if worst and lim:
+            out.append(f"{m.name} {ref.corner.name}: slowest output transition at max_capacitance "
+                       f"{load:g} from the fastest input: {worst[0]:.4g} ({worst[1]}), "
+                       f"{worst[0] / lim:.0%} of default_max_transition {lim:g}")
     return out
 
 

@@ -44,14 +44,36 @@ STEPS = 25
 # output edge 10-90 % time of 13 ps on 0.36 fF, 65 ps on 2.88 fF.
 SELF_LOAD_WINDOW = 2e-15
 SELF_LOAD_STEP = 0.5e-15
-# The first window: the edge, then this many output time constants (C V / I_drive).
+# The first window: the edge, then this many output time constants (C V / I_drive); for the
+# energy, SETTLE_TAUS_ENERGY. Below threshold inner nodes settle through leakage alone for
+# tens of microseconds: on FAx1 R at TT_150mV_25C (pin A, 108 energies) a window of 10 time
+# constants gave energies up to 5.3 % of the arc's cycle energy (rise + fall) off those of 40
+# (median 0.06 %); at TT_700mV_25C 1.4 % (median 0.3 %).
 SETTLE_TAUS = 10
+SETTLE_TAUS_ENERGY = 40
 MAX_RERUNS = 10           # re-runs of one deck (longer window, finer step), then an error
 LEVEL_TOL = 0.02          # of VDD: an output this close to its DC level has arrived
 # The supply has settled when the energy the last fifth of the window adds beyond the final
-# current is within this share of the edge's energy scale (its own |E| plus C_load VDD^2).
+# current is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the
+# load's C VDD^2 where that energy is near zero. Measured on FAx1 R at TT_150mV_25C (A rising,
+# B=0 CI=1, 46 fF): against C VDD^2 alone (1e-3) the window closed 6.5 % early on an energy
+# 100x smaller than C VDD^2.
 ENERGY_SETTLE = 1e-3
+ENERGY_SETTLE_LOAD = 1e-4
+# ...or within this share of the leakage energy over the window: the transient's leakage
+# current is known no better, and a longer window only adds to it (below threshold the test
+# above alone doubled a window to 0.1 s).
+ENERGY_SETTLE_LEAK = 1e-4
+# Window doublings spent on the energy alone; past them the run is kept and what its last
+# fifth still added is the energy's stated uncertainty (LoadRun.energy_tail). On XNOR2xp5 R at
+# TT_700mV_25C (B rising, A=0, 0.36 fF) a near-zero energy took 7 doublings (260 s) unbounded.
+ENERGY_MAX_STRETCH = 2
 CHAIN_SETTLE = 1e-3       # of VDD: the chain's probed node still moving at the window's end
+# The chain's input ramp matches its stages' own 10-90 % time to this share. Stage 3's edge
+# still depends on it: on INVx2 SL at TT_700mV_25C its time at 0.2 % of the swing moved by
+# 2.4 % of its slew between ramps of 1 and 6 output time constants (unmet.toml,
+# driver-chain-input-ramp).
+RAMP_MATCH = 0.1
 DC_ABSTOL = 1e-15         # A: far below any leakage here (tens of pA at 150 mV)
 # ohm from every node to ground in the transients and the logic operating points (not in the
 # leakage ones): the extracted FAx1 has inner nodes that need it
@@ -211,6 +233,13 @@ class LoadRun:
     swing: float                       # V the input moves (+VDD rising, -VDD falling)
     tmax: float
     deck: str
+    energy_tail: float = 0.0            # J the window's last fifth still added (see ENERGY_MAX_STRETCH)
+
+    @property
+    def leakage_energy(self) -> float:
+        """J the new state's leakage takes over the window: what internal_energy subtracts,
+        and the scale of its own error below threshold (reports/validate.md)."""
+        return self.vdd * self.i_after * self.window
 
     def internal_energy(self, out: str) -> float:
         """J of the edge that belongs to output `out`: the supply's energy less what the
@@ -293,7 +322,7 @@ def edge_runs(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
             break
         runs = []
         for ld in pending:
-            span = duration + SETTLE_TAUS * tau(ld.load) * 2 ** ld.stretch
+            span = duration + (SETTLE_TAUS_ENERGY if req.energy else SETTLE_TAUS) * tau(ld.load) * 2 ** ld.stretch
             tstop = t0 + span
             # measured up to just inside the end: ngspice's last point can fall a rounding
             # short of tstop, and a FIND AT=tstop then finds nothing
@@ -340,10 +369,13 @@ def edge_runs(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
             late = any(abs(e.final - dc[after].levels[o]) > LEVEL_TOL * vdd for o, e in res.outputs.items())
             # energy the window's last fifth adds beyond the final current: zero once settled
             tail = vdd * ((-v[f"qa{k}"] + v[f"qb{k}"]) - res.i_after * (r["t_end"] - r["t_check"]))
-            scale = abs(res.internal_energy(switching[0])) + ld.load * vdd ** 2
-            if late or (req.energy and abs(tail) > ENERGY_SETTLE * scale):
+            allowed = max(ENERGY_SETTLE * abs(res.internal_energy(switching[0])),
+                          ENERGY_SETTLE_LOAD * ld.load * vdd ** 2,
+                          ENERGY_SETTLE_LEAK * res.leakage_energy)
+            if late or (req.energy and abs(tail) > allowed and ld.stretch < ENERGY_MAX_STRETCH):
                 ld.stretch += 1
                 continue
+            res.energy_tail = abs(tail) if req.energy else 0.0
             fastest = min(e.transition for e in res.outputs.values())
             if not fastest > 0 or ld.tmax > fastest / STEPS * 1.05:
                 ld.tmax = max(fastest, 0.0) / STEPS / 1.2 if fastest > 0 else ld.tmax / 10
@@ -367,22 +399,24 @@ class ChainEdge:
 
 def chain_edges(sim: Simulator, setup: Setup, inv: Cell, stages: int, probe: int, load: float,
                 drive: float, levels: tuple[float, ...], pins=("A", "Y")) -> dict[bool, ChainEdge]:
-    """A chain of `stages` copies of the inverter `inv`, each output on `load` (F), its input
-    a linear ramp about as fast as a stage; the edges of stage `probe` for an input rise and
-    an input fall, each from a DC start. drive: the inverter's DC drive (A) at VDD/2."""
+    """A chain of `stages` copies of the inverter `inv`, each output on `load` (F); the edges
+    of stage `probe` for an input rise and an input fall, each from a DC start. The chain's
+    input is a linear ramp as fast as the stages' own edges (README "Input waveform": the
+    stages reshape it), found by running it: its 10-90 % time is made the probed stage's, to
+    within RAMP_MATCH. drive: the inverter's DC drive (A)."""
     vdd = setup.corner.vdd
     tau = (load + SELF_LOAD_WINDOW) * vdd / drive
     a, y = pins
     instances = [inv.line(str(k), {a: f"n{k - 1}", y: f"n{k}", "VDD": "vdd", "VSS": "vss"})
                  for k in range(1, stages + 1)]
-    stretch, tmax = 0, 0.8 * tau / STEPS
+    stretch, tmax, ramp = 0, 0.8 * tau / STEPS, tau
     for _ in range(MAX_RERUNS):
         t0 = tau
-        tstop = t0 + tau + stages * SETTLE_TAUS * tau * 2 ** stretch
+        tstop = t0 + ramp + stages * SETTLE_TAUS * tau * 2 ** stretch
         runs = []
         for k, in_rises in enumerate((True, False)):
             lo, hi = (0.0, vdd) if in_rises else (vdd, 0.0)
-            pwl = f"0 {lo:.6g} {t0:.6e} {lo:.6g} {t0 + tau:.6e} {hi:.6g}"
+            pwl = f"0 {lo:.6g} {t0:.6e} {lo:.6g} {t0 + ramp:.6e} {hi:.6g}"
             probe_rises = in_rises == (probe % 2 == 0)
             runs.append(dict(k=k, pwl=pwl, dir="RISE" if probe_rises else "FALL", rises=probe_rises))
         text = _ENV.get_template("chain.sp.j2").render(
@@ -393,8 +427,8 @@ def chain_edges(sim: Simulator, setup: Setup, inv: Cell, stages: int, probe: int
             **setup.common())
         expect = tuple(f"{m}{r['k']}" for r in runs for m in "abe") + \
             tuple(f"w{r['k']}_{j}" for r in runs for j in range(len(levels)))
-        deck = Deck(f"ref.chain.{inv.name}.{setup.kind}.{setup.corner.name}.s{stretch}.t{tmax:.3g}",
-                    text, setup.includes, expect)
+        deck = Deck(f"ref.chain.{inv.name}.{setup.kind}.{setup.corner.name}.s{stretch}.t{tmax:.3g}"
+                    f".r{ramp:.3g}", text, setup.includes, expect)
         try:
             v = sim.run(deck).values
         except SimulationError as e:
@@ -413,10 +447,14 @@ def chain_edges(sim: Simulator, setup: Setup, inv: Cell, stages: int, probe: int
                 raise ReferenceError(f"reference deck {deck.name}: the probed edge is not monotonic")
             out[r["rises"]] = ChainEdge(r["rises"], tuple(levels), times, v[f"a{k}"], v[f"b{k}"])
         # the probed edge's own 10-90 % time must be resolved like any output edge
-        fastest = min(float(np.interp(0.9, levels, e.times) - np.interp(0.1, levels, e.times))
-                      for e in out.values())
-        if tmax > fastest / STEPS * 1.05:
-            tmax = fastest / STEPS / 1.2
+        own = [float(np.interp(0.9, levels, e.times) - np.interp(0.1, levels, e.times))
+               for e in out.values()]
+        if tmax > min(own) / STEPS * 1.05:
+            tmax = min(own) / STEPS / 1.2
+            continue
+        # a linear ramp's 10-90 % time is 0.8 of it: as fast as the stage's own edges
+        if abs(0.8 * ramp / np.mean(own) - 1) > RAMP_MATCH:
+            ramp = float(np.mean(own)) / 0.8
             continue
         return out
     raise ReferenceError(f"reference chain of {inv.name} at {setup.corner.name} did not settle or "

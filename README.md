@@ -82,7 +82,8 @@ lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_700m
 lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
                 --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
-lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S]
+lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S] [--netlist pex|cdl] \
+                 [--at [CELL:]SLEW:LOAD] [--summary reports/validate.md]
 lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--matrix reports/corners.md]
 lowvolt datasheet --cell NAND3xp33 [--lib-dir build/lib] [--fit-dir build/fit/predicted] [--out build/datasheet]
 ```
@@ -114,7 +115,9 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
 | `power.py` | leakage per input state and internal energy per edge from the decks' currents |
 | `compare.py` | every written value against the shipped one at the same index point |
-| `validate.py` | any Liberty played back against direct ngspice runs of the pristine netlists |
+| `check/direct/` (`runs.py`, `stimulus.py`, `subckt.py`, `templates/`) | the independent reference: decks written apart from the characteriser |
+| `check/validate.py`, `check/libfile.py`, `check/boolexpr.py` | `lowvolt validate`: every Liberty entry type against the reference |
+| `check/report.py` | reports/validate.md |
 | `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
 | `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
 | `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
@@ -488,21 +491,65 @@ takes 37 % (R) more energy than the interpolated minimum). An earlier run gave I
 11.52 fF: 172 / 161 / 153 mV. The committed sample `reports/datasheet_NAND3xp33.pdf` is drawn
 from the corner run's libraries; the flavour x corner views not characterised are listed on it.
 
-## Validation
+## Validation: the independent reference
 
-`lowvolt validate LIB...` reads any Liberty, works out cell, flavour and corner from its
-contents (cell names, library name, nom_voltage/nom_temperature) and checks it against direct
-ngspice runs of the kit's pristine extracted netlists, decked with the Liberty's own
-thresholds and units: the function against the switch-level truth table, timing_sense by a DC
-operating point on each side of every input edge, every timing table at a random on-grid slew
-row and at seeded random off-grid (slew, load) points through the bilinear interpolation
-OpenSTA does (a group without `when` standing for several states must lie within their
-envelope), and pin capacitance at the grid point it is stated at (middle slew, middle load).
-Tolerance 5 %. At kit corners it also prints the error against the shipped tables. It exits 1
-naming every failing arc, table, point and error. `tests/cases/faults.json` plants six faults
-(swapped rise/fall, capacitance x1000, wrong timing_sense, a double-length stack transistor, the
-SL device models under an R cell, delays in ns under a ps unit) and `tests/test_faults.py`
-checks that each is caught on the arc and table it was planted in.
+`lowvolt validate LIB...` checks every entry type a Liberty holds, whatever wrote it, against a
+reference deck family written apart from the characteriser (`lowvolt/check/direct/`: its own
+jinja2 templates, stimulus, `.meas` statements, reading of what ngspice returns, and extraction
+of the cell from the kit's netlists; it shares only `kit.py`, the plain ngspice runner
+`simulate.py` and `files.py`, and `tests/test_check_independent.py` reads its imports to hold
+it there). Cell, flavour and corner come from the file (cell names, library name), the
+netlist kind from the comment our writer records (`netlist=pex|cdl`) unless `--netlist` is
+given; a library characterised from the plain netlists is played back against them. The
+Liberty is read into plain records (`check/libfile.py`), not through the characteriser's
+model, so that a wrong header is reported by value; `when` and `function` by a parser of our
+own (`check/boolexpr.py`).
+
+What each entry is checked against, and its tolerance (`lowvolt/spec.toml`, `[gates]`):
+
+| entry | reference | tolerance |
+|---|---|---|
+| function | DC operating point of every input vector | exact |
+| timing_sense, `when` | the output's direction on each input edge in each state the group stands for (its `when`; without one, every side state that toggles the output) | exact |
+| cell_rise, cell_fall, rise_transition, fall_transition | one edge from a DC start (the input at its level before the edge, ngspice's operating point, one edge), the Liberty's driver waveform (linear ramps where it names none) at the index slew; on grid (first, middle, last slew x first, middle, last load) and at 2 seeded off-grid decks of 2 loads per cell through OpenSTA's bilinear interpolation; a group without `when` against the worst (max) over its states | 5 %, or 0.5 % of the input slew for delays near zero |
+| capacitance, rise_/fall_capacitance | charge into the pin over its own edge / VDD at the grid's middle point, median over the pin's arcs (output x state); capacitance against the larger | 1 % |
+| leakage_power, cell_leakage_power | DC VDD current x VDD of each state (plain netlist, no rshunt), the mean over states | 2 %, or 2e-12 A x VDD |
+| rise_power, fall_power | supply energy from the edge's start until the supply current is back at the new state's leakage (a window of 40 output time constants, lengthened while its last fifth still adds energy), less each rising output's C VDD^2 and the leakage (the state before the edge until the output's 50 % point, the new state's after it, both from the same transient), shared among the outputs that switch; grid points | 5 %, or 2 % of the arc's cycle energy, or 0.2 % of the leakage energy over the window |
+| max_transition, max_capacitance, default_max_transition | the grid's ends | exact (6 digits) |
+| nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions, default_operating_conditions, input/output_voltage | the corner the library's name names (process: the kit's nom_process) | exact |
+| normalized_driver_waveform | our own run of the chain its note names (4 x INVx2 of the flavour, each on the kit INVx2 grid's middle load, the input ramped as fast as the stages), each level's time from the 50 % point, scaled to each index_1 slew | 1 % of the slew |
+
+Reasons, measured: 25 steps per fastest edge are within 0.15 % of 200 in delay, transition,
+energy and pin charge (FAx1 R, TT_700mV_25C) and within 0.5 % / 0.93 % of 100 at
+TT_150mV_25C (`bench/bench_reference.py`); ngspice's DC VDD current of a state moved by up to
+1.1e-12 A between its two solvers (NAND3xp33 R), so a leakage is known to that; below
+threshold inner nodes settle through leakage for tens of microseconds, so the energy window
+matters: 10 output time constants against 40 moved energies by up to 5.3 % of the arc's
+cycle energy at TT_150mV_25C (1.4 % at TT_700mV_25C), 40 against 80 by up to 4.7 %, which is
+1.24e-3 of the leakage energy over the window (FAx1 R, 108 energies) -- the floors above.
+Every figure: `reports/validate.md`. The informational comparison with the shipped tables at
+the kit corners is kept (`info` lines), with the reference's definitions against the shipped
+library's values: pin capacitance over its own edge -4.2 % (R) and -1.9 % (SL) at
+TT_700mV_25C, from one DC state to the next -1.5 %; energy per output cycle -1.5 % (R),
+-14.9 % (SL).
+
+What the reference finds in today's libraries (each with its unmet entry): output-rise
+delays after an input fall carry the deck's history (`history-in-delay-tables`: MAJIxp5_L
+FF_350mV_0C B->Y when (!A * C) cell_rise at (28.9 ps, 0.36 fF) 44.545 ps against 47.968 ps
+from a DC start; FAx1_R TT_700mV_25C CI->SN when (A * B) -9.3 %), so does fall_capacitance
+(`history-in-pin-capacitance`, up to 2.5 %); rise_power / fall_power miss the unfinished swing
+(`internal-power-window`: AOI22xp5_R SS_500mV_100C A1 when (A2 * !B1 * B2) rise_power at
+(59.9 ps, 23.04 fF) 0.0781 fJ against 0.2027 fJ; at TT_150mV_25C up to -33 %); and the SL
+driver waveform's first percent depends on how the characteriser ramps its chain
+(`driver-chain-input-ramp`, 1.8 % of the slew at 0.2 % of the swing).
+
+Planted faults (`tests/test_reference.py`): a factor of 2, a rise/fall swap, a sense flip and
+min written for max, each on every entry type it applies to (34 faults), edited into a copy
+of a characterised per-cell library; each must fail on the entry it was planted in, by value,
+and nowhere else that did not fail on the pristine file. `tests/cases/faults.json`'s six
+(issue 3) go through the same reference (`tests/test_faults.py`). Cost: the CI sample's three
+libraries (19 cells) take about 1000 s of ngspice CPU through the reference; the tests print
+what the run spent (`independent reference` in the summary).
 
 ## CI
 
@@ -513,11 +560,14 @@ NOR2xp33, NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1), four in SL at TT_700mV_
 at TT_150mV_25C (INVx2, BUFx8, NAND2xp5, NAND3xp33, XNOR2xp5, FAx1; its slew grid calibrated on
 all ten cells). On it: the merged and per-cell Liberty, Verilog models and SDF are read by
 OpenSTA with no `Warning`/`Error` line and by Yosys, which maps `tests/cases/adder_cmp.v`; the
-median error against the shipped tables (<= 10 %, extracted); the worst off-grid error against
-direct ngspice runs (<= 5 %, at TT_700mV_25C and TT_150mV_25C); the 4-cell path against ngspice
-(<= 10 %) and in Icarus against OpenSTA; the device fit played back against an ngspice inverter;
-power against a direct run; the datasheet against the Liberty it reads; and the six planted
-faults, each caught by value on its arc and table.
+median error against the shipped tables (<= 10 %, extracted); every entry type of the three
+merged libraries against the independent reference (`tests/test_reference.py`, one test per
+corner x entry type: timing on and off grid <= 5 %, power, leakage, capacitance, limits, header,
+driver waveform; those that fail on today's libraries are excused by their unmet entries); the
+4-cell path against ngspice (<= 10 %) and in Icarus against OpenSTA; the device fit played
+back against an ngspice inverter; power against a direct run; the datasheet against the
+Liberty it reads; the six planted faults of issue 3 and 34 more (x2, rise/fall swap, sense
+flip, min for max on every entry type), each caught by value on its entry.
 
 Measured: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 222079a (the driver
 waveform), the machine's other six cores busy with the corner run: 129 passed, CI wall time
@@ -525,6 +575,12 @@ waveform), the machine's other six cores busy with the corner run: 129 passed, C
 2119 s of it, the two pristine-sample validations 80 s and 75 s, fault 5 (a BUFx8
 characterisation) 50 s. Before the driver waveform (commit 43c2df4, linear ramps) the same
 command took 2572 s with the machine otherwise idle and 3186 s beside a six-core corner run.
+The independent reference (issue 13) replaces the two pristine-sample validations: on the
+sample it spends 514 s (TT_700mV_25C, R and SL, 13 cells) and 453 s (TT_150mV_25C, 6 cells) of
+ngspice CPU, and 1115 s over the whole run with the faults (48 validations, the planted ones
+served from its cache), measured with `pytest tests/test_reference.py tests/test_faults.py`
+on three cores (401 s of wall time for the two sample validations): about 9 min of wall time
+on two cores where the old validations took 2.6 min.
 
 ## Measured (reports/nominal_vs_shipped.md)
 
