@@ -34,7 +34,7 @@ SOURCES = {
     "validate": ("check/validate.py", "check/libfile.py", "check/boolexpr.py", "check/direct/runs.py",
                  "check/direct/stimulus.py", "check/direct/subckt.py", "check/direct/templates/dc.sp.j2",
                  "check/direct/templates/edge.sp.j2", "check/direct/templates/chain.sp.j2",
-                 "accuracy.py"),
+                 "check/report.py", "accuracy.py"),
     "compare": ("compare.py",),
     "path": ("path.py", "sdf.py", "playback.py", "tools.py", "tcl/path.tcl", "tcl/write_sdf.tcl",
              "templates/path_tran.sp.j2", "templates/path_netlist.v.j2", "templates/path.sdc.j2"),
