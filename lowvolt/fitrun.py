@@ -109,7 +109,7 @@ def devicefit_report(run: FitRun, path: Path, plots: Path) -> Path:
         f"to the same worst error as at nfin = 1 (largest difference {_width_gap(run):.1e}): "
         "`ids` is exactly proportional to nfin.",
         "",
-        f"**Acceptance (held-out worst <= {HELD_OUT:.0%}): {len(ok)} of {len(run.corner_fits)} fits meet it.**",
+        f"**Acceptance (held-out worst <= {100 * HELD_OUT:g} %): {len(ok)} of {len(run.corner_fits)} fits meet it.**",
         "",
         "| corner | F | dev | VT0 (V) | S (mV/dec) | m | lam (1/V) | a | VGS max | fit pts | fit worst % | fit median % | held-out pts | held-out worst % | at (VGS, VDS, VBS) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
@@ -155,7 +155,7 @@ def _causes(run: FitRun) -> list[str]:
     out = []
     top = sum(1 for cf in bad if cf.hold_where[0] >= cf.domain.vgs_max - 0.021)
     small = sum(1 for cf in bad if cf.hold_where[1] <= 0.02)
-    out.append(f"{len(bad)} fits exceed {HELD_OUT:.0%} on held-out points. In {top} of them the worst "
+    out.append(f"{len(bad)} fits exceed {100 * HELD_OUT:g} % on held-out points. In {top} of them the worst "
                "point lies within 20 mV of the domain's top VGS (VT0 - 50 mV), in "
                f"{small} at VDS <= 20 mV. Measured causes:")
     out.append("")
