@@ -506,7 +506,13 @@ checks that each is caught on the arc and table it was planted in.
 
 ## CI
 
-`.ci/run` runs `make test` on a clean clone and prints its own wall time. The tests
+`.ci/run` installs what the tests use (the Python environment from PyPI through `make setup`;
+a missing ngspice, Yosys or Icarus from Debian; it names what it cannot install), runs
+`make test`, prints the unmet list with its count of rows, and prints its own wall time. It
+passes with an empty HOME, CI=true and no standard input:
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run < /dev/null`. Every ngspice run has its
+own run folder and one thread (`set num_threads=1` in its .spiceinit); no run has a wall-clock
+limit (ngspice ends each run by its own counts: Newton iterations, and "timestep too small"). The tests
 characterise a fixed sample afresh into a temporary folder (no cache is committed or reused;
 `tests/conftest.py`, `SAMPLE`): nine cells in R at TT_700mV_25C (INVx2, BUFx8, NAND2xp5,
 NOR2xp33, NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1), four in SL at TT_700mV_25C, and six in R
@@ -519,7 +525,13 @@ direct ngspice runs (<= 5 %, at TT_700mV_25C and TT_150mV_25C); the 4-cell path 
 power against a direct run; the datasheet against the Liberty it reads; and the six planted
 faults, each caught by value on its arc and table.
 
-Measured: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 222079a (the driver
+Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run < /dev/null` on a clean clone
+of commit b4d43f8 (the unmet list, one thread per ngspice run), the other six cores busy with
+helpers' runs: 193 passed, CI wall time 1803 s (30 min), of which the sample's
+characterisation 1472 s; the same command on the commit before (09256f0, two OpenMP threads per
+ngspice run, the machine more heavily loaded) took 2444 s, its sample 2026 s.
+
+Earlier: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 222079a (the driver
 waveform), the machine's other six cores busy with the corner run: 129 passed, CI wall time
 2540 s (42 min). `make test` prints the 20 slowest tests: the sample's characterisation is
 2119 s of it, the two pristine-sample validations 80 s and 75 s, fault 5 (a BUFx8
