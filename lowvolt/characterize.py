@@ -10,7 +10,8 @@ import numpy as np
 from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
-from .decks import Deck, drive_resistance, arc_deck, coarse_loads, logic_deck, unsettled_loads
+from .decks import (EDGES, MEASURES, Deck, Run, arc_deck, coarse_runs, drive_resistance, logic_deck,
+                    unsettled_runs)
 from .driver import Driver, derive as derive_driver, linear
 from .grid import (REFINE_PASSES, REFINE_TOL, SHIPPED_NOTE, Extreme, SlewGrid, extremes,
                    interpolation_error, round_sig, scaled_grid, untested)
@@ -18,13 +19,17 @@ from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_point, edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
-from .power import (EdgeContext, LeakageCurrent, LeakageState, PowerGroup, energy_point,
-                    leakage_currents, leakage_states)
+from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_point, leakage_currents,
+                    leakage_states)
 from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 
 CELLS = ("INVx2", "NAND2xp5", "NOR2xp33", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
 MAX_STRETCH = 6   # window doublings before an unsettled output is an error
+# Window doublings spent on the energy alone (the supply not yet back at the new state's
+# leakage, power.ENERGY_SETTLE*); past them the run is kept as it is: what its window's last
+# fifth still added is then at most 2**-ENERGY_MAX_STRETCH of what the first window's did.
+ENERGY_MAX_STRETCH = 3
 
 
 @dataclass
@@ -82,8 +87,8 @@ class CellPlan:
     # output voltages (V) at DC per input vector, from ngspice (check_logic): where a ratioed
     # or leaky output settles, which below threshold is up to ~8 % of VDD off the rail
     levels: dict[tuple[int, ...], dict[str, float]] | None = None
-    # DC currents per input vector (check_logic)
-    leakage: dict[tuple[int, ...], LeakageCurrent] | None = None
+    # DC current (A) from VDD per input vector, plain netlist, no shunts (check_logic)
+    leakage: dict[tuple[int, ...], float] | None = None
     # the plain (.cdl) netlist, for the leakage operating points: on the extracted one the VDD
     # source's current moved by up to 1e-11 A between solver settings (40 % of a NAND3xp33
     # state's leakage), on the plain one by 1.3e-12 A at most; at DC the nets' resistors
@@ -134,13 +139,16 @@ class ArcJob:
     model_card: Path
     osdi: Path
     loads: tuple[float, ...] | None = None   # default: the cell's index_2
+    # whether the supply must settle too (the power tables); the slew calibration needs only
+    # the transitions
+    energy: bool = True
 
     @property
     def load_axis(self) -> list[float]:
         return list(self.loads) if self.loads is not None else list(self.plan.index_2)
 
-    def deck(self, stretch: list[int] | None = None, tmax: list[float | None] | None = None,
-             refine: int = 0, which: list[int] | None = None) -> Deck:
+    def deck(self, stretch: dict[Run, int] | None = None, tmax: dict[Run, float] | None = None,
+             refine: int = 0, which: list[Run] | None = None) -> Deck:
         p = self.plan
         return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, p.driver, self.model_card,
                         self.osdi, self.slew, self.load_axis, stretch=stretch, tmax=tmax,
@@ -164,16 +172,15 @@ def final_levels(plan: CellPlan, arc: Arc) -> dict[int, float]:
 
 
 def edge_contexts(plan: CellPlan, arc: Arc) -> dict[int, EdgeContext]:
-    """Leakage before and after each edge, how many outputs rise on it (every output carries
-    the deck's load, so each rising one takes C V^2 from the supply) and how many switch."""
-    if plan.levels is None or plan.leakage is None:
+    """How many outputs rise on each edge (every output carries the deck's load, so each rising
+    one takes C V^2 from the supply) and how many switch."""
+    if plan.levels is None:
         raise RuntimeError(f"{plan.net.cell}: DC levels missing; run check_logic first")
     half = plan.corner.vdd / 2
     out = {}
     for n, (before, after) in edge_vectors(plan, arc).items():
         step = [plan.levels[after][o] - plan.levels[before][o] for o in plan.logic.outputs]
-        out[n] = EdgeContext(plan.leakage[before], plan.leakage[after],
-                             sum(d > half for d in step), sum(abs(d) > half for d in step))
+        out[n] = EdgeContext(sum(d > half for d in step), sum(abs(d) > half for d in step))
     return out
 
 
@@ -193,22 +200,31 @@ def check_switches(plan: CellPlan, arc: Arc) -> None:
 
 
 def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
-    """One slew row of one arc. Loads whose output did not settle in its window are re-run
-    with the window doubled; loads whose output edge was faster than the step cap allows are
+    """One slew row of one arc, each load and input edge its own transient from a DC start.
+    Runs whose output did not settle in its window are re-run with the window doubled, and so
+    are runs whose supply had not come back to the new state's leakage (for the energy, a
+    bounded number of times); runs whose output edge was faster than the step cap allows are
     re-run with a finer cap; the others are kept. A timestep failure is retried with a finer
-    cap, up to three times. Anything else is an error naming the deck."""
+    cap, up to three times. Anything else is an error naming the deck; a failed run that is
+    answered by a re-run leaves nothing under failed/."""
     check_switches(job.plan, job.arc)
     finals = final_levels(job.plan, job.arc)
-    n = len(job.load_axis)
-    stretch, tmax, refine = [0] * n, [None] * n, 0
-    pending, values, windows = list(range(n)), {}, {}
+    ctx = edge_contexts(job.plan, job.arc)
+    cs = job.plan.header.cap_scale
+    loads = job.load_axis
+    every = [(k, n) for k in range(len(loads)) for n, _ in EDGES]
+    stretch, spent = {r: 0 for r in every}, {r: 0 for r in every}
+    tmax: dict[Run, float] = {}
+    refine = 0
+    pending, values, windows, caps = list(every), {}, {}, {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
-    for _ in range(2 * MAX_STRETCH + 4):
+    for _ in range(2 * MAX_STRETCH + ENERGY_MAX_STRETCH + 4):
         deck = job.deck(stretch, tmax, refine, pending)
         try:
             res = sim.run(deck)
         except SimulationError as e:
             if "timestep too small" in e.why.lower() and refine < 3:
+                sim.discard(e)
                 refine += 1
                 continue
             # A delay measured but a transition not: the edge fell inside one or two steps
@@ -216,41 +232,53 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             # interpolation failed. That needs a finer cap, not a longer window.
             # An output still on its way (not at its DC level) needs the longer window instead.
             vdd = job.plan.corner.vdd
-            fast = [k for k in pending
-                    if any(f"s{n}_{k}" in e.missing for n in (1, 2))
-                    and all(f"d{n}_{k}" in e.values for n in (1, 2))
-                    and all(abs(e.values.get(f"v{n}_{k}", math.inf) - finals[n]) <= 0.02 * vdd
-                            for n in (1, 2))]
+            fast = [(k, n) for k, n in pending
+                    if f"s{n}_{k}" in e.missing and f"d{n}_{k}" in e.values
+                    and abs(e.values.get(f"v{n}_{k}", math.inf) - finals[n]) <= 0.02 * vdd]
             if e.unmeasured and fast:
-                for k in fast:
-                    tmax[k] = deck.meta["tmax"][k] / 10
+                sim.discard(e)
+                for r in fast:
+                    tmax[r] = deck.meta["tmax"][r] / 10
                 continue
-            if e.unmeasured and max(stretch) < MAX_STRETCH:
-                stretch = [s + 1 if k in pending else s for k, s in enumerate(stretch)]
+            if e.unmeasured and max(stretch[r] for r in pending) < MAX_STRETCH:
+                sim.discard(e)
+                stretch.update({r: stretch[r] + 1 for r in pending})
                 continue
             raise
         cpu += res.cpu
         cached &= res.cached
-        late = unsettled_loads(deck, res.values, finals)
-        if late and max(stretch[k] for k in late) >= MAX_STRETCH:
+        late = unsettled_runs(deck, res.values, finals)
+        if late and max(stretch[r] for r in late) >= MAX_STRETCH:
             raise SimulationError(deck.name, None,
                                   f"output {job.arc.pin} does not settle to its DC level within "
                                   f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
                                   "switch at this corner")
-        coarse = {k: t for k, t in coarse_loads(deck, res.values).items() if k not in late}
-        for k in late:
-            stretch[k] += 1
-        for k, t in coarse.items():
-            tmax[k] = t
-        for k in pending:
-            if k not in late and k not in coarse:
-                values.update({m: v for m, v in res.values.items() if m.rsplit("_", 1)[1] == str(k)})
-                windows[k] = deck.meta["windows"][k]
-        pending = sorted(set(late) | set(coarse))
+        supply = []
+        if job.energy:
+            for k, n in deck.meta["runs"]:
+                if (k, n) in late or spent[(k, n)] >= ENERGY_MAX_STRETCH:
+                    continue
+                e = edge_energy(deck, res.values, k, n, loads[k] * cs, ctx[n])
+                if abs(e.tail) > e.allowed:
+                    supply.append((k, n))
+        coarse = {r: t for r, t in coarse_runs(deck, res.values).items()
+                  if r not in late and r not in supply}
+        for r in late + supply:
+            stretch[r] += 1
+        for r in supply:
+            spent[r] += 1
+        tmax.update(coarse)
+        for k, n in pending:
+            if (k, n) not in late and (k, n) not in supply and (k, n) not in coarse:
+                values.update({f"{m}{n}_{k}": res.values[f"{m}{n}_{k}"] for m in MEASURES})
+                windows[(k, n)] = deck.meta["windows"][(k, n)]
+                caps[(k, n)] = deck.meta["tmax"][(k, n)]
+        pending = sorted(set(late) | set(supply) | set(coarse))
         if not pending:
             # the last deck's meta (edges, supply, grid size) describes every run of this row;
-            # the integration windows are each load's own, from the run it was kept from
-            return replace(deck, meta={**deck.meta, "windows": windows}), Result(values, cpu, cached)
+            # the windows and step caps are each run's own, from the run it was kept from
+            return (replace(deck, meta={**deck.meta, "runs": every, "windows": windows, "tmax": caps}),
+                    Result(values, cpu, cached))
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
 
 
@@ -266,7 +294,7 @@ def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int |
     slew = float(np.sqrt(kit_grid[0] * kit_grid[-1])) * drive_resistance(corner.vdd) / drive_resistance(kit_vdd)
     for _ in range(2):
         jobs_ = [ArcJob(p, a, round_sig(slew), kit.model_card(corner.process), kit.osdi,
-                        (float(p.index_2[0]), float(p.index_2[-1])))
+                        (float(p.index_2[0]), float(p.index_2[-1])), energy=False)
                  for p in plans for a in p.arcs]
         done = run_all(jobs_, lambda j: run_arc_job(sim, j), jobs, progress)
         small, large = [], []
@@ -300,7 +328,7 @@ def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
     vdd = plan.corner.vdd
     store_levels(plan, deck, res.values)
     bare = sim.run(logic_deck(plan.logic, plan.dc_net, plan.corner, card, kit.osdi, shunts=False))
-    plan.leakage = leakage_currents(deck, res.values, bare.values)
+    plan.leakage = leakage_currents(deck, bare.values)
     for k, vec in enumerate(deck.meta["vectors"]):
         for o in plan.logic.outputs:
             want = plan.logic.truth[o][vec]
@@ -385,28 +413,17 @@ class Points:
                 here[(float(job.slew), float(load))] = (deck, res.values, k)
             self.runs.setdefault(id(job.plan), []).append(res)
 
-    def tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
-        here = self.at[(id(plan), arc.key)]
-        out = {t: np.empty((len(slews), len(loads))) for t in TABLES}
-        for i, s in enumerate(slews):
-            for j, c in enumerate(loads):
-                deck, values, k = here[(float(s), float(c))]
-                one = edge_point(deck, values, k, plan.header)
-                for t in TABLES:
-                    out[t][i, j] = one[t]
-        return out
+    def values(self, plan: CellPlan, arc: Arc, slew: float, load: float) -> dict[str, float]:
+        """Every table's value (timing and power) at one measured point."""
+        deck, values, k = self.point(plan, arc, slew, load)
+        return {**edge_point(deck, values, k, plan.header),
+                **energy_point(deck, values, k, float(load) * plan.header.cap_scale, plan.header,
+                               edge_contexts(plan, arc))}
 
-    def power_tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
-        here = self.at[(id(plan), arc.key)]
-        ctx = edge_contexts(plan, arc)
-        out = {t: np.empty((len(slews), len(loads))) for t in POWER_TABLES}
-        for i, s in enumerate(slews):
-            for j, c in enumerate(loads):
-                deck, values, k = here[(float(s), float(c))]
-                one = energy_point(deck, values, k, float(c) * plan.header.cap_scale, plan.header, ctx)
-                for t in POWER_TABLES:
-                    out[t][i, j] = one[t]
-        return out
+    def tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
+        """The four timing and two power tables over (slew row, load column)."""
+        points = [[self.values(plan, arc, s, c) for c in loads] for s in slews]
+        return {t: np.array([[p[t] for p in row] for row in points]) for t in TABLES + POWER_TABLES}
 
     def point(self, plan: CellPlan, arc: Arc, slew: float, load: float) -> tuple[Deck, dict, int]:
         return self.at[(id(plan), arc.key)][(float(slew), float(load))]
@@ -458,7 +475,8 @@ def refine(sim: Simulator, kit: Kit, plans: list[CellPlan], store: Points, jobs:
             p.index_2 = np.array(sorted(set(map(float, p.index_2)) | set(new_c)))
             s_add, c_add = added[id(p)]
             p.refined = (f"refined where a midpoint missed linear interpolation by more than "
-                         f"{REFINE_TOL:.1%} (a delay: of at least its step-input delay): "
+                         f"{REFINE_TOL:.1%} (a delay: of at least its step-input delay; an energy: of at "
+                         f"least the arc's energy per output cycle): "
                          f"{len(s_add)} slew(s) added"
                          + (f" ({', '.join(f'{x:.4g}' for x in sorted(s_add))})" if s_add else "")
                          + f", {len(c_add)} load(s) added"
@@ -478,18 +496,23 @@ def _ends(axis) -> tuple[float, float]:
 def _worst(store: Points, plan: CellPlan, key, a: float, b: float, m: float, across) -> float:
     """Worst interpolation error at midpoint m of [a, b] over every table and arc of the cell,
     at every grid point of the other axis; delays relative to at least their step-input delay
-    (grid.py)."""
+    (grid.py), energies to at least the arc's energy per output cycle there (rise_power plus
+    fall_power, |each|: an output fall's energy crosses zero inside a grid, NAND3xp33's by 7 %
+    of itself between grid points)."""
     worst = 0.0
     fastest = float(plan.index_1[0])
+    kinds = TABLES + POWER_TABLES
     for arc in plan.arcs:
         for other in across:
             ends = []
             for x in (a, b, m):
-                t = edge_point(*store.point(plan, arc, *key(x, float(other))), plan.header)
-                ends.append([t[n] for n in TABLES])
+                t = store.values(plan, arc, *key(x, float(other)))
+                ends.append([t[n] for n in kinds])
             s, c = key(m, float(other))
             step = edge_point(*store.point(plan, arc, fastest, c), plan.header)
-            scale = [abs(step[n]) if n.startswith("cell_") else 0.0 for n in TABLES]
+            cycle = sum(abs(ends[2][kinds.index(n)]) for n in POWER_TABLES)
+            scale = [abs(step[n]) if n.startswith("cell_") else cycle if n in POWER_TABLES else 0.0
+                     for n in kinds]
             worst = max(worst, interpolation_error(a, b, m, *ends, scale=scale))
     return worst
 
@@ -502,10 +525,10 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
     for arc in plan.arcs:
         tables = store.tables(plan, arc, plan.index_1, plan.index_2)
         groups.append(TimingGroup(arc.pin, arc.related_pin, arc.timing_sense, arc.when,
-                                  arc.sdf_cond, tables))
+                                  arc.sdf_cond, {t: tables[t] for t in TABLES}))
         # One group per sensitising state, none for the worst case: as the shipped library.
         power.append(PowerGroup(arc.pin, arc.related_pin, arc.when,
-                                store.power_tables(plan, arc, plan.index_1, plan.index_2)))
+                                {t: tables[t] for t in POWER_TABLES}))
         deck, values, k = store.point(plan, arc, plan.index_1[mid_slew], plan.index_2[mid_load])
         caps.setdefault(arc.related_pin, []).append(input_capacitance(deck, values, plan.header, k))
     out_groups: list[TimingGroup] = []

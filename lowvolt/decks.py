@@ -93,23 +93,71 @@ class Window:
 STEPS_PER_EDGE = 25
 
 
+def _settle(vdd: float, ramp: float, load_f: float, stretch: int, flavour: str) -> tuple[float, float]:
+    """(tau, settle): a pessimistic output time constant (load plus a guess at the cell's own
+    output load) and the time an output is given to settle after its input edge starts."""
+    tau = drive_resistance(vdd, flavour) * (load_f + 2.0) * 1e-15
+    return tau, (2.0 * ramp + 6.0 * tau) * 2 ** stretch
+
+
+def _tmax(ramp: float, tau: float) -> float:
+    # A slow input ramp makes a slow output edge too, within a few times.
+    return max(tau, ramp) / 4.0 / STEPS_PER_EDGE
+
+
 def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
            tmax: float | None = None, flavour: str = "R") -> Window:
-    """Time axis of one transient: the first edge, time to settle, the second edge, settle.
+    """Time axis of a transient with two edges (the driver chain, the path): the first edge,
+    time to settle, the second edge, settle.
 
     The settle time is pessimistic (it re-runs doubled if the output has not reached its
     rail); the step cap is optimistic (it re-runs finer if an output edge was faster).
     """
-    r = drive_resistance(vdd, flavour)
-    tau = r * (load_f + 2.0) * 1e-15      # load plus a guess at the cell's own output load
-    settle = (2.0 * ramp + 6.0 * tau) * 2 ** stretch
+    tau, settle = _settle(vdd, ramp, load_f, stretch, flavour)
     t_first = 0.05 * ramp + 0.5 * tau
     t_second = t_first + ramp + settle
     tstop = t_second + ramp + settle
-    if tmax is None:
-        # A slow input ramp makes a slow output edge too, within a few times.
-        tmax = max(tau, ramp) / 4.0 / STEPS_PER_EDGE
-    return Window(t_first, ramp, t_second, tstop, tmax)
+    return Window(t_first, ramp, t_second, tstop, _tmax(ramp, tau) if tmax is None else tmax)
+
+
+@dataclass(frozen=True)
+class EdgeWindow:
+    """Time axis of a transient with one input edge from a DC start: the edge starts at td,
+    the measurements end at t_end (just inside tstop: ngspice's last point can fall a rounding
+    short of it); t_check (four fifths of the window) and t_tail (nine tenths) judge whether the
+    supply has settled; t_before is in the operating point before the edge."""
+    td: float
+    tstop: float
+    tmax: float
+
+    @property
+    def t_end(self) -> float:
+        return self.td + 0.999 * (self.tstop - self.td)
+
+    @property
+    def t_check(self) -> float:
+        return self.td + 0.8 * (self.t_end - self.td)
+
+    @property
+    def t_tail(self) -> float:
+        return self.td + 0.9 * (self.t_end - self.td)
+
+    @property
+    def t_before(self) -> float:
+        return self.td / 2
+
+
+def edge_window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
+                tmax: float | None = None, flavour: str = "R") -> EdgeWindow:
+    """The window of one edge: the input rests at its level before the edge, makes its edge
+    at td and the cell settles (a window doubled per stretch)."""
+    tau, settle = _settle(vdd, ramp, load_f, stretch, flavour)
+    td = 0.05 * ramp + 0.5 * tau
+    return EdgeWindow(td, td + ramp + settle, _tmax(ramp, tau) if tmax is None else tmax)
+
+
+# The two input edges of an arc deck: 1 the related pin rises (from 0), 2 it falls (from VDD).
+EDGES = ((1, True), (2, False))
 
 
 def _instance_fn(net: CellNetlist, related_pin: str | None, state: dict[str, int],
@@ -126,15 +174,24 @@ def _instance_fn(net: CellNetlist, related_pin: str | None, state: dict[str, int
     return inst
 
 
+Run = tuple[int, int]     # (load index k, input edge n)
+
+
 def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corner,
              header: Header, driver: "Driver", model_card: Path, osdi: Path, slew_lib: float,
-             loads_lib: list[float], stretch: list[int] | None = None,
-             tmax: list[float | None] | None = None, refine: int = 0,
-             which: list[int] | None = None) -> Deck:
-    """Both input edges of one arc at one input slew, for the loads of the grid listed in
-    `which` (default all): one transient per load in a single ngspice process. Every output
-    of the cell carries the same load as the measured one. The input's edges are the library's
-    driver waveform (driver.py) at this slew."""
+             loads_lib: list[float], stretch: dict[Run, int] | None = None,
+             tmax: dict[Run, float] | None = None, refine: int = 0,
+             which: list[Run] | None = None) -> Deck:
+    """Both input edges of one arc at one input slew, for the (load, edge) runs listed in
+    `which` (default all): one transient per load and edge, each from ngspice's operating
+    point of the state before its edge, all in a single ngspice process. Every output of the
+    cell carries the same load as the measured one. The input's edges are the library's
+    driver waveform (driver.py) at this slew.
+
+    Why a DC start per edge: with both edges in one transient the second (an input fall after
+    a rise) carried the first's history -- an inner node still recovering -- and its delay
+    depended on the gap between the edges (MAJIxp5_L FF_350mV_0C B->Y cell_rise 7.6 % between
+    gaps of 0.4 ns and 100 ns; issue 14)."""
     vdd = corner.vdd
     ts, cs = header.time_scale, header.cap_scale
     derate = header.slew_derate_from_library
@@ -143,64 +200,66 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
     # when the input crosses its threshold, from its edge's start (the stimulus is linear
     # between its points, so this is exact)
     pct_in = {True: header.input_threshold_pct_rise, False: 100 - header.input_threshold_pct_fall}
-    in_cross = {n: float(np.interp(pct_in[r] / 100, shapes[r][1], shapes[r][0]))
-                for n, r in ((1, True), (2, False))}
-    ramp = max(duration.values())     # the longer edge sizes the window
+    in_cross = {n: float(np.interp(pct_in[r] / 100, shapes[r][1], shapes[r][0])) for n, r in EDGES}
     n_loads = len(loads_lib)
-    stretch = stretch or [0] * n_loads
-    tmax = tmax or [None] * n_loads
-    which = list(range(n_loads)) if which is None else which
+    stretch = stretch or {}
+    tmax = tmax or {}
+    which = [(k, n) for k in range(n_loads) for n, _ in EDGES] if which is None else which
     runs = []
-    for k in which:
+    for k, n in which:
+        in_rise = dict(EDGES)[n]
         c = loads_lib[k]
-        w = window(vdd, ramp, c * cs / 1e-15, stretch[k], tmax[k], net.flavour)
+        w = edge_window(vdd, duration[in_rise], c * cs / 1e-15, stretch.get((k, n), 0),
+                        tmax.get((k, n)), net.flavour)
         # A "timestep too small" is retried with a finer step cap. The factor is not a power
         # of two: FAx1 at FF failed at the same time point with the cap halved or quartered
         # (the time points stay aligned) and ran with it x0.7 or x1.3.
-        w = Window(w.t_first, w.ramp, w.t_second, w.tstop, w.tmax * 0.7 ** refine)
-        points = pwl.pulse(0.0, vdd, w.t_first, shapes[True], w.t_second, shapes[False])
-        # The input rises first (the related pin starts at 0), then falls.
+        w = EdgeWindow(w.td, w.tstop, w.tmax * 0.7 ** refine)
+        v0, v1 = (0.0, vdd) if in_rise else (vdd, 0.0)
+        points = [(0.0, v0)] + pwl.edge(w.td, v0, v1, shapes[in_rise])
         runs.append(dict(k=k, load=c * cs, pwl_values=pwl.values(points), pwl=pwl.spice(points),
-                         tmax=w.tmax, tstop=w.tstop, stretch=stretch[k],
-                         edges=[_edge(n, in_rise, arc, header, vdd, w, duration[in_rise])
-                                for n, in_rise in ((1, True), (2, False))]))
+                         tmax=w.tmax, tstop=w.tstop, window=w,
+                         edge=_edge(n, in_rise, arc, header, vdd, w, duration[in_rise])))
     text = _ENV.get_template("arc_tran.sp.j2").render(
         cell=net.cell, related_pin=arc.related_pin, output=f"o_{arc.pin}", when=arc.when,
         corner=corner.name, slew_lib=slew_lib, time_unit=header.time_unit,
         model_card=model_card, temperature=corner.temperature, abstol=f"{abstol(vdd):.3g}",
         rshunt=rshunt_option(), netlist=net.text, vdd=f"{vdd:.6g}", runs=runs, outputs=[f"o_{o}" for o in outputs],
         instance=_instance_fn(net, arc.related_pin, dict(arc.side.state), outputs)(""))
-    expect = tuple(f"{m}{n}_{k}" for k in which for n in (1, 2) for m in "dsvqeg")
+    expect = tuple(f"{m}{n}_{k}" for k, n in which for m in MEASURES)
     name = (f"{net.cell}.{corner.name}.{arc.key}.slew{slew_lib:g}"
             f".loads{loads_lib[0]:g}-{loads_lib[-1]:g}x{n_loads}")
-    if len(which) < n_loads:
-        name += ".loads" + "-".join(map(str, which))
+    if len(which) < 2 * n_loads:
+        name += ".runs" + "-".join(f"{k}{'r' if n == 1 else 'f'}" for k, n in which)
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
-                meta=dict(edges=[(e["n"], e["out_rise"]) for e in runs[0]["edges"]], vdd=vdd,
-                          copies=n_loads, loads=which, in_cross=in_cross, stretch=stretch,
-                          tmax={r["k"]: r["tmax"] for r in runs},
-                          # the supply-charge integration window of each edge, per load (s)
-                          windows={r["k"]: [(float(e["td"]), float(e["settled_at"]))
-                                            for e in r["edges"]] for r in runs}))
+                meta=dict(edges=[(n, in_rise == (arc.timing_sense == "positive_unate")) for n, in_rise in EDGES],
+                          vdd=vdd, copies=n_loads, runs=list(which), in_cross=in_cross,
+                          tmax={(r["k"], r["edge"]["n"]): r["tmax"] for r in runs},
+                          # the window of each run: the supply's charge is integrated over it
+                          windows={(r["k"], r["edge"]["n"]): r["window"] for r in runs}))
 
 
-def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: Window,
+# What each run of an arc deck measures (name + edge + "_" + load): delay, output slew, output
+# level at the end, charge into the pin over the input's edge, supply current before the edge
+# and at the end, supply charge to the end and to four fifths of the window.
+MEASURES = "dsvqijeh"
+
+
+def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWindow,
           duration: float) -> dict:
     out_rise = in_rise == (arc.timing_sense == "positive_unate")
-    td = w.t_first if n == 1 else w.t_second
     pct_in = header.input_threshold_pct_rise if in_rise else header.input_threshold_pct_fall
     pct_out = header.output_threshold_pct_rise if out_rise else header.output_threshold_pct_fall
     lo = (header.slew_lower_threshold_pct_rise if out_rise else header.slew_lower_threshold_pct_fall) / 100
     hi = (header.slew_upper_threshold_pct_rise if out_rise else header.slew_upper_threshold_pct_fall) / 100
     return dict(
-        n=n, td=f"{td:.6e}", in_dir="RISE" if in_rise else "FALL",
+        n=n, td=f"{w.td:.6e}", in_dir="RISE" if in_rise else "FALL",
         out_dir="RISE" if out_rise else "FALL", out_rise=out_rise,
         in_thr=f"{vdd * pct_in / 100:.6g}", out_thr=f"{vdd * pct_out / 100:.6g}",
         slew_from=f"{vdd * (lo if out_rise else hi):.6g}",
         slew_to=f"{vdd * (hi if out_rise else lo):.6g}",
-        # Just before the next edge, and just inside the end (AT=tstop can fall outside it).
-        settled_at=f"{(w.t_second if n == 1 else w.tstop - 1e-3 * (w.tstop - w.t_second)):.6e}",
-        ramp_end=f"{td + duration:.6e}")
+        t_end=f"{w.t_end:.6e}", t_check=f"{w.t_check:.6e}", t_tail=f"{w.t_tail:.6e}",
+        t_before=f"{w.t_before:.6e}", ramp_end=f"{w.td + duration:.6e}")
 
 
 def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: Path,
@@ -225,33 +284,27 @@ def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: P
                 meta=dict(vectors=vectors))
 
 
-def unsettled_loads(deck: Deck, values: dict[str, float], finals: dict[int, float]) -> list[int]:
-    """Loads whose output had not come within 2 % of VDD of its DC level (finals, per edge)
-    before the next edge or the end. Below threshold that level is off the rail."""
+def unsettled_runs(deck: Deck, values: dict[str, float], finals: dict[int, float]) -> list[Run]:
+    """Runs whose output had not come within 2 % of VDD of its DC level (finals, per edge) by
+    the end. Below threshold that level is off the rail."""
     vdd = deck.meta["vdd"]
-    bad = []
-    for k in deck.meta["loads"]:
-        for n, _ in deck.meta["edges"]:
-            v = values[f"v{n}_{k}"]
-            if not math.isfinite(v) or abs(v - finals[n]) > 0.02 * vdd:
-                bad.append(k)
-                break
-    return bad
+    return [(k, n) for k, n in deck.meta["runs"]
+            if not math.isfinite(values[f"v{n}_{k}"]) or abs(values[f"v{n}_{k}"] - finals[n]) > 0.02 * vdd]
 
 
-def coarse_loads(deck: Deck, values: dict[str, float]) -> dict[int, float]:
-    """Loads whose step cap was too coarse for the output edge actually measured, with the
-    cap they need."""
+def coarse_runs(deck: Deck, values: dict[str, float]) -> dict[Run, float]:
+    """Runs whose step cap was too coarse for the output edge actually measured, with the cap
+    they need. The input ramp needs no cap: its corners are breakpoints and it is linear
+    between."""
     out = {}
-    for k in deck.meta["loads"]:
-        # The input ramp needs no cap: its corners are breakpoints and it is linear between.
-        fastest = min(values[f"s{n}_{k}"] for n, _ in deck.meta["edges"])
-        if not fastest > 0:
+    for k, n in deck.meta["runs"]:
+        slew = values[f"s{n}_{k}"]
+        if not slew > 0:
             # An edge faster than one step can come back out of order (ngspice interpolates
             # the crossings inside one step): no measurement, only a finer step.
-            out[k] = deck.meta["tmax"][k] / 10
+            out[(k, n)] = deck.meta["tmax"][(k, n)] / 10
             continue
-        need = fastest / STEPS_PER_EDGE
-        if deck.meta["tmax"][k] > need * 1.05:
-            out[k] = need / 1.2
+        need = slew / STEPS_PER_EDGE
+        if deck.meta["tmax"][(k, n)] > need * 1.05:
+            out[(k, n)] = need / 1.2
     return out

@@ -235,6 +235,7 @@ def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> Spice
             v = sim.run(deck).values
         except SimulationError as e:
             if e.unmeasured:
+                sim.discard(e)
                 stretch += 1
                 continue
             raise

@@ -3,16 +3,20 @@ supply charge the arc decks integrate, in the library's units.
 
 Internal energy of one edge (what Liberty's rise_power / fall_power hold, per transition):
 
-    E = VDD * Q_VDD  -  n_rise * C_load * VDD^2  -  VDD * (I_before * (t50 - td) + I_after * (t_end - t50))
+    E = VDD * (Q_VDD - I_before * (t50 - td) - I_after * (t_end - t50))  -  n_rise * C_load * VDD^2
 
 divided equally among the outputs that switch on the edge.
-Q_VDD is the charge drawn from the VDD source from the input edge's start td to just before the
-next edge t_end; n_rise the number of outputs that rise on the edge (each carries C_load); I the
-DC current from VDD of the input state before and after the edge, split at the measured output's
-50 % crossing t50. C_load * VDD^2 is what the supply gives for a load that rises: STA adds it
-back as switching power (1/2 C V^2 per transition, rise and fall), so internal plus switching is
-the measured supply energy. Only VDD is a group (related_pg_pin : VDD): the shipped library's
-VSS groups count the same charge a second time at the ground pin, and OpenSTA adds the groups of
+Q_VDD is the charge drawn from the VDD source from the input edge's start td to the window's end
+t_end, by which the supply current is back at the new state's leakage (decks.edge_window, checked
+by energy_tail); n_rise the number of outputs that rise on the edge (each carries C_load); I the
+current from VDD in the state before the edge (the transient's own operating point) and after it
+(the mean over the window's last tenth), split at the measured output's 50 % crossing t50. Both
+come from the same transient as Q_VDD: a separate DC run's current was 1.2 % off the transient's
+own (FAx1_R TT_150mV_25C), and below threshold the leakage over a window is up to 100x the
+internal energy. C_load * VDD^2 is what the supply gives for a load that rises: STA adds it back
+as switching power (1/2 C V^2 per transition, rise and fall), so internal plus switching is the
+measured supply energy. Only VDD is a group (related_pg_pin : VDD): the shipped library's VSS
+groups count the same charge a second time at the ground pin, and OpenSTA adds the groups of
 every pg pin (see compare.py).
 """
 from __future__ import annotations
@@ -23,13 +27,6 @@ import numpy as np
 
 from .decks import Deck
 from .reference import Header
-
-
-@dataclass(frozen=True)
-class LeakageCurrent:
-    """DC currents of one input state (A)."""
-    supply: float     # from the VDD source, shunts included: what the transients integrate too
-    cell: float       # from the VDD source with no shunts: the cell's leakage
 
 
 @dataclass
@@ -46,18 +43,16 @@ class PowerGroup:
     tables: dict[str, np.ndarray]     # rise_power, fall_power: library energy unit
 
 
-def leakage_currents(deck: Deck, shunted: dict[str, float],
-                     bare: dict[str, float]) -> dict[tuple[int, ...], LeakageCurrent]:
-    """Per input vector of a logic deck: from its run with .option rshunt (as the transients
-    have it), and from the leakage run (plain netlist, no shunts).
+def leakage_currents(deck: Deck, bare: dict[str, float]) -> dict[tuple[int, ...], float]:
+    """The current (A) each input vector of a logic deck draws from VDD, from its leakage run
+    (plain netlist, no shunts).
 
-    Every node gets a shunt to ground; those near VDD draw V/rshunt from the VDD source, and
-    the extracted nets have tens of nodes: about 20 pA of an INVx2's 100 pA at 0.7 V. The VSS
-    current lacks the gate leakage that leaves through the input pins (about 10 pA of a
-    NAND3xp33's 35 pA with all inputs low). Only a run without shunts gives the current the
-    cell draws from VDD."""
-    return {tuple(vec): LeakageCurrent(shunted[f"l{k}"], bare[f"l{k}"])
-            for k, vec in enumerate(deck.meta["vectors"])}
+    Every node of the logic-check run has a shunt to ground; those near VDD draw V/rshunt from
+    the VDD source, and the extracted nets have tens of nodes: about 20 pA of an INVx2's 100 pA
+    at 0.7 V. The VSS current lacks the gate leakage that leaves through the input pins (about
+    10 pA of a NAND3xp33's 35 pA with all inputs low). Only a run without shunts gives the
+    current the cell draws from VDD."""
+    return {tuple(vec): bare[f"l{k}"] for k, vec in enumerate(deck.meta["vectors"])}
 
 
 def state_when(inputs: tuple[str, ...], vec: tuple[int, ...]) -> str:
@@ -65,10 +60,10 @@ def state_when(inputs: tuple[str, ...], vec: tuple[int, ...]) -> str:
     return lits[0] if len(lits) == 1 else "(" + " * ".join(lits) + ")"
 
 
-def leakage_states(inputs: tuple[str, ...], currents: dict[tuple[int, ...], LeakageCurrent],
+def leakage_states(inputs: tuple[str, ...], currents: dict[tuple[int, ...], float],
                    vdd: float, header: Header) -> tuple[list[LeakageState], float]:
     """leakage_power per state and cell_leakage_power, the mean over equally likely states."""
-    states = [LeakageState(state_when(inputs, vec), vdd * c.cell / header.power_scale)
+    states = [LeakageState(state_when(inputs, vec), vdd * c / header.power_scale)
               for vec, c in sorted(currents.items(), reverse=True)]
     return states, float(np.mean([s.value for s in states]))
 
@@ -76,30 +71,54 @@ def leakage_states(inputs: tuple[str, ...], currents: dict[tuple[int, ...], Leak
 @dataclass(frozen=True)
 class EdgeContext:
     """What one input edge of an arc needs besides the deck's measurements."""
-    before: LeakageCurrent
-    after: LeakageCurrent
     rising_outputs: int     # outputs that rise on this edge, each on the deck's load
     switching_outputs: int = 1   # outputs that rise or fall on it (FAx1: CON and SN together)
 
 
+# The supply has settled when the energy the window's last fifth adds beyond the final current
+# is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the load's
+# C VDD^2 (an output fall's energy is near zero), or ENERGY_SETTLE_LEAK of the leakage energy
+# over the window (below threshold the leakage current is known no better than that, and a
+# longer window only adds to it). Each is a fifth or less of what lowvolt validate allows the
+# energy (spec.toml reference_power*): the energy still to come after the window is about what
+# its last fifth added, so the tables stay well inside the check.
+ENERGY_SETTLE = 0.01
+ENERGY_SETTLE_LOAD = 1e-3
+ENERGY_SETTLE_LEAK = 4e-4
+
+
+@dataclass(frozen=True)
+class EdgeEnergy:
+    internal: float      # J, this output's share of the edge's internal energy
+    tail: float          # J the window's last fifth added beyond the final leakage
+    leakage: float       # J the new state's leakage takes over the window
+    allowed: float       # J: |tail| up to this is settled
+
+
 def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: float,
-                ctx: EdgeContext) -> float:
-    """Internal energy (J) of edge n (1: input rises, 2: falls) at load k of an arc deck."""
+                ctx: EdgeContext) -> EdgeEnergy:
+    """Internal energy of edge n (1: input rises, 2: falls) at load k of an arc deck."""
     vdd = deck.meta["vdd"]
-    td, t_end = deck.meta["windows"][k][n - 1]
+    w = deck.meta["windows"][(k, n)]
+    x = f"{n}_{k}"
     # the output's crossing: the input's threshold crossing plus the delay
-    t50 = td + deck.meta["in_cross"][n] + values[f"d{n}_{k}"]
-    if not td <= t50 <= t_end:
+    t50 = w.td + deck.meta["in_cross"][n] + values[f"d{x}"]
+    if not w.td <= t50 <= w.t_end:
         raise ValueError(f"deck {deck.name}: output 50 % crossing {t50:.4g} s of edge {n}, load "
-                         f"{k} lies outside its integration window {td:.4g}-{t_end:.4g} s")
+                         f"{k} lies outside its integration window {w.td:.4g}-{w.t_end:.4g} s")
     # i(vdd) flows into the source's + node: drawing charge from VDD reads negative
-    supply = -vdd * values[f"e{n}_{k}"]
-    leak = vdd * (ctx.before.supply * (t50 - td) + ctx.after.supply * (t_end - t50))
+    i_before, i_after = -values[f"i{x}"], -values[f"j{x}"]
+    supply = -values[f"e{x}"]
+    leak = i_before * (t50 - w.td) + i_after * (w.t_end - t50)
     # STA adds the internal_power of every output pin that toggles on an input edge: where
     # several outputs switch together (FAx1's CON and SN) each group holds an equal share of
     # the cell's one internal energy, so that the edge is not counted twice.
-    internal = supply - leak - ctx.rising_outputs * load_f * vdd ** 2
-    return internal / max(ctx.switching_outputs, 1)
+    internal = (vdd * (supply - leak) - ctx.rising_outputs * load_f * vdd ** 2) / max(ctx.switching_outputs, 1)
+    tail = vdd * ((supply + values[f"h{x}"]) - i_after * (w.t_end - w.t_check))
+    leakage = vdd * i_after * (w.t_end - w.td)
+    allowed = max(ENERGY_SETTLE * abs(internal), ENERGY_SETTLE_LOAD * load_f * vdd ** 2,
+                  ENERGY_SETTLE_LEAK * abs(leakage))
+    return EdgeEnergy(internal, tail, leakage, allowed)
 
 
 def energy_point(deck: Deck, values: dict[str, float], k: int, load_f: float, header: Header,
@@ -108,5 +127,5 @@ def energy_point(deck: Deck, values: dict[str, float], k: int, load_f: float, he
     out = {}
     for n, out_rise in deck.meta["edges"]:
         out["rise_power" if out_rise else "fall_power"] = \
-            edge_energy(deck, values, k, n, load_f, ctx[n]) / header.energy_scale
+            edge_energy(deck, values, k, n, load_f, ctx[n]).internal / header.energy_scale
     return out

@@ -159,6 +159,13 @@ class Simulator:
         except OSError as e:
             raise SimulationError(deck.name, None, f"could not start ngspice: {e}") from e
 
+    def discard(self, err: SimulationError) -> None:
+        """Drop the deck a failure kept, where the caller answers it with a re-run (a longer
+        window, a finer step): if the re-run succeeds, nothing of it belongs under failed/;
+        if the re-run fails too, that run's deck is kept and named in its error."""
+        if err.kept is not None:
+            shutil.rmtree(err.kept.parent, ignore_errors=True)
+
     def _tmp(self) -> Path:
         p = self.build / "run"
         p.mkdir(parents=True, exist_ok=True)

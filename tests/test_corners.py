@@ -7,7 +7,7 @@ import pytest
 
 from lowvolt.characterize import ArcJob, NoSwitchError, check_logic, plan_cell, run_arc_job
 from lowvolt.corners import Corner, all_corners, resolve
-from lowvolt.decks import unsettled_loads
+from lowvolt.decks import coarse_runs, unsettled_runs
 from lowvolt.grid import REFINE_TOL, interpolation_error, midpoint, scaled_grid, untested
 from lowvolt.kit import KitError
 from lowvolt.simulate import Simulator
@@ -65,11 +65,26 @@ def test_interpolation_error_is_linear_in_the_index_value_as_opensta_interpolate
 
 def test_settled_means_at_the_dc_level_not_the_rail():
     from lowvolt.decks import Deck
-    deck = Deck("d", "", (), (), meta=dict(vdd=0.15, loads=[0], edges=[(1, False), (2, True)]))
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.15, runs=[(0, 1), (0, 2)], edges=[(1, False), (2, True)]))
     # Output low settles 7 % of VDD above ground, as SS_150mV_100C does for FAx1 SN.
     values = {"v1_0": 0.0105, "v2_0": 0.1499}
-    assert unsettled_loads(deck, values, {1: 0.0106, 2: 0.15}) == []
-    assert unsettled_loads(deck, values, {1: 0.0, 2: 0.15}) == [0]
+    assert unsettled_runs(deck, values, {1: 0.0106, 2: 0.15}) == []
+    assert unsettled_runs(deck, values, {1: 0.0, 2: 0.15}) == [(0, 1)]
+    # each edge is its own run: the other edge's run is not re-run with it
+    assert unsettled_runs(deck, {"v1_0": 0.0105, "v2_0": 0.12}, {1: 0.0106, 2: 0.15}) == [(0, 2)]
+
+
+def test_step_cap_judged_per_run():
+    """Each edge has its own transient and step cap: a fast edge asks for a finer cap on its
+    own run only, and an edge whose slew came back out of order gets a tenth of its cap."""
+    from lowvolt.decks import Deck, STEPS_PER_EDGE
+    deck = Deck("d", "", (), (), meta=dict(runs=[(0, 1), (0, 2), (1, 1)],
+                                           tmax={(0, 1): 1e-12, (0, 2): 1e-12, (1, 1): 1e-12}))
+    values = {"s1_0": 25e-12, "s2_0": 10e-12, "s1_1": -1e-13}
+    got = coarse_runs(deck, values)
+    assert set(got) == {(0, 2), (1, 1)}
+    assert got[(0, 2)] == pytest.approx(10e-12 / STEPS_PER_EDGE / 1.2)
+    assert got[(1, 1)] == pytest.approx(1e-13)
 
 
 def test_cell_that_does_not_switch_is_an_error_naming_the_arc(kit, tmp_path):

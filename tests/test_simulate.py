@@ -60,3 +60,22 @@ def test_unmeasured_output_is_an_error_not_a_value(kit, tmp_path):
 def test_parse_values():
     out = "d1_0                =  1.838301e-11 targ=  8.37e-11 trig=  6.53e-11\nr3_y = 7.0e-01\n"
     assert parse_values(out) == {"d1_0": 1.838301e-11, "r3_y": 0.7}
+
+
+def test_rerun_that_succeeds_leaves_nothing_under_failed(kit, tmp_path, monkeypatch):
+    """A first window far too short (the drive estimate made 1 ohm) makes the arc's runs come
+    back unmeasured or unsettled; the re-runs with longer windows succeed, and nothing of the
+    answered failures stays under failed/ (issue 14: 13 such decks were left in one run)."""
+    from lowvolt import decks
+    from lowvolt.characterize import ArcJob, check_logic, plan_cell, run_arc_job
+    from lowvolt.corners import resolve
+    corner = resolve(kit, "TT_700mV_25C")
+    sim = Simulator(tmp_path, kit.osdi)
+    plan = plan_cell(kit, "INVx2", "R", corner, "pex")
+    check_logic(sim, plan, kit)
+    monkeypatch.setattr(decks, "drive_resistance", lambda vdd, flavour="R": 1.0)
+    deck, res = run_arc_job(sim, ArcJob(plan, plan.arcs[0], 40.0, kit.model_card("TT"), kit.osdi,
+                                        (92.16,)))
+    assert max(deck.meta["windows"][(0, n)].tstop for n in (1, 2)) > 1e-9, "no re-run happened"
+    assert all(f"d{n}_0" in res.values for n in (1, 2))
+    assert not (tmp_path / "failed").exists() or not any((tmp_path / "failed").iterdir())

@@ -1,6 +1,7 @@
 * lowvolt arc deck: {{ cell }} {{ related_pin }} -> {{ output }}{% if when %} when {{ when }}{% endif +%}
-* corner {{ corner }}, input slew {{ "%.4g"|format(slew_lib) }} {{ time_unit }}: one transient per load,
-* each with its own window and step cap
+* corner {{ corner }}, input slew {{ "%.4g"|format(slew_lib) }} {{ time_unit }}: one transient per load and
+* input edge, each from ngspice's operating point of the state before its edge (nothing of an
+* earlier edge is left in the cell), each with its own window and step cap
 .include {{ model_card }}
 .option klu noopiter rshunt={{ rshunt }} abstol={{ abstol }} itl1=1000
 .temp {{ temperature }}
@@ -18,29 +19,33 @@ Cload_{{ out }} {{ out }} 0 {{ "%.6e"|format(runs[0].load) }}
 
 .control
 {% for run in runs %}
-{% set k = run.k %}
-* load {{ "%.6e"|format(run.load) }} F
+{% set e = run.edge %}
+{% set x = e.n ~ "_" ~ run.k %}
+* load {{ "%.6e"|format(run.load) }} F, input {{ e.in_dir|lower }}s
 {% for out in outputs %}
 alter cload_{{ out }} {{ "%.6e"|format(run.load) }}
 {% endfor %}
 alter @vin[pwl] = [ {{ run.pwl_values }} ]
 tran {{ "%.4e"|format(run.tmax) }} {{ "%.6e"|format(run.tstop) }} 0 {{ "%.4e"|format(run.tmax) }}
-{% for e in run.edges %}
-meas tran d{{ e.n }}_{{ k }} TRIG v(in) VAL={{ e.in_thr }} {{ e.in_dir }}=1 TD={{ e.td }} TARG v({{ output }}) VAL={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
+meas tran d{{ x }} TRIG v(in) VAL={{ e.in_thr }} {{ e.in_dir }}=1 TD={{ e.td }} TARG v({{ output }}) VAL={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
 * transition: the last crossing of the start threshold before the output's 50 % point and
 * the first crossing of the end threshold after it, so a glitch ahead of the edge is not in it
-meas tran m{{ e.n }}_{{ k }} WHEN v({{ output }})={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
-meas tran a{{ e.n }}_{{ k }} WHEN v({{ output }})={{ e.slew_from }} {{ e.out_dir }}=LAST FROM={{ e.td }} TO=$&m{{ e.n }}_{{ k }}
-meas tran b{{ e.n }}_{{ k }} WHEN v({{ output }})={{ e.slew_to }} {{ e.out_dir }}=1 TD=$&m{{ e.n }}_{{ k }}
-let s{{ e.n }}_{{ k }} = b{{ e.n }}_{{ k }} - a{{ e.n }}_{{ k }}
-print s{{ e.n }}_{{ k }}
-meas tran v{{ e.n }}_{{ k }} FIND v({{ output }}) AT={{ e.settled_at }}
-meas tran q{{ e.n }}_{{ k }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
-* charge drawn from the supply from the input edge until the output has settled (internal
-* energy = VDD x this charge, less the load's share and the leakage over the window)
-meas tran e{{ e.n }}_{{ k }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.settled_at }}
-meas tran g{{ e.n }}_{{ k }} INTEG i(vss) FROM={{ e.td }} TO={{ e.settled_at }}
-{% endfor %}
+meas tran m{{ x }} WHEN v({{ output }})={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
+meas tran a{{ x }} WHEN v({{ output }})={{ e.slew_from }} {{ e.out_dir }}=LAST FROM={{ e.td }} TO=$&m{{ x }}
+meas tran b{{ x }} WHEN v({{ output }})={{ e.slew_to }} {{ e.out_dir }}=1 TD=$&m{{ x }}
+let s{{ x }} = b{{ x }} - a{{ x }}
+print s{{ x }}
+meas tran v{{ x }} FIND v({{ output }}) AT={{ e.t_end }}
+* charge into the pin over the input's own edge (pin capacitance)
+meas tran q{{ x }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
+* the supply: its current in the state before the edge (the operating point, this run's own),
+* its mean over the window's last tenth (the new state's leakage once settled), and the charge
+* it gives from the edge's start to the end and to four fifths of the window (what the last
+* fifth adds beyond the leakage says whether the energy has settled)
+meas tran i{{ x }} FIND i(vdd) AT={{ e.t_before }}
+meas tran j{{ x }} AVG i(vdd) FROM={{ e.t_tail }} TO={{ e.t_end }}
+meas tran e{{ x }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.t_end }}
+meas tran h{{ x }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.t_check }}
 destroy all
 {% endfor %}
 .endc

@@ -344,13 +344,16 @@ def edge_runs(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
             values = sim.run(deck).values
         except SimulationError as e:
             if "timestep too small" in e.why.lower():
-                # ngspice gave up at a time point: a finer cap moves the points off it
+                # ngspice gave up at a time point: a finer cap moves the points off it (the
+                # re-run's deck is the one kept if it fails too)
+                sim.discard(e)
                 for ld in pending:
                     ld.tmax *= 0.7
                 continue
             if not e.unmeasured:
                 raise ReferenceError(f"reference deck {deck.name}: {e}") from e
             # an output that never crossed within the window: wait longer for that load
+            sim.discard(e)
             values = e.values
         for r, ld in zip(runs, pending):
             k = r["k"]
@@ -434,6 +437,7 @@ def chain_edges(sim: Simulator, setup: Setup, inv: Cell, stages: int, probe: int
         except SimulationError as e:
             if not e.unmeasured:
                 raise ReferenceError(f"reference deck {deck.name}: {e}") from e
+            sim.discard(e)
             stretch += 1
             continue
         if any(abs(v[f"b{r['k']}"] - v[f"e{r['k']}"]) > CHAIN_SETTLE * vdd for r in runs):
