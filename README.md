@@ -147,9 +147,32 @@ threshold a real cell's output edge is far from a linear ramp. Each library (fla
 is therefore characterised with the edge a real driver makes at its own corner: stage 3 of a
 chain of four INVx2 of the library's flavour, each stage on the kit INVx2 grid's middle load
 (a capacitor beside the next stage's input), from the chain's own ngspice run
-(`templates/driver_chain.sp.j2`, one small deck per library, cached like the rest). The edge is
+(`templates/driver_chain.sp.j2`, one small deck per library, cached like the rest). The deck
+holds two transients, the chain's input rising and falling, each from ngspice's operating point
+of the state before its edge. The chain's input is a linear ramp as fast as the stages' own
+edges, found by running the chain: it starts at the pessimistic drive estimate's 10-90 % time
+and is re-run until the ramp's 10-90 % time (0.8 of it) is within 5 % (`RAMP_MATCH`) of the
+mean of the probed stage's own rise and fall 10-90 % times, together with the window's settled
+test and the STEPS_PER_EDGE step cap (at most 10 runs, then an error naming the deck; two or
+three runs at the corners measured below). The Liberty's note states that rule. The edge is
 measured between its DC levels at 17 levels of its swing (0.2 % and 99.8 % for its ends),
-normalised to its own 10-90 % time and scaled in time to each slew. The Liberty carries it as
+normalised to its own 10-90 % time and scaled in time to each slew. Against the independent
+reference's chain (`normalized_driver_waveform`, each level's time from the 50 % point within
+1 % of the slew; figures are the worst of 68 checks, as a share of the slew):
+INVx2 at TT_700mV_25C R -0.11 %, L -0.13 %, SL -0.14 % (`lowvolt characterize --cells INVx2
+--flavours R,L,SL --corners TT_700mV_25C --jobs 1 --out $BUILD`, then `lowvolt validate
+$BUILD/lib/TT_700mV_25C/INVx2_ASAP7_75t_{R,L,SL}.lib --jobs 1`); and, deriving the driver
+alone (`driver.derive`) against `check/validate.py`'s `chain_plan` / `driver_checks` on
+`check/direct/runs.py`'s `chain_edges`, as `lowvolt validate` runs them, TT_150mV_25C R +0.15 %,
+SL -0.09 %; SS_150mV_100C R -0.32 %, SL -0.10 %; FF_350mV_0C R +0.11 %, SL +0.11 %. Ramped
+over the pessimistic drive's 10-90 % time instead (0.7 to 6 times the stages' own), the
+same checks missed by up to -1.82 % (SL, TT_700mV_25C), -1.46 % (SL, TT_150mV_25C), -72 % and
+-59 % (R and SL, SS_150mV_100C), all at the 0.2 % level; with that slow ramp and the two
+edges from DC in separate transients, R at SS_150mV_100C and SL at TT_150mV_25C and
+TT_700mV_25C missed by the same figures to 0.01 % of the slew: the ramp made the misses, not
+the fall following the rise in one transient. The chain decks took 2.3 s of ngspice CPU for
+the three TT_700mV_25C libraries (3.5 s before) and 6.3 s for the six low-supply ones (13.1 s
+before). The Liberty carries the edge as
 `normalized_driver_waveform` (`INVx2_chain:rise` / `:fall`, with `driver_waveform_rise/fall`
 on every input pin), as the shipped ASAP7 libraries carry their "PreDriver" one; OpenSTA and
 Yosys read it without a warning. `lowvolt validate` plays a library back with the waveform it
