@@ -229,6 +229,7 @@ def derive(sim: Simulator, kit: Kit, flavour: str, corner: Corner, header: Heade
             res = sim.run(deck)
         except SimulationError as e:
             if e.unmeasured:       # a level never crossed: the edge had not finished
+                sim.discard(e)
                 stretch += 1
                 continue
             raise
