@@ -217,6 +217,9 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     tmax: dict[Run, float] = {}
     refine = 0
     pending, values, windows, caps = list(every), {}, {}, {}
+    # each state's operating-point supply current, from whichever run started in it (the
+    # energy of one edge needs the other edge's: the state it ends in)
+    ops: dict[str, float] = {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
     for _ in range(2 * MAX_STRETCH + ENERGY_MAX_STRETCH + 4):
         deck = job.deck(stretch, tmax, refine, pending)
@@ -253,12 +256,13 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                                   f"output {job.arc.pin} does not settle to its DC level within "
                                   f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
                                   "switch at this corner")
+        ops.update({f"i{n}_{k}": res.values[f"i{n}_{k}"] for k, n in deck.meta["runs"]})
         supply = []
         if job.energy:
             for k, n in deck.meta["runs"]:
                 if (k, n) in late or spent[(k, n)] >= ENERGY_MAX_STRETCH:
                     continue
-                e = edge_energy(deck, res.values, k, n, loads[k] * cs, ctx[n])
+                e = edge_energy(deck, {**ops, **res.values}, k, n, loads[k] * cs, ctx[n])
                 if abs(e.tail) > e.allowed:
                     supply.append((k, n))
         coarse = {r: t for r, t in coarse_runs(deck, res.values).items()

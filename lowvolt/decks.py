@@ -124,8 +124,8 @@ def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
 class EdgeWindow:
     """Time axis of a transient with one input edge from a DC start: the edge starts at td,
     the measurements end at t_end (just inside tstop: ngspice's last point can fall a rounding
-    short of it); t_check (four fifths of the window) and t_tail (nine tenths) judge whether the
-    supply has settled; t_before is in the operating point before the edge."""
+    short of it); t_check (four fifths of the window) judges whether the supply has settled;
+    t_before is in the operating point before the edge."""
     td: float
     tstop: float
     tmax: float
@@ -137,10 +137,6 @@ class EdgeWindow:
     @property
     def t_check(self) -> float:
         return self.td + 0.8 * (self.t_end - self.td)
-
-    @property
-    def t_tail(self) -> float:
-        return self.td + 0.9 * (self.t_end - self.td)
 
     @property
     def t_before(self) -> float:
@@ -241,8 +237,8 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
 
 # What each run of an arc deck measures (name + edge + "_" + load): delay, output slew, output
 # level at the end, charge into the pin over the input's edge, supply current before the edge
-# and at the end, supply charge to the end and to four fifths of the window.
-MEASURES = "dsvqijeh"
+# (the operating point), supply charge to the end and to four fifths of the window.
+MEASURES = "dsvqieh"
 
 
 def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWindow,
@@ -258,7 +254,7 @@ def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWi
         in_thr=f"{vdd * pct_in / 100:.6g}", out_thr=f"{vdd * pct_out / 100:.6g}",
         slew_from=f"{vdd * (lo if out_rise else hi):.6g}",
         slew_to=f"{vdd * (hi if out_rise else lo):.6g}",
-        t_end=f"{w.t_end:.6e}", t_check=f"{w.t_check:.6e}", t_tail=f"{w.t_tail:.6e}",
+        t_end=f"{w.t_end:.6e}", t_check=f"{w.t_check:.6e}",
         t_before=f"{w.t_before:.6e}", ramp_end=f"{w.td + duration:.6e}")
 
 

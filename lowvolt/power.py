@@ -7,17 +7,24 @@ Internal energy of one edge (what Liberty's rise_power / fall_power hold, per tr
 
 divided equally among the outputs that switch on the edge.
 Q_VDD is the charge drawn from the VDD source from the input edge's start td to the window's end
-t_end, by which the supply current is back at the new state's leakage (decks.edge_window, checked
-by energy_tail); n_rise the number of outputs that rise on the edge (each carries C_load); I the
-current from VDD in the state before the edge (the transient's own operating point) and after it
-(the mean over the window's last tenth), split at the measured output's 50 % crossing t50. Both
-come from the same transient as Q_VDD: a separate DC run's current was 1.2 % off the transient's
-own (FAx1_R TT_150mV_25C), and below threshold the leakage over a window is up to 100x the
-internal energy. C_load * VDD^2 is what the supply gives for a load that rises: STA adds it back
-as switching power (1/2 C V^2 per transition, rise and fall), so internal plus switching is the
-measured supply energy. Only VDD is a group (related_pg_pin : VDD): the shipped library's VSS
-groups count the same charge a second time at the ground pin, and OpenSTA adds the groups of
-every pg pin (see compare.py).
+t_end, by which the supply has settled (decks.edge_window, checked by EdgeEnergy.tail); n_rise
+the number of outputs that rise on the edge (each carries C_load); I_before and I_after the
+current from VDD in the input state before and after the edge, each an operating point of the
+arc deck itself (the transient of the edge starting from that state: same netlist, shunts and
+tolerances as Q_VDD), split at the measured output's 50 % crossing t50.
+
+Why the operating point and not the current at the window's end: after an output rise the
+supply still charges an inner node for tens of nanoseconds through a device with its gate at
+VDD (a source follower, whose current falls off as 1/t, not exponentially): at the end of a
+window in which the output had settled to 2 %, NAND2xp5_R at TT_700mV_25C still drew 250 to
+930 times its leakage. Taking that current for the leakage over the whole window subtracted
+0.04 fJ of a 0.29 fJ rise_power (-14 %, 23.04 fF); the charge that inner node still takes
+after the window is a few hundredths of a femtojoule at most (its capacitance times what is
+left of its swing). C_load * VDD^2 is what the supply gives for a load that rises: STA adds it
+back as switching power (1/2 C V^2 per transition, rise and fall), so internal plus switching
+is the measured supply energy. Only VDD is a group (related_pg_pin : VDD): the shipped
+library's VSS groups count the same charge a second time at the ground pin, and OpenSTA adds
+the groups of every pg pin (see compare.py).
 """
 from __future__ import annotations
 
@@ -75,13 +82,12 @@ class EdgeContext:
     switching_outputs: int = 1   # outputs that rise or fall on it (FAx1: CON and SN together)
 
 
-# The supply has settled when the energy the window's last fifth adds beyond the final current
-# is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the load's
-# C VDD^2 (an output fall's energy is near zero), or ENERGY_SETTLE_LEAK of the leakage energy
-# over the window (below threshold the leakage current is known no better than that, and a
-# longer window only adds to it). Each is a fifth or less of what lowvolt validate allows the
-# energy (spec.toml reference_power*): the energy still to come after the window is about what
-# its last fifth added, so the tables stay well inside the check.
+# The supply has settled when the energy the window's last fifth adds beyond the new state's
+# leakage is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the
+# load's C VDD^2 (an output fall's energy is near zero), or ENERGY_SETTLE_LEAK of the leakage
+# energy over the window (below threshold the leakage current is known no better than that,
+# and a longer window only adds to it). Each is a fifth or less of what lowvolt validate allows
+# the energy (spec.toml reference_power*).
 ENERGY_SETTLE = 0.01
 ENERGY_SETTLE_LOAD = 1e-3
 ENERGY_SETTLE_LEAK = 4e-4
@@ -90,24 +96,26 @@ ENERGY_SETTLE_LEAK = 4e-4
 @dataclass(frozen=True)
 class EdgeEnergy:
     internal: float      # J, this output's share of the edge's internal energy
-    tail: float          # J the window's last fifth added beyond the final leakage
+    tail: float          # J the window's last fifth added beyond the new state's leakage
     leakage: float       # J the new state's leakage takes over the window
     allowed: float       # J: |tail| up to this is settled
 
 
 def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: float,
                 ctx: EdgeContext) -> EdgeEnergy:
-    """Internal energy of edge n (1: input rises, 2: falls) at load k of an arc deck."""
+    """Internal energy of edge n (1: input rises, 2: falls) at load k of an arc deck. values
+    holds both edges' runs of load k: the other edge starts from this edge's final state, so
+    its operating point gives the leakage after this edge."""
     vdd = deck.meta["vdd"]
     w = deck.meta["windows"][(k, n)]
-    x = f"{n}_{k}"
+    x, other = f"{n}_{k}", f"{3 - n}_{k}"
     # the output's crossing: the input's threshold crossing plus the delay
     t50 = w.td + deck.meta["in_cross"][n] + values[f"d{x}"]
     if not w.td <= t50 <= w.t_end:
         raise ValueError(f"deck {deck.name}: output 50 % crossing {t50:.4g} s of edge {n}, load "
                          f"{k} lies outside its integration window {w.td:.4g}-{w.t_end:.4g} s")
     # i(vdd) flows into the source's + node: drawing charge from VDD reads negative
-    i_before, i_after = -values[f"i{x}"], -values[f"j{x}"]
+    i_before, i_after = -values[f"i{x}"], -values[f"i{other}"]
     supply = -values[f"e{x}"]
     leak = i_before * (t50 - w.td) + i_after * (w.t_end - t50)
     # STA adds the internal_power of every output pin that toggles on an input edge: where

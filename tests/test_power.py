@@ -148,7 +148,7 @@ def test_edge_shared_by_outputs_that_switch_together():
     w = EdgeWindow(1e-9, 1e-9 + 2e-9 / 0.999, 1e-12)
     deck = Deck("d", "", (), (), meta=dict(vdd=0.7, in_cross={1: 5e-12}, windows={(0, 1): w}))
     # 2 fC drawn from VDD, all of it before four fifths of the window; no leakage
-    values = {"d1_0": 5e-12, "e1_0": -2e-15, "h1_0": -2e-15, "i1_0": 0.0, "j1_0": 0.0}
+    values = {"d1_0": 5e-12, "e1_0": -2e-15, "h1_0": -2e-15, "i1_0": 0.0, "i2_0": 0.0}
     one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(1, 1))
     two = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(1, 2))
     assert one.internal == pytest.approx(0.7 * 2e-15 - 1e-15 * 0.49)
@@ -157,17 +157,17 @@ def test_edge_shared_by_outputs_that_switch_together():
 
 
 def test_energy_leakage_and_tail_from_the_run():
-    """The leakage subtracted is the run's own current before the edge until the output's 50 %
-    crossing and the new state's after it; the tail is what the window's last fifth adds
-    beyond the final current. Unequal currents in both orders: before and after never trade
-    places."""
+    """The leakage subtracted is the state before the edge's operating-point current until the
+    output's 50 % crossing and the state after it's (the other edge's run starts there) from
+    then on; the tail is what the window's last fifth adds beyond the new state's current.
+    Unequal currents in both orders: before and after never trade places."""
     from lowvolt.decks import Deck, EdgeWindow
     from lowvolt.power import EdgeContext, edge_energy
     w = EdgeWindow(1e-9, 1e-9 + 10e-9 / 0.999, 1e-12)     # t_end - td = 10 ns, t_check at 8 ns
     deck = Deck("d", "", (), (), meta=dict(vdd=0.5, in_cross={2: 1e-9}, windows={(3, 2): w}))
     base = {"d2_3": 1e-9, "e2_3": -10e-15}               # crossing 2 ns after td
     for before, after in ((1e-7, 3e-7), (3e-7, 1e-7)):
-        v = {**base, "i2_3": -before, "j2_3": -after, "h2_3": -10e-15 + after * 2e-9 + 0.1e-15}
+        v = {**base, "i2_3": -before, "i1_3": -after, "h2_3": -10e-15 + after * 2e-9 + 0.1e-15}
         e = edge_energy(deck, v, 3, 2, 0.0, EdgeContext(0, 1))
         assert e.internal == pytest.approx(0.5 * (10e-15 - before * 2e-9 - after * 8e-9), rel=1e-9)
         assert e.tail == pytest.approx(0.5 * 0.1e-15, rel=1e-6)

@@ -181,9 +181,23 @@ the library's waveform too. Gate loads instead of a capacitor (an INVx2 chain at
 the Miller kinks of the switching loads into the edge, which the cell under test then adds a
 second time: the path at TT_700mV_25C came out 8-10 % slow that way.
 
-Simulation: each transient is sized from an estimate of the weakest cell's drive at the supply,
-then re-run with the window doubled for any load whose output had not reached its rail, and
-with a finer step cap for any load whose output edge was faster than 25 steps. The step cap
+Simulation: every input edge of an arc is its own transient, one per load and edge, each
+from ngspice's operating point of the input state before its edge (`arc_tran.sp.j2`: the
+input source's PWL is altered between the runs of one ngspice process). With both edges in
+one transient, as before issue 14, the second edge (an input fall after a rise) carried the
+first's history: an inner node still recovering, so that the delay depended on the gap between
+the edges (MAJIxp5_L FF_350mV_0C B->Y cell_rise 7.6 % between gaps of 0.4 ns and 100 ns), and
+so did fall_capacitance (up to 2.5 %). Each transient is sized from an estimate of the weakest
+cell's drive at the supply, then re-run with its window doubled where the output had not come
+within 2 % of VDD of its DC level, or where the supply had not settled (the energy the
+window's last fifth drew beyond the new state's leakage more than 1 % of the edge's internal
+energy, 0.1 % of the load's C VDD^2 or 0.04 % of the leakage energy over the window; at most
+three doublings for the energy alone, `ENERGY_MAX_STRETCH`), and with a finer step cap where
+its output edge was faster than 25 steps. Each run keeps its own window and step cap, so a
+fast falling output does not make its load's slow rising one take fine steps too. A failed
+run that is answered by a re-run (a longer window, a finer cap) leaves nothing under
+`failed/` (`Simulator.discard`); the deck of a failure that ends the job is kept there and
+named in the error. The step cap
 sets the accuracy because the OSDI model gives ngspice no truncation-error estimate: with 25
 steps per edge, delays and slews were within 0.3 % of runs with a ten times finer cap. The
 templates set `.option klu noopiter rshunt=1e12 itl1=1000` and an `abstol` scaled to the drive
@@ -293,7 +307,10 @@ interval is probed at its log midpoint (all loads), every load interval at its l
 completed) where OpenSTA's linear interpolation between the ends missed the measured value by
 more than 2.5 % -- half the 5 % off-grid bound, one half per axis -- on any table of any arc.
 A delay is judged against the larger of itself and its step-input delay (the same arc and
-load at the grid's fastest slew): with a slow input and a small load the delay crosses zero,
+load at the grid's fastest slew), an energy (rise_power, fall_power: judged since issue 14)
+against the larger of itself and the arc's energy per output cycle at the point (|rise_power|
++ |fall_power|, as `lowvolt validate` floors it: an output fall's energy crosses zero inside a
+grid, NAND3xp33's 7 % off by interpolation alone). With a slow input and a small load the delay crosses zero,
 where no grid makes a relative error small (three passes on SL at TT_500mV_25C crowded up to
 11 slews per cell around the crossing, for 7x the decks). One pass. Measured: SL at
 TT_500mV_25C went from 16.6 % worst off-grid (NAND3xp33 C->Y cell_fall, 7 x 7) to 2.91 %,
@@ -440,13 +457,23 @@ Every characterised cell carries, from the same ngspice runs as its timing:
   voltage_unit^2 = fJ (what OpenSTA multiplies the tables by: `tests/test_power.py` checks its
   `report_power` against the table):
 
-      E = VDD * Q_VDD - n_rise * C_load * VDD^2 - VDD * (I_before * (t50 - td) + I_after * (t_end - t50))
+      E = VDD * (Q_VDD - I_before * (t50 - td) - I_after * (t_end - t50)) - n_rise * C_load * VDD^2
 
   Q_VDD is the charge the arc deck integrates from the VDD source (`e<n>_<k>` in
-  `arc_tran.sp.j2`) from the input edge's start td to just before the next edge t_end (the
-  window the output must settle in); n_rise the outputs that rise on the edge (each carries the
-  load); I the DC VDD current (with shunts, as in the transient) of the input state before and
-  after the edge, split at the output's 50 % crossing t50. STA adds 1/2 C V^2 per transition as
+  `arc_tran.sp.j2`) from the input edge's start td to the end of its own transient t_end, by
+  which the supply has settled (above: re-run with a longer window while the window's last
+  fifth still draws more than the new state's leakage); n_rise the outputs that rise on the
+  edge (each carries the load); I_before and I_after the VDD current of the input state before
+  and after the edge, each the operating point of the arc deck's own transient that starts in
+  that state (same netlist, shunts and tolerances as Q_VDD), split at the output's 50 %
+  crossing t50. Not the current at the window's end: after an output rise the supply still
+  charges an inner node through a device with its gate at VDD, whose current falls off as
+  1/t (NAND2xp5_R at TT_700mV_25C drew 250-930 times its leakage at the end of windows in which
+  the output had settled to 2 %), and taking that current for the leakage over the whole
+  window took 0.04 fJ off a 0.29 fJ rise_power (-14 % at 23.04 fF). Before issue 14 the window
+  ended when the measured output was within 2 % of its level and the leakage came from a
+  separate DC run: rise_power up to -61 % (AOI22xp5_R SS_500mV_100C at 23.04 fF, whose deck
+  ended with the output 9.7 mV short of 0.5 V). STA adds 1/2 C V^2 per transition as
   switching power, so internal plus switching over a cycle is the measured supply energy. The
   energy of an output fall is small and often negative at VDD (charge returned through the
   Miller coupling), as in the shipped library.
