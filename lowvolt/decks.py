@@ -87,10 +87,23 @@ class Window:
     tmax: float
 
 
-# Step cap as a fraction of the fastest edge (input ramp or output transition) in a run. The
-# OSDI BSIM-CMG gives ngspice no truncation-error estimate, so the cap sets the accuracy:
-# 1/25 kept delay and slew within 0.3 % of a run with a 10x finer cap (tests/test_decks.py).
+# Step cap as a fraction of the fastest edge (input ramp or output transition) in a run, for
+# the driver chain and the path (small decks): 1/25 kept delay and slew within 0.3 % of a run
+# with a 10x finer cap.
 STEPS_PER_EDGE = 25
+# The arc decks: the first step cap is a guess (ARC_STEPS_PER_EDGE steps over an edge as long
+# as the input's or the drive estimate's time constant, a quarter of it); what is judged is the
+# output edge itself: a run is kept only with at least EDGE_POINTS time points between the
+# output's slew thresholds, else it is re-run with a cap that gives them. The OSDI BSIM-CMG gives
+# ngspice no truncation-error estimate (trtol 1, 3 or 7 placed the same time points), so only
+# the cap and the input's PWL corners place points. Measured on NAND2xp5, NOR2xp33, XNOR2xp5,
+# MAJIxp5 and AOI22xp5 R at TT_700mV_25C against the cap of 1/25 of the output's 10-90 % time
+# this replaced: every delay within 0.47 %, transition within 0.74 %, pin capacitance within
+# 0.14 %, for 228 s of ngspice CPU instead of 439 s; with 12 points transitions moved by up to
+# 2.3 % for the same CPU. A slow input on a small load makes an output edge 30x shorter than
+# the input's: a first cap from the input's time alone left 1-2 points on it.
+ARC_STEPS_PER_EDGE = 10
+EDGE_POINTS = 20
 
 
 def _settle(vdd: float, ramp: float, load_f: float, stretch: int, flavour: str) -> tuple[float, float]:
@@ -100,9 +113,9 @@ def _settle(vdd: float, ramp: float, load_f: float, stretch: int, flavour: str) 
     return tau, (2.0 * ramp + 6.0 * tau) * 2 ** stretch
 
 
-def _tmax(ramp: float, tau: float) -> float:
+def _tmax(ramp: float, tau: float, steps: int = STEPS_PER_EDGE) -> float:
     # A slow input ramp makes a slow output edge too, within a few times.
-    return max(tau, ramp) / 4.0 / STEPS_PER_EDGE
+    return max(tau, ramp) / 4.0 / steps
 
 
 def window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
@@ -149,7 +162,8 @@ def edge_window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
     at td and the cell settles (a window doubled per stretch)."""
     tau, settle = _settle(vdd, ramp, load_f, stretch, flavour)
     td = 0.05 * ramp + 0.5 * tau
-    return EdgeWindow(td, td + ramp + settle, _tmax(ramp, tau) if tmax is None else tmax)
+    return EdgeWindow(td, td + ramp + settle,
+                      _tmax(ramp, tau, ARC_STEPS_PER_EDGE) if tmax is None else tmax)
 
 
 # The two input edges of an arc deck: 1 the related pin rises (from 0), 2 it falls (from VDD).
@@ -235,10 +249,10 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
                           windows={(r["k"], r["edge"]["n"]): r["window"] for r in runs}))
 
 
-# What each run of an arc deck measures (name + edge + "_" + load): delay, output slew, output
-# level at the end, charge into the pin over the input's edge, supply current before the edge
+# What each run of an arc deck measures (name + edge + "_" + load): delay, output slew, time
+# points on the output's edge, output level at the end, charge into the pin over the input's edge, supply current before the edge
 # (the operating point), supply charge to the end and to four fifths of the window.
-MEASURES = "dsvqieh"
+MEASURES = "dspvqieh"
 
 
 def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWindow,
@@ -289,9 +303,9 @@ def unsettled_runs(deck: Deck, values: dict[str, float], finals: dict[int, float
 
 
 def coarse_runs(deck: Deck, values: dict[str, float]) -> dict[Run, float]:
-    """Runs whose step cap was too coarse for the output edge actually measured, with the cap
-    they need. The input ramp needs no cap: its corners are breakpoints and it is linear
-    between."""
+    """Runs whose output edge had fewer than EDGE_POINTS time points between its slew
+    thresholds, with the cap that gives it EDGE_POINTS and a fifth (the input ramp needs no cap:
+    its corners are breakpoints and it is linear between)."""
     out = {}
     for k, n in deck.meta["runs"]:
         slew = values[f"s{n}_{k}"]
@@ -299,8 +313,6 @@ def coarse_runs(deck: Deck, values: dict[str, float]) -> dict[Run, float]:
             # An edge faster than one step can come back out of order (ngspice interpolates
             # the crossings inside one step): no measurement, only a finer step.
             out[(k, n)] = deck.meta["tmax"][(k, n)] / 10
-            continue
-        need = slew / STEPS_PER_EDGE
-        if deck.meta["tmax"][(k, n)] > need * 1.05:
-            out[(k, n)] = need / 1.2
+        elif values[f"p{n}_{k}"] < EDGE_POINTS:
+            out[(k, n)] = min(slew / (1.2 * EDGE_POINTS), deck.meta["tmax"][(k, n)] / 2)
     return out

@@ -75,15 +75,18 @@ def test_settled_means_at_the_dc_level_not_the_rail():
 
 
 def test_step_cap_judged_per_run():
-    """Each edge has its own transient and step cap: a fast edge asks for a finer cap on its
-    own run only, and an edge whose slew came back out of order gets a tenth of its cap."""
-    from lowvolt.decks import Deck, STEPS_PER_EDGE
+    """Each edge has its own transient and step cap, judged by the time points that fell on its
+    output edge: a run with EDGE_POINTS - 1 is re-run with a cap that gives the edge EDGE_POINTS
+    and a fifth, one with EDGE_POINTS is kept, and an edge whose slew came back out of order gets
+    a tenth of its cap."""
+    from lowvolt.decks import Deck, EDGE_POINTS
     deck = Deck("d", "", (), (), meta=dict(runs=[(0, 1), (0, 2), (1, 1)],
                                            tmax={(0, 1): 1e-12, (0, 2): 1e-12, (1, 1): 1e-12}))
-    values = {"s1_0": 25e-12, "s2_0": 10e-12, "s1_1": -1e-13}
+    values = {"s1_0": 25e-12, "p1_0": EDGE_POINTS, "s2_0": 10e-12, "p2_0": EDGE_POINTS - 1,
+              "s1_1": -1e-13, "p1_1": 0}
     got = coarse_runs(deck, values)
     assert set(got) == {(0, 2), (1, 1)}
-    assert got[(0, 2)] == pytest.approx(10e-12 / STEPS_PER_EDGE / 1.2)
+    assert got[(0, 2)] == pytest.approx(min(10e-12 / EDGE_POINTS / 1.2, 0.5e-12))
     assert got[(1, 1)] == pytest.approx(1e-13)
 
 

@@ -28,13 +28,19 @@ alter cload_{{ out }} {{ "%.6e"|format(run.load) }}
 alter @vin[pwl] = [ {{ run.pwl_values }} ]
 tran {{ "%.4e"|format(run.tmax) }} {{ "%.6e"|format(run.tstop) }} 0 {{ "%.4e"|format(run.tmax) }}
 meas tran d{{ x }} TRIG v(in) VAL={{ e.in_thr }} {{ e.in_dir }}=1 TD={{ e.td }} TARG v({{ output }}) VAL={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
-* transition: the last crossing of the start threshold before the output's 50 % point and
-* the first crossing of the end threshold after it, so a glitch ahead of the edge is not in it
-meas tran m{{ x }} WHEN v({{ output }})={{ e.out_thr }} {{ e.out_dir }}=1 TD={{ e.td }}
-meas tran a{{ x }} WHEN v({{ output }})={{ e.slew_from }} {{ e.out_dir }}=LAST FROM={{ e.td }} TO=$&m{{ x }}
-meas tran b{{ x }} WHEN v({{ output }})={{ e.slew_to }} {{ e.out_dir }}=1 TD=$&m{{ x }}
+* transition: the first crossing of the end threshold after the edge's start (an output
+* passes its 50 % point before it) and the last crossing of the start threshold before that,
+* so a glitch ahead of the edge is not in it. Both are searched from the edge's start: ngspice
+* finds no crossing inside the time step that straddles a TD or TO bound, and a search from
+* the 50 % point missed the end threshold where one step held both.
+meas tran b{{ x }} WHEN v({{ output }})={{ e.slew_to }} {{ e.out_dir }}=1 TD={{ e.td }}
+meas tran a{{ x }} WHEN v({{ output }})={{ e.slew_from }} {{ e.out_dir }}=LAST FROM={{ e.td }} TO=$&b{{ x }}
 let s{{ x }} = b{{ x }} - a{{ x }}
 print s{{ x }}
+* time points on the output's edge (between its slew thresholds): what resolves the edge
+let w{{ x }} = (time ge a{{ x }}) * (time le b{{ x }})
+let p{{ x }} = mean(w{{ x }}) * length(w{{ x }})
+print p{{ x }}
 meas tran v{{ x }} FIND v({{ output }}) AT={{ e.t_end }}
 * charge into the pin over the input's own edge (pin capacitance)
 meas tran q{{ x }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
