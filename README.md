@@ -193,13 +193,26 @@ within 2 % of VDD of its DC level, or where the supply had not settled (the ener
 window's last fifth drew beyond the new state's leakage more than 1 % of the edge's internal
 energy, 0.1 % of the load's C VDD^2 or 0.04 % of the leakage energy over the window; at most
 three doublings for the energy alone, `ENERGY_MAX_STRETCH`), and with a finer step cap where
-its output edge was faster than 25 steps. Each run keeps its own window and step cap, so a
-fast falling output does not make its load's slow rising one take fine steps too. A failed
+fewer than 20 time points fell on its output edge between the slew thresholds (`EDGE_POINTS`,
+counted in the deck: `let p = mean((time ge a) * (time le b)) * length(time)`). Each run keeps
+its own window and step cap, so a fast falling output does not make its load's slow rising one
+take fine steps too. The first cap is a tenth of a quarter of the longer of the input's edge
+and the drive estimate's time constant; before issue 14 it was a 25th, and a run was re-run
+until the cap was a 25th of its output's 10-90 % time. Against that rule, on NAND2xp5,
+NOR2xp33, XNOR2xp5, MAJIxp5 and AOI22xp5 R at TT_700mV_25C, every delay moved by 0.47 % at
+most, every transition by 0.74 %, every pin capacitance by 0.14 %, for 228 s of ngspice CPU
+instead of 439 s (same DC-start decks otherwise; with 12 points instead of 20 transitions moved
+by up to 2.3 % for the same CPU; `lowvolt characterize --cells
+NAND2xp5,NOR2xp33,XNOR2xp5,MAJIxp5,AOI22xp5 --flavours R --corners TT_700mV_25C` once with each
+rule, cold, the tables compared value by value). The slew's end threshold is searched from the edge's start:
+ngspice finds no crossing inside the time step that straddles a measurement's TD bound, and
+searched from the 50 % point it missed the end threshold where one step held both (a slow
+input on a small load makes an output edge 30 times shorter than the input's). A failed
 run that is answered by a re-run (a longer window, a finer cap) leaves nothing under
 `failed/` (`Simulator.discard`); the deck of a failure that ends the job is kept there and
 named in the error. The step cap
-sets the accuracy because the OSDI model gives ngspice no truncation-error estimate: with 25
-steps per edge, delays and slews were within 0.3 % of runs with a ten times finer cap. The
+sets the accuracy because the OSDI model gives ngspice no truncation-error estimate (trtol 1, 3
+and 7 placed the same time points): only the cap and the input's PWL corners place points. The
 templates set `.option klu noopiter rshunt=1e12 itl1=1000` and an `abstol` scaled to the drive
 current. Each was measured here: with ngspice's default abstol the extracted FAx1 failed with
 "timestep too small" near t=0 and ran 5x slower; FAx1 at FF needed itl1=1000 for its operating
