@@ -156,13 +156,18 @@ ENTRY = ('[[entry]]\nid = "known"\nissue = 12\nwhat = "w"\nbound = "b"\nmeasured
          'command = "c"\ncause = "x"\ntests = ["{tests}"]\n')
 
 
-def _run_plugin(tmp_path, body: str, listed: str = "test_case.py::test_one"):
-    (tmp_path / "test_case.py").write_text(textwrap.dedent(body))
-    (tmp_path / "unmet.toml").write_text(ENTRY.format(tests=listed))
+def _run_plugin(tmp_path, body: str, listed: str = "test_case.py::test_one", others: dict | None = None):
+    """pytest with the plugin in a subprocess on a copy of a small test tree: test_case.py
+    holding the planted hole, and `others` (file name -> body) beside it."""
+    head = "# A deliberate test bug, planted by tests/test_unmet.py: the plugin must fail this run.\n"
+    (tmp_path / "test_case.py").write_text(head + textwrap.dedent(body))
+    for name, text in (others or {}).items():
+        (tmp_path / name).write_text(textwrap.dedent(text))
+    (tmp_path / "unmet.toml").write_text(ENTRY.format(tests='", "'.join(listed.split(","))))
     env = dict(__import__("os").environ, PYTHONPATH=str(TESTS),
                LOWVOLT_UNMET_FILE=str(tmp_path / "unmet.toml"))
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "unmet_plugin",
-                           "-p", "no:cacheprovider", "test_case.py"],
+                           "-p", "no:cacheprovider", "test_case.py", *(others or {})],
                           cwd=tmp_path, capture_output=True, text=True, env=env)
 
 
@@ -182,6 +187,76 @@ def _run_plugin(tmp_path, body: str, listed: str = "test_case.py::test_one"):
 def test_skip_or_xfail_outside_the_list_fails_the_run(tmp_path, body):
     p = _run_plugin(tmp_path, body)
     assert p.returncode != 0, p.stdout
+
+
+# The holes of issue 26: an excused test is excused only for an AssertionError in its own
+# body. Each planted case must fail the run, and each says why in the output.
+@pytest.mark.parametrize("body, why", [
+    ("import pytest\n@pytest.mark.unmet('known')\ndef test_one():\n    raise RuntimeError('a crash')\n",
+     "RuntimeError"),
+    ("import pytest\n@pytest.mark.unmet('known')\ndef test_one():\n    1 / 0\n", "ZeroDivisionError"),
+    # a fixture that fails, by an assertion (as the sample's command wrapper does) or a crash
+    ("import pytest\n@pytest.fixture\ndef f():\n    assert False, 'no sample'\n"
+     "@pytest.mark.unmet('known')\ndef test_one(f):\n    assert False\n", "failed in setup"),
+    ("import pytest\n@pytest.fixture\ndef f():\n    raise RuntimeError('no sample')\n"
+     "@pytest.mark.unmet('known')\ndef test_one(f):\n    assert False\n", "RuntimeError: no sample"),
+    ("import pytest\n@pytest.fixture\ndef f():\n    yield\n    raise RuntimeError('teardown')\n"
+     "@pytest.mark.unmet('known')\ndef test_one(f):\n    assert False\n", "RuntimeError: teardown"),
+    # pytest.xfail called by an excused test is no measured miss either
+    ("import pytest\n@pytest.mark.unmet('known')\ndef test_one():\n    pytest.xfail('later')\n",
+     "XFailed"),
+])
+def test_excused_test_that_crashes_or_whose_fixture_fails_fails_the_run(tmp_path, body, why):
+    p = _run_plugin(tmp_path, body)
+    assert p.returncode != 0, p.stdout
+    assert why in p.stdout, p.stdout
+
+
+PASSING = {"test_other.py": "def test_other():\n    assert True\n"}
+
+
+@pytest.mark.parametrize("body, listed", [
+    ("import pytest\npytest.importorskip('lowvolt_no_such_module')\ndef test_one():\n    pass\n",
+     "test_case.py"),
+    ("import pytest\npytest.skip('later', allow_module_level=True)\ndef test_one():\n    pass\n",
+     "test_case.py"),
+    # naming no entry, and naming one that does not list the module
+    ("import pytest\npytest.skip('unmet:nosuch', allow_module_level=True)\ndef test_one():\n    pass\n",
+     "test_case.py"),
+    ("import pytest\npytest.skip('unmet:known', allow_module_level=True)\ndef test_one():\n    pass\n",
+     "test_case.py::test_one"),
+    ("import pytest\npytest.importorskip('lowvolt_no_such_module', reason='unmet:known')\n"
+     "def test_one():\n    pass\n", "test_other.py"),
+])
+def test_module_level_skip_without_its_entry_fails_the_run(tmp_path, body, listed):
+    p = _run_plugin(tmp_path, body, listed, PASSING)
+    assert p.returncode != 0, p.stdout
+    assert "skipped as a whole" in p.stdout, p.stdout
+
+
+def test_module_level_skip_through_its_entry_passes_the_run(tmp_path):
+    p = _run_plugin(tmp_path, "import pytest\npytest.importorskip('lowvolt_no_such_module', "
+                    "reason='unmet:known')\ndef test_one():\n    pass\n", "test_case.py", PASSING)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "1 passed, 1 skipped" in p.stdout
+
+
+# An accuracy gate never stands on the list: one name of each kind the plugin's rule takes,
+# and one test named otherwise, marked through the same entry, which is excused.
+@pytest.mark.parametrize("name", ["test_sample_entry_against_reference", "test_sample_against_shipped_tables",
+                                  "test_off_grid", "test_offgrid_worst", "test_path",
+                                  "test_path_delay_within_bound_of_ngspice", "test_inv_cell_fall_matches_direct_ngspice",
+                                  "test_inverter_ratio_against_ngspice", "test_median_accuracy"])
+def test_unmet_marker_on_an_accuracy_test_fails_the_run(tmp_path, name):
+    body = f"import pytest\n@pytest.mark.unmet('known')\ndef {name}():\n    assert False\n"
+    p = _run_plugin(tmp_path, body, f"test_case.py::{name}")
+    assert p.returncode != 0, p.stdout
+    assert "an accuracy test cannot be excused" in p.stdout + p.stderr
+    # the same marker through a parameter's marks
+    body = (f"import pytest\n@pytest.mark.parametrize('x', [pytest.param(1, marks=pytest.mark.unmet('known'))])\n"
+            f"def {name}(x):\n    assert False\n")
+    p = _run_plugin(tmp_path, body, f"test_case.py::{name}")
+    assert p.returncode != 0 and "an accuracy test cannot be excused" in p.stdout + p.stderr
 
 
 def test_excused_failure_passes_the_run(tmp_path):
