@@ -37,10 +37,13 @@ $(STAMP): $(VENV)/.done $(wildcard lowvolt/*.py lowvolt/templates/*.j2)
 	touch $@
 
 merge: $(MERGED)
-# lowvolt_asap7_<VT>_<corner>.lib from build/lib/<corner>/<CELL>_ASAP7_75t_<F>.lib
+# lowvolt_asap7_<VT>_<corner>.lib from build/lib/<corner>/<CELL>_ASAP7_75t_<F>.lib: only the
+# cells that pass validation (verdicts and the reference's runs under build/validate); what
+# is left out is printed and written to build/lib/lowvolt_asap7_<VT>_<corner>.left_out.md.
 $(BUILD)/lib/lowvolt_asap7_%.lib: $(STAMP)
 	vt=$(word 1,$(subst _, ,$*)); f=$${vt%VT}; corner=$*; corner=$${corner#*_}; \
-	$(PY) -m lowvolt merge $@ $(BUILD)/lib/$$corner/*_ASAP7_75t_$$f.lib
+	OMP_WAIT_POLICY=passive $(PY) -m lowvolt merge $@ $(BUILD)/lib/$$corner/*_ASAP7_75t_$$f.lib \
+	  --build $(BUILD)/validate --jobs $(JOBS)
 
 compare: merge
 	$(PY) -m lowvolt compare --corner $(CORNERS) --flavours $(FLAVOURS) --lib-dir $(NETLIST)=$(BUILD)/lib \

@@ -60,10 +60,42 @@ def cmd_characterize(a) -> int:
 
 
 def cmd_merge(a) -> int:
-    from . import liberty
+    """Only what passed: every per-cell file validated against the independent reference (or
+    its verdict reused), what misses left out by name, then the merge."""
+    from . import liberty, verdict
+    from .files import write_atomic
     paths = _existing(a.inputs, "merge")
-    liberty.merge(paths, Path(a.output))
-    print(f"merged {len(paths)} files -> {a.output}")
+    out = Path(a.output)
+    # bad input ends here, before any ngspice run and before anything is written
+    libs = liberty.mergeable(paths)
+    kit = find_kit()
+    got = verdict.verdicts(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
+                           netlist=a.netlist or None, progress=True)
+    choice = verdict.choose(got.by_path)
+    corner, flavour = libs[0].corner.name, libs[0].cells[0].flavour
+    command = "lowvolt merge " + " ".join([str(out), *map(str, paths)])
+    settings = f"points {a.points}, seed {a.seed}"
+    notes = verdict.notes(choice, settings)
+    left_report = out.with_suffix(".left_out.md")
+    # the inputs must still be the files the verdicts are for
+    changed = [p for p, v in got.by_path.items() if verdict.digest(p) != v.digest]
+    if changed:
+        raise verdict.VerdictError(f"merge: {', '.join(map(str, changed))} changed during the "
+                                   "merge: run it again")
+    write_atomic(left_report, verdict.report(choice, out.stem, corner, flavour, command, got.by_path))
+    print(f"verdicts: {len(paths) - len(got.validated)} of {len(paths)} files from "
+          f"{Path(a.build) / 'verdicts'}, {len(got.validated)} validated (reference ngspice CPU "
+          f"{got.cpu:.1f} s)")
+    for line in notes[1:]:
+        print(line)
+    if not choice.keep:
+        print(f"lowvolt: error: merge: no cell of {len(paths)} files passed; {out} not written "
+              f"(see {left_report})", file=sys.stderr)
+        return 1
+    liberty.merge(paths, out, keep=set(choice.keep), drop=tuple(choice.dropped), notes=tuple(notes),
+                  libs=libs)
+    print(f"merged {len(choice.keep)} of {len(choice.cells)} cells -> {out}; left out: "
+          + (", ".join(choice.keys(corner, flavour)) or "nothing") + f" ({left_report})")
     return 0
 
 
@@ -317,9 +349,16 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--out", default="build")
     c.set_defaults(fn=cmd_characterize)
 
-    m = sub.add_parser("merge", help="merge per-cell Liberty files of one flavour x corner")
+    m = sub.add_parser("merge", help="merge the per-cell Liberty files of one flavour x corner that pass validation")
     m.add_argument("output")
     m.add_argument("inputs", nargs="+")
+    m.add_argument("--build", default="build/validate",
+                   help="the reference's cache and the verdicts (BUILD/verdicts/), as lowvolt validate's")
+    m.add_argument("--points", type=int, default=2, help="off-grid decks per cell, as lowvolt validate")
+    m.add_argument("--seed", type=int, default=1)
+    m.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")
+    m.add_argument("--netlist", choices=("pex", "cdl"), default="",
+                   help="the kit netlist to validate against; default: the one the Liberty records")
     m.set_defaults(fn=cmd_merge)
 
     k = sub.add_parser("compare", help="compare written Liberty with the shipped tables")
@@ -435,8 +474,9 @@ def main(argv: list[str] | None = None) -> int:
         from .sdf import SdfError
         from .simulate import SimulationError
         from .tools import ToolError
+        from .verdict import VerdictError
         if isinstance(e, (SimulationError, LibertyError, ToolError, SdfError, NoSwitchError,
-                          ReferenceError, LibFileError, StimulusError, ExprError)):
+                          ReferenceError, LibFileError, StimulusError, ExprError, VerdictError)):
             print(f"lowvolt: error: {e}", file=sys.stderr)
             return 3
         raise

@@ -5,7 +5,7 @@ from __future__ import annotations
 import datetime
 import hashlib
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
@@ -102,7 +102,7 @@ def _driver_context(models: list[CellModel], name: str, header: Header) -> dict 
 
 
 def render(models: list[CellModel], name: str, header: Header, corner: Corner,
-           comment: str = "") -> str:
+           comment: str = "", notes: tuple[str, ...] = ()) -> str:
     if not models:
         raise LibertyError(f"library {name}: no cells to write")
     templates, power_templates = {}, {}
@@ -121,6 +121,8 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
                                             index_1=m.index_1, index_2=m.index_2))
     return _ENV.get_template("library.lib.j2").render(
         name=name, h=header, corner=corner, comment=comment or "lowvolt_datasheet",
+        # lines of the header's block comment (what a merge left out); "*/" would end it early
+        notes=[line.replace("*/", "* /") for line in notes],
         date=datetime.date.today().isoformat(), revision="lowvolt 0.1",
         default_max_transition=max(float(m.index_1[-1]) for m in models),
         templates=sorted(templates.values(), key=lambda t: t["name"]),
@@ -130,11 +132,11 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
 
 
 def write(path: Path, models: list[CellModel], header: Header, corner: Corner,
-          name: str | None = None, comment: str = "") -> Path:
+          name: str | None = None, comment: str = "", notes: tuple[str, ...] = ()) -> Path:
     kinds = sorted({m.netlist_kind for m in models})
     write_atomic(path, render(models, name or path.stem, header, corner,
                               comment or f"lowvolt_datasheet; netlist={'+'.join(kinds)}; "
-                                         f"grid: {grid_note(models)}"))
+                                         f"grid: {grid_note(models)}", notes))
     return path
 
 
@@ -302,8 +304,16 @@ def read(path: Path) -> Library:
     return Library(name, header, corner, cells)
 
 
-def merge(paths: list[Path], out: Path) -> Path:
-    """One library from per-cell files of one flavour and corner; its name is the file stem."""
+# Entry types a merge may leave out of every cell (the Liberty groups that hold them), rather
+# than leaving out the cells: a cell without them still times. Timing, pin capacitance,
+# function, limits, header and driver waveform cannot go: without them a cell is no model.
+GROUPS = {"internal_power": ("rise_power", "fall_power", "internal_power when"),
+          "leakage_power": ("leakage_power", "cell_leakage_power")}
+
+
+def mergeable(paths: list[Path]) -> list[Library]:
+    """The per-cell files of one merge, read and checked to belong together (one corner, one
+    header, one flavour, one netlist kind, no cell twice)."""
     libs = [read(p) for p in paths]
     if not libs:
         raise LibertyError("merge: no input files")
@@ -327,6 +337,33 @@ def merge(paths: list[Path], out: Path) -> Path:
     kinds = {c.netlist_kind for c in cells}
     if len(kinds) != 1:
         raise LibertyError(f"merge: files mix netlist kinds {sorted(kinds)}")
+    return libs
+
+
+def without(m: CellModel, groups) -> CellModel:
+    """The cell with the named GROUPS taken out."""
+    unknown = set(groups) - set(GROUPS)
+    if unknown:
+        raise LibertyError(f"merge: cannot leave out {sorted(unknown)}: only {', '.join(GROUPS)}")
+    if "internal_power" in groups:
+        m = replace(m, power=[])
+    if "leakage_power" in groups:
+        m = replace(m, leakage=[], cell_leakage=None)
+    return m
+
+
+def merge(paths: list[Path], out: Path, keep: set[str] | None = None, drop=(),
+          notes: tuple[str, ...] = (), libs: list[Library] | None = None) -> Path:
+    """One library from per-cell files of one flavour and corner; its name is the file stem.
+    keep: the cells to write (default all); drop: GROUPS left out of every cell; notes: lines
+    of the header's block comment. libs: the files as mergeable() read them."""
+    libs = libs if libs is not None else mergeable(paths)
+    first = libs[0]
+    cells = [without(c, drop) for lib in libs for c in lib.cells if keep is None or c.name in keep]
+    if not cells:
+        raise LibertyError(f"merge: no cell to write to {out}")
+    kind = cells[0].netlist_kind
     return write(out, cells, first.header, first.corner, name=out.stem,
-                 comment=f"lowvolt_datasheet; netlist={kinds.pop()}; merged from {len(paths)} "
-                         f"per-cell libraries; grid: {grid_note(cells)}")
+                 comment=f"lowvolt_datasheet; netlist={kind}; merged from {len(cells)} of "
+                         f"{sum(len(lib.cells) for lib in libs)} per-cell libraries; grid: {grid_note(cells)}",
+                 notes=notes)

@@ -30,6 +30,9 @@ class Entry:
     cause: str             # the measured cause, or why it is not built
     tests: tuple[str, ...] = ()      # pytest node ids it excuses (marked @pytest.mark.unmet(id))
     covers: tuple[str, ...] = ()     # report figure keys it stands for (figures.py), globs allowed
+    # models a merge of the CI sample leaves out (lowvolt/verdict.py keys: corner:flavour:cell
+    # or corner:flavour:entry group), each one's worst check in `measured`
+    left_out: tuple[str, ...] = ()
 
     @property
     def built(self) -> bool:
@@ -79,19 +82,20 @@ def load(path: Path = UNMET_FILE) -> UnmetList:
         missing = [f for f in FIELDS if f not in raw or raw[f] in ("", None)]
         if missing:
             raise UnmetError(f"{where}: missing {', '.join(missing)}")
-        extra = set(raw) - set(FIELDS) - {"tests", "covers"}
+        extra = set(raw) - set(FIELDS) - {"tests", "covers", "left_out"}
         if extra:
             raise UnmetError(f"{where}: unknown field(s) {', '.join(sorted(extra))}")
         if not isinstance(raw["issue"], int):
             raise UnmetError(f"{where}: issue must be an issue number")
-        for name in ("tests", "covers"):
+        for name in ("tests", "covers", "left_out"):
             if not all(isinstance(x, str) for x in raw.get(name, [])):
                 raise UnmetError(f"{where}: {name} must be a list of strings")
         if raw["id"] in seen:
             raise UnmetError(f"{where}: id {raw['id']!r} appears twice")
         seen.add(raw["id"])
         out.entries.append(Entry(**{f: raw[f] for f in FIELDS},
-                                 tests=tuple(raw.get("tests", ())), covers=tuple(raw.get("covers", ()))))
+                                 tests=tuple(raw.get("tests", ())), covers=tuple(raw.get("covers", ())),
+                                 left_out=tuple(raw.get("left_out", ()))))
     return out
 
 
@@ -110,4 +114,6 @@ def render(unmet: UnmetList, width: int = 100) -> str:
         lines.append(wrap("cause", e.cause))
         if e.tests:
             lines.append(wrap("excuses", ", ".join(e.tests)))
+        if e.left_out:
+            lines.append(wrap("left out", ", ".join(e.left_out)))
     return "\n".join(lines) + "\n"

@@ -45,10 +45,13 @@ def lowvolt(*args, env=None, check=True):
 
 
 @pytest.fixture(scope="session")
-def sample(tmp_path_factory):
-    """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner.
-    LOWVOLT_SAMPLE_DIR (a developer's convenience, never set by CI) names a folder to keep it
-    in, so that a re-run is served from that folder's ngspice cache."""
+def sample(tmp_path_factory, refbuild):
+    """The fixed sample, characterised afresh (empty cache) and merged per flavour x corner:
+    the merge validates every per-cell file against the independent reference and leaves out
+    what misses (<library>.left_out.md beside it). It validates with the tests' points, seed
+    and reference cache (refbuild), so that the tests' own validations of the sample are
+    served from that cache. LOWVOLT_SAMPLE_DIR (a developer's convenience, never set by CI)
+    names a folder to keep it in, so that a re-run is served from that folder's ngspice cache."""
     keep = os.environ.get("LOWVOLT_SAMPLE_DIR")
     out = Path(keep) if keep else tmp_path_factory.mktemp("sample")
     jobs = len(os.sched_getaffinity(0))
@@ -58,7 +61,10 @@ def sample(tmp_path_factory):
                 "--netlist", "pex", "--jobs", jobs, "--out", out)
         vt = {"R": "RVT", "L": "LVT", "SL": "SLVT"}[flavour]
         target = out / "lib" / f"lowvolt_asap7_{vt}_{corner}.lib"
-        lowvolt("merge", target, *sorted((out / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib")))
+        p = lowvolt("merge", target, *sorted((out / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib")),
+                    "--build", refbuild, "--points", REF_POINTS, "--seed", REF_SEED, "--jobs", jobs)
+        SUMMARY.extend(f"merge {target.stem}: {line}" for line in p.stdout.splitlines()
+                       if line.startswith(("verdicts:", "merged ")))
         merged.append(target)
     return out, merged
 

@@ -11,6 +11,13 @@
 {% endmacro %}
 library ({{ name }}) {
   comment : "{{ comment }}";
+{% if notes %}
+  /*
+{% for line in notes %}
+   * {{ line }}
+{% endfor %}
+   */
+{% endif %}
   delay_model : table_lookup;
   date : "{{ date }}";
   revision : "{{ revision }}";
