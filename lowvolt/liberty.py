@@ -177,19 +177,17 @@ def _tables(path, cname: str, pname: str, group, kinds, what: str):
 
 _DRIVER_NOTE = re.compile(r"/\*\s*(normalized_driver_waveform [^*]*?)\s*\*/")
 # rows that scale with the slew within this are one shape (a Liberty keeps 6 digits)
-SAME_ROW = 1e-4
-
-
 def _waveforms(path, lib, derate: float) -> dict[str, Waveform]:
-    """normalized_driver_waveform groups by driver_waveform_name ("" for the unnamed default)."""
+    """normalized_driver_waveform groups by driver_waveform_name ("" for the unnamed default).
+    Every row is kept as read, even where the rows scale alike: written again on the same
+    index_1 (a merge) the table comes back digit for digit, so the merged library asks the
+    reference for the very input edges its per-cell files did."""
     out = {}
     for g in lib.get_groups("normalized_driver_waveform"):
         i1, i2, vals = table_arrays(g)
         if np.any(i1 <= 0):
             raise LibertyError(f"{path}: normalized_driver_waveform index_1 must be positive slews")
         rows = vals * derate / i1[:, None]
-        if np.allclose(rows, rows[0], rtol=SAME_ROW, atol=SAME_ROW * 1e-2):
-            i1, rows = np.array([1.0]), rows[:1]
         out[_str(g["driver_waveform_name"]) or ""] = Waveform(
             tuple(map(float, i1)), tuple(map(float, i2)), tuple(tuple(map(float, r)) for r in rows))
     return out

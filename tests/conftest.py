@@ -62,9 +62,19 @@ def sample(tmp_path_factory, refbuild):
         vt = {"R": "RVT", "L": "LVT", "SL": "SLVT"}[flavour]
         target = out / "lib" / f"lowvolt_asap7_{vt}_{corner}.lib"
         p = lowvolt("merge", target, *sorted((out / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib")),
-                    "--build", refbuild, "--points", REF_POINTS, "--seed", REF_SEED, "--jobs", jobs)
+                    "--build", refbuild, "--points", REF_POINTS, "--seed", REF_SEED, "--jobs", jobs,
+                    check=False)
         SUMMARY.extend(f"merge {target.stem}: {line}" for line in p.stdout.splitlines()
                        if line.startswith(("verdicts:", "merged ")))
+        # status 1: no cell passed, the library is not written and its report names every cell
+        # with its worst check (the test of the left-out models holds them to the unmet list);
+        # any other failure is the sample's
+        if p.returncode == 1 and "no cell of" in p.stderr and target.with_suffix(".left_out.md").exists():
+            SUMMARY.append(f"merge {target.stem}: nothing passed, not written")
+            target.unlink(missing_ok=True)
+            continue
+        if p.returncode != 0:
+            raise AssertionError(f"lowvolt merge {target.name} failed ({p.returncode}):\n{p.stdout}\n{p.stderr}")
         merged.append(target)
     return out, merged
 

@@ -146,8 +146,8 @@ def test_an_entry_group_left_out_is_gone_from_the_written_cells(tmp_path):
 
 # --- the command, on copies of the sample's per-cell files ----------------------------------------
 
-CORNER, FLAVOUR = "TT_150mV_25C", "R"
-CELLS = ("INVx2", "NAND2xp5", "NAND3xp33")
+CORNER, FLAVOUR = "TT_700mV_25C", "R"
+CELLS = ("INVx2", "NAND2xp5", "BUFx8")
 
 
 def _merge(out, files, refbuild, check=True):
@@ -157,15 +157,17 @@ def _merge(out, files, refbuild, check=True):
 
 def _plant_cell_leakage(text: str, value: float) -> str:
     """A deliberate test bug: the cell's cell_leakage_power replaced by `value`."""
-    new, n = re.subn(r"(cell_leakage_power : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{value:.6g};", text)
+    new, n = re.subn(r"^(\s*cell_leakage_power : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{value:.6g};", text,
+                     flags=re.M)
     assert n == 1
     return new
 
 
 @pytest.fixture(scope="module")
 def trio(kit, sample, refbuild, baseline):
-    """Three per-cell files of the sample at TT_150mV_25C R and their pristine checks; the
-    sample's merge has validated them already (their verdicts are in refbuild)."""
+    """Three per-cell files of the sample at TT_700mV_25C R that pass every check, and their
+    pristine checks; the sample's merge has validated them already (their verdicts are in
+    refbuild)."""
     out, _ = sample
     got = {c: baseline(c, CORNER, FLAVOUR) for c in CELLS}
     return got
@@ -181,19 +183,19 @@ def _copies(trio, tmp_path):
 
 
 def test_pristine_trio_merges_whole_from_its_verdicts(trio, refbuild, tmp_path):
-    """The precondition of the planted cases: the three pristine files pass (their internal
-    power may be left out of every cell by the sample's own misses; not the cells)."""
+    """The precondition of the planted cases: the three pristine files pass every check."""
     files = _copies(trio, tmp_path)
     p = _merge(tmp_path / f"{LIB}.lib", files, refbuild)
     assert "verdicts: 3 of 3 files from" in p.stdout, p.stdout       # the sample's merge made them
-    assert f"merged 3 of 3 cells" in p.stdout, p.stdout
+    assert "merged 3 of 3 cells" in p.stdout and "left out: nothing" in p.stdout, p.stdout
+    assert all(c.ok for _, checks in trio.values() for c in checks)
 
 
 @pytest.mark.parametrize("side, share, left_out", [("high", 1.01, True), ("low", -1.01, True),
                                                     ("high", 0.99, False), ("low", -0.99, False)])
 def test_a_cell_planted_past_its_bound_is_left_out_and_named(trio, refbuild, tmp_path, side, share, left_out):
     """NAND2xp5's cell_leakage_power set just past (1.01) or just inside (0.99) its bound
-    above and below the reference's value, among INVx2 and NAND3xp33 as characterised."""
+    above and below the reference's value, among INVx2 and BUFx8 as characterised."""
     files = _copies(trio, tmp_path)
     path, checks = trio["NAND2xp5"]
     (c,) = [c for c in checks if c.table == "cell_leakage_power"]
@@ -204,20 +206,20 @@ def test_a_cell_planted_past_its_bound_is_left_out_and_named(trio, refbuild, tmp
     out = tmp_path / "lib" / f"lowvolt_asap7_RVT_{CORNER}.lib"
     p = _merge(out, files, refbuild)
     assert "verdicts: 2 of 3 files from" in p.stdout and "1 validated" in p.stdout, p.stdout
-    merged = [m.name for m in liberty.read(out).cells]
+    merged = sorted(m.name for m in liberty.read(out).cells)
     report = out.with_suffix(".left_out.md").read_text()
     header = out.read_text().split("  cell (", 1)[0]
     if left_out:
-        assert merged == ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"]
+        assert merged == ["BUFx8_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
         assert verdict.read_left_out(report) == [f"{CORNER}:{FLAVOUR}:NAND2xp5"]
         assert re.search(r"Left out: NAND2xp5_ASAP7_75t_R; worst cell_leakage_power all states at mean over "
                          r"the input states: liberty [0-9.e+-]+, reference [0-9.e+-]+, error [+-]", header), header
-        assert "| TT_150mV_25C:R:NAND2xp5 | cell_leakage_power |" in report
-        assert "left out: TT_150mV_25C:R:NAND2xp5" in p.stdout
+        assert f"| {CORNER}:{FLAVOUR}:NAND2xp5 | cell_leakage_power |" in report
+        assert f"left out: {CORNER}:{FLAVOUR}:NAND2xp5 (" in p.stdout
     else:
-        assert merged == ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"]
-        assert "Left out: " not in header and verdict.read_left_out(report) == \
-            [k for k in verdict.read_left_out(report) if k.endswith(("internal_power", "leakage_power"))]
+        assert merged == ["BUFx8_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+        assert "Left out" not in header and verdict.read_left_out(report) == []
+        assert "left out: nothing" in p.stdout
 
 
 def test_a_file_changed_after_its_verdict_is_validated_again(trio, refbuild, tmp_path):
@@ -230,7 +232,7 @@ def test_a_file_changed_after_its_verdict_is_validated_again(trio, refbuild, tmp
     target.write_text(_plant_cell_leakage(path.read_text(), 2 * c.direct))
     p = _merge(out, files, refbuild)
     assert "verdicts: 2 of 3 files from" in p.stdout and "1 validated" in p.stdout, p.stdout
-    assert [m.name for m in liberty.read(out).cells] == ["NAND2xp5_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"]
+    assert sorted(m.name for m in liberty.read(out).cells) == ["BUFx8_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
     assert f"{CORNER}:{FLAVOUR}:INVx2" in verdict.read_left_out(out.with_suffix(".left_out.md").read_text())
     # the same bytes again: its verdict is found (no validation), and it is merged
     shutil.copy(path, target)
@@ -250,9 +252,10 @@ def test_bad_input_is_refused_before_any_run_and_nothing_is_written(trio, refbui
     assert not (tmp_path / "fresh" / "verdicts").exists()
     # a file of another corner among them
     shutil.copy(trio["INVx2"][0], files[0])
-    other = ROOT / "samples" / "NAND3xp33_ASAP7_75t_R_TT_700mV_25C.lib"
+    other = ROOT / "samples" / "NAND3xp33_ASAP7_75t_R_TT_150mV_25C.lib"
     p = _merge(out, [*files[:2], other], tmp_path / "fresh", check=False)
-    assert p.returncode != 0 and "TT_700mV_25C" in p.stderr and not out.exists()
+    assert p.returncode != 0 and "TT_150mV_25C" in p.stderr and not out.exists()
+    assert not (tmp_path / "fresh" / "verdicts").exists()
 
 
 # --- the sample: what it leaves out is on the unmet list ---------------------------------------------
@@ -263,11 +266,29 @@ def test_the_samples_left_out_models_are_the_unmet_lists(sample):
     the list names nothing the sample keeps."""
     out, merged = sample
     built = set()
-    for target in merged:
-        built |= set(verdict.read_left_out(target.with_suffix(".left_out.md").read_text()))
+    for _, flavour, corner in SAMPLE:
+        # every library's report, whether or not anything of it passed (then it is not written)
+        vt = {"R": "RVT", "L": "LVT", "SL": "SLVT"}[flavour]
+        report = out / "lib" / f"lowvolt_asap7_{vt}_{corner}.left_out.md"
+        built |= set(verdict.read_left_out(report.read_text()))
     libraries = {f"{corner}:{flavour}" for _, flavour, corner in SAMPLE}
     listed = {k: e for e in load().entries for k in e.left_out if k.rsplit(":", 1)[0] in libraries}
     assert built == set(listed), (f"left out but not on the list: {sorted(built - set(listed))}; "
                                   f"on the list but merged: {sorted(set(listed) - built)}")
     for k, e in listed.items():
         assert k.rsplit(":", 1)[1] in e.measured, f"entry {e.id} lists {k} but its measured value does not name it"
+
+
+@pytest.mark.parametrize("corner", ["TT_700mV_25C", "TT_150mV_25C"])
+def test_a_merge_writes_the_driver_waveform_digit_for_digit(sample, tmp_path, corner):
+    """The merged library's input edges are its per-cell files' own, so that its validation
+    asks the reference for the runs the merge's validation made (no new ngspice run); read
+    and written again, the rows of a waveform that scale alike would drift in their last digit."""
+    out, _ = sample
+    cells = sorted((out / "lib" / corner).glob("*_ASAP7_75t_R.lib"))[:3]
+    merged = liberty.merge(cells, tmp_path / f"lowvolt_asap7_RVT_{corner}.lib")
+    group = re.compile(r"normalized_driver_waveform \(\w+\) \{.*?\n  \}", re.S)
+    got = group.findall(merged.read_text())
+    assert len(got) == 2
+    for c in cells:
+        assert group.findall(c.read_text()) == got, c.name

@@ -11,7 +11,7 @@ and as the reference that `lowvolt compare` measures against.
 ## Two commands
 
 ```
-make          # sets up .venv, characterises the default sample, merges its Liberty
+make          # sets up .venv, characterises the default sample, validates it, merges what passed
 make test     # runs the tests (this is what .ci/run calls)
 make unmet    # what the libraries do not deliver yet (unmet.toml), with its count of rows
 ```
@@ -26,10 +26,24 @@ summary on every run. **The list is empty only when everything is built and met,
 release is cut while it holds a row.**
 
 - A test may be skipped or marked xfail only through an entry: `@pytest.mark.unmet("id")`
-  makes it xfail strict (a test that starts passing fails until its entry is removed), and the
-  entry lists the test. Any other skip or xfail (a mark, or `pytest.skip`/`pytest.xfail` at
-  run time), a marker naming no entry, or an entry that does not list the test fails the run
-  (`tests/unmet_plugin.py`, tested in `tests/test_unmet.py` with planted strays).
+  makes it xfail strict (a test that starts passing fails until its entry is removed) with
+  `raises=AssertionError`, and the entry lists the test. It is excused only for an assertion
+  in its own body: a crash (RuntimeError, a simulator error), a fixture that fails, an error
+  in teardown, or `pytest.xfail` called by it fails the run. Any other skip or xfail (a mark,
+  or `pytest.skip`/`pytest.xfail` at run time), a module-level skip (`pytest.importorskip`,
+  `pytest.skip(allow_module_level=True)`) whose reason does not start with `unmet:<id>` of an
+  entry listing the module, a marker naming no entry, or an entry that does not list the test
+  fails the run (`tests/unmet_plugin.py`, tested in `tests/test_unmet.py` with each hole
+  planted in a copy of a small test tree, run by pytest in a subprocess).
+- An accuracy gate never stands on the list: the plugin refuses an unmet marker on an accuracy
+  test, told by its function's name (`against_reference`, `against_ngspice`,
+  `against_direct`, `matches_direct`, `shipped`, `off_grid`/`offgrid`, `accuracy`, or `path`
+  as a word: against the shipped tables, direct ngspice runs or the independent reference,
+  off-grid points, timed paths). What stands on the list instead is the model a merge left
+  out: an entry's `left_out` names it (`<corner>:<flavour>:<cell>`, or
+  `<corner>:<flavour>:internal_power` / `leakage_power` for an entry type left out of every
+  cell) with its measured error, and `tests/test_merge.py` holds the CI sample's left-out
+  models equal to the list's.
 - `tests/test_unmet.py` reads the committed reports (`corners.md`, `paths.md`,
   `nominal_vs_shipped.md`, `devicefit.md`, `scaling.md`; parsed by `lowvolt/figures.py`) and
   fails if a corner x flavour figure missing from them, or outside its bound there, has no
@@ -65,7 +79,8 @@ limit on both sides and of each kind it judges, and just inside (`tests/test_gat
 
 `make` characterises INVx2 and NAND3xp33, flavour R, at TT_700mV_25C from the extracted
 netlists and writes `build/lib/TT_700mV_25C/<CELL>_ASAP7_75t_R.lib` and the merged
-`build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib`. Choose another sample with
+`build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib` of the cells that pass validation (below, "A
+written library holds only what passed"), and prints what it left out. Choose another sample with
 `make CELLS=... FLAVOURS=R,L,SL CORNERS=TT_700mV_25C,FF_770mV_0C,SS_630mV_100C NETLIST=pex|cdl`;
 `make compare` writes the report against the shipped tables into `build/reports/`.
 
@@ -79,7 +94,8 @@ under their own names.
 ```
 lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_700mV_25C \
                      --netlist pex|cdl --jobs N --out build
-lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib
+lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib \
+              [--build build/validate] [--points N] [--seed S] [--jobs N] [--netlist pex|cdl]
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
                 --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
 lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S] [--netlist pex|cdl] \
@@ -551,6 +567,45 @@ and nowhere else that did not fail on the pristine file. `tests/cases/faults.jso
 libraries (19 cells) take about 1000 s of ngspice CPU through the reference; the tests print
 what the run spent (`independent reference` in the summary).
 
+## A written library holds only what passed
+
+`lowvolt merge OUT LIB...` (and `make`) merges only the cells whose per-cell Liberty, as it
+lies on disk, passes every check of `lowvolt validate` at its corner (`lowvolt/verdict.py`):
+
+- Each file's verdict is kept under the validation build (`--build`, default
+  `build/validate`; `make` passes `$(BUILD)/validate`) as `verdicts/<SHA-256 of the file>-<settings>.json`,
+  the settings being the off-grid points and seed, the netlist, the validator's code
+  (its fingerprint, `lowvolt/figures.py`) and `lowvolt/spec.toml`. A file with a verdict for its
+  bytes and these settings is not validated again; a file changed after its verdict is (a
+  verdict file that cannot be read is no verdict). The reference's ngspice runs are cached in
+  the same folder as `lowvolt validate`'s, so a merge and a later validation of the merged
+  library share them.
+- What misses is left out, decided in this order: an entry type of the groups a cell can do
+  without (`internal_power`: rise_power, fall_power; `leakage_power`: leakage_power,
+  cell_leakage_power) that misses in more than half of the cells is left out of every cell;
+  then every cell that still misses a check (timing, capacitance, function, limits, header,
+  driver waveform, or the groups that stayed) is left out. A check of the file's library
+  (header, driver waveform) counts against its cells. Timing, pin capacitance and the driver
+  waveform are never dropped from a cell: without them it is no model of what was measured.
+- What was left out is named, each with its worst check (the one using most of its bound:
+  entry, arc, point, Liberty value, reference value, error, bound), in the merged library's
+  header (a block comment after its `comment`), in `<OUT stem>.left_out.md` beside it, and on
+  standard output (so `make` prints it). When no cell passes, the library is not written,
+  the report is, and the command ends with status 1.
+- Bad input (a missing file, a Liberty that does not parse, files of different corners,
+  flavours, headers or netlists, a cell twice) is refused before any ngspice run, with a message
+  naming it, status 2 or 3, and nothing written.
+
+`tests/test_merge.py`: the choice on check records (one cell just past its bound above and
+below among passing ones, just inside, the worst check in both orders, an entry type missing
+in 2 of 3 cells against 1 of 3 and 1 of 2, a library-level miss, a check that cannot be
+computed); the command on copies of three sample cells that pass (INVx2, NAND2xp5, BUFx8 R at
+TT_700mV_25C) with NAND2xp5's cell_leakage_power planted at the reference's value plus and
+minus 1.01 and 0.99 of its bound (left out and named; merged); one file changed after its
+verdict (validated again, left out), then restored (its verdict found, merged); half a file,
+and a file of another corner (refused, nothing written, no verdict folder); and the sample's
+left-out models equal to the unmet list's `left_out`.
+
 ## CI
 
 `.ci/run` installs what the tests use (the Python environment from PyPI through `make setup`;
@@ -564,12 +619,18 @@ characterise a fixed sample afresh into a temporary folder (no cache is committe
 `tests/conftest.py`, `SAMPLE`): nine cells in R at TT_700mV_25C (INVx2, BUFx8, NAND2xp5,
 NOR2xp33, NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1), four in SL at TT_700mV_25C, and six in R
 at TT_150mV_25C (INVx2, BUFx8, NAND2xp5, NAND3xp33, XNOR2xp5, FAx1; its slew grid calibrated on
-all ten cells). On it: the merged and per-cell Liberty, Verilog models and SDF are read by
+all ten cells). Each flavour x corner is merged by `lowvolt merge`, which validates every
+per-cell file against the independent reference with the tests' points, seed and reference
+cache (`refbuild`, `REF_POINTS`, `REF_SEED` in `tests/conftest.py`) and leaves out what misses;
+the tests' own validations of the sample (the merged libraries, the faults' pristine per-cell
+files) then ask for the same ngspice runs and are served from that cache, so CI pays for the
+reference once. On it: the merged and per-cell Liberty, Verilog models and SDF are read by
 OpenSTA with no `Warning`/`Error` line and by Yosys, which maps `tests/cases/adder_cmp.v`; the
-median error against the shipped tables (<= 10 %, extracted); every entry type of the three
-merged libraries against the independent reference (`tests/test_reference.py`, one test per
+median error against the shipped tables (<= 10 %, extracted); every entry type of the merged
+libraries against the independent reference (`tests/test_reference.py`, one test per
 corner x entry type: timing on and off grid <= 5 %, power, leakage, capacitance, limits, header,
-driver waveform; those that fail on today's libraries are excused by their unmet entries); the
+driver waveform; an accuracy test, which no unmet entry may excuse: what misses is left out of
+the merged library and stands on the unmet list by name, `tests/test_merge.py`); the
 4-cell path against ngspice (<= 10 %) and in Icarus against OpenSTA; the device fit played
 back against an ngspice inverter; power against a direct run; the datasheet against the
 Liberty it reads; the six planted faults of issue 3 and 34 more (x2, rise/fall swap, sense
