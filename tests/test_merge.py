@@ -9,6 +9,7 @@ reference cache (refbuild), so that only the Liberty's text differs from runs al
 import math
 import re
 import shutil
+import time
 
 import pytest
 
@@ -205,7 +206,9 @@ def test_a_cell_planted_past_its_bound_is_left_out_and_named(trio, refbuild, tmp
     planted.write_text(_plant_cell_leakage(path.read_text(), c.direct + share * lim))
     out = tmp_path / "lib" / f"lowvolt_asap7_RVT_{CORNER}.lib"
     p = _merge(out, files, refbuild)
-    assert "verdicts: 2 of 3 files from" in p.stdout and "1 validated" in p.stdout, p.stdout
+    # the pristine two from their verdicts; the planted one too where a kept reference folder
+    # (LOWVOLT_REF_DIR) saw these bytes before
+    assert re.search(r"verdicts: [23] of 3 files from", p.stdout), p.stdout
     merged = sorted(m.name for m in liberty.read(out).cells)
     report = out.with_suffix(".left_out.md").read_text()
     header = out.read_text().split("  cell (", 1)[0]
@@ -229,7 +232,8 @@ def test_a_file_changed_after_its_verdict_is_validated_again(trio, refbuild, tmp
     (c,) = [c for c in checks if c.table == "cell_leakage_power"]
     target = next(f for f in files if f.name == path.name)
     assert "verdicts: 3 of 3" in _merge(out, files, refbuild).stdout
-    target.write_text(_plant_cell_leakage(path.read_text(), 2 * c.direct))
+    # bytes no run has seen (a kept reference folder holds the verdicts of earlier runs)
+    target.write_text(_plant_cell_leakage(path.read_text(), 2 * c.direct * (1 + time.time_ns() % 997 * 1e-5)))
     p = _merge(out, files, refbuild)
     assert "verdicts: 2 of 3 files from" in p.stdout and "1 validated" in p.stdout, p.stdout
     assert sorted(m.name for m in liberty.read(out).cells) == ["BUFx8_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
@@ -260,6 +264,17 @@ def test_bad_input_is_refused_before_any_run_and_nothing_is_written(trio, refbui
 
 # --- the sample: what it leaves out is on the unmet list ---------------------------------------------
 
+def left_out_mismatch(built: set[str], entries, libraries: set[str]) -> list[str]:
+    """What differs between the models a build left out and the unmet list's left_out for
+    those libraries (corner:flavour); an entry listing a model must name it in `measured`."""
+    listed = {k: e for e in entries for k in e.left_out if k.rsplit(":", 1)[0] in libraries}
+    out = [f"{k}: left out, not on the unmet list" for k in sorted(built - set(listed))]
+    out += [f"{k}: on the unmet list ({listed[k].id}), not left out" for k in sorted(set(listed) - built)]
+    out += [f"{k}: entry {e.id} does not name it in its measured value" for k, e in sorted(listed.items())
+            if k.rsplit(":", 1)[1] not in e.measured]
+    return out
+
+
 def test_the_samples_left_out_models_are_the_unmet_lists(sample):
     """Every model a merge of the CI sample left out (a cell x corner, or an entry type of a
     library) is named by an unmet entry's left_out, with its measured error in the entry, and
@@ -272,11 +287,23 @@ def test_the_samples_left_out_models_are_the_unmet_lists(sample):
         report = out / "lib" / f"lowvolt_asap7_{vt}_{corner}.left_out.md"
         built |= set(verdict.read_left_out(report.read_text()))
     libraries = {f"{corner}:{flavour}" for _, flavour, corner in SAMPLE}
-    listed = {k: e for e in load().entries for k in e.left_out if k.rsplit(":", 1)[0] in libraries}
-    assert built == set(listed), (f"left out but not on the list: {sorted(built - set(listed))}; "
-                                  f"on the list but merged: {sorted(set(listed) - built)}")
-    for k, e in listed.items():
-        assert k.rsplit(":", 1)[1] in e.measured, f"entry {e.id} lists {k} but its measured value does not name it"
+    assert left_out_mismatch(built, load().entries, libraries) == []
+
+
+def test_the_left_out_comparison_fails_on_one_model_missing_or_extra():
+    e = load().entries[0]
+    entry = type(e)(**{**e.__dict__, "id": "x", "measured": "FAx1 -3 %; NOR2xp33 +2 %",
+                       "left_out": ("TT_700mV_25C:R:FAx1", "TT_700mV_25C:R:NOR2xp33", "SS_150mV_100C:R:FAx1")})
+    libs = {"TT_700mV_25C:R"}
+    both = {"TT_700mV_25C:R:FAx1", "TT_700mV_25C:R:NOR2xp33"}
+    assert left_out_mismatch(both, [entry], libs) == []           # another library's key is not asked for
+    assert left_out_mismatch(both - {"TT_700mV_25C:R:FAx1"}, [entry], libs) == [
+        "TT_700mV_25C:R:FAx1: on the unmet list (x), not left out"]
+    assert left_out_mismatch(both | {"TT_700mV_25C:R:INVx2"}, [entry], libs) == [
+        "TT_700mV_25C:R:INVx2: left out, not on the unmet list"]
+    mute = type(e)(**{**entry.__dict__, "measured": "FAx1 -3 %"})
+    assert left_out_mismatch(both, [mute], libs) == [
+        "TT_700mV_25C:R:NOR2xp33: entry x does not name it in its measured value"]
 
 
 @pytest.mark.parametrize("corner", ["TT_700mV_25C", "TT_150mV_25C"])

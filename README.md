@@ -134,6 +134,7 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `check/direct/` (`runs.py`, `stimulus.py`, `subckt.py`, `templates/`) | the independent reference: decks written apart from the characteriser |
 | `check/validate.py`, `check/libfile.py`, `check/boolexpr.py` | `lowvolt validate`: every Liberty entry type against the reference |
 | `check/report.py` | reports/validate.md |
+| `verdict.py` | what `lowvolt merge` ships: each per-cell file's verdict from `check/validate.py`, keyed by its SHA-256; the cells and entry types left out, named |
 | `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
 | `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
 | `fitrun.py` | `lowvolt fit`: all fits, the fit files, reports/devicefit.md |
