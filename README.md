@@ -566,7 +566,12 @@ of a characterised per-cell library; each must fail on the entry it was planted 
 and nowhere else that did not fail on the pristine file. `tests/cases/faults.json`'s six
 (issue 3) go through the same reference (`tests/test_faults.py`). Cost: the CI sample's three
 libraries (19 cells) take about 1000 s of ngspice CPU through the reference; the tests print
-what the run spent (`independent reference` in the summary).
+what the run spent (`independent reference` in the summary). Since the sample is merged through
+`lowvolt merge` (issue 26), that cost is paid once, by the merge, with the tests' points, seed
+and folder: measured with `pytest tests/test_sample.py tests/test_spec.py tests/test_views.py
+tests/test_corners.py tests/test_faults.py` on two cores after the sample's merges
+(LOWVOLT_SAMPLE_DIR, LOWVOLT_REF_DIR kept), the tests' 9 validations spent 20.3 s of ngspice
+CPU (the faults' own characterised cells), the merged and pristine per-cell files none.
 
 ## A written library holds only what passed
 
@@ -596,6 +601,22 @@ lies on disk, passes every check of `lowvolt validate` at its corner (`lowvolt/v
 - Bad input (a missing file, a Liberty that does not parse, files of different corners,
   flavours, headers or netlists, a cell twice) is refused before any ngspice run, with a message
   naming it, status 2 or 3, and nothing written.
+
+Measured on the CI sample (characterised into `$BUILD/sample` by the commands of
+`tests/conftest.py`, merged by `lowvolt merge $BUILD/sample/lib/lowvolt_asap7_<VT>_<corner>.lib
+$BUILD/sample/lib/<corner>/*_ASAP7_75t_<F>.lib --build $BUILD/ref --points 2 --seed 1 --jobs 2`
+under `taskset -c 0,1`), each file validated cold: R at TT_700mV_25C, 9 files, 570.7 s of
+reference ngspice CPU, merged 5 of 9 cells (AOI22xp5, FAx1, MAJIxp5, NOR2xp33 left out on
+fall_capacitance, internal_power left out of every cell: it misses in 6 of 9); SL at
+TT_700mV_25C, 4 files, 53.4 s, nothing passed (every cell misses on the driver waveform, so no
+SLVT library is written); R at TT_150mV_25C, 6 files, 453.8 s, merged 4 of 6 (FAx1 and
+NAND3xp33 left out on internal power). Run again, every verdict is found: 0.0 s. The tests'
+validation of the merged libraries afterwards (`check_library`, as `tests/test_reference.py`
+calls it, same folder) spent 0.0 s of ngspice CPU on each (745 and 707 checks): the merge's
+runs. `make` on a fresh clone of this branch (`git clone`, `make setup`, `taskset -c 0,1
+make JOBS=2`): 31 s, INVx2 merged, NAND3xp33 left out (rise_power A->Y at 5 ps, 23.04 fF,
+-14.09 % against a bound of 5 %). Each entry of the unmet list's `left_out` above comes from
+these runs.
 
 `tests/test_merge.py`: the choice on check records (one cell just past its bound above and
 below among passing ones, just inside, the worst check in both orders, an entry type missing
