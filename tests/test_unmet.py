@@ -146,6 +146,11 @@ def test_every_excused_test_exists_and_carries_its_marker():
     bases = {c.split("[", 1)[0] for c in collected}
     for e in load().entries:
         for t in e.tests:
+            if "::" not in t and t.endswith(".py"):
+                # a module skipped as a whole: its skip's reason names the entry
+                assert f"unmet:{e.id}" in (ROOT / t).read_text(), \
+                    f"entry {e.id} excuses module {t}, which does not skip through it"
+                continue
             assert t in collected or t in bases, f"entry {e.id} excuses {t}, which is not a test"
             file, _, func = t.split("[", 1)[0].partition("::")
             assert e.id in _marked(ROOT / file, func.split("::")[-1]), \
