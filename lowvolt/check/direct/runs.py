@@ -170,17 +170,28 @@ def dc_states(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
     missing = set(cell.signals) - set(inputs) - set(outputs)
     if missing:
         raise ReferenceError(f"{cell.name}: the Liberty names no pin for port(s) {sorted(missing)}")
-    text = _ENV.get_template("dc.sp.j2").render(
-        cell=cell.name, netlist=cell.text, abstol=f"{DC_ABSTOL if not shunt else 1e-12:g}",
-        inputs=inputs, outputs=outputs,
-        vectors=vectors, free=cell.line("0", free), held_low=cell.line("1", low),
-        held_high=cell.line("2", high), rshunt=RSHUNT if shunt else None, **setup.common())
     expect = tuple(f"{m}{k}_{o.lower()}" for k in range(len(vectors)) for o in outputs
                    for m in ("lv", "du", "dd")) \
         + tuple(f"{m}{k}" for k in range(len(vectors)) for m in ("iv", "ig"))
-    deck = Deck(f"ref.dc.{cell.name}.{setup.kind}.{setup.corner.name}" + ("" if shunt else ".leakage"),
-                text, setup.includes, expect)
-    v = _run(sim, deck)
+    name = f"ref.dc.{cell.name}.{setup.kind}.{setup.corner.name}" + ("" if shunt else ".leakage")
+    # KLU first; where it finds no operating point, ngspice's own sparse solver (FAx1_L at
+    # FF_770mV_0C, A=B=1 CI=0 with the outputs held: gmin and source stepping failed with KLU,
+    # converged without it). Either answer is then range-checked below.
+    for solver in ("klu noopiter ", "noopiter "):
+        text = _ENV.get_template("dc.sp.j2").render(
+            cell=cell.name, netlist=cell.text, abstol=f"{DC_ABSTOL if not shunt else 1e-12:g}",
+            inputs=inputs, outputs=outputs, solver=solver,
+            vectors=vectors, free=cell.line("0", free), held_low=cell.line("1", low),
+            held_high=cell.line("2", high), rshunt=RSHUNT if shunt else None, **setup.common())
+        deck = Deck(name + ("" if solver.startswith("klu") else ".sparse"), text, setup.includes, expect)
+        try:
+            v = sim.run(deck).values
+            break
+        except SimulationError as e:
+            if solver.startswith("klu") and "timestep too small" in e.why.lower():
+                sim.discard(e)
+                continue
+            raise ReferenceError(f"reference deck {deck.name}: {e}") from e
     out = {}
     for k, vec in enumerate(vectors):
         levels = {o: v[f"lv{k}_{o.lower()}"] for o in outputs}

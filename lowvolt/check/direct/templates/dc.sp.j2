@@ -8,10 +8,10 @@
 {% if rshunt %}
 * a shunt from every node to ground: an extracted net's inner nodes can be left without a DC
 * path in some state (FAx1: a singular matrix without it)
-.option klu noopiter abstol={{ abstol }} itl1=1000 rshunt={{ rshunt }}
+.option {{ solver }}abstol={{ abstol }} itl1=1000 rshunt={{ rshunt }}
 {% else %}
 * no rshunt: a shunt from every node to ground would add to the VDD current
-.option klu noopiter abstol={{ abstol }} itl1=1000
+.option {{ solver }}abstol={{ abstol }} itl1=1000
 {% endif %}
 .temp {{ temperature }}
 
