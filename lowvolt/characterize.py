@@ -23,6 +23,7 @@ from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_p
                     leakage_states)
 from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
+from .spec import gate
 
 CELLS = ("INVx2", "NAND2xp5", "NOR2xp33", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
 MAX_STRETCH = 6   # window doublings before an unsettled output is an error
@@ -30,6 +31,9 @@ MAX_STRETCH = 6   # window doublings before an unsettled output is an error
 # leakage, power.ENERGY_SETTLE*); past them the run is kept as it is: what its window's last
 # fifth still added is then at most 2**-ENERGY_MAX_STRETCH of what the first window's did.
 ENERGY_MAX_STRETCH = 3
+# An energy's interpolation error in the grid refinement is judged against at least this share
+# of the leakage energy over its window: lowvolt validate's own floor.
+LEAKAGE_SCALE = gate("reference_power_leak_floor")
 
 
 @dataclass
@@ -424,6 +428,14 @@ class Points:
                 **energy_point(deck, values, k, float(load) * plan.header.cap_scale, plan.header,
                                edge_contexts(plan, arc))}
 
+    def leakage(self, plan: CellPlan, arc: Arc, slew: float, load: float) -> float:
+        """The larger of the two edges' leakage energies over their windows (library energy
+        unit) at one measured point."""
+        deck, values, k = self.point(plan, arc, slew, load)
+        ctx = edge_contexts(plan, arc)
+        return max(abs(edge_energy(deck, values, k, n, float(load) * plan.header.cap_scale, ctx[n]).leakage)
+                   for n, _ in EDGES) / plan.header.energy_scale
+
     def tables(self, plan: CellPlan, arc: Arc, slews, loads) -> dict[str, np.ndarray]:
         """The four timing and two power tables over (slew row, load column)."""
         points = [[self.values(plan, arc, s, c) for c in loads] for s in slews]
@@ -502,7 +514,9 @@ def _worst(store: Points, plan: CellPlan, key, a: float, b: float, m: float, acr
     at every grid point of the other axis; delays relative to at least their step-input delay
     (grid.py), energies to at least the arc's energy per output cycle there (rise_power plus
     fall_power, |each|: an output fall's energy crosses zero inside a grid, NAND3xp33's by 7 %
-    of itself between grid points)."""
+    of itself between grid points) and to at least LEAKAGE_SCALE of the leakage energy over the
+    window (below threshold the leakage subtracted is 100x the internal energy and known to
+    abstol; lowvolt validate floors an energy at 0.2 % of it, spec.toml)."""
     worst = 0.0
     fastest = float(plan.index_1[0])
     kinds = TABLES + POWER_TABLES
@@ -515,8 +529,9 @@ def _worst(store: Points, plan: CellPlan, key, a: float, b: float, m: float, acr
             s, c = key(m, float(other))
             step = edge_point(*store.point(plan, arc, fastest, c), plan.header)
             cycle = sum(abs(ends[2][kinds.index(n)]) for n in POWER_TABLES)
-            scale = [abs(step[n]) if n.startswith("cell_") else cycle if n in POWER_TABLES else 0.0
-                     for n in kinds]
+            leak = LEAKAGE_SCALE * store.leakage(plan, arc, s, c)
+            scale = [abs(step[n]) if n.startswith("cell_") else max(cycle, leak) if n in POWER_TABLES
+                     else 0.0 for n in kinds]
             worst = max(worst, interpolation_error(a, b, m, *ends, scale=scale))
     return worst
 

@@ -244,6 +244,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
                 meta=dict(edges=[(n, in_rise == (arc.timing_sense == "positive_unate")) for n, in_rise in EDGES],
                           vdd=vdd, copies=n_loads, runs=list(which), in_cross=in_cross,
+                          abstol=float(f"{abstol(vdd):.3g}"),
                           tmax={(r["k"], r["edge"]["n"]): r["tmax"] for r in runs},
                           # the window of each run: the supply's charge is integrated over it
                           windows={(r["k"], r["edge"]["n"]): r["window"] for r in runs}))

@@ -85,9 +85,12 @@ class EdgeContext:
 # The supply has settled when the energy the window's last fifth adds beyond the new state's
 # leakage is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the
 # load's C VDD^2 (an output fall's energy is near zero), or ENERGY_SETTLE_LEAK of the leakage
-# energy over the window (below threshold the leakage current is known no better than that,
-# and a longer window only adds to it). Each is a fifth or less of what lowvolt validate allows
-# the energy (spec.toml reference_power*).
+# energy over the window, or what the deck's Newton tolerance (abstol, the error of any current
+# it solves, the operating points' included) puts on the last fifth: below threshold a leakage
+# current is known no better than that, and a longer window only adds to it (FAx1_R at
+# TT_150mV_25C took three doublings on most runs against the first three terms alone). Each of
+# the first three is a fifth or less of what lowvolt validate allows the energy
+# (spec.toml reference_power*).
 ENERGY_SETTLE = 0.01
 ENERGY_SETTLE_LOAD = 1e-3
 ENERGY_SETTLE_LEAK = 4e-4
@@ -125,7 +128,7 @@ def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: fl
     tail = vdd * ((supply + values[f"h{x}"]) - i_after * (w.t_end - w.t_check))
     leakage = vdd * i_after * (w.t_end - w.td)
     allowed = max(ENERGY_SETTLE * abs(internal), ENERGY_SETTLE_LOAD * load_f * vdd ** 2,
-                  ENERGY_SETTLE_LEAK * abs(leakage))
+                  ENERGY_SETTLE_LEAK * abs(leakage), vdd * deck.meta["abstol"] * (w.t_end - w.t_check))
     return EdgeEnergy(internal, tail, leakage, allowed)
 
 

@@ -146,7 +146,7 @@ def test_edge_shared_by_outputs_that_switch_together():
     from lowvolt.decks import Deck, EdgeWindow
     from lowvolt.power import EdgeContext, edge_energy
     w = EdgeWindow(1e-9, 1e-9 + 2e-9 / 0.999, 1e-12)
-    deck = Deck("d", "", (), (), meta=dict(vdd=0.7, in_cross={1: 5e-12}, windows={(0, 1): w}))
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.7, in_cross={1: 5e-12}, windows={(0, 1): w}, abstol=1e-12))
     # 2 fC drawn from VDD, all of it before four fifths of the window; no leakage
     values = {"d1_0": 5e-12, "e1_0": -2e-15, "h1_0": -2e-15, "i1_0": 0.0, "i2_0": 0.0}
     one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(1, 1))
@@ -164,7 +164,7 @@ def test_energy_leakage_and_tail_from_the_run():
     from lowvolt.decks import Deck, EdgeWindow
     from lowvolt.power import EdgeContext, edge_energy
     w = EdgeWindow(1e-9, 1e-9 + 10e-9 / 0.999, 1e-12)     # t_end - td = 10 ns, t_check at 8 ns
-    deck = Deck("d", "", (), (), meta=dict(vdd=0.5, in_cross={2: 1e-9}, windows={(3, 2): w}))
+    deck = Deck("d", "", (), (), meta=dict(vdd=0.5, in_cross={2: 1e-9}, windows={(3, 2): w}, abstol=1e-12))
     base = {"d2_3": 1e-9, "e2_3": -10e-15}               # crossing 2 ns after td
     for before, after in ((1e-7, 3e-7), (3e-7, 1e-7)):
         v = {**base, "i2_3": -before, "i1_3": -after, "h2_3": -10e-15 + after * 2e-9 + 0.1e-15}
@@ -172,3 +172,6 @@ def test_energy_leakage_and_tail_from_the_run():
         assert e.internal == pytest.approx(0.5 * (10e-15 - before * 2e-9 - after * 8e-9), rel=1e-9)
         assert e.tail == pytest.approx(0.5 * 0.1e-15, rel=1e-6)
         assert e.leakage == pytest.approx(0.5 * after * 10e-9, rel=1e-9)
+        # settled up to the largest of its terms; here the Newton tolerance's (abstol x VDD x
+        # the last fifth) decides: 1e-12 A x 0.5 V x 2 ns
+        assert e.allowed == pytest.approx(max(0.01 * abs(e.internal), 4e-4 * e.leakage, 1e-12 * 0.5 * 2e-9))
