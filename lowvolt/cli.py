@@ -74,7 +74,10 @@ def cmd_compare(a) -> int:
     for spec in a.lib_dir or ["build/lib"]:
         label, _, path = spec.rpartition("=")
         dirs[label or a.netlist or "ours"] = Path(path)
-    report = compare_libraries(kit, dirs, _list(a.corner), _list(a.flavours), Path(a.out))
+    report, unmatched = compare_libraries(kit, dirs, _list(a.corner), _list(a.flavours), Path(a.out))
+    print(f"compare: {len(unmatched)} entries of ours with no shipped counterpart (in no median)")
+    for u in unmatched:
+        print(f"  unmatched {u}")
     print(f"wrote {report}")
     return 0
 
@@ -110,7 +113,7 @@ def cmd_validate(a) -> int:
         at.append((slew, load, cell))
     results: dict = {}
     checks, info = validate(kit, paths, Path(a.build), points=a.points, seed=a.seed, jobs=a.jobs,
-                            netlist=a.netlist or None, at=at, results=results)
+                            netlist=a.netlist or None, at=at, results=results, edges=not a.static)
     failed = [c for c in checks if not c.ok]
     for c in sorted(failed, key=lambda c: -abs(c.error) if c.error == c.error else 0)[:a.show]:
         print(c.line())
@@ -127,6 +130,8 @@ def cmd_validate(a) -> int:
     if a.report:
         from .files import write_atomic
         write_atomic(Path(a.report), "\n".join(c.line() for c in checks) + "\n")
+    if a.summary and a.static:
+        raise KitError("validate: --summary needs the transients (drop --static)")
     if a.summary:
         from .check import report
         command = "lowvolt validate " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["validate"] else sys.argv[1:])
@@ -351,6 +356,8 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--summary", default="", help="write the per-library, per-entry report "
                    "(markdown, e.g. reports/validate.md)")
     v.add_argument("--show", type=int, default=40, help="failed checks to print")
+    v.add_argument("--static", action="store_true", help="no transients: completeness, table "
+                   "shape, header, limits, area, and function, sense and leakage from DC")
     v.set_defaults(fn=cmd_validate)
 
     vm = sub.add_parser("verilog", help="Verilog cell models with specify blocks from Liberty")

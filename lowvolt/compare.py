@@ -50,7 +50,9 @@ class Point:
 
 def compare_cells(kit: Kit, lib: liberty.Library, label: str,
                   counts: list | None = None) -> tuple[list[Point], list[str]]:
-    """Every table value we wrote that has a shipped counterpart; and the groups that have none."""
+    """Every table value we wrote that has a shipped counterpart; and every group, table, pin
+    or leakage state of ours that has none (it is in no median: the caller counts and lists
+    them)."""
     points, unmatched = [], []
     for cell in lib.cells:
         ref = read_cell(kit, cell.cell, cell.flavour, lib.corner.process)
@@ -65,6 +67,9 @@ def compare_cells(kit: Kit, lib: liberty.Library, label: str,
                 unmatched.append(f"{cell.name} {arc}")
                 continue
             for t in TABLES:
+                if t not in r.tables or t not in g.tables:
+                    unmatched.append(f"{cell.name} {arc} {t}")
+                    continue
                 i1, i2, ref_vals = r.tables[t]
                 if not (np.allclose(i1, cell.index_1) and np.allclose(i2, cell.index_2)):
                     raise KitError(f"{cell.name} {arc} {t}: our index grid differs from the shipped one")
@@ -76,7 +81,10 @@ def compare_cells(kit: Kit, lib: liberty.Library, label: str,
         if cell.power or cell.leakage:
             power_points(kit, lib, cell, label, points, unmatched)
         for pin, (cap, rise, fall) in cell.capacitance.items():
-            rc = ref.capacitance[pin]
+            rc = ref.capacitance.get(pin)
+            if rc is None:
+                unmatched.append(f"{cell.name} pin {pin} capacitance")
+                continue
             for t, ours, theirs in (("capacitance", cap, rc[0]), ("rise_capacitance", rise, rc[1]),
                                     ("fall_capacitance", fall, rc[2])):
                 points.append(Point(label, lib.corner.name, cell.flavour, cell.cell, pin, t,
@@ -163,7 +171,8 @@ def _md(df: pd.DataFrame) -> str:
 
 
 def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
-                      flavours: list[str], out: Path) -> Path:
+                      flavours: list[str], out: Path) -> tuple[Path, list[str]]:
+    """The report, and what of ours has no shipped counterpart (in no median)."""
     counts: list = []
     df, unmatched = collect(kit, lib_dirs, corners, flavours, counts)
     arc_counts = pd.DataFrame(counts).drop_duplicates(["cell", "ours", "shipped"])[["cell", "ours", "shipped"]]
@@ -198,6 +207,9 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
         "were characterised from (pex = Calibre-extracted .sp, cdl = plain). Written by "
         "`lowvolt compare`.",
         "",
+        f"Groups, tables, pins and leakage states of ours with no shipped counterpart (in no "
+        f"median below): {len(unmatched)}" + (", listed at the end." if unmatched else "."),
+        "",
         "## Per flavour, all four tables together",
         "", _md(by_flavour), "",
         "## Per flavour x table type x corner",
@@ -224,12 +236,12 @@ def compare_libraries(kit: Kit, lib_dirs: dict[str, Path], corners: list[str],
     if not power.empty:
         text += power_sections(power)
     if unmatched:
-        text += ["## Timing and power groups with no shipped counterpart", "",
+        text += [f"## Entries with no shipped counterpart ({len(unmatched)})", "",
                  *[f"- {u}" for u in unmatched], ""]
     report = out / "nominal_vs_shipped.md"
     write_atomic(report, "\n".join(text))
     _histograms(timing, out)
-    return report
+    return report, unmatched
 
 
 def power_sections(power: pd.DataFrame) -> list[str]:

@@ -79,7 +79,10 @@ _BAD_LINE = re.compile(r"^\s*(Warning|Error|ERROR)\b", re.I)
 
 
 def clean_log(log: str, what: str) -> Verdict:
-    """A tool's read of a file: no line starting Warning or Error. The figure is their count."""
+    """A tool's read of a file: no line starting Warning or Error. The figure is their count;
+    an empty log (the tool said nothing, not even what it read) is a failed read too."""
+    if log is None or not log.strip():
+        return Verdict("clean_read", what + " (empty log: the tool reported nothing)", math.inf, 0.0, "lines")
     bad = [line for line in log.splitlines() if _BAD_LINE.match(line)]
     return Verdict("clean_read", what + (f" ({bad[0].strip()})" if bad else ""), float(len(bad)), 0.0,
                    "lines")

@@ -89,6 +89,12 @@ def test_clean_log(tool, bad_line):
     assert not v.ok and bad_line in v.what
     # a line that only mentions a warning is not one
     assert gates.clean_log(clean + "no Warning here\n", tool).ok
+    # the input removed: a tool that said nothing has not shown a clean read
+    for empty in ("", "\n", "  \n\t\n"):
+        v = gates.clean_log(empty, tool)
+        assert not v.ok and "empty log" in v.what, v.line()
+    # garbled: a log that is only the bad line still fails; one good line does not hide it
+    assert not gates.clean_log(bad_line, tool).ok
 
 
 def test_fault_caught():

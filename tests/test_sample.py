@@ -1,6 +1,7 @@
 """The fixed sample, characterised afresh: values against a direct ngspice run and against the
 shipped tables, and every file read by OpenSTA and Yosys without a warning."""
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -86,11 +87,13 @@ def test_opensta_reads_every_liberty_without_warning(sample):
 def test_yosys_reads_merged_liberty(sample):
     _, merged = sample
     for path in merged:
-        proc = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+        # not -q: a clean read still says what it imported (an empty log fails the gate)
+        proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
                               capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
         assert proc.returncode == 0, proc.stderr
         verdict = gates.clean_log(proc.stdout + proc.stderr, f"Yosys read_liberty {path}")
         assert verdict.ok, verdict.line()
+        assert re.search(r"Imported [1-9]\d* cell types", proc.stdout), proc.stdout
 
 
 def test_merged_library_name_is_file_stem(sample):

@@ -92,6 +92,9 @@ class Check:
     direct: float
     tol: float
     floor: float = 0.0     # absolute, in the entry's unit
+    # an entry the cell or library must hold and does not (or holds unreadable): why, in words;
+    # such a check always fails
+    missing: str = ""
 
     @property
     def corner(self) -> str:
@@ -106,16 +109,23 @@ class Check:
 
     @property
     def ok(self) -> bool:
-        if not (math.isfinite(self.ours) and math.isfinite(self.direct)):
+        if self.missing or not (math.isfinite(self.ours) and math.isfinite(self.direct)):
             return False
         return abs(self.ours - self.direct) <= max(self.tol * abs(self.direct), self.floor)
 
     def line(self) -> str:
+        if self.missing:
+            return f"FAIL {self.cell} {self.arc} {self.table}: {self.missing}"
         bound = f"tolerance {self.tol:.3g}" if self.tol < 0.001 else f"tolerance {self.tol:.1%}"
         if self.floor:
             bound += f" or {self.floor:.4g} absolute"
         return (f"{'ok  ' if self.ok else 'FAIL'} {self.cell} {self.arc} {self.table} at {self.point}: "
                 f"liberty {self.ours:.6g}, reference {self.direct:.6g}, error {self.error:+.2%} ({bound})")
+
+
+def absent(lib: str, cell: str, arc: str, entry: str, why: str) -> Check:
+    """A failed check for an entry the library must hold and does not hold readably."""
+    return Check(lib, cell, arc, entry, "", math.nan, math.nan, 0.0, missing=why)
 
 
 def interpolate(index_1, index_2, values, x: float, y: float) -> float:
@@ -198,20 +208,153 @@ def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavou
     named("default_operating_conditions", "name", facts.default_operating_conditions, want)
     for kind, groups, keys in (("input_voltage", facts.input_voltage, ("vil", "vih", "vimin", "vimax")),
                                ("output_voltage", facts.output_voltage, ("vol", "voh", "vomin", "vomax"))):
+        if not groups:
+            out.append(absent(name, "library", kind, kind, "the library holds no such group"))
         for gname, levels in groups.items():
             for k in keys:
                 eq(kind, f"{gname} {k}", levels.get(k), corner.vdd if k[1:] in ("ih", "imax", "oh", "omax") else 0.0)
     # limits: the grid's ends
     ends = [float(c.index_1[-1]) for c in lib_cells]
-    eq("default_max_transition", "default_max_transition", facts.default_max_transition, max(ends))
+    if ends:
+        eq("default_max_transition", "default_max_transition", facts.default_max_transition, max(ends))
     for c in lib_cells:
         pins = facts.pins.get(c.name, {})
-        for p in c.inputs:
-            out.append(Check(name, c.name, p, "max_transition", "index_1 end",
-                             _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]), EXACT))
+        kit_pins = _kit_pins(kit, c.name, corner.process)
+        for p in c.inputs + c.outputs:
+            # every input pin holds one (the spec); any pin the kit's library gives one; and
+            # one written where neither asks is held to the same grid's end
+            have = pins.get(p) is not None and pins[p].max_transition is not None
+            if p in c.inputs or kit_pins.get(p, ("", False, False))[1] or have:
+                out.append(Check(name, c.name, p, "max_transition", "index_1 end",
+                                 _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]), EXACT,
+                                 missing="" if have else "the pin states no max_transition"))
         for o in c.outputs:
+            have = pins.get(o) is not None and pins[o].max_capacitance is not None
             out.append(Check(name, c.name, o, "max_capacitance", "index_2 end",
-                             _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]), EXACT))
+                             _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]), EXACT,
+                             missing="" if have else "the pin states no max_capacitance"))
+        lef = libfile.lef_area(kit.lef(c.flavour), c.name)
+        if lef is None:
+            raise KitError(f"the kit's LEF for {c.flavour} has no MACRO {c.name} with a SIZE")
+        out.append(Check(name, c.name, "cell", "area", "the kit LEF's SIZE", _or_nan(c.area), lef, EXACT,
+                         missing="" if c.area is not None else "the cell states no area"))
+    return out
+
+
+def _kit_pins(kit: Kit, cell: str, process: str) -> dict[str, tuple[str, bool, bool]]:
+    """The kit library's pins of the cell: name -> (direction, has max_transition, has
+    max_capacitance)."""
+    base, flavour = cell.split("_ASAP7")[0], cell.rsplit("_", 1)[-1]
+    return libfile.kit_cell_pins(kit.shipped_lib_for(base, flavour, process), cell)
+
+
+def pin_checks(kit: Kit, facts: libfile.LibFacts, m: libfile.CellFacts, net: subckt.Cell,
+               process: str) -> list[Check]:
+    """The cell's pins against the kit: every signal port of its netlist a pin of the Liberty,
+    in the direction the kit's library gives it."""
+    out = []
+    kit_pins = _kit_pins(kit, m.name, process)
+    ours = {p: "input" for p in m.inputs} | {o: (facts.pins.get(m.name, {}).get(o) and
+                                                facts.pins[m.name][o].direction) for o in m.outputs}
+    for p in net.signals:
+        want = kit_pins.get(p, ("?", False, False))[0]
+        if p not in ours:
+            out.append(absent(facts.name, m.name, p, "pin", f"netlist port {p} ({want}) is no pin of the cell"))
+        elif ours[p] != want:
+            out.append(absent(facts.name, m.name, p, "pin", f"direction {ours[p]}, the kit's {want}"))
+    for p in ours:
+        if p not in net.signals:
+            out.append(absent(facts.name, m.name, p, "pin", "no port of the cell's netlist"))
+    return out
+
+
+def problem_checks(lib: str, problems: list) -> list[Check]:
+    return [absent(lib, p.cell, p.arc, p.entry, p.why) for p in problems]
+
+
+def completeness_checks(ref: "CellRef") -> list[Check]:
+    """Every entry the cell's netlist, through the reference's own DC logic, says the library
+    must hold: per output x related input x sensitising state a timing group with its four
+    tables and an internal_power group with both of its tables (one state: a group without
+    `when`; several: one `when` group per state, and a worst-case group without `when` where
+    the pair is unate, as the writer does and the kit's libraries do); capacitance,
+    rise_capacitance and fall_capacitance on every input; a leakage_power (related_pg_pin VDD)
+    for every input state and cell_leakage_power."""
+    out = []
+    m, name = ref.model, ref.facts.name
+    for o in ref.outputs:
+        for p in ref.inputs:
+            states = ref.sensitising(p, o)
+            if not states:
+                continue
+            sides = ref.sides_of(p)
+            senses = {ref.switches(p, s, o)[True] for s in states}
+            for kind, groups, tables in (("timing", m.timing, TABLES), ("internal_power", m.power, POWER_TABLES)):
+                pair = [g for g in groups if g.pin == o and g.related_pin == p]
+                for s in states:
+                    hits = [g for g in pair if _covers(g.when, s, sides)] if len(states) > 1 else \
+                        [g for g in pair if not g.when or _covers(g.when, s, sides)]
+                    if len(states) > 1:
+                        hits = [g for g in hits if g.when]
+                    if not hits:
+                        out.append(absent(name, m.name, f"{p}->{o} when {_state_text(s)}", kind,
+                                          f"no {kind} group for this sensitising state"))
+                if kind == "timing" and len(states) > 1 and len(senses) == 1 and \
+                        not any(not g.when for g in pair):
+                    out.append(absent(name, m.name, f"{p}->{o}", kind,
+                                      f"no worst-case group (without when) over the {len(states)} states"))
+                for g in pair:
+                    for t in tables:
+                        if t not in g.tables:
+                            out.append(absent(name, m.name, _arc(g), t, f"the {kind} group holds no {t}"))
+    for p in ref.inputs:
+        for k, v in zip(("capacitance", "rise_capacitance", "fall_capacitance"), m.capacitance.get(p, (None,) * 3)):
+            if v is None:
+                out.append(absent(name, m.name, p, k, f"the pin states no {k}"))
+    vdd_groups = []
+    for x in m.leakage:
+        if x.related_pg_pin != "VDD":
+            continue
+        try:
+            vdd_groups.append(boolexpr.parse(x.when).satisfying(ref.inputs) if x.when else None)
+        except boolexpr.ExprError:
+            continue     # leakage_checks fails it
+    for vec in ref.dc_leak:
+        s = dict(zip(ref.inputs, vec))
+        if not any(st is not None and st == [s] for st in vdd_groups):
+            out.append(absent(name, m.name, _state_text(s), "leakage_power",
+                              "no leakage_power group (related_pg_pin VDD) for this input state"))
+    if m.cell_leakage is None:
+        out.append(absent(name, m.name, "all states", "cell_leakage_power", "the cell states none"))
+    return out
+
+
+def _covers(when: str | None, state: dict[str, int], sides: tuple[str, ...]) -> bool:
+    if not when:
+        return False
+    try:
+        return state in boolexpr.parse(when).satisfying(sides)
+    except boolexpr.ExprError:
+        return False
+
+
+def driver_presence(facts: libfile.LibFacts, cells: list[libfile.CellFacts]) -> list[Check]:
+    """The project's libraries carry the driver waveform their tables were made with, named
+    on every input pin (README, Input waveform): each name must be a waveform of the library."""
+    out = []
+    if not any(w.endswith(":rise") for w in facts.waveforms) or not any(w.endswith(":fall") for w in facts.waveforms):
+        out.append(absent(facts.name, "library", "rise and fall", "normalized_driver_waveform",
+                          f"the library holds {sorted(facts.waveforms) or 'none'}"))
+    for c in cells:
+        for p in c.inputs:
+            pin = facts.pins.get(c.name, {}).get(p)
+            for edge, named in (("rise", pin and pin.driver_rise), ("fall", pin and pin.driver_fall)):
+                if named is None:
+                    out.append(absent(facts.name, c.name, p, "driver_waveform_" + edge,
+                                      "the pin names no driver waveform"))
+                elif named not in facts.waveforms:
+                    out.append(absent(facts.name, c.name, p, "driver_waveform_" + edge,
+                                      f"names {named}, which the library lacks"))
     return out
 
 
@@ -504,8 +647,8 @@ def _shapes(ref: CellRef) -> dict[bool, stimulus.WaveTable | stimulus.Ramp]:
         key = named if named is not None else ("" if "" in f.waveforms else None)
         if key is not None:
             if key not in f.waveforms:
-                raise KitError(f"{ref.facts.name}: {ref.model.name} names driver waveform {key}, "
-                               "which the library lacks")
+                key = None      # driver_presence has failed it: Liberty's default, a linear ramp
+        if key is not None:
             out[rising] = f.waveforms[key]
         elif rising:
             out[rising] = stimulus.Ramp(th["slew_lower_threshold_pct_rise"] / 100,
@@ -519,11 +662,14 @@ def _shapes(ref: CellRef) -> dict[bool, stimulus.WaveTable | stimulus.Ramp]:
 def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: int = 1,
              jobs: int | None = None, netlist: str | None = None, progress: bool = True,
              results: dict | None = None, at: list[tuple] = (),
-             shipped: bool = True) -> tuple[list[Check], list[str]]:
+             shipped: bool = True, edges: bool = True) -> tuple[list[Check], list[str]]:
     """Every entry of every Liberty in `paths` against the reference. points: off-grid decks
     per cell; at: (slew, load[, cell]) points to check besides (in that cell only); shipped: also compare the timing
     tables with the shipped ones at the kit's corners (information only). results, when
-    given, is filled with the reference's own runs (for the report)."""
+    given, is filled with the reference's own runs (for the report). edges=False: only what
+    needs no transient (the file's completeness and shape, header, limits, area, function,
+    sense, `when` and leakage from DC), for tests that change what a file holds, not what the
+    reference plays."""
     sim = Simulator(Path(build), kit.osdi)
     # every ngspice run is a child process that the runner waits for: their CPU, cached runs
     # costing nothing, is what the reference adds to a run
@@ -533,7 +679,12 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
     cells: list[CellRef] = []
     chains: list[ChainPlan] = []
     for path in paths:
-        facts = libfile.read(path)
+        try:
+            facts = libfile.read(path)
+        except libfile.LibFileError as e:
+            # nothing of it can be played back: one failed check naming what it lacks
+            checks.append(absent(Path(path).name, "library", Path(path).name, e.entry, str(e)))
+            continue
         corner = named_corner(facts.name)
         if corner.process not in PROCESSES:
             raise KitError(f"{path}: unknown process {corner.process}")
@@ -547,12 +698,25 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
         kind = netlist or facts.netlist_kind
         if kind not in ("pex", "cdl"):
             raise KitError(f"{path}: its comment records no netlist kind (netlist=pex|cdl): give --netlist")
-        checks += header_checks(kit, facts, corner, flavour, facts.cells)
+        checks += problem_checks(facts.name, facts.problems)
+        usable = []
+        for m in facts.cells:
+            checks += problem_checks(facts.name, m.problems)
+            if not m.has_grid:
+                checks.append(absent(facts.name, m.name, "cell", "timing", "the cell holds no timing table"))
+                continue
+            net = subckt.cell(kit, m.name, m.flavour, kind)
+            bad = pin_checks(kit, facts, m, net, corner.process)
+            checks += bad
+            if not bad:         # the reference plays back only a cell whose pins it knows
+                usable.append((m, net))
+        checks += header_checks(kit, facts, corner, flavour, [m for m, _ in usable])
+        checks += driver_presence(facts, [m for m, _ in usable])
         plan = chain_plan(kit, facts, flavour, corner, kind)
         if plan:
             chains.append(plan)
-        for m in facts.cells:
-            ref = CellRef(facts, m, corner, kind, subckt.cell(kit, m.name, m.flavour, kind))
+        for m, net in usable:
+            ref = CellRef(facts, m, corner, kind, net)
             ref.thresholds = _thresholds(facts)
             ref.shapes = _shapes(ref)
             ref.points = _points(m, corner, seed, points, at)
@@ -574,9 +738,15 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
             ref.dc_leak = states
     for ref in cells:
         checks += logic_checks(ref)
+        checks += completeness_checks(ref)
         checks += leakage_checks(ref)
-    # transients: every edge, and each library's driver chain
     jobs_: list = []
+    if not edges:
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        info.append(f"reference ngspice CPU {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f} s "
+                    f"(no edges: {len(dc_jobs)} DC decks, {len(cells)} cells)")
+        return checks, info
+    # transients: every edge, and each library's driver chain
     for ref in cells:
         for (p, rising, st, slew, energy), loads in edge_requests(ref).items():
             jobs_.append(("edge", ref, (p, rising, st, slew, tuple(sorted(loads)), energy)))
@@ -696,10 +866,12 @@ def capacitance_checks(ref: CellRef, edges: dict) -> list[Check]:
                                           for k in arcs])) / ref.facts.units.cap
         cap, rise, fall = m.capacitance[p]
         point = f"slew {slew:.4g}, load {load:.4g}, median of {len(arcs)} arcs"
-        out.append(Check(name, m.name, p, "rise_capacitance", point, rise, by[True], CAPACITANCE_TOL))
-        out.append(Check(name, m.name, p, "fall_capacitance", point, fall, by[False], CAPACITANCE_TOL))
-        out.append(Check(name, m.name, p, "capacitance", point + ", the larger of rise and fall",
-                         cap, max(by.values()), CAPACITANCE_TOL))
+        # a value the pin does not state is failed by completeness_checks, not compared
+        for entry, ours, want, extra in (("rise_capacitance", rise, by[True], ""),
+                                         ("fall_capacitance", fall, by[False], ""),
+                                         ("capacitance", cap, max(by.values()), ", the larger of rise and fall")):
+            if ours is not None:
+                out.append(Check(name, m.name, p, entry, point + extra, ours, want, CAPACITANCE_TOL))
     return out
 
 
