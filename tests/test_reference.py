@@ -39,9 +39,17 @@ def pristine(kit, sample, refbuild):
 
 
 # every entry type the sample's libraries hold (`timing` and `internal_power when` are checks
-# that an arc exists where the DC says one does, and that a power group's `when` toggles it:
-# they appear only when they fail)
+# that an arc or group exists where the DC says one does, and that a power group's `when`
+# toggles it: they appear only when they fail)
 SAMPLE_ENTRIES = [e for e in ENTRY_TYPES if e not in ("timing", "internal_power when")]
+
+
+def test_sample_is_complete(pristine):
+    """Nothing the cells' netlists ask for is missing from the sample's libraries, nothing in
+    them unreadable (issue 25)."""
+    for corner, checks in pristine.items():
+        missing = [c.line() for c in checks if c.missing]
+        assert not missing, f"{corner}:\n" + "\n".join(missing[:20])
 
 
 def _cases(unmet: dict):
@@ -61,6 +69,8 @@ def _cases(unmet: dict):
     ("TT_700mV_25C", "fall_capacitance"): pytest.mark.unmet("history-in-pin-capacitance"),
     ("TT_700mV_25C", "rise_power"): pytest.mark.unmet("internal-power-window"),
     ("TT_700mV_25C", "fall_power"): pytest.mark.unmet("internal-power-window"),
+    ("TT_700mV_25C", "rise_power shape"): pytest.mark.unmet("internal-power-window"),
+    ("TT_700mV_25C", "fall_power shape"): pytest.mark.unmet("internal-power-window"),
     ("TT_150mV_25C", "rise_power"): pytest.mark.unmet("internal-power-window"),
     ("TT_150mV_25C", "fall_power"): pytest.mark.unmet("internal-power-window"),
     ("TT_700mV_25C", "normalized_driver_waveform"): pytest.mark.unmet("driver-chain-input-ramp"),

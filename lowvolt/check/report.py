@@ -13,9 +13,11 @@ from .validate import Check, CellRef, _edge_values, _state_key, mid_point
 
 # Entry types in the order a library engineer reads them.
 ENTRY_TYPES = ("function", "timing", "timing_sense", "when", "cell_rise", "cell_fall",
-               "rise_transition", "fall_transition", "capacitance", "rise_capacitance",
+               "rise_transition", "fall_transition", "cell_rise shape", "cell_fall shape",
+               "rise_transition shape", "fall_transition shape", "capacitance", "rise_capacitance",
                "fall_capacitance", "leakage_power", "cell_leakage_power", "rise_power", "fall_power",
-               "internal_power when", "max_transition", "max_capacitance", "default_max_transition",
+               "rise_power shape", "fall_power shape",
+               "internal_power when", "area", "max_transition", "max_capacitance", "default_max_transition",
                "nom_voltage", "nom_temperature", "nom_process", "voltage_map", "operating_conditions",
                "default_operating_conditions", "input_voltage", "output_voltage",
                "normalized_driver_waveform")

@@ -22,6 +22,15 @@ checked, and against what:
 - nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions,
   default_operating_conditions, input_voltage / output_voltage: the corner the library names;
 - normalized_driver_waveform: our own run of the chain its note names.
+
+Before any of that, what the file must hold (issue 25), each a failed check naming the entry
+when it is missing, empty or unreadable (check/libfile.py gives no defaults): from the cell's
+netlist and the reference's DC logic, per output x related input x sensitising state a timing
+group with its four tables and an internal_power group with both of its tables, capacitance /
+rise_capacitance / fall_capacitance per input, a VDD leakage_power per input state and
+cell_leakage_power; max_transition and max_capacitance; area against the kit's LEF; the pins
+against the netlist and the kit's directions; the header and the driver waveform. And every
+table value, at every grid point, against its neighbours (check/shape.py: no simulation).
 """
 from __future__ import annotations
 
@@ -39,7 +48,7 @@ from ..reference import POWER_TABLES, TABLES
 from ..simulate import Simulator, run_all
 from .. import spec
 from ..spec import gate
-from . import boolexpr, libfile
+from . import boolexpr, libfile, shape
 from .direct import runs, stimulus, subckt
 
 # Tolerances, from lowvolt/spec.toml (each with its reason there; measured figures in
@@ -119,8 +128,10 @@ class Check:
         bound = f"tolerance {self.tol:.3g}" if self.tol < 0.001 else f"tolerance {self.tol:.1%}"
         if self.floor:
             bound += f" or {self.floor:.4g} absolute"
+        # a shape check's figure is what the value's neighbours predict, not a run
+        against = "its neighbours predict" if self.table.endswith(" shape") else "reference"
         return (f"{'ok  ' if self.ok else 'FAIL'} {self.cell} {self.arc} {self.table} at {self.point}: "
-                f"liberty {self.ours:.6g}, reference {self.direct:.6g}, error {self.error:+.2%} ({bound})")
+                f"liberty {self.ours:.6g}, {against} {self.direct:.6g}, error {self.error:+.2%} ({bound})")
 
 
 def absent(lib: str, cell: str, arc: str, entry: str, why: str) -> Check:
@@ -702,6 +713,7 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
         usable = []
         for m in facts.cells:
             checks += problem_checks(facts.name, m.problems)
+            checks += shape.shape_checks(facts.name, m)      # every value, no simulation
             if not m.has_grid:
                 checks.append(absent(facts.name, m.name, "cell", "timing", "the cell holds no timing table"))
                 continue
