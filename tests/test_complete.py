@@ -295,3 +295,25 @@ def test_libfile_gives_no_defaults(tmp_path):
     with pytest.raises(libfile.LibFileError) as e:
         libfile.read(p)
     assert e.value.entry == "slew_derate_from_library"
+
+
+def test_whole_validation_meets_missing_entries(kit, baseline, refbuild, tmp_path):
+    """The transient checks too (on the CI sample's AOI22xp5 R, whose runs its pristine
+    validation has cached): a timing table, a power table, a pin's capacitances, a leakage
+    state and a `when` group removed at once; each failed by name, nothing else new, no
+    exception."""
+    path, before = baseline("AOI22xp5")
+    text = path.read_text()
+    for edit in (r_timing_table, r_power_table, r_pin_capacitances, r_leakage_state, r_internal_power):
+        text = edit(text)
+    faulted = tmp_path / path.name
+    faulted.write_text(text)
+    checks, _ = check_library(kit, [faulted], refbuild)
+    old = {_key(c) for c in before if not c.ok}
+    new = [c for c in checks if not c.ok and _key(c) not in old]
+    named = {(c.table, c.arc) for c in new if c.missing}
+    assert named == {("fall_transition", f"A1->Y when {WHEN}"), ("rise_power", f"A1->Y when {WHEN}"),
+                     ("capacitance", "B1"), ("rise_capacitance", "B1"), ("fall_capacitance", "B1"),
+                     ("leakage_power", "A1=1 A2=0 B1=1 B2=0"),
+                     ("internal_power", "B2->Y when A1=1 A2=0 B1=1")}, sorted(named)
+    assert not [c for c in new if not c.missing], [c.line() for c in new if not c.missing]

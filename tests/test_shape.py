@@ -114,3 +114,29 @@ def test_departure_bounds_are_the_spec_s():
                 checks = [c for c in shape.shape_checks("x", cell) if c.table == f"{t} shape"
                           and c.point.startswith("along both") and c.point.endswith("slew 10, load 2")]
                 assert len(checks) == 1 and checks[0].ok is ok, (t, sign, share, checks[0].line())
+
+
+def test_both_is_the_smaller_departure_whichever_axis_has_it():
+    """A bend along index_1 only, then along index_2 only: "both" takes the smaller of the two
+    axes' departures (the other axis' zero) in either order, each axis its own."""
+    from lowvolt.check.libfile import Group
+    i1, i2 = np.array([5, 10, 20, 40.0]), np.array([1, 2, 4, 8.0])
+    flat = 3 + 0.5 * i1[:, None] + 2 * i2[None, :]
+    for bent_axis in (0, 1):
+        # a bend along one axis: a function of that index alone, added at every point
+        bend = (i1 ** 2)[:, None] * np.ones_like(i2)[None, :] if bent_axis == 0 else \
+            np.ones_like(i1)[:, None] * (i2 ** 2)[None, :]
+        v = flat + 0.01 * bend
+        d = shape.departures(Group("Y", "A", None, "negative_unate", i1, i2, {"cell_rise": v}), "cell_rise")
+        bent, straight = ("index_1", "index_2") if bent_axis == 0 else ("index_2", "index_1")
+        assert np.all(d[bent][0] > 0)      # a quadratic: the linear prediction misses it everywhere
+        assert np.allclose(d[straight][0], 0)
+        assert np.allclose(d["both"][0], 0)
+
+
+def test_scale_is_the_largest_of_the_three_points():
+    """The local scale is the largest magnitude among a point and its two neighbours, in
+    whichever position the largest sits."""
+    for m in (np.array([[1.0], [5.0], [2.0]]), np.array([[5.0], [1.0], [2.0]]), np.array([[1.0], [2.0], [5.0]])):
+        s = shape.local_scale(m, 0)
+        assert s[1, 0] == 5.0

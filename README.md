@@ -83,7 +83,7 @@ lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
                 --lib-dir pex=build/pex/lib --lib-dir cdl=build/cdl/lib --out reports
 lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S] [--netlist pex|cdl] \
-                 [--at [CELL:]SLEW:LOAD] [--summary reports/validate.md]
+                 [--at [CELL:]SLEW:LOAD] [--summary reports/validate.md] [--static]
 lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--matrix reports/corners.md]
 lowvolt datasheet --cell NAND3xp33 [--lib-dir build/lib] [--fit-dir build/fit/predicted] [--out build/datasheet]
 ```
@@ -114,9 +114,10 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `characterize.py` | plans cells, runs the DC logic check and the arc decks, builds cell models |
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
 | `power.py` | leakage per input state and internal energy per edge from the decks' currents |
-| `compare.py` | every written value against the shipped one at the same index point |
+| `compare.py` | every written value against the shipped one at the same index point; what has no shipped counterpart, counted and listed |
 | `check/direct/` (`runs.py`, `stimulus.py`, `subckt.py`, `templates/`) | the independent reference: decks written apart from the characteriser |
-| `check/validate.py`, `check/libfile.py`, `check/boolexpr.py` | `lowvolt validate`: every Liberty entry type against the reference |
+| `check/validate.py`, `check/libfile.py`, `check/boolexpr.py` | `lowvolt validate`: what the file must hold, and every Liberty entry type against the reference |
+| `check/shape.py` | every table value against what its neighbours predict (no simulation) |
 | `check/report.py` | reports/validate.md |
 | `devsweep.py`, `templates/device_dc.sp.j2` | DC sweeps of one kit device; the cells' transistor sizes |
 | `devicefit.py` | Eq. (1), its fit per supply corner, held-out errors |
@@ -542,6 +543,40 @@ from a DC start; FAx1_R TT_700mV_25C CI->SN when (A * B) -9.3 %), so does fall_c
 (59.9 ps, 23.04 fF) 0.0781 fJ against 0.2027 fJ; at TT_150mV_25C up to -33 %); and the SL
 driver waveform's first percent depends on how the characteriser ramps its chain
 (`driver-chain-input-ramp`, 1.8 % of the slew at 0.2 % of the swing).
+
+A missing entry or one wrong value cannot pass unseen (issue 25). Before any run, `validate`
+derives from the cell's netlist, through the reference's own DC logic (never the
+characteriser's), what this project's library must hold for it: per output x related input x
+sensitising state a timing group with its four tables and an internal_power group with
+rise_power and fall_power (one state: a group without `when`; several: one `when` group per
+state, plus the worst-case group without `when` where the pair is unate), capacitance,
+rise_capacitance and fall_capacitance on every input, a leakage_power (related_pg_pin VDD) for
+every input state and cell_leakage_power, max_transition on every input and wherever the kit's
+library or the file puts one (an output's is held to the grid's end too), max_capacitance on
+every output, area against the kit's LEF (SIZE w BY h), the pins against the netlist's ports
+and the kit's directions, the header, and the driver waveform named on every input pin. A
+missing, empty or unparsable entry is a failed check naming it (`FAIL <cell> <arc> <entry>:
+<why>`); `check/libfile.py` gives no attribute a default (a library without
+slew_derate_from_library or its units is one failed check, not played back); nothing ends in
+a traceback. `--static` stops there (no transients: completeness, shape, header, limits, area,
+function, sense, `when` and leakage from DC). And every table value is judged at every grid
+point by the table's own shape (`check/shape.py`, no simulation): against what its two
+neighbours along each axis predict (linear in the index, extrapolated at the axis' ends), as a
+share of the largest |value| of the three points (fall_power, which crosses zero: of the arc's
+cycle energy |rise_power| + |fall_power|), on either axis alone and on the smaller of the
+two; delays and transitions must rise with load. The bounds (spec.toml, `shape_*`) are 1.5 x
+the largest departure on pristine tables: the ten cells R and SL at TT_700mV_25C for timing
+(cell_rise 0.2104 on one axis, 0.0515 on both), SL for power (R's power tables carry the
+energy-window defect, `internal-power-window`); on those tables every single value x2 and x0.5
+is caught but fall_power values small beside the cycle (1479 and 1033 of 2793) and 18 of 6762
+delays near zero (`reports/shape.md`, `bench/bench_shape.py`; `shape-fall-power-small-values`).
+`tests/test_complete.py` removes, empties or garbles 27 entries of a committed per-cell library
+in turn (a timing table, a `when` group, an internal_power group, a power table, a pin's
+rise_capacitance, one leakage state, cell_leakage_power, max_transition, area, the driver
+waveform, operating_conditions, ...): each fails by name. `tests/test_fault_draw.py` plants a
+random draw of 30 faults (seed 25) into copies of the CI sample's INVx2, NAND3xp33 and AOI22xp5
+R: 29 caught; the survivor is a cell_rise/cell_fall swap of two tables within 3.4 % of each
+other (`fault-draw-05-swap-cell_rise-cell_fall`).
 
 Planted faults (`tests/test_reference.py`): a factor of 2, a rise/fall swap, a sense flip and
 min written for max, each on every entry type it applies to (34 faults), edited into a copy
