@@ -69,7 +69,7 @@ def faults(files) -> tuple[Counter, Counter, Counter, dict]:
                 continue
             bound = {k: shape.shape_bound(t, k) for k in ("index_1", "index_2", "both")}
             for key, (d, _, _) in shape.departures(g, t).items():
-                pristine[t] += int(np.sum(d > bound[key]))
+                pristine[(lib.split("/")[0] + " " + cname.rsplit("_", 1)[-1], t)] += int(np.sum(d > bound[key]))
             for i in range(v0.shape[0]):
                 for j in range(v0.shape[1]):
                     for fac in (2.0, 0.5):
@@ -80,10 +80,11 @@ def faults(files) -> tuple[Counter, Counter, Counter, dict]:
                         hit = any(np.any(d > bound[key]) for key, (d, _, _) in shape.departures(h, t).items())
                         if not hit and t in shape.TIMING:
                             hit = bool(np.any(np.diff(h.tables[t], axis=1) <= 0))
-                        tot[(t, fac)] += 1
-                        caught[(t, fac)] += hit
+                        k = (lib.split("/")[0] + " " + cname.rsplit("_", 1)[-1], t, fac)
+                        tot[k] += 1
+                        caught[k] += hit
                         if not hit:
-                            missed[(t, fac)].append(f"{cname} {_arc(g)} [{i},{j}] = {v0[i, j]:.4g}")
+                            missed[k].append(f"{cname} {_arc(g)} [{i},{j}] = {v0[i, j]:.4g}")
     return tot, caught, pristine, missed
 
 
@@ -103,12 +104,13 @@ def main() -> int:
         spec = shape.shape_bound(t, "both" if k == "both" else "index_1")
         lines.append(f"| {t} | {k} | {d:.4f} | {where} | {_up2(MARGIN * d):g} | {spec:g} |")
     tot, caught, pristine, missed = faults(a.faults or sorted(set(a.timing) | set(a.power)))
-    lines += ["", "| table | factor | single values caught | of | examples missed |", "|---|---:|---:|---:|---|"]
-    for t, fac in sorted(tot):
-        ex = "; ".join(missed[(t, fac)][:3])
-        lines.append(f"| {t} | x{fac:g} | {caught[(t, fac)]} | {tot[(t, fac)]} | {ex} |")
-    lines += ["", "Pristine values beyond the spec's bounds (checks failed per table kind, any axis): "
-              + ", ".join(f"{t} {n}" for t, n in sorted(pristine.items()))]
+    lines += ["", "| library | table | factor | single values caught | of | examples missed |",
+              "|---|---|---:|---:|---:|---|"]
+    for k in sorted(tot):
+        ex = "; ".join(missed[k][:3])
+        lines.append(f"| {k[0]} | {k[1]} | x{k[2]:g} | {caught[k]} | {tot[k]} | {ex} |")
+    lines += ["", "Pristine values beyond the spec's bounds (per library, table kind; any axis): "
+              + ", ".join(f"{k[0]} {k[1]} {n}" for k, n in sorted(pristine.items()) if n) + " (none elsewhere)"]
     text = "\n".join(lines)
     print(text)
     if a.report:
@@ -118,7 +120,10 @@ def main() -> int:
                 "Bounds (lowvolt/spec.toml, `shape_*`): the largest departure of a value from what its "
                 "two neighbours along an axis predict, as a share of the local scale (check/shape.py), "
                 "on pristine tables, times 1.5, two digits up. Then every value of every table of the "
-                "fault set, one at a time, x2 and x0.5: caught when a shape check of that table fails.", ""]
+                "fault set, one at a time, x2 and x0.5: caught when a shape check of that table fails. "
+                "R's power tables at both corners carry the energy-window defect (unmet "
+                "internal-power-window): they fail the bounds pristine, and a fault there is "
+                "counted against tables already off.", ""]
         Path(a.report).write_text("\n".join(head) + "\n" + text + "\n")
     return 0
 

@@ -73,6 +73,8 @@ def _cases(unmet: dict):
     ("TT_700mV_25C", "fall_power shape"): pytest.mark.unmet("internal-power-window"),
     ("TT_150mV_25C", "rise_power"): pytest.mark.unmet("internal-power-window"),
     ("TT_150mV_25C", "fall_power"): pytest.mark.unmet("internal-power-window"),
+    ("TT_150mV_25C", "rise_power shape"): pytest.mark.unmet("internal-power-window"),
+    ("TT_150mV_25C", "fall_power shape"): pytest.mark.unmet("internal-power-window"),
     ("TT_700mV_25C", "normalized_driver_waveform"): pytest.mark.unmet("driver-chain-input-ramp"),
 })))
 def test_sample_entry_against_reference(pristine, corner, entry):

@@ -565,11 +565,15 @@ neighbours along each axis predict (linear in the index, extrapolated at the axi
 share of the largest |value| of the three points (fall_power, which crosses zero: of the arc's
 cycle energy |rise_power| + |fall_power|), on either axis alone and on the smaller of the
 two; delays and transitions must rise with load. The bounds (spec.toml, `shape_*`) are 1.5 x
-the largest departure on pristine tables: the ten cells R and SL at TT_700mV_25C for timing
-(cell_rise 0.2104 on one axis, 0.0515 on both), SL for power (R's power tables carry the
-energy-window defect, `internal-power-window`); on those tables every single value x2 and x0.5
-is caught but fall_power values small beside the cycle (1479 and 1033 of 2793) and 18 of 6762
-delays near zero (`reports/shape.md`, `bench/bench_shape.py`; `shape-fall-power-small-values`).
+the largest departure on pristine tables: for timing the ten cells in R, L and SL at
+TT_700mV_25C and the CI sample's six R cells at TT_150mV_25C (cell_rise 0.2160 on one axis,
+0.1309 on both, NAND2xp5 R at TT_150mV_25C and 3.98 us), for power the ten SL cells (R's
+power tables carry the energy-window defect, `internal-power-window`, and fail them: 106 and 8
+rise/fall_power values at TT_700mV_25C, 312 and 134 at TT_150mV_25C); on those tables every
+single value x2 and x0.5 is caught but fall_power values small beside the cycle (SL: 1479 and
+1033 of 2793) and 18 of 6762 SL cell_fall values near zero (`reports/shape.md`,
+`bench/bench_shape.py`; `shape-fall-power-small-values`; the FF and SS corners and L/R power
+are not measured: `shape-bounds-measured-on-part`).
 `tests/test_complete.py` removes, empties or garbles 27 entries of a committed per-cell library
 in turn (a timing table, a `when` group, an internal_power group, a power table, a pin's
 rise_capacitance, one leakage state, cell_leakage_power, max_transition, area, the driver
