@@ -281,6 +281,12 @@ def test_unreadable_library_is_a_failed_check(kit, refbuild, tmp_path):
     path.write_text("")
     checks, _ = check_library(kit, [path], refbuild, edges=False)
     assert len(checks) == 1 and not checks[0].ok
+    # and on the command line: a failed check, exit 1, no traceback
+    from conftest import lowvolt
+    path.write_text(r_slew_derate(FIXTURE.read_text()))
+    p = lowvolt("validate", path, "--static", "--build", refbuild, check=False)
+    assert p.returncode == 1 and "Traceback" not in p.stderr, p.stderr
+    assert "FAIL library x.lib slew_derate_from_library: " in p.stdout, p.stdout
 
 
 def test_libfile_gives_no_defaults(tmp_path):

@@ -56,7 +56,8 @@ def table(checks: list[Check], libraries: dict[str, tuple[str, str]] | None = No
     order = {t: k for k, t in enumerate(ENTRY_TYPES)}
     groups: dict[tuple, list[Check]] = {}
     for c in checks:
-        corner, flavour = libraries[c.lib]
+        # a library no cell of which was read (one failed `read` check) has no flavour to show
+        corner, flavour = libraries.get(c.lib, (c.corner, "-"))
         groups.setdefault((corner, flavour, c.table), []).append(c)
     for (corner, flavour, entry) in sorted(groups, key=lambda k: (k[0], k[1], order.get(k[2], 99))):
         cs = groups[(corner, flavour, entry)]
