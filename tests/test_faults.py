@@ -85,6 +85,8 @@ def test_fault_is_caught_on_its_arc_and_table(kit, sample, baseline, refbuild, t
         failed = [c for c in failed if _key(c) not in old]
     assert failed, f"fault {fid} ({fault['what']}) was not caught"
     allowed = set(fault["expect_tables"]) | set(fault.get("may_also_fail", []))
+    # a table's shape checks (issue 25) judge the same entry as its values
+    allowed |= {f"{t} shape" for t in allowed}
     assert {c.table for c in failed} <= allowed, [c.line() for c in failed if c.table not in allowed]
     # every table the fault is about is caught, by a value clearly outside tolerance
     for table in fault["expect_tables"]:

@@ -459,7 +459,8 @@ def test_planted_fault_is_caught_by_value_on_its_entry(kit, baseline, refbuild, 
         hits = [c for c in new if c.table == table and (arcs is None or any(c.arc.startswith(a) for a in arcs))]
         assert hits, f"{fid}: no new failing {table} check on {arcs}: " + "; ".join(c.line() for c in new[:5])
         assert all(math.isfinite(c.ours) for c in hits)
-    stray = [c.line() for c in new if c.table not in must | may]
+    # a table's shape checks (issue 25) judge the same entry as its values
+    stray = [c.line() for c in new if c.table.removesuffix(" shape") not in must | may]
     assert not stray, f"{fid}: failures beside the planted entry: " + "\n".join(stray[:10])
     if arcs is not None and not may:
         elsewhere = [c.line() for c in new if not any(c.arc.startswith(a) for a in arcs)]
