@@ -567,9 +567,11 @@ cycle energy |rise_power| + |fall_power|), on either axis alone and on the small
 two; delays and transitions must rise with load. The bounds (spec.toml, `shape_*`) are 1.5 x
 the largest departure on pristine tables: for timing the ten cells in R, L and SL at
 TT_700mV_25C and the CI sample's six R cells at TT_150mV_25C (cell_rise 0.2160 on one axis,
-0.1309 on both, NAND2xp5 R at TT_150mV_25C and 3.98 us), for power the ten SL cells (R's
-power tables carry the energy-window defect, `internal-power-window`, and fail them: 106 and 8
-rise/fall_power values at TT_700mV_25C, 312 and 134 at TT_150mV_25C); on those tables every
+0.1309 on both, NAND2xp5 R at TT_150mV_25C and 3.98 us), for power the ten SL cells (their
+largest departures on INVx2, whose power the reference passes; R's power tables carry the
+energy-window defect, `internal-power-window`, and fail the bounds: 106 and 8 rise/fall_power
+checks at TT_700mV_25C, 312 and 134 at TT_150mV_25C; SL FAx1, NOR2xp33 and OAI211xp5 carry it
+in smooth tables, which the reference fails and the shape passes); on those tables every
 single value x2 and x0.5 is caught but fall_power values small beside the cycle (SL: 1479 and
 1033 of 2793) and 18 of 6762 SL cell_fall values near zero (`reports/shape.md`,
 `bench/bench_shape.py`; `shape-fall-power-small-values`; the FF and SS corners and L/R power
