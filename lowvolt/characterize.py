@@ -20,7 +20,7 @@ from .logic import CellLogic, derive, function_string
 from .measure import edge_point, edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
 from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_point, leakage_currents,
-                    leakage_states)
+                    leakage_states, supply_settled)
 from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 from .spec import gate
@@ -221,9 +221,10 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     tmax: dict[Run, float] = {}
     refine = 0
     pending, values, windows, caps = list(every), {}, {}, {}
-    # each state's operating-point supply current, from whichever run started in it (the
-    # energy of one edge needs the other edge's: the state it ends in)
-    ops: dict[str, float] = {}
+    # what the latest run of each (load, edge) measured, kept or not: the energy of one edge
+    # needs the other edge's operating point (the state it ends in), and its settling is judged
+    # against both edges' energies
+    seen: dict[str, float] = {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
     for _ in range(2 * MAX_STRETCH + ENERGY_MAX_STRETCH + 4):
         deck = job.deck(stretch, tmax, refine, pending)
@@ -260,14 +261,16 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                                   f"output {job.arc.pin} does not settle to its DC level within "
                                   f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
                                   "switch at this corner")
-        ops.update({f"i{n}_{k}": res.values[f"i{n}_{k}"] for k, n in deck.meta["runs"]})
+        seen.update(res.values)
         supply = []
         if job.energy:
+            # each edge with the other edge of its load as it stands: kept earlier, or in this deck
+            both = replace(deck, meta={**deck.meta, "windows": {**windows, **deck.meta["windows"]}})
             for k, n in deck.meta["runs"]:
                 if (k, n) in late or spent[(k, n)] >= ENERGY_MAX_STRETCH:
                     continue
-                e = edge_energy(deck, {**ops, **res.values}, k, n, loads[k] * cs, ctx[n])
-                if abs(e.tail) > e.allowed:
+                this, other = (edge_energy(both, seen, k, m, loads[k] * cs, ctx[m]) for m in (n, 3 - n))
+                if not supply_settled(this, other):
                     supply.append((k, n))
         coarse = {r: t for r, t in coarse_runs(deck, res.values).items()
                   if r not in late and r not in supply}

@@ -83,16 +83,18 @@ class EdgeContext:
 
 
 # The supply has settled when the energy the window's last fifth adds beyond the new state's
-# leakage is within ENERGY_SETTLE of the edge's internal energy, or ENERGY_SETTLE_LOAD of the
-# load's C VDD^2 (an output fall's energy is near zero), or ENERGY_SETTLE_LEAK of the leakage
-# energy over the window, or what the deck's Newton tolerance (abstol, the error of any current
-# it solves, the operating points' included) puts on the last fifth: below threshold a leakage
-# current is known no better than that, and a longer window only adds to it (FAx1_R at
-# TT_150mV_25C took three doublings on most runs against the first three terms alone). Each of
-# the first three is a fifth or less of what lowvolt validate allows the energy
-# (spec.toml reference_power*).
+# leakage is within ENERGY_SETTLE of the arc's energy per output cycle at the point (|rise| +
+# |fall| internal energy, both edges of the load: an output fall's own energy is near zero),
+# or ENERGY_SETTLE_LEAK of the leakage energy over the window, or what the deck's Newton
+# tolerance (abstol, the error of any current it solves, the operating points' included) puts
+# on the last fifth: below threshold a leakage current is known no better than that, and a
+# longer window only adds to it (FAx1_R at TT_150mV_25C took three doublings on most runs
+# against the other terms alone). The first two are half and a fifth of what lowvolt validate
+# allows the energy (spec.toml reference_power_floor, reference_power_leak_floor). A term in
+# the load's C VDD^2 (1e-3 of it) let a rise_power be 6 % short: below threshold the internal
+# energy is a few percent of C VDD^2 (NOR2xp33_L at FF_350mV_0C, 3.54 ns, 23.04 fF: 0.044 fJ
+# against 2.8 fJ).
 ENERGY_SETTLE = 0.01
-ENERGY_SETTLE_LOAD = 1e-3
 ENERGY_SETTLE_LEAK = 4e-4
 
 
@@ -101,7 +103,7 @@ class EdgeEnergy:
     internal: float      # J, this output's share of the edge's internal energy
     tail: float          # J the window's last fifth added beyond the new state's leakage
     leakage: float       # J the new state's leakage takes over the window
-    allowed: float       # J: |tail| up to this is settled
+    fifth: float         # J an abstol-sized current error puts on the window's last fifth
 
 
 def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: float,
@@ -127,9 +129,15 @@ def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: fl
     internal = (vdd * (supply - leak) - ctx.rising_outputs * load_f * vdd ** 2) / max(ctx.switching_outputs, 1)
     tail = vdd * ((supply + values[f"h{x}"]) - i_after * (w.t_end - w.t_check))
     leakage = vdd * i_after * (w.t_end - w.td)
-    allowed = max(ENERGY_SETTLE * abs(internal), ENERGY_SETTLE_LOAD * load_f * vdd ** 2,
-                  ENERGY_SETTLE_LEAK * abs(leakage), vdd * deck.meta["abstol"] * (w.t_end - w.t_check))
-    return EdgeEnergy(internal, tail, leakage, allowed)
+    return EdgeEnergy(internal, tail, leakage, vdd * deck.meta["abstol"] * (w.t_end - w.t_check))
+
+
+def supply_settled(this: EdgeEnergy, other: EdgeEnergy) -> bool:
+    """Whether this edge's window has settled (see ENERGY_SETTLE), other being the opposite
+    edge of the same load."""
+    allowed = max(ENERGY_SETTLE * (abs(this.internal) + abs(other.internal)),
+                  ENERGY_SETTLE_LEAK * abs(this.leakage), this.fifth)
+    return abs(this.tail) <= allowed
 
 
 def energy_point(deck: Deck, values: dict[str, float], k: int, load_f: float, header: Header,

@@ -172,6 +172,23 @@ def test_energy_leakage_and_tail_from_the_run():
         assert e.internal == pytest.approx(0.5 * (10e-15 - before * 2e-9 - after * 8e-9), rel=1e-9)
         assert e.tail == pytest.approx(0.5 * 0.1e-15, rel=1e-6)
         assert e.leakage == pytest.approx(0.5 * after * 10e-9, rel=1e-9)
-        # settled up to the largest of its terms; here the Newton tolerance's (abstol x VDD x
-        # the last fifth) decides: 1e-12 A x 0.5 V x 2 ns
-        assert e.allowed == pytest.approx(max(0.01 * abs(e.internal), 4e-4 * e.leakage, 1e-12 * 0.5 * 2e-9))
+        # what an abstol-sized current error puts on the last fifth: 1e-12 A x 0.5 V x 2 ns
+        assert e.fifth == pytest.approx(1e-12 * 0.5 * 2e-9)
+
+
+def test_supply_settled_by_each_term_alone():
+    """Settled when the last fifth's energy beyond the leakage is within 1 % of the cycle
+    energy (both edges), 0.04 % of the leakage energy, or the Newton tolerance's share: each
+    term decides alone, just inside and just past it; the other edge's energy counts (an
+    output fall's own energy is near zero)."""
+    from lowvolt.power import EdgeEnergy, supply_settled
+    rise, fall = 1e-15, -1e-17
+    cycle = 0.01 * (abs(rise) + abs(fall))
+    for tail, ok in ((0.999 * cycle, True), (1.001 * cycle, False), (-1.001 * cycle, False)):
+        assert supply_settled(EdgeEnergy(fall, tail, 0.0, 0.0), EdgeEnergy(rise, 0.0, 0.0, 0.0)) is ok
+        assert supply_settled(EdgeEnergy(rise, tail, 0.0, 0.0), EdgeEnergy(fall, 0.0, 0.0, 0.0)) is ok
+    leak = 1e-12     # J over the window: its 4e-4 is 4e-16, far above the cycle term
+    assert supply_settled(EdgeEnergy(rise, 0.999 * 4e-16, leak, 0.0), EdgeEnergy(fall, 0, 0, 0))
+    assert not supply_settled(EdgeEnergy(rise, 1.001 * 4e-16, leak, 0.0), EdgeEnergy(fall, 0, 0, 0))
+    assert supply_settled(EdgeEnergy(rise, 0.999e-14, 0.0, 1e-14), EdgeEnergy(fall, 0, 0, 0))
+    assert not supply_settled(EdgeEnergy(rise, 1.001e-14, 0.0, 1e-14), EdgeEnergy(fall, 0, 0, 0))

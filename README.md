@@ -208,9 +208,10 @@ the edges (MAJIxp5_L FF_350mV_0C B->Y cell_rise 7.6 % between gaps of 0.4 ns and
 so did fall_capacitance (up to 2.5 %). Each transient is sized from an estimate of the weakest
 cell's drive at the supply, then re-run with its window doubled where the output had not come
 within 2 % of VDD of its DC level, or where the supply had not settled (the energy the
-window's last fifth drew beyond the new state's leakage more than 1 % of the edge's internal
-energy, 0.1 % of the load's C VDD^2 or 0.04 % of the leakage energy over the window; at most
-three doublings for the energy alone, `ENERGY_MAX_STRETCH`), and with a finer step cap where
+window's last fifth drew beyond the new state's leakage more than 1 % of the arc's energy per
+output cycle at that load (both edges), 0.04 % of the leakage energy over the window, and more
+than an abstol-sized current puts on that fifth; at most three doublings for the energy alone,
+`ENERGY_MAX_STRETCH`; `power.supply_settled`), and with a finer step cap where
 fewer than 20 time points fell on its output edge between the slew thresholds (`EDGE_POINTS`,
 counted in the deck: `let p = mean((time ge a) * (time le b)) * length(time)`). Each run keeps
 its own window and step cap, so a fast falling output does not make its load's slow rising one
