@@ -138,7 +138,8 @@ class EdgeWindow:
     """Time axis of a transient with one input edge from a DC start: the edge starts at td,
     the measurements end at t_end (just inside tstop: ngspice's last point can fall a rounding
     short of it); t_check (four fifths of the window) judges whether the supply has settled;
-    t_before is in the operating point before the edge."""
+    from t_tail (nine tenths) the late current is averaged; t_before is in the operating point
+    before the edge."""
     td: float
     tstop: float
     tmax: float
@@ -150,6 +151,10 @@ class EdgeWindow:
     @property
     def t_check(self) -> float:
         return self.td + 0.8 * (self.t_end - self.td)
+
+    @property
+    def t_tail(self) -> float:
+        return self.td + 0.9 * (self.t_end - self.td)
 
     @property
     def t_before(self) -> float:
@@ -226,7 +231,8 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         # (the time points stay aligned) and ran with it x0.7 or x1.3.
         w = EdgeWindow(w.td, w.tstop, w.tmax * 0.7 ** refine)
         v0, v1 = (0.0, vdd) if in_rise else (vdd, 0.0)
-        points = [(0.0, v0)] + pwl.edge(w.td, v0, v1, shapes[in_rise])
+        points = [(0.0, v0)] + pwl.edge(w.td, v0, v1, shapes[in_rise]) + \
+            pwl.settle(w.td + duration[in_rise], v1, duration[in_rise] / STEPS_PER_EDGE, w.tmax)
         runs.append(dict(k=k, load=c * cs, pwl_values=pwl.values(points), pwl=pwl.spice(points),
                          tmax=w.tmax, tstop=w.tstop, window=w,
                          edge=_edge(n, in_rise, arc, header, vdd, w, duration[in_rise])))
@@ -253,7 +259,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
 # What each run of an arc deck measures (name + edge + "_" + load): delay, output slew, time
 # points on the output's edge, output level at the end, charge into the pin over the input's edge, supply current before the edge
 # (the operating point), supply charge to the end and to four fifths of the window.
-MEASURES = "dspvqieh"
+MEASURES = "dspvqijeh"
 
 
 def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWindow,
@@ -269,7 +275,7 @@ def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWi
         in_thr=f"{vdd * pct_in / 100:.6g}", out_thr=f"{vdd * pct_out / 100:.6g}",
         slew_from=f"{vdd * (lo if out_rise else hi):.6g}",
         slew_to=f"{vdd * (hi if out_rise else lo):.6g}",
-        t_end=f"{w.t_end:.6e}", t_check=f"{w.t_check:.6e}",
+        t_end=f"{w.t_end:.6e}", t_check=f"{w.t_check:.6e}", t_tail=f"{w.t_tail:.6e}",
         t_before=f"{w.t_before:.6e}", ramp_end=f"{w.td + duration:.6e}")
 
 

@@ -11,7 +11,8 @@ t_end, by which the supply has settled (decks.edge_window, checked by EdgeEnergy
 the number of outputs that rise on the edge (each carries C_load); I_before and I_after the
 current from VDD in the input state before and after the edge, each an operating point of the
 arc deck itself (the transient of the edge starting from that state: same netlist, shunts and
-tolerances as Q_VDD), split at the measured output's 50 % crossing t50.
+tolerances as Q_VDD) or, where it has settled to it, the late current of the run that ends in
+that state (see edge_energy), split at the measured output's 50 % crossing t50.
 
 Why the operating point and not the current at the window's end: after an output rise the
 supply still charges an inner node for tens of nanoseconds through a device with its gate at
@@ -82,6 +83,8 @@ class EdgeContext:
     switching_outputs: int = 1   # outputs that rise or fall on it (FAx1: CON and SN together)
 
 
+SETTLED_ABSTOLS = 10
+
 # The supply has settled when the energy the window's last fifth adds beyond the new state's
 # leakage is within ENERGY_SETTLE of the arc's energy per output cycle at the point (|rise| +
 # |fall| internal energy, both edges of the load: an output fall's own energy is near zero),
@@ -119,8 +122,22 @@ def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: fl
     if not w.td <= t50 <= w.t_end:
         raise ValueError(f"deck {deck.name}: output 50 % crossing {t50:.4g} s of edge {n}, load "
                          f"{k} lies outside its integration window {w.td:.4g}-{w.t_end:.4g} s")
-    # i(vdd) flows into the source's + node: drawing charge from VDD reads negative
-    i_before, i_after = -values[f"i{x}"], -values[f"i{other}"]
+    # i(vdd) flows into the source's + node: drawing charge from VDD reads negative. Each
+    # state's leakage: the late current of the run that ends in it, where that is within
+    # SETTLED_ABSTOLS Newton tolerances of the state's operating point (it is then the
+    # leakage, measured as the integral is); the operating point where the late current is
+    # still far above it (an inner node charging through a source follower: a 1/t tail).
+    # Operating points solved one after another in one process land anywhere within abstol of
+    # each other (FAx1_R at TT_150mV_25C: one state's current spread by a median 1.2e-12 A,
+    # 1.1 % of it, up to 6.6e-12 A, over the loads of a deck), and below threshold a window's
+    # leakage energy is 100x the edge's: with operating points alone rise_power and fall_power
+    # missed by up to -74 % and +46 % there (48 and 34 of 261 beyond their bounds).
+    tol = SETTLED_ABSTOLS * deck.meta["abstol"]
+
+    def leakage_of(late: float, op: float) -> float:
+        return late if abs(late - op) <= tol else op
+    i_before = leakage_of(-values[f"j{other}"], -values[f"i{x}"])
+    i_after = leakage_of(-values[f"j{x}"], -values[f"i{other}"])
     supply = -values[f"e{x}"]
     leak = i_before * (t50 - w.td) + i_after * (w.t_end - t50)
     # STA adds the internal_power of every output pin that toggles on an input edge: where

@@ -36,6 +36,23 @@ def edge(t0: float, v_from: float, v_to: float, shape) -> list[tuple[float, floa
     return [(t0 + t, v_from + x * (v_to - v_from)) for t, x in zip(times, share)]
 
 
+def settle(t0: float, v: float, first: float, last: float) -> list[tuple[float, float]]:
+    """Corners of a held level after an edge that ends at t0: at t0 + first, then each gap
+    twice the one before until a gap reaches `last` (the run's step cap). ngspice puts a time
+    point on every PWL corner and takes small steps after one, so the cell's own stages,
+    which switch just after its input's edge, are resolved however coarse the cap is: the
+    internal energy of BUFx8_R's rise at TT_700mV_25C (5 ps, 368.6 fF), converged at 1.584 fJ
+    with a 1 ps cap, came out 1.797 fJ with an 8 ps cap and 1.594 fJ with these corners."""
+    if not first > 0:
+        raise ValueError(f"first gap must be positive, got {first}")
+    out, t, gap = [], t0, first
+    while gap < last:
+        t += gap
+        out.append((t, v))
+        gap *= 2
+    return out
+
+
 def pulse(v0: float, v1: float, t_first: float, rise, t_second: float, fall) -> list[tuple[float, float]]:
     """v0 until t_first, the `rise` edge to v1, hold, the `fall` edge back to v0 from t_second
     (each edge a shape as `edge` takes)."""

@@ -148,7 +148,7 @@ def test_edge_shared_by_outputs_that_switch_together():
     w = EdgeWindow(1e-9, 1e-9 + 2e-9 / 0.999, 1e-12)
     deck = Deck("d", "", (), (), meta=dict(vdd=0.7, in_cross={1: 5e-12}, windows={(0, 1): w}, abstol=1e-12))
     # 2 fC drawn from VDD, all of it before four fifths of the window; no leakage
-    values = {"d1_0": 5e-12, "e1_0": -2e-15, "h1_0": -2e-15, "i1_0": 0.0, "i2_0": 0.0}
+    values = {"d1_0": 5e-12, "e1_0": -2e-15, "h1_0": -2e-15, "i1_0": 0.0, "i2_0": 0.0, "j1_0": 0.0, "j2_0": 0.0}
     one = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(1, 1))
     two = edge_energy(deck, values, 0, 1, 1e-15, EdgeContext(1, 2))
     assert one.internal == pytest.approx(0.7 * 2e-15 - 1e-15 * 0.49)
@@ -157,21 +157,31 @@ def test_edge_shared_by_outputs_that_switch_together():
 
 
 def test_energy_leakage_and_tail_from_the_run():
-    """The leakage subtracted is the state before the edge's operating-point current until the
-    output's 50 % crossing and the state after it's (the other edge's run starts there) from
-    then on; the tail is what the window's last fifth adds beyond the new state's current.
-    Unequal currents in both orders: before and after never trade places."""
+    """The leakage subtracted is the state before the edge's until the output's 50 % crossing
+    and the state after it's from then on; the tail is what the window's last fifth adds
+    beyond the new state's. Unequal currents in both orders: before and after never trade
+    places. Each state's current is the late current of the run ending in it where that is
+    within ten Newton tolerances of the state's operating point, else the operating point (a
+    1/t tail still far above it), each just inside and just past that."""
     from lowvolt.decks import Deck, EdgeWindow
-    from lowvolt.power import EdgeContext, edge_energy
+    from lowvolt.power import SETTLED_ABSTOLS, EdgeContext, edge_energy
     w = EdgeWindow(1e-9, 1e-9 + 10e-9 / 0.999, 1e-12)     # t_end - td = 10 ns, t_check at 8 ns
     deck = Deck("d", "", (), (), meta=dict(vdd=0.5, in_cross={2: 1e-9}, windows={(3, 2): w}, abstol=1e-12))
     base = {"d2_3": 1e-9, "e2_3": -10e-15}               # crossing 2 ns after td
+    near = SETTLED_ABSTOLS * 1e-12
     for before, after in ((1e-7, 3e-7), (3e-7, 1e-7)):
-        v = {**base, "i2_3": -before, "i1_3": -after, "h2_3": -10e-15 + after * 2e-9 + 0.1e-15}
-        e = edge_energy(deck, v, 3, 2, 0.0, EdgeContext(0, 1))
-        assert e.internal == pytest.approx(0.5 * (10e-15 - before * 2e-9 - after * 8e-9), rel=1e-9)
-        assert e.tail == pytest.approx(0.5 * 0.1e-15, rel=1e-6)
-        assert e.leakage == pytest.approx(0.5 * after * 10e-9, rel=1e-9)
+        for late_b, late_a, used_b, used_a in (
+                (before, after, before, after),                                  # settled: late = op
+                (before + 0.99 * near, after - 0.99 * near, before + 0.99 * near, after - 0.99 * near),
+                (before + 1.01 * near, after + 1.01 * near, before, after)):     # far above: the op
+            # run 2 starts in the state before it (i2), run 1 ends there (j1); run 2 ends in the
+            # state after it (j2), where run 1 starts (i1)
+            v = {**base, "i2_3": -before, "j1_3": -late_b, "i1_3": -after, "j2_3": -late_a,
+                 "h2_3": -10e-15 + used_a * 2e-9 + 0.1e-15}
+            e = edge_energy(deck, v, 3, 2, 0.0, EdgeContext(0, 1))
+            assert e.internal == pytest.approx(0.5 * (10e-15 - used_b * 2e-9 - used_a * 8e-9), rel=1e-9)
+            assert e.tail == pytest.approx(0.5 * 0.1e-15, rel=1e-6)
+            assert e.leakage == pytest.approx(0.5 * used_a * 10e-9, rel=1e-9)
         # what an abstol-sized current error puts on the last fifth: 1e-12 A x 0.5 V x 2 ns
         assert e.fifth == pytest.approx(1e-12 * 0.5 * 2e-9)
 

@@ -56,3 +56,22 @@ def test_pulse_rejects_overlapping_edges():
 def test_spice_rejects_decreasing_time():
     with pytest.raises(ValueError):
         pwl.spice([(0.0, 0.0), (2e-12, 1.0), (1e-12, 0.0)])
+
+
+def test_settle_corners_double_up_to_the_cap():
+    """After an edge the held level gets corners 1, 2, 4, ... gaps apart until a gap reaches the
+    run's step cap: small steps where the cell's own stages switch, the cap after."""
+    from lowvolt.pwl import settle
+    got = settle(10e-12, 0.7, 1e-12, 8e-12)
+    assert [round(t * 1e12, 9) for t, _ in got] == [11.0, 13.0, 17.0]
+    assert all(v == 0.7 for _, v in got)
+    assert settle(0.0, 0.0, 1e-12, 1e-12) == []          # a first gap at the cap: nothing to add
+    with pytest.raises(ValueError):
+        settle(0.0, 0.0, 0.0, 1e-12)
+
+
+def test_reference_held_corners_written_apart():
+    """The reference's own held corners (check/direct/stimulus.py) follow the same rule."""
+    from lowvolt.check.direct.stimulus import held
+    assert [round(t * 1e12, 9) for t, _ in held(10e-12, 0.7, 1e-12, 8e-12)] == [11.0, 13.0, 17.0]
+    assert held(0.0, 0.0, 2e-12, 1e-12) == []

@@ -45,10 +45,11 @@ meas tran v{{ x }} FIND v({{ output }}) AT={{ e.t_end }}
 * charge into the pin over the input's own edge (pin capacitance)
 meas tran q{{ x }} INTEG i(vin) FROM={{ e.td }} TO={{ e.ramp_end }}
 * the supply: its current in the state before the edge (this run's operating point; the other
-* edge's run gives the state after it), and the charge it gives from the edge's start to the
-* end and to four fifths of the window (what the last fifth adds beyond the new state's
-* leakage says whether the energy has settled)
+* edge's run gives the state after it), its mean over the window's last tenth, and the charge
+* it gives from the edge's start to the end and to four fifths of the window (what the last
+* fifth adds beyond the new state's leakage says whether the energy has settled)
 meas tran i{{ x }} FIND i(vdd) AT={{ e.t_before }}
+meas tran j{{ x }} AVG i(vdd) FROM={{ e.t_tail }} TO={{ e.t_end }}
 meas tran e{{ x }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.t_end }}
 meas tran h{{ x }} INTEG i(vdd) FROM={{ e.td }} TO={{ e.t_check }}
 destroy all

@@ -25,7 +25,7 @@ import numpy as np
 
 from ...kit import Kit
 from ...simulate import Deck, SimulationError, Simulator
-from .stimulus import Edge
+from .stimulus import Edge, held
 from .subckt import Cell
 
 _ENV = jinja2.Environment(
@@ -309,9 +309,8 @@ def edge_runs(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
     for ld in loads:
         ld.tmax = 0.6 * tau(ld.load, SELF_LOAD_STEP) / STEPS
     t0 = 0.05 * (duration + tau(max(req.loads)))
-    pwl = " ".join(f"{t:.6e} {x:.6g}" for t, x in
-                   [(0.0, 0.0 if req.rising else vdd)] +
-                   edge.points(t0, 0.0 if req.rising else vdd, vdd if req.rising else 0.0, STEPS))
+    start, end = (0.0, vdd) if req.rising else (vdd, 0.0)
+    stimulus = [(0.0, start)] + edge.points(t0, start, end, STEPS)
     outs = []
     for i, o in enumerate(switching):
         rises = dc[after].levels[o] > dc[before].levels[o]
@@ -339,6 +338,10 @@ def edge_runs(sim: Simulator, setup: Setup, cell: Cell, inputs: tuple[str, ...],
             # short of tstop, and a FIND AT=tstop then finds nothing
             runs.append(dict(k=ld.k, load=ld.load, tmax=ld.tmax, tstop=tstop, t_end=t0 + 0.999 * span,
                              t_check=t0 + 0.8 * span, t_tail=t0 + 0.9 * span))
+        # the held level's corners resolve the cell's own stages after the input's edge, up to
+        # the coarsest cap of the loads in this deck (they share the input source)
+        pwl = " ".join(f"{t:.6e} {x:.6g}" for t, x in
+                       stimulus + held(t0 + duration, end, duration / STEPS, max(ld.tmax for ld in pending)))
         text = _ENV.get_template("edge.sp.j2").render(
             cell=cell.name, netlist=cell.text, pin=req.pin, rising=req.rising, sides=state,
             slew=req.slew, time_unit=time_unit, abstol=_abstol(drive), rshunt=RSHUNT, t0=t0,

@@ -75,6 +75,23 @@ class Edge:
         return out
 
 
+def held(t_end: float, level: float, gap: float, cap: float) -> list[tuple[float, float]]:
+    """PWL corners on the level an edge ended at t_end holds: the first a gap after the edge,
+    each later gap doubled, until a gap reaches the run's step cap. Each corner is a time point
+    ngspice must hit, and it steps up from small after it: the stages inside the cell that
+    switch just after the input does are then resolved whatever the cap (BUFx8_R at
+    TT_700mV_25C, 5 ps, 368.6 fF: rise energy 1.811 fJ with the cap alone against 1.584 fJ
+    converged at a 1 ps cap)."""
+    if not gap > 0:
+        raise StimulusError(f"held corners need a positive first gap, got {gap}")
+    out, t = [], t_end
+    while gap < cap:
+        t += gap
+        out.append((t, level))
+        gap *= 2
+    return out
+
+
 def edge(shape: WaveTable | Ramp, slew: float, time_scale: float) -> Edge:
     """The input edge at index_1 slew `slew` (library units) in seconds."""
     if not slew > 0:
