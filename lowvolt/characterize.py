@@ -19,8 +19,8 @@ from .kit import Kit, KitError, cell_name
 from .logic import CellLogic, derive, function_string
 from .measure import edge_point, edge_tables, input_capacitance
 from .netlist import CellNetlist, cell_transistors, load_cell
-from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_point, leakage_currents,
-                    leakage_states, supply_settled)
+from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_point, ill_conditioned,
+                    leakage_currents, leakage_states, supply_settled)
 from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
 from .simulate import Result, SimulationError, Simulator, run_all
 from .spec import gate
@@ -262,7 +262,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                                   f"{2 ** MAX_STRETCH}x the expected window: the cell does not "
                                   "switch at this corner")
         seen.update(res.values)
-        supply = []
+        supply, fine = [], {}
         if job.energy:
             # each edge with the other edge of its load as it stands: kept earlier, or in this deck
             both = replace(deck, meta={**deck.meta, "windows": {**windows, **deck.meta["windows"]}})
@@ -272,7 +272,9 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                 this, other = (edge_energy(both, seen, k, m, loads[k] * cs, ctx[m]) for m in (n, 3 - n))
                 if not supply_settled(this, other):
                     supply.append((k, n))
-        coarse = {r: t for r, t in coarse_runs(deck, res.values).items()
+                elif ill_conditioned(this, ctx[n], loads[k] * cs, job.plan.corner.vdd):
+                    fine[(k, n)] = res.values[f"s{n}_{k}"]
+        coarse = {r: t for r, t in coarse_runs(deck, res.values, fine).items()
                   if r not in late and r not in supply}
         for r in late + supply:
             stretch[r] += 1

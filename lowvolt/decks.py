@@ -309,17 +309,20 @@ def unsettled_runs(deck: Deck, values: dict[str, float], finals: dict[int, float
             if not math.isfinite(values[f"v{n}_{k}"]) or abs(values[f"v{n}_{k}"] - finals[n]) > 0.02 * vdd]
 
 
-def coarse_runs(deck: Deck, values: dict[str, float]) -> dict[Run, float]:
+def coarse_runs(deck: Deck, values: dict[str, float], fine: dict[Run, float] | None = None) -> dict[Run, float]:
     """Runs whose output edge had fewer than EDGE_POINTS time points between its slew
     thresholds, with the cap that gives it EDGE_POINTS and a fifth (the input ramp needs no cap:
-    its corners are breakpoints and it is linear between)."""
+    its corners are breakpoints and it is linear between); and the runs named in `fine` (run ->
+    its output's 10-90 % time) whose cap was above a EDGE_POINTS-th of that time."""
     out = {}
+    fine = fine or {}
     for k, n in deck.meta["runs"]:
         slew = values[f"s{n}_{k}"]
+        cap = deck.meta["tmax"][(k, n)]
         if not slew > 0:
             # An edge faster than one step can come back out of order (ngspice interpolates
             # the crossings inside one step): no measurement, only a finer step.
-            out[(k, n)] = deck.meta["tmax"][(k, n)] / 10
-        elif values[f"p{n}_{k}"] < EDGE_POINTS:
-            out[(k, n)] = min(slew / (1.2 * EDGE_POINTS), deck.meta["tmax"][(k, n)] / 2)
+            out[(k, n)] = cap / 10
+        elif values[f"p{n}_{k}"] < EDGE_POINTS or ((k, n) in fine and cap > 1.05 * fine[(k, n)] / EDGE_POINTS):
+            out[(k, n)] = min(slew / (1.2 * EDGE_POINTS), cap / 2)
     return out

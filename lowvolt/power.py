@@ -149,6 +149,18 @@ def edge_energy(deck: Deck, values: dict[str, float], k: int, n: int, load_f: fl
     return EdgeEnergy(internal, tail, leakage, vdd * deck.meta["abstol"] * (w.t_end - w.t_check))
 
 
+# An edge whose internal energy is under this share of the C VDD^2 its rising outputs draw is
+# the small difference of two large charges: its supply charge must be resolved by the output
+# edge's step cap itself, not only by the time points that fell on that edge. BUFx8_R at
+# TT_700mV_25C (40 ps, 368.6 fF; 1.5565 fJ converged at a 1.7 ps cap, 0.9 % of C VDD^2): 34
+# points on the output edge at a 56 ps cap gave 1.327 fJ (-14.7 %), 28 ps -3.2 %, 14 ps -1.3 %.
+ILL_CONDITIONED = 0.05
+
+
+def ill_conditioned(e: EdgeEnergy, ctx: EdgeContext, load_f: float, vdd: float) -> bool:
+    return abs(e.internal) < ILL_CONDITIONED * ctx.rising_outputs * load_f * vdd ** 2
+
+
 def supply_settled(this: EdgeEnergy, other: EdgeEnergy) -> bool:
     """Whether this edge's window has settled (see ENERGY_SETTLE), other being the opposite
     edge of the same load."""

@@ -90,6 +90,27 @@ def test_step_cap_judged_per_run():
     assert got[(1, 1)] == pytest.approx(1e-13)
 
 
+def test_ill_conditioned_energy_caps_the_step_by_its_edge():
+    """An edge whose internal energy is small beside the C VDD^2 its rising outputs draw is re-run
+    until the cap is an EDGE_POINTS-th of its output's 10-90 % time, whatever the points on the
+    edge: just past that cap re-runs, just inside keeps; the rule judges only the runs named."""
+    from lowvolt.decks import Deck, EDGE_POINTS
+    from lowvolt.power import ILL_CONDITIONED, EdgeContext, EdgeEnergy, ill_conditioned
+    slew = 400e-12
+    for cap, again in ((1.06 * slew / EDGE_POINTS, True), (1.04 * slew / EDGE_POINTS, False)):
+        deck = Deck("d", "", (), (), meta=dict(runs=[(6, 1), (6, 2)], tmax={(6, 1): cap, (6, 2): cap}))
+        values = {"s1_6": slew, "p1_6": 3 * EDGE_POINTS, "s2_6": slew, "p2_6": 3 * EDGE_POINTS}
+        got = coarse_runs(deck, values, {(6, 1): slew})
+        assert ((6, 1) in got) is again and (6, 2) not in got
+    c, v = 368.6e-15, 0.7
+    just = ILL_CONDITIONED * c * v ** 2
+    assert ill_conditioned(EdgeEnergy(0.99 * just, 0, 0, 0), EdgeContext(1, 1), c, v)
+    assert not ill_conditioned(EdgeEnergy(1.01 * just, 0, 0, 0), EdgeContext(1, 1), c, v)
+    assert ill_conditioned(EdgeEnergy(-0.99 * just, 0, 0, 0), EdgeContext(1, 1), c, v)
+    # an edge on which no output rises draws no C VDD^2: never ill-conditioned by it
+    assert not ill_conditioned(EdgeEnergy(1e-30, 0, 0, 0), EdgeContext(0, 1), c, v)
+
+
 def test_cell_that_does_not_switch_is_an_error_naming_the_arc(kit, tmp_path):
     """At 130 mV and 100 C the extracted FAx1's SN settles 16 % of VDD off ground: no table."""
     corner = Corner("SS", 0.13, 100.0)

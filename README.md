@@ -615,55 +615,27 @@ library's values: pin capacitance over its own edge -4.2 % (R) and -1.9 % (SL) a
 TT_700mV_25C, from one DC state to the next -1.5 %; energy per output cycle -1.5 % (R),
 -14.9 % (SL).
 
-What the reference finds in today's libraries (each with its unmet entry): output-rise
-delays after an input fall carry the deck's history (`history-in-delay-tables`: MAJIxp5_L
-FF_350mV_0C B->Y when (!A * C) cell_rise at (28.9 ps, 0.36 fF) 44.545 ps against 47.968 ps
-from a DC start; FAx1_R TT_700mV_25C CI->SN when (A * B) -9.3 %), so does fall_capacitance
-(`history-in-pin-capacitance`, up to 2.5 %); rise_power / fall_power miss the unfinished swing
-(`internal-power-window`: AOI22xp5_R SS_500mV_100C A1 when (A2 * !B1 * B2) rise_power at
-(59.9 ps, 23.04 fF) 0.0781 fJ against 0.2027 fJ; at TT_150mV_25C up to -33 %); and the SL
-driver waveform's first percent depends on how the characteriser ramps its chain
-(`driver-chain-input-ramp`, 1.8 % of the slew at 0.2 % of the swing).
-
-A missing entry or one wrong value cannot pass unseen (issue 25). Before any run, `validate`
-derives from the cell's netlist, through the reference's own DC logic (never the
-characteriser's), what this project's library must hold for it: per output x related input x
-sensitising state a timing group with its four tables and an internal_power group with
-rise_power and fall_power (one state: a group without `when`; several: one `when` group per
-state, plus the worst-case group without `when` where the pair is unate), capacitance,
-rise_capacitance and fall_capacitance on every input, a leakage_power (related_pg_pin VDD) for
-every input state and cell_leakage_power, max_transition on every input and wherever the kit's
-library or the file puts one (an output's is held to the grid's end too), max_capacitance on
-every output, area against the kit's LEF (SIZE w BY h), the pins against the netlist's ports
-and the kit's directions, the header, and the driver waveform named on every input pin. A
-missing, empty or unparsable entry is a failed check naming it (`FAIL <cell> <arc> <entry>:
-<why>`); `check/libfile.py` gives no attribute a default (a library without
-slew_derate_from_library or its units is one failed check, not played back); nothing ends in
-a traceback. `--static` stops there (no transients: completeness, shape, header, limits, area,
-function, sense, `when` and leakage from DC). And every table value is judged at every grid
-point by the table's own shape (`check/shape.py`, no simulation): against what its two
-neighbours along each axis predict (linear in the index, extrapolated at the axis' ends), as a
-share of the largest |value| of the three points (fall_power, which crosses zero: of the arc's
-cycle energy |rise_power| + |fall_power|), on either axis alone and on the smaller of the
-two; delays and transitions must rise with load. The bounds (spec.toml, `shape_*`) are 1.5 x
-the largest departure on pristine tables: for timing the ten cells in R, L and SL at
-TT_700mV_25C and the CI sample's six R cells at TT_150mV_25C (cell_rise 0.2160 on one axis,
-0.1309 on both, NAND2xp5 R at TT_150mV_25C and 3.98 us), for power the ten SL cells (their
-largest departures on INVx2, whose power the reference passes; R's power tables carry the
-energy-window defect, `internal-power-window`, and fail the bounds: 106 and 8 rise/fall_power
-checks at TT_700mV_25C, 312 and 134 at TT_150mV_25C; SL FAx1, NOR2xp33 and OAI211xp5 carry it
-in smooth tables, which the reference fails and the shape passes); on those tables every
-single value x2 and x0.5 is caught but fall_power values small beside the cycle (SL: 1479 and
-1033 of 2793) and 18 of 6762 SL cell_fall values near zero (`reports/shape.md`,
-`bench/bench_shape.py`; `shape-fall-power-small-values`; the FF and SS corners and L/R power
-are not measured: `shape-bounds-measured-on-part`).
-`tests/test_complete.py` removes, empties or garbles 27 entries of a committed per-cell library
-in turn (a timing table, a `when` group, an internal_power group, a power table, a pin's
-rise_capacitance, one leakage state, cell_leakage_power, max_transition, area, the driver
-waveform, operating_conditions, ...): each fails by name. `tests/test_fault_draw.py` plants a
-random draw of 30 faults (seed 25) into copies of the CI sample's INVx2, NAND3xp33 and AOI22xp5
-R: 29 caught; the survivor is a cell_rise/cell_fall swap of two tables within 3.4 % of each
-other (`fault-draw-05-swap-cell_rise-cell_fall`).
+Issue 14, measured by the reference on libraries characterised with each edge from a DC
+start and the energy window above (`lowvolt characterize --cells C --flavours F --corners K
+--jobs 2 --out $BUILD`, then `lowvolt validate $BUILD/lib/K/C_ASAP7_75t_F.lib --at ... --jobs 2`):
+MAJIxp5_L FF_350mV_0C B->Y when (!A * C) cell_rise at (29 ps, 0.36 fF) 48.004 ps against 48.009
+ps from a DC start (before: 44.545 against 47.968 ps at the old grid's 28.9 ps, -7.1 %); FAx1_L
+FF_770mV_0C A->SN when (!B * !CI) cell_rise at (5 ps, 0.72 fF) 14.634 against 14.634 ps (before
+-6.9 %), CI->SN when (A * B) 9.685 against 9.685 ps (before -6.8 %); AOI22xp5_R SS_500mV_100C
+A1->Y when (A2 * !B1 * B2) rise_power at (59.9 ps, 23.04 fF) 0.2011 fJ against 0.2032 fJ (-1.1 %;
+before 0.0781 fJ, -61 %), all 1286 checks of that file within their bounds; all 1567 of the FAx1_L
+file; of MAJIxp5, NOR2xp33 and OAI211xp5 L at FF_350mV_0C (characterised before the energy's
+settling was judged against the cycle energy), 1745 of 1747, the two misses NOR2xp33 rise_power
+at the slowest slew and largest load (-7.0 %, -5.1 %), which the C VDD^2 term of the settling
+test let through and which made that term go. The FAx1_L FF_770mV_0C file needed a fix in the
+reference: its DC deck found no operating point with KLU for A=B=1 CI=0 with the outputs held
+(gmin and source stepping failed); it now falls back to ngspice's own sparse solver there.
+Where multi-stage cells drive large loads, the internal energy is a hundredth of C VDD^2 and the
+cell's first stage switches in a few picoseconds just after the input's edge: BUFx8_R at
+TT_700mV_25C (5 ps, 368.6 fF) rise energy converged at 1.584 fJ with a 1 ps cap, came out 1.797
+fJ at an 8 ps cap and 1.425 fJ at 56 ps. Both deck families now put PWL corners on the held
+input after its edge, doubling their gaps up to the run's cap (`pwl.settle`, and the
+reference's own `stimulus.held`), so ngspice resolves those stages at any cap: 1.594 fJ at 8 ps.
 
 Planted faults (`tests/test_reference.py`): a factor of 2, a rise/fall swap, a sense flip and
 min written for max, each on every entry type it applies to (34 faults), edited into a copy
