@@ -52,31 +52,16 @@ def test_sample_is_complete(pristine):
         assert not missing, f"{corner}:\n" + "\n".join(missing[:20])
 
 
-def _cases(unmet: dict):
-    """Every corner x entry type; `unmet`: the ones that fail on the sample, with the mark of
-    the unmet entry that holds the measured figure and its cause."""
+def _cases():
+    """Every corner x entry type the sample holds."""
     for corner in CORNERS:
         for entry in SAMPLE_ENTRIES:
-            mark = unmet.get((corner, entry))
-            yield pytest.param(corner, entry, marks=[mark] if mark else [], id=f"{corner}-{entry}")
+            yield pytest.param(corner, entry, id=f"{corner}-{entry}")
 
 
-# The characteriser's defects the reference finds on the sample: issue 14's deck history and
-# energy window, and the driver chain's input ramp.
-@pytest.mark.parametrize("corner, entry", list(_cases({
-    ("TT_700mV_25C", "cell_rise"): pytest.mark.unmet("history-in-delay-tables"),
-    ("TT_700mV_25C", "capacitance"): pytest.mark.unmet("history-in-pin-capacitance"),
-    ("TT_700mV_25C", "fall_capacitance"): pytest.mark.unmet("history-in-pin-capacitance"),
-    ("TT_700mV_25C", "rise_power"): pytest.mark.unmet("internal-power-window"),
-    ("TT_700mV_25C", "fall_power"): pytest.mark.unmet("internal-power-window"),
-    ("TT_700mV_25C", "rise_power shape"): pytest.mark.unmet("internal-power-window"),
-    ("TT_700mV_25C", "fall_power shape"): pytest.mark.unmet("internal-power-window"),
-    ("TT_150mV_25C", "rise_power"): pytest.mark.unmet("internal-power-window"),
-    ("TT_150mV_25C", "fall_power"): pytest.mark.unmet("internal-power-window"),
-    ("TT_150mV_25C", "rise_power shape"): pytest.mark.unmet("internal-power-window"),
-    ("TT_150mV_25C", "fall_power shape"): pytest.mark.unmet("internal-power-window"),
-    ("TT_700mV_25C", "normalized_driver_waveform"): pytest.mark.unmet("driver-chain-input-ramp"),
-})))
+# Every entry type of the sample at both corners: an accuracy gate, never excused by an unmet
+# entry (the plugin refuses one); what a merge leaves out is named on the list instead.
+@pytest.mark.parametrize("corner, entry", list(_cases()))
 def test_sample_entry_against_reference(pristine, corner, entry):
     checks = [c for c in pristine[corner] if c.table == entry]
     assert checks, f"no {entry} checked at {corner}"

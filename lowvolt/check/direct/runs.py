@@ -71,8 +71,8 @@ ENERGY_MAX_STRETCH = 2
 CHAIN_SETTLE = 1e-3       # of VDD: the chain's probed node still moving at the window's end
 # The chain's input ramp matches its stages' own 10-90 % time to this share. Stage 3's edge
 # still depends on it: on INVx2 SL at TT_700mV_25C its time at 0.2 % of the swing moved by
-# 2.4 % of its slew between ramps of 1 and 6 output time constants (unmet.toml,
-# driver-chain-input-ramp).
+# 2.4 % of its slew between ramps of 1 and 6 output time constants (so the characteriser's
+# chain, driver.py, now ramps its input as fast as its stages too).
 RAMP_MATCH = 0.1
 DC_ABSTOL = 1e-15         # A: far below any leakage here (tens of pA at 150 mV)
 # ohm from every node to ground in the transients and the logic operating points (not in the
