@@ -242,6 +242,15 @@ check runs first and turns any such operating point into an error naming the dec
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
 
+Cost of a library, issue 14 before (commit ded1186, both edges in one transient, a 25th of the
+output edge as the cap) and after (this code), cold, the CI sample's cells, CPU of the whole
+process tree (`/usr/bin/time` user + sys of `lowvolt characterize --cells ... --jobs 4`), each
+run on four of eight cores while the other four ran the other code's libraries:
+TT_700mV_25C R, nine cells: 1389 s before, 916 s after (354 s and 235 s of wall time);
+TT_150mV_25C R, six cells: 2943 s before, 2706 s after (757 s and 698 s), its refinement now
+adding 31 grid points instead of 13 because it judges the power tables too. The machine is
+shared and noisy: the same before-run took 955 s and 2429 s at a lighter load.
+
 ## Timing views: Verilog, mapping, SDF, Icarus, a path against ngspice
 
 ```
