@@ -1,4 +1,5 @@
-"""Fit of the subthreshold drain-current model, Eq. (1) of the first reference paper:
+"""Fit of the subthreshold drain-current model, Eq. (1) of "Ultra-Low-Voltage Robust Design Issues
+in Deep-Submicron CMOS" (section II, the subthreshold estimation model):
 
     I_DS = W (I0/W0) 10^((|VGS| - |VT|)/S) (1 - exp(-VDS m / V_TH)) (a + lam VDS)
     VT   = VT0 + gamma (sqrt(2 psiF - VBS (1 - alpha)) - sqrt(2 psiF))

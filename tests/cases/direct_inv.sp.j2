@@ -1,4 +1,4 @@
-* Independent check of one table point: INVx2 at one slew and one load, written by hand with
+* Independent check of one table point: INVx2 at one slew and one load, a deck of its own with
 * a fine fixed step cap, sharing nothing with lowvolt's deck templates but the kit netlist.
 * The input edge is the Liberty's own normalized_driver_waveform row for this slew, read from
 * the file's text by the test (times in ps from the edge's start, share of the swing).

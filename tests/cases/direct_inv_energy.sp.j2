@@ -1,5 +1,5 @@
 * Independent check of one internal_power point: INVx2 with its input falling (output rising)
-* at one slew and one load, written by hand with a fine fixed step and no shunts, sharing
+* at one slew and one load, a deck of its own with a fine fixed step and no shunts, sharing
 * nothing with lowvolt's deck templates but the kit netlist. The input edge is the Liberty's
 * own falling normalized_driver_waveform row for this slew (times in ps from the edge's start,
 * share of the swing done), read from the file's text by the test.

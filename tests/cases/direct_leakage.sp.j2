@@ -1,5 +1,5 @@
 * Independent check of leakage_power: one cell, one DC operating point per input state, the
-* current from VDD printed; written by hand, optionally with lowvolt's node shunts. abstol
+* current from VDD printed; a deck of its own, optionally with lowvolt's node shunts. abstol
 * well below the currents: ngspice's default (1e-12 A) moves a 40 pA leakage by 0.3 %.
 .include {{ model_card }}
 .option klu abstol=1e-15{% if rshunt %} rshunt={{ rshunt }}{% endif +%}

@@ -299,7 +299,7 @@ compile; every merged sample library maps; the R one holds FAx1 (4), MAJIxp5, XN
 reads every SDF without a warning and annotates every cell arc; Icarus edges equal OpenSTA's
 arrivals; the path is within 10 % of ngspice. Measured figures: `reports/paths.md`.
 
-Measured (`lowvolt path /work/build-full/lib/lowvolt_asap7_*.lib --icarus --report
+Measured (`$BUILD_FULL` is the build folder of the corner run, see "Low-supply corners"; `lowvolt path $BUILD_FULL/lib/lowvolt_asap7_*.lib --icarus --report
 reports/paths.md`, every merged library of the corner run, extracted netlists): at the kit
 corners the path is within +3.5 % of ngspice (all flavours, rise and fall). Below them OpenSTA
 is slower than ngspice everywhere, mostly by +3 to +9 %, and in four cases beyond the 10 %
@@ -370,14 +370,14 @@ whose DC level does not pass its far slew threshold is an error naming the cell 
 iterations a step at SS_150mV_100C.
 
 Measured (`reports/corners.md`). The corner run: `make merge CELLS=<all ten> FLAVOURS=F
-CORNERS=C BUILD=/work/build-full JOBS=4..6`, one flavour x corner at a time, two or three at
+CORNERS=C BUILD=$BUILD_FULL JOBS=4..6`, one flavour x corner at a time, two or three at
 once on 8 shared cores (a low-supply library took 10-45 min of wall time; FAx1 is 60 % of its
 ngspice CPU). 29 of the 36 merged libraries were characterised: R at all 12 corners; L at TT
 (4), FF 770/350/150 mV, SS 630/150 mV; SL at TT (4), FF 770/150 mV, SS 630/150 mV. Not done
 (time, not a failure): L at FF_500mV_0C, SS_500mV_100C, SS_350mV_100C; SL at FF_500mV_0C,
-FF_350mV_0C, SS_500mV_100C, SS_350mV_100C. Every run at 150 mV converged at SS and FF without
-hand-tuning. `lowvolt validate --corner <all 12> --lib-dir /work/build-full/lib --fit-dir
-/work/build-full/fit --matrix reports/corners.md`: 112 367 checks, 48 024 off-grid values
+FF_350mV_0C, SS_500mV_100C, SS_350mV_100C. Every run at 150 mV converged at SS and FF with the
+settings above, none changed per run. `lowvolt validate --corner <all 12> --lib-dir $BUILD_FULL/lib --fit-dir
+$BUILD_FULL/fit --matrix reports/corners.md`: 112 367 checks, 48 024 off-grid values
 (414 per corner x flavour x table, every cell), 95 outside 5 %, all of them cell_rise or
 cell_fall; every transition table is within 5 % at every corner. The worst is within 5 % for
 every table at TT_500/350/150mV, FF_500/350/150mV and SS_500/350mV (e.g. TT_150mV_25C worst
@@ -406,7 +406,8 @@ lowvolt fit [--corners TT_700mV_25C,TT_350mV_25C,...] [--flavours R,L,SL] [--out
             [--reports reports] [--lib-dir DIR[,DIR...] --cells INVx2,...] [--jobs 3]
 ```
 
-Fits Eq. (1) of the first reference paper (subthreshold drain current with the body term) to
+Fits Eq. (1) of "Ultra-Low-Voltage Robust Design Issues in Deep-Submicron CMOS" (section II,
+the subthreshold estimation model: subthreshold drain current with the body term) to
 ngspice DC sweeps of single kit devices (`templates/device_dc.sp.j2`: VGS 0-0.77 V in 10 mV
 steps, 26 VDS values 10-770 mV, VBS 0 to -0.7 V, nfin=1 and the cells' own nfin, l=20n, at the
 corner's temperature). Any supply corner name is accepted (the fit needs only process, supply,
@@ -442,8 +443,8 @@ r t_nom(s/r, C) + r t0 (psi_V(z) - psi_nom(z)). A chain scales the load's share 
 zero-slew delay by the output stage's r, the rest by the first stage's. Beyond the nominal grid
 the nominal residual is held. Nothing is fitted to the compared tables.
 
-Measured (reports/scaling.md, `lowvolt fit --lib-dir /work/build-full/lib --out
-/work/build-full --reports reports --jobs 3`, every library of the corner run, see "Low-supply
+Measured (reports/scaling.md, `lowvolt fit --lib-dir $BUILD_FULL/lib --out
+$BUILD_FULL --reports reports --jobs 3`, every library of the corner run, see "Low-supply
 corners"), median of per-cell medians / worst, all ten cells, cell_rise and cell_fall:
 
 | | 500 mV | 350 mV | 150 mV |
@@ -470,7 +471,7 @@ besides its form: the sweeps stopped at VGS = 0.6 V, so the nominal on current
 was clipped (-30 %) and r(V) came out 1.4x low. An inverter's r(V) from the devices agrees with
 a direct ngspice delay ratio to 0.7 % (tests/test_fit.py). The comparison takes 15 s of wall
 time for the ten cells x three supplies of one flavour (`bench/bench_scaling.py --lib-dir
-build/lib,/work/build-full/lib`, 3 workers, 8 shared cores at load 5; 28 s at load 22), 35 s
+build/lib,$BUILD_FULL/lib`, 3 workers, 8 shared cores at load 5; 28 s at load 22), 35 s
 for all 100 tables above; the first model took 47 min.
 
 ## Power: leakage_power and internal_power
@@ -545,7 +546,7 @@ shipped per state: one off nmos under the full VDD (A B !C and the like) 0.63-0.
 ours in the shipped numbers, and a stack (lower VDS per device) closes the gap: a difference in
 the device model's off current at high VDS (the shipped library came from HSPICE's level-72
 BSIM-CMG, we run the OSDI build on the same cards), while our own leakage agrees with a
-hand-written ngspice operating point to 0.8 % (`test_leakage_per_state_against_direct_dc`).
+ngspice operating point of its own deck (tests/cases/direct_leakage.sp.j2) to 0.8 % (`test_leakage_per_state_against_direct_dc`).
 The SLVT cycle energy at SS_630mV_100C (-33 %) is not explained: the shipped SLVT groups there
 are 1.8x its RVT ones (INVx2, fastest slew, smallest load; 1.15x at TT) while ours are 0.99x (1.03x at TT); leaving the leakage in over our
 windows does not reproduce it (ours / shipped would then vary 0.56-1.4 with load).
@@ -574,8 +575,8 @@ E = 0.1 (E_int + 1/2 C V^2) + P_leak x 20 t_d, with its minimum: between two cha
 supplies the dynamic part is interpolated as a power of V and the leakage part as exponential
 in V.
 
-Measured (`lowvolt datasheet --cell NAND3xp33 --lib-dir /work/build-full/lib --fit-dir
-/work/build-full/fit/predicted`, the libraries of the corner run): minimum energy per cycle of
+Measured (`lowvolt datasheet --cell NAND3xp33 --lib-dir $BUILD_FULL/lib --fit-dir
+$BUILD_FULL/fit/predicted`, the libraries of the corner run): minimum energy per cycle of
 NAND3xp33 at 2.88 fF, activity 0.1, depth 20, at TT: 199 mV (R), 197 mV (L), 198 mV (SL),
 interpolated between the characterised 150 and 350 mV (the lowest characterised point, 150 mV,
 takes 37 % (R) more energy than the interpolated minimum). An earlier run gave INVx2 at
@@ -766,9 +767,9 @@ on two cores where the old validations took 2.6 min.
 ## Measured (reports/nominal_vs_shipped.md)
 
 All ten cells x R/L/SL at TT_700mV_25C, FF_770mV_0C and SS_630mV_100C, extracted netlists
-(libraries under /work/build-full from `make merge CELLS=<all ten> FLAVOURS=F CORNERS=C
-BUILD=/work/build-full`, one flavour x corner at a time), compared by `lowvolt compare --corner
-TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL --lib-dir pex=/work/build-full/lib
+(libraries under $BUILD_FULL from `make merge CELLS=<all ten> FLAVOURS=F CORNERS=C
+BUILD=$BUILD_FULL`, one flavour x corner at a time), compared by `lowvolt compare --corner
+TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL --lib-dir pex=$BUILD_FULL/lib
 --out reports`: 13 524 values per flavour x corner. Median |error| of the four timing tables
 together: TT R 2.68 %, L 2.17 %, SL 2.05 %; FF 1.98 / 1.67 / 1.67 %; SS 3.78 / 3.00 / 2.76 %
 (bound 10 %, goal 5 %, met everywhere). The relative worst (up to 15 669 %) are all where the
