@@ -627,17 +627,20 @@ TT_700mV_25C, from one DC state to the next -1.5 %; energy per output cycle -1.5
 
 Issue 14, measured by the reference on libraries characterised with each edge from a DC
 start and the energy window above (`lowvolt characterize --cells C --flavours F --corners K
---jobs 2 --out $BUILD`, then `lowvolt validate $BUILD/lib/K/C_ASAP7_75t_F.lib --at ... --jobs 2`):
-MAJIxp5_L FF_350mV_0C B->Y when (!A * C) cell_rise at (29 ps, 0.36 fF) 48.004 ps against 48.009
-ps from a DC start (before: 44.545 against 47.968 ps at the old grid's 28.9 ps, -7.1 %); FAx1_L
-FF_770mV_0C A->SN when (!B * !CI) cell_rise at (5 ps, 0.72 fF) 14.634 against 14.634 ps (before
--6.9 %), CI->SN when (A * B) 9.685 against 9.685 ps (before -6.8 %); AOI22xp5_R SS_500mV_100C
-A1->Y when (A2 * !B1 * B2) rise_power at (59.9 ps, 23.04 fF) 0.2011 fJ against 0.2032 fJ (-1.1 %;
-before 0.0781 fJ, -61 %), all 1286 checks of that file within their bounds; all 1567 of the FAx1_L
-file; of MAJIxp5, NOR2xp33 and OAI211xp5 L at FF_350mV_0C (characterised before the energy's
-settling was judged against the cycle energy), 1745 of 1747, the two misses NOR2xp33 rise_power
-at the slowest slew and largest load (-7.0 %, -5.1 %), which the C VDD^2 term of the settling
-test let through and which made that term go. The FAx1_L FF_770mV_0C file needed a fix in the
+--jobs 4 --out $BUILD`, then `lowvolt validate <the per-cell files> --at AOI22xp5:59.9:23.04
+--at FAx1:5:0.72 --jobs 4`): MAJIxp5_L FF_350mV_0C B->Y when (!A * C) cell_rise at (29 ps, 0.36
+fF) 48.004 ps against 48.009 ps from a DC start (before: 44.545 against 47.968 ps at the old
+grid's 28.9 ps, -7.1 %); FAx1_L FF_770mV_0C A->SN when (!B * !CI) cell_rise at (5 ps, 0.72 fF)
+14.634 against 14.634 ps (before -6.9 %), CI->SN when (A * B) 9.685 against 9.685 ps (before
+-6.8 %); AOI22xp5_R SS_500mV_100C A1->Y when (A2 * !B1 * B2) rise_power at (59.9 ps, 23.04 fF)
+0.2017 fJ against 0.2032 fJ (-0.7 %; before 0.0781 fJ, -61 %); all 58 061 checks of those three
+files within their bounds. MAJIxp5, NOR2xp33 and OAI211xp5 L at FF_350mV_0C: all 28 210 checks
+within their bounds, rise_power worst -4.7 % (MAJIxp5 C->Y at 29 ps, 2.88 fF), NOR2xp33's
+-1.0 % (before -42 %), OAI211xp5's -2.7 % (before -28 %). The CI sample
+(`tests/conftest.py`, SAMPLE; the per-cell files validated with `--points 2 --seed 1`): R and SL at
+TT_700mV_25C, all 72 275 checks within their bounds; R at TT_150mV_25C, 59 of 80 732 fail, all
+power of FAx1 and NAND3xp33 at the slowest slew (unmet.toml, sample-left-out-TT_150mV_25C-R:
+the merge leaves those two cells out). The FAx1_L FF_770mV_0C file needed a fix in the
 reference: its DC deck found no operating point with KLU for A=B=1 CI=0 with the outputs held
 (gmin and source stepping failed); it now falls back to ngspice's own sparse solver there.
 Where multi-stage cells drive large loads, the internal energy is a hundredth of C VDD^2 and the
