@@ -2,7 +2,7 @@
 
 Written by `bench/bench_shape.py --timing lib/TT_700mV_25C/*.lib lib/TT_150mV_25C/*.lib --power lib/TT_700mV_25C/*_SL.lib --faults lib/TT_700mV_25C/*.lib lib/TT_150mV_25C/*.lib --report reports/shape.md (in $BUILD)`, on the libraries of `lowvolt characterize --cells <all ten> --flavours R, then SL, then L --corners TT_700mV_25C --netlist pex --jobs 2 --out $BUILD; lowvolt characterize --cells INVx2,BUFx8,NAND2xp5,NAND3xp33,XNOR2xp5,FAx1 --flavours R --corners TT_150mV_25C --netlist pex --jobs 2 --out $BUILD (the CI sample's)`.
 
-Bounds (lowvolt/spec.toml, `shape_*`): the largest departure of a value from what its two neighbours along an axis predict, as a share of the local scale (check/shape.py), on pristine tables, times 1.5, two digits up. Then every value of every table of the fault set, one at a time, x2 and x0.5: caught when a shape check of that table fails. R's power tables at both corners carry the energy-window defect (unmet internal-power-window): they fail the bounds pristine, and a fault there is counted against tables already off.
+Bounds (lowvolt/spec.toml, `shape_*`): the largest departure of a value from what its two neighbours along an axis predict, as a share of the local scale (check/shape.py), on pristine tables, times 1.5, two digits up. Then every value of every table of the fault set, one at a time, x2 and x0.5: caught when a shape check of that table fails. R's power tables here are those of libraries written before issue 14's energy window: they failed the bounds pristine, and a fault there is counted against tables already off (tables written since pass the bounds on the CI sample but for FAx1's at TT_150mV_25C; unmet.toml shape-bounds-measured-on-part).
 
 | table | bound kind | largest departure | where | 1.5 x, two digits up | spec |
 |---|---|---:|---|---:|---:|
