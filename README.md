@@ -749,6 +749,13 @@ Liberty it reads; the six planted faults of issue 3 and 34 more (x2, rise/fall s
 flip, min for max on every entry type), each caught by value on its entry.
 
 Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run < /dev/null` on a clean clone
+of commit a13dc2b (issues 14, 25, 26 and the driver chain), another CI run on two other cores
+for its first 25 minutes: 549 passed, 5 xfailed (each through its unmet entry), CI wall time
+2487 s (41 min); the sample fixture (characterisation and the merges' validation) 2417 s of the
+2632 s of tests in the run before it (the same tests on commit f92e20f, two failing on the
+stale reports/validate.md, since re-run): CI wall time 2676 s.
+
+Before that: the same command on a clean clone
 of commit b4d43f8 (the unmet list, one thread per ngspice run), the other six cores busy with
 helpers' runs: 193 passed, CI wall time 1803 s (30 min), of which the sample's
 characterisation 1472 s; the same command on the commit before (09256f0, two OpenMP threads per
