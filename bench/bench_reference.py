@@ -5,7 +5,7 @@ each against the finest: the worst difference in delay, transition, internal ene
 charge, and the ngspice CPU.
 
     .venv/bin/python bench/bench_reference.py LIB --cell FAx1_ASAP7_75t_R [--pin A]
-        [--steps 25,50,200] [--build /work/build-ref/bench] [--jobs 3]
+        [--steps 25,50,200] [--build build/bench-reference] [--jobs 3]
 """
 from __future__ import annotations
 
@@ -36,7 +36,7 @@ def main() -> None:
     ap.add_argument("--steps", default="25,50,200")
     ap.add_argument("--taus", default="", help="instead of --steps: first windows of these many "
                     "output time constants (runs.SETTLE_TAUS), e.g. 10,40: the energy's own noise")
-    ap.add_argument("--build", default="/work/build-ref/bench")
+    ap.add_argument("--build", default="build/bench-reference")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
     kit = find_kit()

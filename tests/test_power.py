@@ -1,4 +1,4 @@
-"""Power in the sample's Liberty: internal energy and leakage against hand-written ngspice
+"""Power in the sample's Liberty: internal energy and leakage against ngspice decks of the tests' own (tests/cases/)
 decks, the units as OpenSTA applies them, and the comparison with the shipped library."""
 import os
 import subprocess
@@ -69,7 +69,7 @@ def test_inverter_energy_balance(kit, sample):
 
 @pytest.mark.parametrize("rshunt", [None, "1e12"])
 def test_leakage_per_state_against_direct_dc(kit, sample, rshunt):
-    """NAND3xp33 leakage_power per input state against a hand-written DC run with no shunts;
+    """NAND3xp33 leakage_power per input state against a DC run of the tests' own deck with no shunts;
     with ngspice's node shunts the VDD current is higher in every state, and over 10 % higher
     on the mean, which is why the library takes its leakage from a run without them."""
     out, _ = sample
