@@ -1,5 +1,6 @@
-"""Power in the sample's Liberty: internal energy and leakage against ngspice decks of the tests' own (tests/cases/)
-decks, the units as OpenSTA applies them, and the comparison with the shipped library."""
+"""Power in the sample's Liberty: internal energy and leakage against the tests' own ngspice
+decks (tests/cases/), the units as OpenSTA applies them, and the comparison with the shipped
+library."""
 import os
 import subprocess
 import tempfile
