@@ -22,7 +22,7 @@ from .netlist import CellNetlist, cell_transistors, load_cell
 from .power import (EdgeContext, LeakageState, PowerGroup, edge_energy, energy_point, ill_conditioned,
                     leakage_currents, leakage_states, supply_settled)
 from .reference import POWER_TABLES, TABLES, Header, header_for, read_cell, use_disk_cache
-from .simulate import Result, SimulationError, Simulator, run_all
+from .simulate import Ledger, Result, SimulationError, Simulator, run_all
 from .spec import gate
 
 CELLS = ("INVx2", "NAND2xp5", "NOR2xp33", "NAND3xp33", "AOI22xp5", "OAI211xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
@@ -64,6 +64,7 @@ class CellModel:
     decks: int = 0
     ngspice_cpu: float = 0.0
     cached: int = 0
+    floor_cpu: float | None = None   # ngspice CPU of the final grid's transients alone
     grid_note: str = SHIPPED_NOTE
     refined: str = ""        # which points refinement added to this cell's grid, and why
     leakage: list[LeakageState] = field(default_factory=list)
@@ -220,7 +221,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     stretch, spent = {r: 0 for r in every}, {r: 0 for r in every}
     tmax: dict[Run, float] = {}
     refine = 0
-    pending, values, windows, caps = list(every), {}, {}, {}
+    pending, values, windows, caps, cost = list(every), {}, {}, {}, {}
     # what the latest run of each (load, edge) measured, kept or not: the energy of one edge
     # needs the other edge's operating point (the state it ends in), and its settling is judged
     # against both edges' energies
@@ -286,13 +287,27 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                 values.update({f"{m}{n}_{k}": res.values[f"{m}{n}_{k}"] for m in MEASURES})
                 windows[(k, n)] = deck.meta["windows"][(k, n)]
                 caps[(k, n)] = deck.meta["tmax"][(k, n)]
+                cost[(k, n)] = run_cost(deck, res, (k, n))
         pending = sorted(set(late) | set(supply) | set(coarse))
         if not pending:
             # the last deck's meta (edges, supply, grid size) describes every run of this row;
             # the windows and step caps are each run's own, from the run it was kept from
-            return (replace(deck, meta={**deck.meta, "runs": every, "windows": windows, "tmax": caps}),
+            # cost: each kept run's share of the CPU of the process it ran in (the floor of
+            # bench/bench_library.py)
+            return (replace(deck, meta={**deck.meta, "runs": every, "windows": windows, "tmax": caps,
+                                        "cost": cost}),
                     Result(values, cpu, cached))
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
+
+
+def run_cost(deck: Deck, res: Result, run: Run) -> float | None:
+    """One transient's share of its process's ngspice CPU, by its share of the time points
+    (each point costs a few Newton iterations of the same circuit); None where the process's
+    transients were not all counted (a cached run)."""
+    runs = deck.meta["runs"]
+    if res.cached or len(res.points) != len(runs) or not sum(res.points):
+        return None
+    return res.cpu * res.points[runs.index(run)] / sum(res.points)
 
 
 def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int | None,
@@ -381,34 +396,47 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
                  build: Path, netlist_kind: str = "pex", jobs: int | None = None,
                  progress: bool = True,
                  length_override: dict[tuple[str, str], dict[str, str]] | None = None,
-                 model_map: dict[tuple[str, str], dict[str, str]] | None = None) -> list[CellModel]:
-    sim = Simulator(build, kit.osdi)
+                 model_map: dict[tuple[str, str], dict[str, str]] | None = None,
+                 ledger: Ledger | None = None) -> list[CellModel]:
+    """ledger: where every ngspice run and each phase's time is written down (the command's
+    printed CPU and bench/bench_library.py's profile)."""
+    ledger = ledger if ledger is not None else Ledger()
+    sim = Simulator(build, kit.osdi, ledger)
     use_disk_cache(build / "cache" / "shipped")
-    plans = [plan_cell(kit, c, f, k, netlist_kind,
-                       (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
-             for k in corners for f in flavours for c in check_cells(cells)]
-    run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
+    with ledger.phase("planning"):
+        plans = [plan_cell(kit, c, f, k, netlist_kind,
+                           (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
+                 for k in corners for f in flavours for c in check_cells(cells)]
+    with ledger.phase("logic and leakage DC"):
+        run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
     # One driver waveform per library, from the pristine chain (a planted fault is in the
     # cell under test, not in the driver that feeds it).
     libs = [(f, k) for f in flavours for k in corners]
-    drivers = dict(zip(libs, run_all(libs, lambda fk: derive_driver(
-        sim, kit, fk[0], fk[1], header_for(kit, fk[0], fk[1].process), netlist_kind), jobs,
-        progress=False)))
+    with ledger.phase("driver chain"):
+        drivers = dict(zip(libs, run_all(libs, lambda fk: derive_driver(
+            sim, kit, fk[0], fk[1], header_for(kit, fk[0], fk[1].process), netlist_kind), jobs,
+            progress=False)))
     for p in plans:
         p.driver = drivers[(p.flavour, p.corner)]
     for f in flavours:
         for k in corners:
             if not is_kit_corner(kit, k):
-                grid = library_slews(sim, kit, f, k, netlist_kind, drivers[(f, k)], jobs, progress)
+                with ledger.phase("slew calibration"):
+                    grid = library_slews(sim, kit, f, k, netlist_kind, drivers[(f, k)], jobs, progress)
                 for p in plans:
                     if (p.flavour, p.corner) == (f, k):
                         p.index_1, p.grid_note = np.array(grid.index_1), grid.note
     store = Points()
     work = [ArcJob(p, a, float(s), kit.model_card(p.corner.process), kit.osdi)
             for p in plans for a in p.arcs for s in p.index_1]
-    store.add(work, run_all(work, lambda j: run_arc_job(sim, j), jobs, progress))
+    with ledger.phase("arc decks"):
+        store.add(work, run_all(work, lambda j: run_arc_job(sim, j), jobs, progress))
     refine(sim, kit, [p for p in plans if not is_kit_corner(kit, p.corner)], store, jobs, progress)
-    return [_model(p, store) for p in plans]
+    with ledger.phase("tables and power"):
+        models = [_model(p, store) for p in plans]
+    for m, p in zip(models, plans):
+        m.floor_cpu = store.floor(p)
+    return models
 
 
 class Points:
@@ -449,6 +477,21 @@ class Points:
     def point(self, plan: CellPlan, arc: Arc, slew: float, load: float) -> tuple[Deck, dict, int]:
         return self.at[(id(plan), arc.key)][(float(slew), float(load))]
 
+    def floor(self, plan: CellPlan) -> float | None:
+        """The ngspice CPU of only the transients on the cell's final grid, each once (its
+        share of the process it was kept from); None where a share is unknown (cached)."""
+        total = 0.0
+        for arc in plan.arcs:
+            for s in plan.index_1:
+                for c in plan.index_2:
+                    deck, _, k = self.point(plan, arc, s, c)
+                    for n, _ in EDGES:
+                        share = deck.meta["cost"].get((k, n))
+                        if share is None:
+                            return None
+                        total += share
+        return total
+
 
 def refine(sim: Simulator, kit: Kit, plans: list[CellPlan], store: Points, jobs: int | None,
            progress: bool) -> None:
@@ -477,7 +520,8 @@ def refine(sim: Simulator, kit: Kit, plans: list[CellPlan], store: Points, jobs:
                            for a in p.arcs for s in _ends(p.index_1)]
         if not probes:
             return
-        store.add(probes, run_all(probes, lambda j: run_arc_job(sim, j), jobs, progress))
+        with sim.ledger.phase("refinement probes"):
+            store.add(probes, run_all(probes, lambda j: run_arc_job(sim, j), jobs, progress))
         fill = []
         for p, s_mid, c_mid in cands:
             new_s = [m for a, b, m in s_mid
@@ -507,7 +551,8 @@ def refine(sim: Simulator, kit: Kit, plans: list[CellPlan], store: Points, jobs:
             print(f"refinement pass {pass_ + 1}: {len(probes)} probe decks, {kept} grid points "
                   f"added so far over {len(plans)} cells", flush=True)
         if fill:
-            store.add(fill, run_all(fill, lambda j: run_arc_job(sim, j), jobs, progress))
+            with sim.ledger.phase("refinement fill"):
+                store.add(fill, run_all(fill, lambda j: run_arc_job(sim, j), jobs, progress))
 
 
 def _ends(axis) -> tuple[float, float]:

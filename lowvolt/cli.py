@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import argparse
+import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -29,7 +31,9 @@ def cmd_characterize(a) -> int:
     from . import liberty
     from .characterize import CELLS, characterize, check_cells
     from .corners import kit_corners, resolve
+    from .files import write_atomic
     from .reference import header_for, read_cell, use_disk_cache
+    from .simulate import Ledger
 
     kit = find_kit()
     out = Path(a.out)
@@ -41,21 +45,38 @@ def cmd_characterize(a) -> int:
             raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
     corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
     t0 = time.monotonic()
-    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs)
+    ledger = Ledger()
+    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs, ledger=ledger)
+    with ledger.phase("writing"):
+        paths = []
+        for m in models:
+            header = header_for(kit, m.flavour, m.corner.process)
+            path = cell_lib_path(out, m.corner.name, m.name)
+            liberty.write(path, [m], header, m.corner,
+                          name=f"{m.corner.library_name(vt_name(m.flavour))}__{m.name}")
+            paths.append(path)
     wall = time.monotonic() - t0
-    for m in models:
-        header = header_for(kit, m.flavour, m.corner.process)
-        path = cell_lib_path(out, m.corner.name, m.name)
-        liberty.write(path, [m], header, m.corner,
-                      name=f"{m.corner.library_name(vt_name(m.flavour))}__{m.name}")
+    for m, path in zip(models, paths):
         shipped = read_cell(kit, m.cell, m.flavour, m.corner.process)
+        # every run whose deck is this cell's (its DC, arcs, calibration and refinement)
+        own = [r for r in ledger.rows if r.deck.split(".")[0] == m.name and m.corner.name in r.deck]
         print(f"{m.corner.name} {m.name}: {len(m.timing)} timing groups "
-              f"(shipped {len(shipped.arcs)}), {m.decks} decks, {m.cached} cached, "
-              f"ngspice {m.ngspice_cpu:.1f} s CPU -> {path}")
-    cpu = sum(m.ngspice_cpu for m in models)
+              f"(shipped {len(shipped.arcs)}), {len(own)} ngspice runs, "
+              f"{sum(r.cached for r in own)} cached, ngspice {sum(r.cpu for r in own):.1f} s CPU -> {path}")
+    if a.profile:
+        write_atomic(Path(a.profile), json.dumps({
+            **ledger.to_json(), "wall": wall, "jobs": a.jobs,
+            "cells": [{"cell": m.name, "corner": m.corner.name, "floor_cpu": m.floor_cpu,
+                       "index_1": list(map(float, m.index_1)), "index_2": list(map(float, m.index_2)),
+                       "arcs": len(m.power)} for m in models]}, indent=1))
+    cached = sum(r.cached for r in ledger.rows)
+    # what the operating system counted for every child of this process: the runs above and
+    # nothing else (the printed figure is checked against it, tests/test_simulate.py)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"characterised {len(models)} cell views in {wall:.1f} s wall, "
-          f"ngspice {cpu:.1f} s CPU, {sum(m.decks for m in models)} decks "
-          f"({sum(m.cached for m in models)} cached)")
+          f"ngspice {ledger.cpu:.1f} s CPU in {len(ledger.rows)} runs of all phases "
+          f"({cached} cached, {sum(r.failed for r in ledger.rows)} failed and answered); "
+          f"child processes {usage.ru_utime + usage.ru_stime:.1f} s CPU")
     return 0
 
 
@@ -352,6 +373,8 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; default: the cores this process may use")
     c.add_argument("--out", default="build")
+    c.add_argument("--profile", default="",
+                   help="write every ngspice run (phase, deck, CPU, time points) and each phase's time as JSON")
     c.set_defaults(fn=cmd_characterize)
 
     m = sub.add_parser("merge", help="merge the per-cell Liberty files of one flavour x corner that pass validation")

@@ -8,6 +8,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,8 @@ import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from contextlib import contextmanager
+from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
 from typing import Callable, Iterable
@@ -61,6 +63,78 @@ class Result:
     values: dict[str, float]
     cpu: float          # ngspice user+sys CPU seconds (0 when served from cache)
     cached: bool
+    # time points of each transient of the run, in the deck's order (empty when cached)
+    points: tuple[int, ...] = ()
+
+
+@dataclass(frozen=True)
+class RunRecord:
+    """One ngspice process of a command: what it cost and what asked for it."""
+    phase: str
+    deck: str
+    cpu: float          # user+sys CPU seconds of the process (0 when served from cache)
+    cached: bool
+    failed: bool        # ended in an error (answered by a re-run or raised)
+    points: tuple[int, ...]   # time points of each transient it ran
+
+
+@dataclass(frozen=True)
+class PhaseTime:
+    """One phase of a command as the process saw it: wall time, this process's own CPU (all
+    its threads: rendering, hashing, parsing, tables) and its children's CPU (ngspice)."""
+    phase: str
+    wall: float
+    tool_cpu: float
+    children_cpu: float
+
+
+class Ledger:
+    """Every ngspice run of one command, under the phase that asked for it, and the time of
+    each phase. The phases of a characterisation follow one another (each waits for its pool),
+    so one current phase, set by the caller, names every run started in it."""
+
+    def __init__(self):
+        self.rows: list[RunRecord] = []
+        self.phases: list[PhaseTime] = []
+        self.current = "other"
+        self._lock = threading.Lock()
+
+    def record(self, deck: Deck, cpu: float, cached: bool, failed: bool, points: tuple[int, ...]):
+        with self._lock:
+            self.rows.append(RunRecord(self.current, deck.name, cpu, cached, failed, points))
+
+    @contextmanager
+    def phase(self, name: str):
+        outer, self.current = self.current, name
+        t0 = time.monotonic()
+        me0 = resource.getrusage(resource.RUSAGE_SELF)
+        ch0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            yield self
+        finally:
+            me1 = resource.getrusage(resource.RUSAGE_SELF)
+            ch1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.phases.append(PhaseTime(
+                name, time.monotonic() - t0,
+                (me1.ru_utime - me0.ru_utime) + (me1.ru_stime - me0.ru_stime),
+                (ch1.ru_utime - ch0.ru_utime) + (ch1.ru_stime - ch0.ru_stime)))
+            self.current = outer
+
+    @property
+    def cpu(self) -> float:
+        return sum(r.cpu for r in self.rows)
+
+    def to_json(self) -> dict:
+        return {"runs": [asdict(r) for r in self.rows], "phases": [asdict(p) for p in self.phases]}
+
+
+# ngspice prints "No. of Data Rows : N" after every analysis; a transient's follows its
+# "Initial Transient Solution" banner.
+_TRAN = re.compile(r"Initial Transient Solution.*?No\. of Data Rows : (\d+)", re.S)
+
+
+def transient_points(stdout: str) -> tuple[int, ...]:
+    return tuple(int(m.group(1)) for m in _TRAN.finditer(stdout))
 
 
 @lru_cache(maxsize=None)
@@ -106,6 +180,8 @@ def _safe(name: str) -> str:
 class Simulator:
     build: Path
     osdi: Path
+    # where every run's cost is written down (shared by copies of this simulator)
+    ledger: Ledger = field(default_factory=Ledger, compare=False, repr=False)
 
     @property
     def cache_dir(self) -> Path:
@@ -122,6 +198,7 @@ class Simulator:
         key = deck_hash(deck)
         cached = self.cache_dir / key[:2] / f"{key}.json"
         if cached.exists():
+            self.ledger.record(deck, 0.0, True, False, ())
             return Result(json.loads(cached.read_text())["values"], 0.0, True)
         work = Path(tempfile.mkdtemp(prefix="run.", dir=self._tmp()))
         (work / ".spiceinit").write_text(spiceinit(self.osdi))
@@ -138,10 +215,13 @@ class Simulator:
                 proc.stdout.close()
             proc.returncode = os.waitstatus_to_exitcode(status)
             cpu = usage.ru_utime + usage.ru_stime
+            points = transient_points(out)
             if proc.returncode < 0:
+                self.ledger.record(deck, cpu, False, True, points)
                 raise self._fail(deck, work, out, f"killed (signal {-proc.returncode})")
             values = parse_values(out)
             missing = [m for m in deck.expect if m.lower() not in values]
+            self.ledger.record(deck, cpu, False, proc.returncode != 0 or bool(missing), points)
             if proc.returncode != 0 or missing:
                 diag = _diagnose(out) or (f"exit status {proc.returncode}" if proc.returncode else "")
                 why = diag
@@ -155,7 +235,7 @@ class Simulator:
             values = {m: values[m.lower()] for m in deck.expect}
             write_atomic(cached, json.dumps({"deck": deck.name, "values": values, "cpu": cpu}))
             shutil.rmtree(work, ignore_errors=True)
-            return Result(values, cpu, False)
+            return Result(values, cpu, False, points)
         except OSError as e:
             raise SimulationError(deck.name, None, f"could not start ngspice: {e}") from e
 

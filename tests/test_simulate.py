@@ -79,3 +79,70 @@ def test_rerun_that_succeeds_leaves_nothing_under_failed(kit, tmp_path, monkeypa
     assert max(deck.meta["windows"][(0, n)].tstop for n in (1, 2)) > 1e-9, "no re-run happened"
     assert all(f"d{n}_0" in res.values for n in (1, 2))
     assert not (tmp_path / "failed").exists() or not any((tmp_path / "failed").iterdir())
+
+
+TWO_TRAN = """* rc step, two transients in one process
+V1 in 0 PWL(0 0 1n 0 1.1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 10p 10n
+meas tran t50 TRIG v(in) VAL=0.5 RISE=1 TARG v(out) VAL=0.5 RISE=1
+tran 20p 10n
+.endc
+.end
+"""
+
+
+def test_ledger_counts_every_run_with_its_phase_and_points(kit, tmp_path):
+    """Every ngspice process is written down under the phase that asked for it: a clean run
+    with its CPU and each transient's time points, a cached run at no CPU, a failed run with
+    the CPU it spent (issue 18: the printed figure left out the runs of every phase but one)."""
+    from lowvolt.simulate import Ledger, transient_points
+    ledger = Ledger()
+    sim = Simulator(tmp_path, kit.osdi, ledger)
+    with ledger.phase("first"):
+        res = sim.run(_deck(TWO_TRAN, name="two"))
+    with ledger.phase("second"):
+        sim.run(_deck(TWO_TRAN, name="two"))
+        with pytest.raises(SimulationError):
+            sim.run(_deck(TWO_TRAN.replace("R1 in out 1k", "R1 in out"), name="broken"))
+    clean, cached, failed = ledger.rows
+    assert (clean.phase, cached.phase, failed.phase) == ("first", "second", "second")
+    assert clean.cpu > 0 and not clean.cached and not clean.failed
+    # 10 ns at a 10 ps cap, then at a 20 ps cap: the first has more points, both at least tstop/cap
+    assert len(clean.points) == 2 and clean.points[0] > clean.points[1] >= 500
+    assert res.points == clean.points
+    assert cached.cached and cached.cpu == 0 and cached.points == ()
+    assert failed.failed and not failed.cached
+    assert ledger.cpu == pytest.approx(clean.cpu + failed.cpu)
+    assert [p.phase for p in ledger.phases] == ["first", "second"]
+    assert all(p.wall > 0 for p in ledger.phases)
+    assert ledger.phases[0].children_cpu == pytest.approx(clean.cpu, rel=0.05, abs=0.02)
+    # a DC analysis's row count is not a transient's
+    assert transient_points("Initial Transient Solution\nNo. of Data Rows : 7\n"
+                            "No. of Data Rows : 1\nInitial Transient Solution\n"
+                            "No. of Data Rows : 12\n") == (7, 12)
+
+
+def test_characterize_prints_the_cpu_of_every_run(kit, tmp_path):
+    """The command's printed ngspice CPU is the CPU of all its child processes (driver chain,
+    DC runs and arc decks alike), within 2 % and 0.2 s."""
+    import re
+    import subprocess
+    import sys
+    out = subprocess.run([sys.executable, "-m", "lowvolt", "characterize", "--cells", "INVx2",
+                          "--flavours", "R", "--corners", "TT_700mV_25C", "--jobs", "1",
+                          "--out", str(tmp_path), "--profile", str(tmp_path / "p.json")],
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    last = out.stdout.strip().splitlines()[-1]
+    m = re.search(r"ngspice ([\d.]+) s CPU in (\d+) runs.*child processes ([\d.]+) s CPU", last)
+    assert m, last
+    printed, children = float(m.group(1)), float(m.group(3))
+    assert printed == pytest.approx(children, rel=0.02, abs=0.2)
+    import json
+    prof = json.loads((tmp_path / "p.json").read_text())
+    phases = {r["phase"] for r in prof["runs"]}
+    assert {"logic and leakage DC", "driver chain", "arc decks"} <= phases
+    assert int(m.group(2)) == len(prof["runs"])
