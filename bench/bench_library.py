@@ -144,13 +144,16 @@ def compare(a: Path, b: Path) -> int:
                                  f"vs {len(h.index_1)}x{len(h.index_2)}")
                 sj = [list(h.index_1).index(g.index_1[i]) for i in si]
                 cj = [list(h.index_2).index(g.index_2[i]) for i in ci]
+                cycle = sum(np.abs(h.tables[t][np.ix_(sj, cj)]) for t in ("rise_power", "fall_power")
+                            if t in h.tables)
                 for t, va in g.tables.items():
                     x = va[np.ix_(si, ci)]
                     y = h.tables[t][np.ix_(sj, cj)]
-                    # energies of a falling output cross zero inside a table: relative to the
-                    # arc's largest |value| of that table there, delays to themselves
-                    scale = np.abs(y) if not t.endswith("_power") else \
-                        np.maximum(np.abs(y), SAME * np.abs(y).max())
+                    # delays and transitions relative to themselves; energies (a falling
+                    # output's crosses zero inside a table) to the arc's energy per output
+                    # cycle there, rise_power plus fall_power, |each|: the grid refinement's
+                    # and the reference's own scale
+                    scale = np.abs(y) if not t.endswith("_power") else cycle
                     d = np.abs(x - y) / np.where(scale > 0, scale, 1.0)
                     count += d.size
                     over += int((d > SAME).sum())

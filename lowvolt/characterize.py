@@ -10,8 +10,8 @@ import numpy as np
 from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
-from .decks import (EDGES, MEASURES, Deck, Run, arc_deck, coarse_runs, drive_resistance, logic_deck,
-                    unsettled_runs)
+from .decks import (EDGES, MEASURES, SETTLE_TRANSITIONS, Deck, Run, arc_deck, coarse_runs,
+                    drive_resistance, logic_deck, unsettled_runs)
 from .driver import Driver, derive as derive_driver, linear
 from .grid import (REFINE_PASSES, REFINE_TOL, SHIPPED_NOTE, Extreme, SlewGrid, extremes,
                    interpolation_error, round_sig, scaled_grid, untested)
@@ -153,11 +153,12 @@ class ArcJob:
         return list(self.loads) if self.loads is not None else list(self.plan.index_2)
 
     def deck(self, stretch: dict[Run, int] | None = None, tmax: dict[Run, float] | None = None,
-             refine: int = 0, which: list[Run] | None = None) -> Deck:
+             refine: int = 0, which: list[Run] | None = None,
+             settle: dict[Run, float] | None = None) -> Deck:
         p = self.plan
         return arc_deck(self.arc, p.net, p.logic.outputs, p.corner, p.header, p.driver, self.model_card,
                         self.osdi, self.slew, self.load_axis, stretch=stretch, tmax=tmax,
-                        refine=refine, which=which)
+                        refine=refine, which=which, settle=settle)
 
 
 def edge_vectors(plan: CellPlan, arc: Arc) -> dict[int, tuple[tuple[int, ...], tuple[int, ...]]]:
@@ -220,6 +221,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     every = [(k, n) for k in range(len(loads)) for n, _ in EDGES]
     stretch, spent = {r: 0 for r in every}, {r: 0 for r in every}
     tmax: dict[Run, float] = {}
+    settle: dict[Run, float] = {}
     refine = 0
     pending, values, windows, caps, cost = list(every), {}, {}, {}, {}
     # what the latest run of each (load, edge) measured, kept or not: the energy of one edge
@@ -228,7 +230,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     seen: dict[str, float] = {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
     for _ in range(2 * MAX_STRETCH + ENERGY_MAX_STRETCH + 4):
-        deck = job.deck(stretch, tmax, refine, pending)
+        deck = job.deck(stretch, tmax, refine, pending, settle)
         try:
             res = sim.run(deck)
         except SimulationError as e:
@@ -279,6 +281,21 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                   if r not in late and r not in supply}
         for r in late + supply:
             stretch[r] += 1
+            if r in settle:
+                settle[r] *= 2
+        # A run re-run only for its step gets a window sized from its own edge, as measured:
+        # to its output's 50 % crossing plus SETTLE_TRANSITIONS transitions, at least the input's
+        # edge plus two, never longer than the window it had (which the drive estimate sized
+        # and which had let the output and its supply settle). Issue 18: the estimate's
+        # windows were 8 to 62 output transitions long at TT_700mV_25C where the edge ended
+        # within 2 to 7.5 (INVx2_R), and the re-run's cap is a 24th of the transition.
+        for k, n in coarse:
+            s_, d_ = res.values[f"s{n}_{k}"], res.values[f"d{n}_{k}"]
+            if not s_ > 0:
+                continue
+            w, ramp = deck.meta["windows"][(k, n)], deck.meta["duration"][n]
+            need = max(deck.meta["in_cross"][n] + d_ + SETTLE_TRANSITIONS * s_ - ramp, 2 * s_)
+            settle[(k, n)] = min(need, w.tstop - w.td - ramp)
         for r in supply:
             spent[r] += 1
         tmax.update(coarse)

@@ -104,6 +104,14 @@ STEPS_PER_EDGE = 25
 # the input's: a first cap from the input's time alone left 1-2 points on it.
 ARC_STEPS_PER_EDGE = 10
 EDGE_POINTS = 20
+# The window of a run re-run for its step (characterize.run_arc_job): to its output's 50 %
+# crossing plus this many of its measured transitions. Ten kept every delay and transition of
+# INVx2, NAND2xp5, XNOR2xp5 and BUFx8 R at TT_700mV_25C and of INVx2, NAND2xp5, NAND3xp33 and
+# XNOR2xp5 R at TT_150mV_25C as they were (same caps, same points up to the edge) and moved
+# energies by at most 0.85 % and 1.18 % of the arc's energy per cycle (the supply's settling
+# is judged as before, in the shorter window), for 38 % and 25 % less ngspice CPU; twenty
+# kept them within 0.84 % for 14 % (XNOR2xp5, NAND2xp5 at TT_700mV_25C).
+SETTLE_TRANSITIONS = 10
 
 
 def _settle(vdd: float, ramp: float, load_f: float, stretch: int, flavour: str) -> tuple[float, float]:
@@ -162,10 +170,12 @@ class EdgeWindow:
 
 
 def edge_window(vdd: float, ramp: float, load_f: float, stretch: int = 0,
-                tmax: float | None = None, flavour: str = "R") -> EdgeWindow:
+                tmax: float | None = None, flavour: str = "R", settle: float | None = None) -> EdgeWindow:
     """The window of one edge: the input rests at its level before the edge, makes its edge
-    at td and the cell settles (a window doubled per stretch)."""
-    tau, settle = _settle(vdd, ramp, load_f, stretch, flavour)
+    at td and the cell settles (a window doubled per stretch), for `settle` after the edge
+    where given (a time measured from the run's own edge), else as the drive estimate says."""
+    tau, guess = _settle(vdd, ramp, load_f, stretch, flavour)
+    settle = guess if settle is None else settle
     td = 0.05 * ramp + 0.5 * tau
     return EdgeWindow(td, td + ramp + settle,
                       _tmax(ramp, tau, ARC_STEPS_PER_EDGE) if tmax is None else tmax)
@@ -196,7 +206,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
              header: Header, driver: "Driver", model_card: Path, osdi: Path, slew_lib: float,
              loads_lib: list[float], stretch: dict[Run, int] | None = None,
              tmax: dict[Run, float] | None = None, refine: int = 0,
-             which: list[Run] | None = None) -> Deck:
+             which: list[Run] | None = None, settle: dict[Run, float] | None = None) -> Deck:
     """Both input edges of one arc at one input slew, for the (load, edge) runs listed in
     `which` (default all): one transient per load and edge, each from ngspice's operating
     point of the state before its edge, all in a single ngspice process. Every output of the
@@ -225,7 +235,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
         in_rise = dict(EDGES)[n]
         c = loads_lib[k]
         w = edge_window(vdd, duration[in_rise], c * cs / 1e-15, stretch.get((k, n), 0),
-                        tmax.get((k, n)), net.flavour)
+                        tmax.get((k, n)), net.flavour, (settle or {}).get((k, n)))
         # A "timestep too small" is retried with a finer step cap. The factor is not a power
         # of two: FAx1 at FF failed at the same time point with the cap halved or quartered
         # (the time points stay aligned) and ran with it x0.7 or x1.3.
@@ -250,6 +260,7 @@ def arc_deck(arc: Arc, net: CellNetlist, outputs: tuple[str, ...], corner: Corne
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
                 meta=dict(edges=[(n, in_rise == (arc.timing_sense == "positive_unate")) for n, in_rise in EDGES],
                           vdd=vdd, copies=n_loads, runs=list(which), in_cross=in_cross,
+                          duration={n: duration[r] for n, r in EDGES},
                           abstol=float(f"{abstol(vdd):.3g}"),
                           tmax={(r["k"], r["edge"]["n"]): r["tmax"] for r in runs},
                           # the window of each run: the supply's charge is integrated over it

@@ -146,3 +146,38 @@ def test_characterize_prints_the_cpu_of_every_run(kit, tmp_path):
     phases = {r["phase"] for r in prof["runs"]}
     assert {"logic and leakage DC", "driver chain", "arc decks"} <= phases
     assert int(m.group(2)) == len(prof["runs"])
+
+
+def test_window_sized_from_the_edge_keeps_the_timing(kit, tmp_path):
+    """A run re-run for its step gets a window from its own measured edge (issue 18): never
+    longer than the drive estimate's, at least its 50 % crossing plus SETTLE_TRANSITIONS
+    transitions or the input's edge plus two; its delay and transition are those of the
+    estimate's window at the same cap (the points up to the edge are the same)."""
+    from lowvolt.characterize import ArcJob, check_logic, plan_cell, run_arc_job
+    from lowvolt.corners import resolve
+    from lowvolt.decks import SETTLE_TRANSITIONS, edge_window
+    corner = resolve(kit, "TT_700mV_25C")
+    sim = Simulator(tmp_path, kit.osdi)
+    plan = plan_cell(kit, "INVx2", "R", corner, "pex")
+    check_logic(sim, plan, kit)
+    job = ArcJob(plan, plan.arcs[0], 320.0, kit.model_card("TT"), kit.osdi)
+    deck, res = run_arc_job(sim, job)
+    sized = []
+    for k, n in deck.meta["runs"]:
+        w, ramp = deck.meta["windows"][(k, n)], deck.meta["duration"][n]
+        guess = edge_window(corner.vdd, ramp, job.load_axis[k] * plan.header.cap_scale / 1e-15,
+                            0, None, "R")
+        s, d = res.values[f"s{n}_{k}"], res.values[f"d{n}_{k}"]
+        if w.tstop < guess.tstop:
+            sized.append((k, n))
+            assert w.td == guess.td
+            got = w.tstop - w.td - ramp
+            need = max(deck.meta["in_cross"][n] + d + SETTLE_TRANSITIONS * s - ramp, 2 * s)
+            # the first run measured the edge at a coarser cap: within a quarter of the kept one's
+            assert 0.75 * need < got < 1.25 * need
+    assert len(sized) >= 6, "slew 320 ps on INVx2: most runs are re-run for their step"
+    # the same runs at the same caps in the estimate's windows
+    again = sim.run(job.deck(tmax={r: deck.meta["tmax"][r] for r in sized}, which=sized))
+    for k, n in sized:
+        for m in "ds":
+            assert res.values[f"{m}{n}_{k}"] == pytest.approx(again.values[f"{m}{n}_{k}"], rel=5e-4)
