@@ -105,12 +105,12 @@ STEPS_PER_EDGE = 25
 ARC_STEPS_PER_EDGE = 10
 EDGE_POINTS = 20
 # The window of a run re-run for its step (characterize.run_arc_job): to its output's 50 %
-# crossing plus this many of its measured transitions. Ten kept every delay and transition of
-# INVx2, NAND2xp5, XNOR2xp5 and BUFx8 R at TT_700mV_25C and of INVx2, NAND2xp5, NAND3xp33 and
-# XNOR2xp5 R at TT_150mV_25C as they were (same caps, same points up to the edge) and moved
-# energies by at most 0.85 % and 1.18 % of the arc's energy per cycle (the supply's settling
-# is judged as before, in the shorter window), for 38 % and 25 % less ngspice CPU; twenty
-# kept them within 0.84 % for 14 % (XNOR2xp5, NAND2xp5 at TT_700mV_25C).
+# crossing plus this many of its measured transitions. Against the drive estimate's windows
+# (bench/bench_library.py, ten cells R, both codes at once on two cores each): the same delays
+# and transitions (same caps, same points up to the edge), energies within 1.26 % of the arc's
+# energy per cycle (the supply's settling judged as before, in the shorter window), and 6 %
+# (TT_700mV_25C) and 13.5 % (TT_150mV_25C) less ngspice CPU; 12-20 % fewer time points, but
+# the points cut lay where the circuit is quiet, which Newton solves in few iterations.
 SETTLE_TRANSITIONS = 10
 
 

@@ -242,14 +242,43 @@ check runs first and turns any such operating point into an error naming the dec
 anything else is an error. Results are cached in `build/cache/` by the SHA-256 of the deck text,
 the model card, the OSDI file and the ngspice version; failures are never cached.
 
-Cost of a library, issue 14 before (commit ded1186, both edges in one transient, a 25th of the
-output edge as the cap) and after (this code), cold, the CI sample's cells, CPU of the whole
-process tree (`/usr/bin/time` user + sys of `lowvolt characterize --cells ... --jobs 4`), each
-run on four of eight cores while the other four ran the other code's libraries:
-TT_700mV_25C R, nine cells: 1389 s before, 916 s after (354 s and 235 s of wall time);
-TT_150mV_25C R, six cells: 2943 s before, 2706 s after (757 s and 698 s), its refinement now
-adding 31 grid points instead of 13 because it judges the power tables too. The machine is
-shared and noisy: the same before-run took 955 s and 2429 s at a lighter load.
+### Cost of a library (issue 18)
+
+Every ngspice process a command starts is written down with the phase that asked for it
+(`simulate.Ledger`: planning, logic and leakage DC, driver chain, slew calibration, arc decks,
+refinement probes, refinement fill, tables and power, writing), its CPU (wait4), whether it was
+cached or failed and was answered by a re-run, and the time points of each of its transients
+(ngspice's "No. of Data Rows" after each "Initial Transient Solution"). `lowvolt characterize`
+prints the CPU of all of them and, beside it, what the operating system counted for all its
+child processes (a test holds the two within 2 % and 0.2 s); `--profile FILE` writes the ledger
+as JSON. `bench/bench_library.py` characterises a library from a cold cache in a fresh folder
+and prints it by phase and by cell, the process tree's CPU, the tool's own share, and the
+floor: the CPU of only the transients on the final grid, each once (its share, by time points,
+of the process it was kept from: an estimate, as a quiet time point costs fewer Newton
+iterations than one on an edge). With `--against CHECKOUT` it runs another checkout at the same
+time on other cores and compares the two libraries value by value.
+
+Measured (reports/cost.md, the ten cells R, two jobs each, this code against the code before
+the sized windows, run at the same time): ngspice CPU 3100.0 s against 3581.9 s at
+TT_150mV_25C (0.865) and 921.5 s against 978.8 s at TT_700mV_25C (0.941); the tool's own CPU
+1.0 % and 1.1 % of ngspice's; whole / floor 1.70 and 1.38. At TT_150mV_25C the arc decks take
+1151 s, the refinement's probes 1206 s and its fill 647 s, the slew calibration 94 s; FAx1
+alone takes 2341 s (a 13 x 10 grid, 18 arcs), at TT_700mV_25C 578 s of 922 s. The change
+behind the figures: a run re-run for its step (most runs: the drive estimate's first cap is
+too coarse) gets a window to its output's 50 % crossing plus ten of its measured transitions
+instead of the estimate's (8 to 62 transitions long at TT_700mV_25C where the edge ended within
+2 to 7.5). Delays and transitions came out the same to the last digit written; energies moved
+by up to 1.26 % of the arc's energy per cycle (146 of 19 110 values past 0.5 % at
+TT_700mV_25C, 42 of 41 648 at TT_150mV_25C), the window's own truncation: the settling test
+allows about 1 % in the window's last fifth. What was tried and not kept (the same benchmark on
+four cells, or one arc against a step of a 2000th of the window): a first window half a ramp
+after the input's edge instead of two (moved XNOR2xp5's energy at TT_150mV_25C by 7 % of its
+cycle); a re-run's cap reset to its transition over 24 (coarser where the estimate's was finer:
+7.3 %); caps seeded from the next faster slew row (no CPU saved, BUFx8's rise_power moved
+2.3 %); PWL corners over the edges under a coarse cap (each corner restarts ngspice's step at a
+tenth of the gap with a backward-Euler step: a transition 3 % off with 41 points on its edge,
+energies 0.4-0.7 % off a run at a 2000th of the window where the gaps were an eighth to a sixth of the transition). Not met: the
+halving at TT_150mV_25C and the 0.5 % on energies (unmet `performance-tt150-not-halved`).
 
 ## Timing views: Verilog, mapping, SDF, Icarus, a path against ngspice
 
