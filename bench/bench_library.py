@@ -183,7 +183,7 @@ def main() -> None:
     ap.add_argument("--keep", default="", help="build here (kept) instead of a temporary folder")
     a = ap.parse_args()
     args = ["--cells", a.cells, "--flavours", a.flavour, "--corners", a.corner, "--jobs", str(a.jobs)]
-    base = Path(a.keep) if a.keep else Path(tempfile.mkdtemp(prefix="bench_library.", dir="/tmp"))
+    base = Path(a.keep) if a.keep else Path(tempfile.mkdtemp(prefix="bench_library."))
     base.mkdir(parents=True, exist_ok=True)
     here, there = base / "this", base / "against"
     for d in (here, there):

@@ -109,4 +109,8 @@ def test_warm_rerun_is_served_from_cache(sample):
     from conftest import lowvolt
     proc = lowvolt("characterize", "--cells", "INVx2", "--flavours", "R",
                    "--corners", "TT_700mV_25C", "--out", out)
-    assert "7 decks (7 cached)" in proc.stdout, proc.stdout
+    # every run of every phase (DC, driver chain, arc decks and their re-runs) from the cache
+    import re
+    m = re.search(r"ngspice ([\d.]+) s CPU in (\d+) runs of all phases \((\d+) cached", proc.stdout)
+    assert m, proc.stdout
+    assert float(m.group(1)) == 0.0 and int(m.group(2)) == int(m.group(3)) >= 7 + 2 + 1, proc.stdout
