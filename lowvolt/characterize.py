@@ -117,23 +117,21 @@ def check_cells(cells: list[str]) -> list[str]:
 
 
 def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: str = "pex",
-              length_override: dict[str, str] | None = None,
-              model_map: dict[str, str] | None = None, header: Header | None = None,
-              driver: Driver | None = None) -> CellPlan:
-    """Everything needed to deck one cell at one corner. length_override and model_map exist
-    to plant faults; header (default: the shipped one) sets thresholds and units; driver is the
-    input waveform (default a linear ramp until characterize derives the library's own)."""
+              header: Header | None = None, driver: Driver | None = None) -> CellPlan:
+    """Everything needed to deck one cell at one corner. header (default: the shipped one) sets
+    thresholds and units; driver is the input waveform (default a linear ramp until
+    characterize derives the library's own)."""
     header = header or header_for(kit, flavour, corner.process)
     ref = read_cell(kit, cell, flavour, corner.process)
     ports, fets = cell_transistors(kit, cell, flavour)
     logic = derive(ports, fets, cell_name(cell, flavour))
-    net = load_cell(kit, cell, flavour, netlist_kind, length_override, model_map)
+    net = load_cell(kit, cell, flavour, netlist_kind)
     if set(net.inputs_outputs) != set(logic.inputs + logic.outputs):
         raise KitError(f"{net.cell}: {netlist_kind} ports {net.ports} differ from the plain netlist's {ports}")
     return CellPlan(cell, flavour, corner, header, logic, cell_arcs(cell, logic), net,
                     ref.index_1, ref.index_2, lef.area(kit.lef(flavour), cell_name(cell, flavour)),
                     netlist_kind, driver or linear(header),
-                    dc_net=load_cell(kit, cell, flavour, "cdl", length_override, model_map))
+                    dc_net=load_cell(kit, cell, flavour, "cdl"))
 
 
 @dataclass(frozen=True)
@@ -396,6 +394,14 @@ def cap_reference(index_1, index_2) -> tuple[int, int]:
     return len(index_1) // 2, len(index_2) // 2
 
 
+def pin_capacitance(per_arc: list[tuple[float, float]]) -> tuple[float, float, float]:
+    """(capacitance, rise_capacitance, fall_capacitance) of a pin from its arcs' (rise, fall):
+    the median over the arcs of each, and the larger of the two as the pin's capacitance."""
+    rise = float(np.median([r for r, _ in per_arc]))
+    fall = float(np.median([f for _, f in per_arc]))
+    return max(rise, fall), rise, fall
+
+
 def default_group(groups: list[TimingGroup]) -> TimingGroup:
     """The unconditional group of a pin pair with several sensitising states: the worst case
     (pointwise maximum) over the states, so that STA without `when` stays pessimistic."""
@@ -411,18 +417,14 @@ def pin_sense_of(groups: list[TimingGroup]) -> str:
 
 def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[Corner],
                  build: Path, netlist_kind: str = "pex", jobs: int | None = None,
-                 progress: bool = True,
-                 length_override: dict[tuple[str, str], dict[str, str]] | None = None,
-                 model_map: dict[tuple[str, str], dict[str, str]] | None = None,
-                 ledger: Ledger | None = None) -> list[CellModel]:
+                 progress: bool = True, ledger: Ledger | None = None) -> list[CellModel]:
     """ledger: where every ngspice run and each phase's time is written down (the command's
     printed CPU and bench/bench_library.py's profile)."""
     ledger = ledger if ledger is not None else Ledger()
     sim = Simulator(build, kit.osdi, ledger)
     use_disk_cache(build / "cache" / "shipped")
     with ledger.phase("planning"):
-        plans = [plan_cell(kit, c, f, k, netlist_kind,
-                           (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
+        plans = [plan_cell(kit, c, f, k, netlist_kind)
                  for k in corners for f in flavours for c in check_cells(cells)]
     with ledger.phase("logic and leakage DC"):
         run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
@@ -625,11 +627,7 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
             # As the shipped library does: unate pairs with several states also get a default.
             if len(pair) > 1 and pin_sense_of(pair) != "non_unate":
                 out_groups.append(default_group(pair))
-    capacitance = {}
-    for pin in plan.logic.inputs:
-        rise = float(np.median([r for r, _ in caps[pin]]))
-        fall = float(np.median([f for _, f in caps[pin]]))
-        capacitance[pin] = (max(rise, fall), rise, fall)
+    capacitance = {pin: pin_capacitance(caps[pin]) for pin in plan.logic.inputs}
     runs = store.runs[id(plan)]
     leakage, cell_leakage = leakage_states(plan.logic.inputs, plan.leakage, plan.corner.vdd, plan.header)
     return CellModel(

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import resource
 import sys
 import time
@@ -229,8 +230,9 @@ def cmd_sdf(a) -> int:
 
 def cmd_path(a) -> int:
     from .files import write_atomic
-    from .path import GOAL, TOLERANCE, compare_path, report, stage_waveforms
-    from .playback import RESOLUTION_PS, play
+    from .gates import icarus_verdicts, path_goal, path_verdicts
+    from .path import compare_path, report, stage_waveforms
+    from .playback import play
     from .verilog import write_models
     kit = find_kit()
     rows, bad, stages = [], [], []
@@ -238,21 +240,22 @@ def cmd_path(a) -> int:
         work = Path(a.out) / lib.stem
         spec, sta, these = compare_path(kit, lib, work, Path(a.build), a.netlist or None)
         rows += these
-        if any(abs(r.error) > GOAL for r in these):
+        goals = [path_goal(r.sta, r.spice, "") for r in these]
+        if not all(g.ok for g in goals):
             stages += stage_waveforms(kit, spec, sta, these[0].netlist_kind, Path(a.build))
-        for r in these:
-            flag = "ok" if abs(r.error) <= GOAL else ("over goal" if abs(r.error) <= TOLERANCE else "FAIL")
+        for r, v, g in zip(these, path_verdicts(these), goals):
+            flag = "ok" if g.ok else ("over goal" if v.ok else "FAIL")
             print(f"{r.corner} {r.flavour} {r.netlist_kind} out {'rise' if r.out_rise else 'fall'}: "
                   f"OpenSTA {r.sta:.2f} ps, ngspice {r.spice:.2f} ps, {100 * r.error:+.2f} % {flag}")
-            if abs(r.error) > TOLERANCE:
-                bad.append(r)
+            if not v.ok:
+                bad.append(v)
         if a.icarus:
             edges = play(spec, sta, write_models([lib], work / "models"), work)
-            worst = max(abs(e.mismatch) for e in edges)
+            verdicts = icarus_verdicts(edges)
+            worst = max(verdicts, key=lambda v: abs(v.value) if v.value == v.value else math.inf)
             print(f"{spec.corner.name} {spec.flavour} Icarus: {len(edges)} edges, worst "
-                  f"|Icarus - OpenSTA| {worst * 1000:.2f} fs")
-            if worst > RESOLUTION_PS:
-                bad.append(spec)
+                  f"|Icarus - OpenSTA| {abs(worst.value) * 1000:.2f} fs ({worst.what})")
+            bad += [v for v in verdicts if not v.ok]
     if a.report:
         write_atomic(Path(a.report), report(rows, "Four-cell path: OpenSTA on our Liberty vs ngspice",
                                                 stages))
@@ -284,7 +287,7 @@ def cmd_views(a) -> int:
 def cmd_fit(a) -> int:
     from .characterize import check_cells, CELLS
     from .corners import parse_corner
-    from .fitrun import (HELD_OUT, default_corners, devicefit_report, run_fits, run_scaling,
+    from .fitrun import (default_corners, devicefit_report, held_out_verdicts, run_fits, run_scaling,
                          write_fit_files)
     kit = find_kit()
     out, reports = Path(a.out), Path(a.reports)
@@ -297,13 +300,14 @@ def cmd_fit(a) -> int:
     run = run_fits(kit, corners, out, flavours, a.jobs)
     files = write_fit_files(run, out)
     rep = devicefit_report(run, reports / "devicefit.md", reports / "devicefit")
-    bad = [cf for cf in run.corner_fits if cf.hold_worst > HELD_OUT]
-    for cf in run.corner_fits:
+    verdicts = held_out_verdicts(run)
+    bad = [v for v in verdicts if not v.ok]
+    for cf, v in zip(run.corner_fits, verdicts):
         print(f"{cf.corner} {cf.flavour} {cf.kind}mos: VT0={cf.fit.VT0:.4f} V "
               f"S={cf.fit.S * 1e3:.2f} mV/dec fit worst {cf.fit_worst:.2%}, "
-              f"held-out worst {cf.hold_worst:.2%}" + (f"  > {HELD_OUT:.0%}" if cf.hold_worst > HELD_OUT else ""))
+              f"held-out worst {cf.hold_worst:.2%}" + ("" if v.ok else f"  > {v.bound:.0%}"))
     print(f"wrote {len(files)} fit files under {out / 'fit'} and {rep}; "
-          f"{len(bad)} of {len(run.corner_fits)} fits exceed 5 % held out (causes in the report)")
+          f"{len(bad)} of {len(run.corner_fits)} fits exceed the held-out bound (causes in the report)")
     if a.lib_dir:
         cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
         # The report names the command that produced it, options as given.

@@ -15,10 +15,10 @@ from .figures import stamp
 from .files import write_atomic
 from .kit import FLAVOURS, Kit, find_kit
 from .simulate import Simulator
+from .gates import Verdict, held_out
 from .spec import gate
 
 WHOLE_VDS = 0.7      # the single fit over the whole subthreshold range
-HELD_OUT = gate("devicefit_held_out")
 
 
 def default_corners(kit: Kit | None = None) -> list[Corner]:
@@ -60,6 +60,12 @@ def run_fits(kit: Kit, corners: list[Corner], build: Path, flavours=tuple(FLAVOU
     return FitRun(fits, whole, sweeps)
 
 
+def held_out_verdicts(run: FitRun) -> list[Verdict]:
+    """Every fit through the device-fit gate (its worst error on held-out bias points): what
+    `lowvolt fit` reports and its exit status."""
+    return [held_out(cf.hold_worst, f"{cf.corner} {cf.flavour} {cf.kind}mos") for cf in run.corner_fits]
+
+
 def write_fit_files(run: FitRun, out: Path) -> list[Path]:
     paths = []
     for cf in run.corner_fits:
@@ -74,7 +80,9 @@ def _pct(x: float) -> str:
 
 
 def devicefit_report(run: FitRun, path: Path, plots: Path) -> Path:
-    ok = [cf for cf in run.corner_fits if cf.hold_worst <= HELD_OUT]
+    verdicts = held_out_verdicts(run)
+    ok = [v for v in verdicts if v.ok]
+    bound = gate("devicefit_held_out")
     lines = [
         "# Device fit of the subthreshold drain-current model (Eq. 1)",
         "",
@@ -109,14 +117,14 @@ def devicefit_report(run: FitRun, path: Path, plots: Path) -> Path:
         f"to the same worst error as at nfin = 1 (largest difference {_width_gap(run):.1e}): "
         "`ids` is exactly proportional to nfin.",
         "",
-        f"**Acceptance (held-out worst <= {100 * HELD_OUT:g} %): {len(ok)} of {len(run.corner_fits)} fits meet it.**",
+        f"**Acceptance (held-out worst <= {100 * bound:g} %): {len(ok)} of {len(run.corner_fits)} fits meet it.**",
         "",
         "| corner | F | dev | VT0 (V) | S (mV/dec) | m | lam (1/V) | a | VGS max | fit pts | fit worst % | fit median % | held-out pts | held-out worst % | at (VGS, VDS, VBS) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for cf in sorted(run.corner_fits, key=lambda c: (c.corner[:2], -c.domain.vdd, c.flavour, c.kind)):
         f = cf.fit
-        mark = "" if cf.hold_worst <= HELD_OUT else f" **>{100 * HELD_OUT:g}**"
+        mark = "" if held_out(cf.hold_worst, "").ok else f" **>{100 * bound:g}**"
         lines.append(f"| {cf.corner} | {cf.flavour} | {cf.kind} | {f.VT0:.4f} | {f.S * 1e3:.2f} | "
                      f"{f.m:.3f} | {f.lam:.3f} | {f.a:.3f} | {cf.domain.vgs_max:.3f} | {cf.n_fit} | "
                      f"{_pct(cf.fit_worst)} | {_pct(cf.fit_median)} | {cf.n_hold} | "
@@ -149,13 +157,13 @@ def _dibl(sw: Sweep) -> float:
 
 
 def _causes(run: FitRun) -> list[str]:
-    bad = [cf for cf in run.corner_fits if cf.hold_worst > HELD_OUT]
+    bad = [cf for cf, v in zip(run.corner_fits, held_out_verdicts(run)) if not v.ok]
     if not bad:
         return ["Every fit meets it."]
     out = []
     top = sum(1 for cf in bad if cf.hold_where[0] >= cf.domain.vgs_max - 0.021)
     small = sum(1 for cf in bad if cf.hold_where[1] <= 0.02)
-    out.append(f"{len(bad)} fits exceed {100 * HELD_OUT:g} % on held-out points. In {top} of them the worst "
+    out.append(f"{len(bad)} fits exceed {100 * gate('devicefit_held_out'):g} % on held-out points. In {top} of them the worst "
                "point lies within 20 mV of the domain's top VGS (VT0 - 50 mV), in "
                f"{small} at VDS <= 20 mV. Measured causes:")
     out.append("")

@@ -107,6 +107,11 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
         raise LibertyError(f"library {name}: no cells to write")
     templates, power_templates = {}, {}
     for m in models:
+        for axis in ("index_1", "index_2"):
+            # the limits are written as each axis' last point and the driver rows span the
+            # first and last: only a strictly increasing axis has its ends there
+            if not np.all(np.diff(np.asarray(getattr(m, axis), dtype=float)) > 0):
+                raise LibertyError(f"library {name}: cell {m.name} {axis} is not strictly increasing")
         if m.corner != corner:
             raise LibertyError(f"library {name} is {corner.name}; cell {m.name} is {m.corner.name}")
         templates.setdefault(template_name(m.index_1, m.index_2),

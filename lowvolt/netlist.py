@@ -2,7 +2,6 @@
 OSDI BSIM-CMG: instance names start with N, and w= is dropped (BSIM-CMG takes nfin and l)."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -111,15 +110,9 @@ def transistors(sub: Subckt) -> list[Transistor]:
     return out
 
 
-def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex",
-              length_override: dict[str, str] | None = None,
-              model_map: dict[str, str] | None = None) -> CellNetlist:
-    """The cell and the parasitic subckts it calls, as ngspice text.
-
-    length_override maps a transistor name (as in the kit file) to a new l value, and
-    model_map a device model to another (nmos_rvt -> nmos_slvt); both exist to plant faults,
-    never for production runs.
-    """
+def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex") -> CellNetlist:
+    """The cell and the parasitic subckts it calls, as ngspice text, as the kit's file holds
+    them (a test that plants a fault in a netlist points the kit at a patched copy)."""
     path = kit.netlist(flavour, kind)
     subs = parse_subckts(path)
     full = cell_name(cell, flavour)
@@ -137,21 +130,8 @@ def load_cell(kit: Kit, cell: str, flavour: str, kind: str = "pex",
     blocks = []
     for name in reversed(order):
         sub = subs[name]
-        body = []
-        for line in sub.body:
-            if length_override and line[0] in "mM" and line.split()[0] in length_override:
-                line = re.sub(r"\b[lL]=\S+", "l=" + length_override[line.split()[0]], line)
-            if model_map and line[0] in "mM":
-                tok = line.split()
-                tok[5] = model_map.get(tok[5], tok[5])
-                line = " ".join(tok)
-            body.append(_rewrite(line))
+        body = [_rewrite(line) for line in sub.body]
         blocks.append("\n".join([f".subckt {sub.name} {' '.join(sub.ports)}", *body, ".ends"]))
-    if length_override:
-        names = {t.name for t in transistors(subs[full])}
-        unknown = set(length_override) - names
-        if unknown:
-            raise KitError(f"{full}: no transistor(s) {', '.join(sorted(unknown))} to override")
     return CellNetlist(cell=full, ports=subs[full].ports, text="\n\n".join(blocks) + "\n", kind=kind)
 
 

@@ -262,10 +262,6 @@ def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> Spice
 
 # --- both sides and the report --------------------------------------------------------------
 
-TOLERANCE = gate("path")     # OpenSTA on our Liberty vs ngspice, rise and fall (spec.toml)
-GOAL = gate("path_goal")
-
-
 @dataclass
 class PathRow:
     library: str
@@ -370,7 +366,7 @@ def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None
              "sensitising state of the path pin. OpenSTA times it on our Liberty (case analysis "
              "on the side inputs); ngspice simulates the kit's transistor netlists of the same "
              "cells (the netlist kind the Liberty was characterised from). Written by "
-             f"`lowvolt path`. Bound {TOLERANCE:.0%}, goal {GOAL:.0%}.", "",
+             f"`lowvolt path`. Bound {gate('path'):.0%}, goal {gate('path_goal'):.0%}.", "",
              "| corner | flavour | netlist | input slew ps | output edge | OpenSTA ps | ngspice ps | error % |",
              "|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -381,7 +377,7 @@ def report(rows: list[PathRow], title: str, stages: list[StageRow] | None = None
     lines += ["", f"Worst: {worst.corner} {worst.flavour} output "
                   f"{'rise' if worst.out_rise else 'fall'}, {100 * worst.error:+.2f} %."]
     if stages:
-        lines += ["", f"## Per stage, where a path misses the {GOAL:.0%} goal", "",
+        lines += ["", f"## Per stage, where a path misses the {gate('path_goal'):.0%} goal", "",
                   "Each stage after the first, timed three ways: OpenSTA; ngspice inside the path, "
                   "driven by the previous cell's real edge; ngspice alone (with the stages after it) "
                   "from the library's input waveform (its normalized_driver_waveform, else a linear "

@@ -10,12 +10,6 @@ from . import sdf as sdfmod
 from . import tools
 from .files import write_atomic
 from .path import TOP, PathSpec, StaResult, _ENV
-from .spec import gate
-
-# Icarus keeps delays to the models' precision (1 fs); a path of four rounded delays can be
-# off by 4 x 0.5 fs, and %.6f prints 1 fs. Anything beyond this (spec gate icarus, in ps) is a
-# real mismatch.
-RESOLUTION_PS = gate("icarus")
 
 
 @dataclass

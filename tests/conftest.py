@@ -35,6 +35,28 @@ def kit():
     return find_kit()
 
 
+@pytest.fixture
+def spec_copy(tmp_path):
+    """spec_copy(name=value, ...): lowvolt pointed at a copy of its spec.toml with those gates
+    changed, for this test only; a gate that reads its bound when called sees the copy."""
+    from lowvolt import spec as spec_mod
+    original = spec_mod.SPEC_FILE
+
+    def make(**changes):
+        text = original.read_text()
+        for name, value in changes.items():
+            text, n = re.subn(rf"^{name} = .*$", f"{name} = {float(value)!r}", text, flags=re.M)
+            assert n == 1, f"spec.toml has no one gate {name}"
+        copy = tmp_path / "spec.toml"
+        copy.write_text(text)
+        spec_mod.SPEC_FILE = copy
+        spec_mod.spec.cache_clear()
+        return copy
+    yield make
+    spec_mod.SPEC_FILE = original
+    spec_mod.spec.cache_clear()
+
+
 def lowvolt(*args, env=None, check=True):
     proc = subprocess.run([sys.executable, "-m", "lowvolt", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, env=env)

@@ -6,10 +6,12 @@ import math
 import numpy as np
 import pytest
 
+from lowvolt import gates
 from lowvolt.check import boolexpr
 from lowvolt.check import validate as V
 from lowvolt.check.direct import stimulus, subckt
 from lowvolt.kit import KitError
+from lowvolt.spec import gate
 
 
 # --- Boolean expressions -------------------------------------------------------------------------
@@ -147,46 +149,124 @@ def test_corner_and_its_names():
 
 # --- every gate of validate, just past and just inside -----------------------------------------------
 
-PAST, INSIDE = 1.02, 0.98
+# 1.01 x the bound past it, 0.99 x inside. These cases judge figures the test sets, so the only
+# noise in the comparison is float rounding (1e-16 of the value), eleven orders below 1 % of
+# any bound; a run's own noise is what each bound and floor states in spec.toml.
+PAST, INSIDE = 1.01, 0.99
+
+# Which spec gate each Liberty entry type is held to, written out here: a change in the code's
+# choice (lowvolt.gates.reference_tolerance, which validate calls for every check) fails this.
+ENTRY_GATE = {
+    **{t: "offgrid_worst" for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+    "rise_power": "reference_power", "fall_power": "reference_power",
+    "leakage_power": "reference_leakage", "cell_leakage_power": "reference_leakage",
+    **{t: "reference_capacitance" for t in ("capacitance", "rise_capacitance", "fall_capacitance")},
+    **{t: "reference_exact" for t in ("nom_voltage", "nom_temperature", "nom_process", "voltage_map",
+                                      "operating_conditions", "input_voltage", "output_voltage",
+                                      "max_transition", "max_capacitance", "default_max_transition",
+                                      "area", "normalized_driver_waveform load")},
+}
 
 
 def _check(table, ours, ref, tol, floor=0.0):
     return V.Check("lib_TT_700mV_25C", "INVx2_ASAP7_75t_R", "A->Y", table, "x", ours, ref, tol, floor)
 
 
-RELATIVE = [(t, V.TIMING_TOL) for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")] + \
-    [(t, V.POWER_TOL) for t in ("rise_power", "fall_power")] + \
-    [(t, V.LEAKAGE_TOL) for t in ("leakage_power", "cell_leakage_power")] + \
-    [(t, V.CAPACITANCE_TOL) for t in ("capacitance", "rise_capacitance", "fall_capacitance")] + \
-    [(t, V.EXACT) for t in ("nom_voltage", "voltage_map", "operating_conditions", "input_voltage",
-                            "output_voltage", "max_transition", "max_capacitance", "default_max_transition")]
+def test_each_entry_type_has_its_spec_gate():
+    for entry, name in ENTRY_GATE.items():
+        assert gates.reference_tolerance(entry) == gate(name), entry
+    with pytest.raises(KeyError, match="no bound"):
+        gates.reference_tolerance("nokit_table")
 
 
-@pytest.mark.parametrize("table, tol", RELATIVE)
+def test_validate_reads_the_spec_when_it_checks(spec_copy):
+    """A copy of the spec with each reference gate changed changes the bound validate's checks
+    are made with (no bound copied at import)."""
+    before = {entry: gates.reference_tolerance(entry) for entry in ENTRY_GATE}
+    spec_copy(**{name: 3 * gate(name) for name in set(ENTRY_GATE.values())})
+    for entry, tol in before.items():
+        assert gates.reference_tolerance(entry) == pytest.approx(3 * tol), entry
+        # a value 1.01 x the old bound past its reference now passes
+        assert _check(entry, 12.5 * (1 + tol * PAST), 12.5, gates.reference_tolerance(entry)).ok
+
+
+@pytest.mark.parametrize("table", list(ENTRY_GATE))
 @pytest.mark.parametrize("ref", [12.5, -12.5])
-def test_relative_gates(table, tol, ref):
+def test_relative_gates(table, ref):
     """Each relative gate, on a value above and below its reference (too large and too small,
-    a max for a min and the converse), with a positive and a negative reference."""
+    a max for a min and the converse), with a positive and a negative reference, at the
+    tolerance the code gives that entry type."""
+    tol = gates.reference_tolerance(table)
     for sign in (+1, -1):
         assert not _check(table, ref * (1 + sign * tol * PAST), ref, tol).ok
         assert _check(table, ref * (1 + sign * tol * INSIDE), ref, tol).ok
     assert not _check(table, -ref, ref, tol).ok                  # a sign flip
     assert not _check(table, math.nan, ref, tol).ok              # a missing value
+    assert not _check(table, ref, math.nan, tol).ok              # a reference that did not run
+    assert not _check(table, math.inf, ref, tol).ok              # a garbled one
     assert not _check(table, 1.0, 0.0, tol).ok and _check(table, 0.0, 0.0, tol).ok
+    missing = V.absent("lib_TT_700mV_25C", "INVx2_ASAP7_75t_R", "A->Y", table, "not stated")
+    assert not missing.ok
 
 
-@pytest.mark.parametrize("table, floor", [("cell_rise", V.DELAY_FLOOR * 400.0), ("cell_fall", V.DELAY_FLOOR * 400.0),
-                                          ("rise_power", V.POWER_FLOOR * 0.3), ("fall_power", V.POWER_LEAK_FLOOR * 2.0),
-                                          ("leakage_power", V.LEAKAGE_FLOOR * 0.7 / 1e-12),
-                                          ("normalized_driver_waveform", V.DRIVER_TOL * 20.0)])
+@pytest.mark.parametrize("table, floor", [("cell_rise", gates.delay_floor(400.0)),
+                                          ("cell_fall", gates.delay_floor(400.0)),
+                                          ("rise_power", gates.power_floor(0.3, 0.0, 0.0)),
+                                          ("fall_power", gates.power_floor(0.0, 2.0, 0.0)),
+                                          ("fall_power", gates.power_floor(0.0, 0.0, 0.01)),
+                                          ("leakage_power", gates.leakage_floor(0.7) / 1e-12),
+                                          ("normalized_driver_waveform", gates.driver_floor(20.0))])
 def test_absolute_floors(table, floor):
     """A value near zero is judged against its floor (a share of the slew, of the cycle energy,
     the solver's current): just past it fails on either side, just inside passes."""
-    tol = 0.0 if table == "normalized_driver_waveform" else 0.05
+    tol = 0.0 if table == "normalized_driver_waveform" else gates.reference_tolerance(table)
     ref = floor / 10          # far below the floor: the relative bound alone would fail
     for sign in (+1, -1):
         assert not _check(table, ref + sign * floor * PAST, ref, tol, floor).ok
         assert _check(table, ref + sign * floor * INSIDE, ref, tol, floor).ok
+
+
+def test_floors_are_the_spec_shares():
+    assert gates.delay_floor(400.0) == pytest.approx(gate("reference_delay_floor") * 400.0)
+    assert gates.driver_floor(20.0) == pytest.approx(gate("reference_driver") * 20.0)
+    assert gates.leakage_floor(0.7) == pytest.approx(gate("reference_leakage_floor") * 0.7)
+
+
+@pytest.mark.parametrize("term", ["cycle", "leakage", "tail"])
+def test_power_floor_each_term_decides_alone(term):
+    """The internal-energy floor is the largest of three terms: each, with the other two far
+    below it, decides the verdict alone -- just past it fails on either side, just inside passes,
+    and without that term the same value fails."""
+    share = {"cycle": gate("reference_power_floor"), "leakage": gate("reference_power_leak_floor"),
+             "tail": gate("reference_power_tail")}
+    # the deciding term's input sized so that its floor is 1 fJ; the others at a tenth of theirs
+    args = {t: (1.0 if t == term else 0.1) / share[t] for t in share}
+    floor = gates.power_floor(args["cycle"], args["leakage"], args["tail"])
+    assert floor == pytest.approx(1.0)
+    without = gates.power_floor(*[0.0 if t == term else args[t] for t in ("cycle", "leakage", "tail")])
+    assert without == pytest.approx(0.1)
+    ref, tol = 1e-3, gates.reference_tolerance("fall_power")
+    for sign in (+1, -1):
+        assert not _check("fall_power", ref + sign * PAST, ref, tol, floor).ok
+        assert _check("fall_power", ref + sign * INSIDE, ref, tol, floor).ok
+        assert not _check("fall_power", ref + sign * INSIDE, ref, tol, without).ok
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_check_just_past_among_passing_ones(side):
+    """Of many checks of a cell (every entry type, several points), one just past its bound on
+    one side fails, and only it."""
+    checks = []
+    for k, table in enumerate(ENTRY_GATE):
+        tol = gates.reference_tolerance(table)
+        for point in range(3):
+            ref = 10.0 + point
+            checks.append(_check(table, ref * (1 + side * tol * INSIDE), ref, tol))
+    odd = 7
+    c = checks[odd]
+    checks[odd] = _check(c.table, c.direct * (1 + side * c.tol * PAST), c.direct, c.tol)
+    failed = [i for i, c in enumerate(checks) if not c.ok]
+    assert failed == [odd]
 
 
 @pytest.mark.parametrize("table", ["function", "timing_sense", "when", "timing", "operating_conditions",

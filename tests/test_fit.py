@@ -116,13 +116,15 @@ def test_inverter_ratio_against_ngspice(kit, tt_run, tmp_path):
                                    c.vdd, False).step_per_farad * load for k in "np"]
         d = inverter_delay(kit, sim, "TT", 25, "R", c.vdd, 6, 6, load, model[name][0])
         direct[name] = [d.fall, d.rise]
-        for m, x in zip(model[name], direct[name]):
-            assert m == pytest.approx(x, rel=0.05)
+        for m, x, edge in zip(model[name], direct[name], ("fall", "rise")):
+            v = gates.agrees("model_inverter_delay", m, x, f"{name} inverter {edge}")
+            assert v.ok, v.line()
     for i in range(2):
         r_model = model["TT_150mV_25C"][i] / model["TT_700mV_25C"][i]
         r_direct = direct["TT_150mV_25C"][i] / direct["TT_700mV_25C"][i]
         assert 1000 < r_direct < 10000
-        assert r_model == pytest.approx(r_direct, rel=0.03)
+        v = gates.agrees("model_inverter_ratio", r_model, r_direct, f"inverter r(V) {'fall' if i == 0 else 'rise'}")
+        assert v.ok, v.line()
 
 
 def _shape(vdd, step_per_farad, psi):
@@ -179,7 +181,8 @@ def test_model_slope_matches_own_table(kit, sample, tt_run):
         slope = (t[-1] - t[-2]) / (lib.index_2[-1] - lib.index_2[-2])     # ps / fF
         beta = stage_model(devs, Stage("Y", kind, (Link(6, True),), (Link(6, True),), 0, 12),
                            0.7, False).step_per_farad * 1e-3                # ps / fF
-        assert beta == pytest.approx(slope, rel=0.02)
+        v = gates.agrees("model_drive_slope", beta, slope, f"INVx2 R TT_700mV_25C {table}")
+        assert v.ok, v.line()
 
 
 def test_scaling_against_own_liberty(kit, sample, tt_run, tmp_path):

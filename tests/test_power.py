@@ -10,7 +10,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from lowvolt import liberty
+from lowvolt import gates, liberty
 from lowvolt.compare import CYCLE, LEAKAGE, collect
 from lowvolt.corners import resolve
 from lowvolt.netlist import load_cell
@@ -63,9 +63,11 @@ def test_inverter_energy_balance(kit, sample):
     c_v2 = load * h.cap_scale * corner.vdd ** 2
     internal = cell.power[0].tables["rise_power"][i, j] * h.energy_scale
     assert internal > 0
-    assert supply == pytest.approx(c_v2 + internal + leak * window, rel=0.005)
-    # the internal energy alone, to 3 % (a 10 x finer step than the characteriser's)
-    assert supply - c_v2 - leak * window == pytest.approx(internal, rel=0.03)
+    v = gates.agrees("direct_energy_balance", supply, c_v2 + internal + leak * window, "INVx2 rise")
+    assert v.ok, v.line()
+    # the internal energy alone (a 10 x finer step than the characteriser's)
+    v = gates.agrees("direct_internal_energy", supply - c_v2 - leak * window, internal, "INVx2 rise_power")
+    assert v.ok, v.line()
 
 
 @pytest.mark.parametrize("rshunt", [None, "1e12"])
@@ -89,9 +91,10 @@ def test_leakage_per_state_against_direct_dc(kit, sample, rshunt):
                  pins=cell.inputs, states=states, instance=net.instance("1", nodes))
     direct = [corner.vdd * v[f"leak{k}"] / h.power_scale for k in range(len(cell.leakage))]
     if rshunt is None:
-        # 1 %: ngspice's KLU and its default solver differ by up to 0.7 % on these currents
+        # spec direct_leakage: ngspice's KLU and its default solver differ on these currents
         for x, d in zip(cell.leakage, direct):
-            assert x.value == pytest.approx(d, rel=0.01), x.when
+            v = gates.agrees("direct_leakage", x.value, d, f"NAND3xp33 leakage_power when {x.when}")
+            assert v.ok, v.line()
     else:
         assert all(d > x.value for x, d in zip(cell.leakage, direct))
         assert np.mean(direct) > 1.1 * cell.cell_leakage

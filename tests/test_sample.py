@@ -44,9 +44,10 @@ def test_inv_cell_fall_matches_direct_ngspice(kit, sample):
     vals = {l.split()[0]: float(l.split()[2]) for l in run.stdout.splitlines()
             if l.startswith(("cell_fall", "fall_transition"))}
     timing = cell.timing[0].tables
-    # Both sides are ngspice on the same netlist; 1 % covers the step cap, not a model gap.
-    assert timing["cell_fall"][i, j] == pytest.approx(vals["cell_fall"] / 1e-12, rel=0.01)
-    assert timing["fall_transition"][i, j] == pytest.approx(vals["fall_transition"] / 1e-12, rel=0.01)
+    # Both sides are ngspice on the same netlist (spec direct_grid_timing: the step cap).
+    for t in ("cell_fall", "fall_transition"):
+        v = gates.agrees("direct_grid_timing", timing[t][i, j], vals[t] / 1e-12, f"INVx2 A->Y {t}")
+        assert v.ok, v.line()
 
 
 def test_sample_against_shipped_tables(kit, sample):
@@ -56,8 +57,7 @@ def test_sample_against_shipped_tables(kit, sample):
     flavours = sorted({f for _, f, _ in SAMPLE})
     df, _ = collect(kit, {"pex": out / "lib"}, ["TT_700mV_25C"], flavours)
     timing = df[df.table.isin(TABLES)]
-    verdicts = [gates.shipped_median(d.error, "pex", f"{flavour} {table} TT_700mV_25C")
-                for (flavour, table), d in timing.groupby(["flavour", "table"])]
+    verdicts = gates.shipped_medians(df, "pex", "TT_700mV_25C")
     assert len(verdicts) == len(flavours) * len(TABLES)
     assert all(v.ok for v in verdicts), [v.line() for v in verdicts if not v.ok]
     assert set(timing.cell) == set(SAMPLE[0][0].split(","))

@@ -7,7 +7,8 @@ import pytest
 
 from lowvolt import gates, liberty, sdf, synth, verilog
 from lowvolt.compare import collect
-from lowvolt.path import GOAL, compare_path, stage_waveforms
+from lowvolt.path import compare_path, stage_waveforms
+from lowvolt.spec import gate
 from lowvolt.playback import play
 
 from conftest import CASES, ROOT
@@ -96,19 +97,18 @@ def test_icarus_edges_land_on_opensta_arrivals(path_run):
     # every stage output, after the input's rise and after its fall
     assert len(edges) == 2 * len(spec.stages)
     assert {e.rise for e in edges} == {True, False}
-    verdicts = [gates.icarus(e.icarus, e.sta, f"{e.pin} {'rise' if e.rise else 'fall'}") for e in edges]
+    verdicts = gates.icarus_verdicts(edges)
     assert all(v.ok for v in verdicts), [v.line() for v in verdicts if not v.ok]
 
 
 def test_path_delay_within_bound_of_ngspice(path_run):
     _, _, spec, _, rows = path_run
     assert {r.out_rise for r in rows} == {True, False}
-    for r in rows:
-        assert r.netlist_kind == "pex"
-        verdict = gates.path(r.sta, r.spice, f"{r.corner} {r.flavour} out {'rise' if r.out_rise else 'fall'}")
-        assert verdict.ok, verdict.line()
+    assert {r.netlist_kind for r in rows} == {"pex"}
+    verdicts = gates.path_verdicts(rows)
+    assert all(v.ok for v in verdicts), [v.line() for v in verdicts if not v.ok]
     # the goal is reported, not asserted
-    print("path errors:", [f"{100 * r.error:+.2f} %" for r in rows], f"goal {GOAL:.0%}")
+    print("path errors:", [f"{100 * r.error:+.2f} %" for r in rows], f"goal {gate('path_goal'):.0%}")
 
 
 def test_stage_from_the_library_input_agrees_with_its_table(kit, sample, path_run):
@@ -122,6 +122,7 @@ def test_stage_from_the_library_input_agrees_with_its_table(kit, sample, path_ru
     first = [r for r in rows if r.stage == f"{spec.stages[1].cell}.{spec.stages[1].pin}"]
     assert len(first) == 2
     for r in first:
-        assert abs(r.sta_in_slew / r.in_slew - 1) < 0.05, r   # OpenSTA saw the same input
-        assert abs(r.sta / r.lib_input - 1) <= 0.05, r
+        # OpenSTA saw the same input
+        assert gates.agrees("path_input_slew", r.sta_in_slew, r.in_slew, r.stage).ok, r
+        assert gates.within(r.sta, r.lib_input, gate("offgrid_worst")), r
         assert r.driven > 0 and r.lib_input > 0

@@ -284,6 +284,12 @@ def _table(path, cname, what, group, kind, problems):
     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
         problems.append(Problem(cname, what, kind, f"values are not {len(i1)} x {len(i2)}"))
         return None
+    for axis, idx in (("index_1", i1), ("index_2", i2)):
+        # an unsorted axis has no last point that is its end (max_transition, max_capacitance)
+        # and no interval to interpolate in
+        if not np.all(np.diff(idx) > 0):
+            problems.append(Problem(cname, what, kind, f"{axis} is not strictly increasing"))
+            return None
     v = np.array(rows, dtype=float)
     if not np.all(np.isfinite(v)):
         problems.append(Problem(cname, what, kind, "values not all finite"))

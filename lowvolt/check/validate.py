@@ -47,37 +47,13 @@ from ..kit import FLAVOURS, PROCESSES, Kit, KitError, cell_name, read_text
 from ..reference import POWER_TABLES, TABLES
 from ..simulate import Simulator, run_all
 from .. import spec
-from ..spec import gate
+from .. import gates
 from . import boolexpr, libfile, shape
 from .direct import runs, stimulus, subckt
 
-# Tolerances, from lowvolt/spec.toml (each with its reason there; measured figures in
-# reports/validate.md). Delay and transition: the project's off-grid bound (issue 4), on grid too.
-TIMING_TOL = gate("offgrid_worst")
-# A delay near zero (a slow input, a small load: the output crosses before the input's
-# threshold) has no relative scale: it is judged against this share of the input slew too.
-DELAY_FLOOR = gate("reference_delay_floor")
-POWER_TOL = gate("reference_power")
-# An internal energy near zero (an output fall, where the Miller charge returns) is judged
-# against this share of the arc's energy per cycle (|rise_power| + |fall_power|) too.
-POWER_FLOOR = gate("reference_power_floor")
-# ...and against this share of the leakage energy over the reference's window: below threshold
-# the leakage the energy is corrected for is 100x the energy itself, and the reference knows
-# it to about 1e-3 (measured: 1.24e-3 at worst, FAx1 R, TT_150mV_25C, windows of 40 against 80
-# output time constants).
-POWER_LEAK_FLOOR = gate("reference_power_leak_floor")
-LEAKAGE_TOL = gate("reference_leakage")
-# A, times VDD: ngspice's DC VDD current of one state moved by up to 1.1e-12 A between its two
-# solvers (KLU or not) and by 5e-13 A between two KLU decks of the same circuit (NAND3xp33 R,
-# TT_700mV_25C, plain netlist): the reference knows a leakage no better than that.
-LEAKAGE_FLOOR = gate("reference_leakage_floor")
-# The same charge over the same edge from a DC start: the reference repeats the writer's
-# first-edge (rise) values to 0.05 % (FAx1 R, TT_700mV_25C); its step cap moves it by 0.15 %.
-CAPACITANCE_TOL = gate("reference_capacitance")
-# A driver waveform's time at each level, 50 % point to level, against this share of the slew.
-DRIVER_TOL = gate("reference_driver")
-# Values the Liberty carries with 6 significant digits against what they must equal.
-EXACT = gate("reference_exact")
+# Tolerances and floors: lowvolt/gates.py, which reads each from lowvolt/spec.toml when a check
+# is made (each with its reason there; measured figures in reports/validate.md). Delay and
+# transition: the project's off-grid bound (issue 4), on grid too.
 # The leakage operating points run on the plain netlist: at DC it is the extracted one less
 # the nets' resistors, and the extracted VDD current moved by up to 1e-11 A between solver
 # settings (README, Power).
@@ -118,9 +94,7 @@ class Check:
 
     @property
     def ok(self) -> bool:
-        if self.missing or not (math.isfinite(self.ours) and math.isfinite(self.direct)):
-            return False
-        return abs(self.ours - self.direct) <= max(self.tol * abs(self.direct), self.floor)
+        return not self.missing and gates.within(self.ours, self.direct, self.tol, self.floor)
 
     def line(self) -> str:
         if self.missing:
@@ -197,7 +171,7 @@ def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavou
     def eq(entry: str, what: str, ours, want):
         ok_type = isinstance(ours, (int, float)) and ours is not None
         out.append(Check(name, "library", what, entry, corner.name,
-                         float(ours) if ok_type else math.nan, float(want), EXACT))
+                         float(ours) if ok_type else math.nan, float(want), gates.reference_tolerance(entry)))
 
     def named(entry: str, what: str, ours: str | None, want: str):
         out.append(Check(name, "library", f"{what} {ours!r} (want {want!r})", entry, corner.name,
@@ -237,17 +211,20 @@ def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavou
             have = pins.get(p) is not None and pins[p].max_transition is not None
             if p in c.inputs or kit_pins.get(p, ("", False, False))[1] or have:
                 out.append(Check(name, c.name, p, "max_transition", "index_1 end",
-                                 _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]), EXACT,
+                                 _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]),
+                                 gates.reference_tolerance("max_transition"),
                                  missing="" if have else "the pin states no max_transition"))
         for o in c.outputs:
             have = pins.get(o) is not None and pins[o].max_capacitance is not None
             out.append(Check(name, c.name, o, "max_capacitance", "index_2 end",
-                             _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]), EXACT,
+                             _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]),
+                             gates.reference_tolerance("max_capacitance"),
                              missing="" if have else "the pin states no max_capacitance"))
         lef = libfile.lef_area(kit.lef(c.flavour), c.name)
         if lef is None:
             raise KitError(f"the kit's LEF for {c.flavour} has no MACRO {c.name} with a SIZE")
-        out.append(Check(name, c.name, "cell", "area", "the kit LEF's SIZE", _or_nan(c.area), lef, EXACT,
+        out.append(Check(name, c.name, "cell", "area", "the kit LEF's SIZE", _or_nan(c.area), lef,
+                         gates.reference_tolerance("area"),
                          missing="" if c.area is not None else "the cell states no area"))
     return out
 
@@ -491,7 +468,7 @@ def leakage_checks(ref: CellRef) -> list[Check]:
     m, name = ref.model, ref.facts.name
     vdd, scale = ref.corner.vdd, ref.facts.units.leakage
     per = {vec: st.supply * vdd / scale for vec, st in ref.dc_leak.items()}
-    floor = LEAKAGE_FLOOR * vdd / scale
+    floor = gates.leakage_floor(vdd) / scale
     for x in m.leakage:
         if x.related_pg_pin not in (None, "VDD"):
             continue
@@ -499,14 +476,16 @@ def leakage_checks(ref: CellRef) -> list[Check]:
             states = boolexpr.parse(x.when).satisfying(ref.inputs) if x.when else \
                 [dict(zip(ref.inputs, v)) for v in per]
         except boolexpr.ExprError as e:
-            out.append(Check(name, m.name, str(x.when), "leakage_power", str(e), x.value, math.nan, LEAKAGE_TOL))
+            out.append(Check(name, m.name, str(x.when), "leakage_power", str(e), x.value, math.nan,
+                             gates.reference_tolerance("leakage_power")))
             continue
         want = float(np.mean([per[ref.vector(s)] for s in states])) if states else math.nan
         out.append(Check(name, m.name, x.when or "-", "leakage_power", "DC, VDD current x VDD",
-                         x.value, want, LEAKAGE_TOL, floor))
+                         x.value, want, gates.reference_tolerance("leakage_power"), floor))
     if m.cell_leakage is not None:
         out.append(Check(name, m.name, "all states", "cell_leakage_power", "mean over the input states",
-                         _or_nan(m.cell_leakage), float(np.mean(list(per.values()))), LEAKAGE_TOL, floor))
+                         _or_nan(m.cell_leakage), float(np.mean(list(per.values()))),
+                         gates.reference_tolerance("cell_leakage_power"), floor))
     return out
 
 
@@ -589,7 +568,8 @@ def chain_plan(kit: Kit, facts: libfile.LibFacts, flavour: str, corner: runs.Cor
         probe, stages, inv = int(m.group(1)), int(m.group(2)), m.group(3)
         if m.group(4) != flavour or m.group(5) != corner.name:
             problems.append(f"its note names {inv}_{m.group(4)} at {m.group(5)}")
-        if inv != "INVx2" or abs(float(m.group(6)) / kit_load - 1) > EXACT:
+        if inv != "INVx2" or abs(float(m.group(6)) / kit_load - 1) > \
+                gates.reference_tolerance("normalized_driver_waveform load"):
             problems.append(f"its note names {inv} on {m.group(6)}; the kit INVx2 grid's middle load is {kit_load:g}")
     return ChainPlan(facts.name, flavour, corner, kind, facts, stages, probe, inv,
                      kit_load * unit, problems)
@@ -630,7 +610,7 @@ def driver_checks(plan: ChainPlan, edges: dict[bool, runs.ChainEdge]) -> list[Ch
             for j in np.flatnonzero(use):
                 out.append(Check(plan.lib, "library", name, "normalized_driver_waveform",
                                  f"slew {slew:.4g}, level {x[j]:.4g} (time from 50 %)",
-                                 float(lib_t[j]), float(ref_t[j]), 0.0, DRIVER_TOL * slew))
+                                 float(lib_t[j]), float(ref_t[j]), 0.0, gates.driver_floor(slew)))
     return out
 
 
@@ -847,7 +827,7 @@ def timing_checks(ref: CellRef, edges: dict) -> list[Check]:
                         continue
                     if t.startswith("cell_"):
                         vals = [r.outputs[g.pin].delay / u.time for r in got]
-                        floor = DELAY_FLOOR * slew
+                        floor = gates.delay_floor(slew)
                     else:
                         # Liberty: the time between the slew thresholds is the table value
                         # times slew_derate_from_library
@@ -859,7 +839,7 @@ def timing_checks(ref: CellRef, edges: dict) -> list[Check]:
                     out.append(Check(name, m.name, _arc(g), t,
                                      f"{kind} slew {slew:.4g}, load {load:.4g}"
                                      + (f", worst of {len(states)} states" if len(states) > 1 else ""),
-                                     ours, max(vals), TIMING_TOL, floor))
+                                     ours, max(vals), gates.reference_tolerance(t), floor))
     return out
 
 
@@ -883,8 +863,20 @@ def capacitance_checks(ref: CellRef, edges: dict) -> list[Check]:
                                          ("fall_capacitance", fall, by[False], ""),
                                          ("capacitance", cap, max(by.values()), ", the larger of rise and fall")):
             if ours is not None:
-                out.append(Check(name, m.name, p, entry, point + extra, ours, want, CAPACITANCE_TOL))
+                out.append(Check(name, m.name, p, entry, point + extra, ours, want,
+                                       gates.reference_tolerance(entry)))
     return out
+
+
+def worst_energy(got: list, pin: str, energy_unit: float) -> tuple[float, float, float]:
+    """Over the runs of a group's sensitising states at one point: the largest internal energy
+    (the worst case the group's table must hold), and the largest leakage energy and unsettled
+    tail (what the floor allows for), in the library's energy unit."""
+    if not got:
+        raise ValueError(f"worst_energy: no runs for {pin}")
+    return (max(r.internal_energy(pin) for r in got) / energy_unit,
+            max(r.leakage_energy for r in got) / energy_unit,
+            max(r.energy_tail for r in got) / energy_unit)
 
 
 def power_checks(ref: CellRef, edges: dict) -> list[Check]:
@@ -906,15 +898,13 @@ def power_checks(ref: CellRef, edges: dict) -> list[Check]:
                     got = _edge_values(ref, edges, g.related_pin, g.pin, states, slew, load,
                                        t == "rise_power")
                     if got:
-                        refs[t] = max(r.internal_energy(g.pin) for r in got) / u.energy
-                        leak = max([leak] + [r.leakage_energy / u.energy for r in got])
-                        tail = max([tail] + [r.energy_tail / u.energy for r in got])
+                        refs[t], lk, tl = worst_energy(got, g.pin, u.energy)
+                        leak, tail = max(leak, lk), max(tail, tl)
                 # an energy near zero (an output fall, where the Miller charge comes back) is
                 # judged against the arc's whole cycle at this point as well, and below
                 # threshold against what the reference knows of the leakage it corrects for,
                 # and of a window its energy had not settled in (its last fifth, twice)
-                floor = max(POWER_FLOOR * sum(abs(v) for v in refs.values()), POWER_LEAK_FLOOR * leak,
-                            2 * tail)
+                floor = gates.power_floor(sum(abs(v) for v in refs.values()), leak, tail)
                 for t, ref_e in refs.items():
                     if t not in g.tables:
                         continue
@@ -923,7 +913,7 @@ def power_checks(ref: CellRef, edges: dict) -> list[Check]:
                     ours = interpolate(g.index_1, g.index_2, g.tables[t], slew, load)
                     out.append(Check(name, m.name, _arc(g), t, f"on-grid slew {slew:.4g}, load {load:.4g}"
                                      + (f", worst of {len(states)} states" if len(states) > 1 else ""),
-                                     ours, ref_e, POWER_TOL, floor))
+                                     ours, ref_e, gates.reference_tolerance(t), floor))
     return out
 
 
