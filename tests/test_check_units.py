@@ -2,16 +2,19 @@
 expressions, the input edge from a driver table or a ramp, a kit cell's extraction, OpenSTA's
 interpolation, and every gate of validate just past and just inside its limit."""
 import math
+import re
 
 import numpy as np
 import pytest
 
 from lowvolt import gates
-from lowvolt.check import boolexpr
+from lowvolt.check import boolexpr, libfile
 from lowvolt.check import validate as V
 from lowvolt.check.direct import stimulus, subckt
 from lowvolt.kit import KitError
 from lowvolt.spec import gate
+
+from conftest import ROOT
 
 
 # --- Boolean expressions -------------------------------------------------------------------------
@@ -275,3 +278,49 @@ def test_exact_gates(table):
     """A count of mismatches (vectors, states, names) must be zero: one is a failure."""
     assert _check(table, 0.0, 0.0, 0.0).ok
     assert not _check(table, 1.0, 0.0, 0.0).ok
+
+
+# --- validate's header and limit checks on a committed sample, as validate makes them ------------
+
+SAMPLE_LIB = ROOT / "samples" / "NAND3xp33_ASAP7_75t_R_TT_700mV_25C.lib"
+
+
+def _header_checks(kit, text, tmp_path):
+    p = tmp_path / SAMPLE_LIB.name
+    p.write_text(text)
+    facts = libfile.read(p)
+    return V.header_checks(kit, facts, V.named_corner(facts.name), "R", facts.cells)
+
+
+def test_header_check_reads_the_spec(kit, tmp_path, spec_copy):
+    """nom_voltage written 1.01 x reference_exact above and below the corner's supply fails
+    validate's header check, 0.99 x passes; with the bound in a copy of the spec widened, the
+    same file passes: the check takes its bound from the spec when it is made."""
+    tol, text = gate("reference_exact"), SAMPLE_LIB.read_text()
+    assert "nom_voltage : 0.7;" in text
+
+    def verdict(factor):
+        planted = text.replace("nom_voltage : 0.7;", f"nom_voltage : {0.7 * (1 + factor * tol)!r};")
+        return next(c for c in _header_checks(kit, planted, tmp_path) if c.table == "nom_voltage").ok
+    assert [verdict(f) for f in (PAST, -PAST, INSIDE, -INSIDE)] == [False, False, True, True]
+    spec_copy(reference_exact=tol * 1.1)
+    assert verdict(PAST) and verdict(-PAST)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_pin_max_transition_just_past(kit, tmp_path, side):
+    """Of the cell's input pins (each max_transition the grid's end, 320 ps), one written 1.01 x
+    reference_exact off fails alone; 0.99 x passes; every other header check still passes."""
+    tol, text = gate("reference_exact"), SAMPLE_LIB.read_text()
+    pins = [m.start(1) for m in re.finditer(r"(?m)^\s+(max_transition : 320;)", text)]
+    assert len(pins) == 3
+    for factor, ok in ((PAST, False), (INSIDE, True)):
+        at = pins[1]
+        planted = text[:at] + f"max_transition : {320 * (1 + side * factor * tol)!r};" + \
+            text[at + len("max_transition : 320;"):]
+        checks = _header_checks(kit, planted, tmp_path)
+        failed = [c for c in checks if not c.ok]
+        if ok:
+            assert not failed, [c.line() for c in failed]
+        else:
+            assert [(c.table, c.arc) for c in failed] == [("max_transition", "B")], [c.line() for c in failed]

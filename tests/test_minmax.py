@@ -271,3 +271,19 @@ def test_minimum_energy_is_the_least(order):
     assert m.supply == 0.35 and m.energy == pytest.approx(3.5)
     assert m.estimate_energy <= 3.5 and 0.15 < m.estimate < 0.5
     assert not math.isnan(m.estimate_energy)
+
+
+@ORDERS
+def test_spec_checker_default_max_transition_is_the_greatest_end(kit, order, tmp_path):
+    """tests/test_spec.py's own reading of a written library (its regular expressions): the
+    library's default_max_transition against the greatest of its cells' index_1 ends."""
+    from test_spec import header_mismatches
+    lib, a, b = _two_cells()
+    cells = [replace(a, driver=None), replace(b, driver=None)]
+    path = liberty.write(tmp_path / "two.lib", _ordered(cells, order), lib.header, lib.corner, name=lib.name)
+    text = path.read_text()
+    assert not [m for m in header_mismatches(kit, text, "pex") if "max_" in m]
+    low = text.replace("default_max_transition : 640;", "default_max_transition : 320;")
+    assert low != text
+    assert [m for m in header_mismatches(kit, low, "pex") if "max_" in m] == \
+        ["default_max_transition: 320.0, spec 640.0"]
