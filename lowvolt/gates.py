@@ -99,12 +99,6 @@ def held_out(worst: float, what: str) -> Verdict:
     return Verdict("devicefit_held_out", what, worst, gate("devicefit_held_out"))
 
 
-def scaling_median(median: float, what: str) -> Verdict:
-    """The supply-scaling prediction's median |error| at one process x supply x flavour
-    (a goal at 350 and 150 mV, on the unmet list where missed)."""
-    return Verdict("scaling_median", what, median, gate("scaling_median"))
-
-
 def icarus(icarus_time: float, sta_arrival: float, what: str) -> Verdict:
     """An Icarus edge against OpenSTA's arrival at that pin, in library time units."""
     return Verdict("icarus", what, icarus_time - sta_arrival, gate("icarus"), "library time units")

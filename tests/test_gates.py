@@ -213,11 +213,63 @@ def test_fit_one_device_just_past(odd, spec_copy):
 
 # --- the supply-scaling goal and the tests' direct runs --------------------------------------------
 
-def test_scaling_median():
-    bound = gate("scaling_median")
-    assert not gates.scaling_median(bound * PAST, "TT 0.15 R").ok
-    assert gates.scaling_median(bound * INSIDE, "TT 0.15 R").ok
-    assert not gates.scaling_median(math.nan, "TT 0.15 R").ok
+# --- the committed reports' figures (lowvolt/figures.py; the unmet list, tests/test_unmet.py) ---------
+
+# report -> (its table's header, columns, column of the key's parts, column of the figure, the
+# spec gate of the figure, a row's key parts); a figure is a percentage in the report
+REPORTS = {
+    "corners.md": ("| corner | flavour | table |", 9, (0, 1, 2), 5, "offgrid_worst",
+                   [("TT_150mV_25C", "R", t) for t in TIMING]),
+    "paths.md": ("| corner | flavour | netlist |", 8, (0, 1, 4), 7, "path",
+                 [("SS_150mV_100C", f, e) for f in ("R", "L", "SL") for e in ("rise", "fall")]),
+    "nominal_vs_shipped.md": ("| label | corner | flavour | n |", 6, (0, 1, 2), 4, "shipped_median_pex",
+                              [("pex", c, f) for c in ("TT_700mV_25C", "FF_770mV_0C") for f in ("R", "SL")]),
+    "devicefit.md": ("| corner | F | dev | VT0", 15, (0, 1, 2), 13, "devicefit_held_out",
+                     [("TT_350mV_25C", f, d) for f in ("R", "L") for d in "np"]),
+    "scaling.md": ("| process | supply (V) | flavour |", 6, (0, 1, 2), 4, "scaling_median",
+                   [(p, v, "R") for p in ("TT", "SS") for v in ("0.35", "0.15")]),
+}
+
+
+def _report(name, figures: list[float]) -> str:
+    """A report's gated table, one row per key part, with these figures (shares)."""
+    header, ncol, parts, col, _, keys = REPORTS[name]
+    lines = [header + " x |" * (ncol - len(header.strip("|").split("|"))), "|" + "---|" * ncol]
+    for key, fig in zip(keys, figures):
+        row = ["-"] * ncol
+        for c, part in zip(parts, key):
+            row[c] = part
+        row[col] = f"{100 * fig:+.4f}"
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", list(REPORTS))
+@pytest.mark.parametrize("side", [+1, -1])
+def test_report_figures_one_row_just_past(name, side, spec_copy):
+    """Every gated figure of a committed report, as the unmet list judges it (figures.read,
+    Figure.met): one row just past its spec bound among rows just inside fails alone; all
+    just inside pass; a row without a figure fails; a copy of the spec with the bound widened
+    passes the row."""
+    from lowvolt.figures import read
+    _, _, _, _, gname, keys = REPORTS[name]
+    bound, odd = gate(gname), len(keys) // 2
+    figs = [side * bound * (PAST if k == odd else INSIDE) for k in range(len(keys))]
+    got = read(name, _report(name, figs))
+    assert len(got) == len(keys)
+    assert [f.key.split(":", 1)[1] for f in got.values() if not f.met] == [":".join(keys[odd])]
+    assert all(f.met for f in read(name, _report(name, [side * bound * INSIDE] * len(keys))).values())
+    garbled = _report(name, figs).replace(f"{100 * figs[0]:+.4f}", "n/a")
+    assert not read(name, garbled)[f"{name}:{':'.join(keys[0])}"].met
+    spec_copy(**{gname: bound * 1.1})
+    assert all(f.met for f in read(name, _report(name, figs)).values())
+
+
+def test_scaling_figure_at_500mV_is_reported_not_gated():
+    from lowvolt.figures import read
+    text = _report("scaling.md", [0.5, 0.0, 0.0, 0.0]).replace("| TT | 0.35 |", "| TT | 0.5 |", 1)
+    f = read("scaling.md", text)["scaling.md:TT:0.5:R"]
+    assert f.bound is None and f.met
 
 
 @pytest.mark.parametrize("name", ["direct_grid_timing", "direct_energy_balance", "direct_internal_energy",

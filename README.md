@@ -64,18 +64,67 @@ header and the path SDC the CI sample writes, with its own regular expressions, 
 each value with the spec and the shipped headers; one changed value in the file, or in the spec,
 fails it.
 
-The gates, each one function in `lowvolt/gates.py` that CI calls, each tested just past its
-limit on both sides and of each kind it judges, and just inside (`tests/test_gates.py`):
+The gates: each is one function in `lowvolt/gates.py` (the reference's, with the check that
+applies them, in `lowvolt/check/validate.py`), which reads its bound from `spec.toml` when it is
+called, and which the CI path itself calls: the command (`lowvolt path`, `lowvolt fit`,
+`lowvolt validate`, `lowvolt merge`) and the tests of the sample call the same function. Each
+is tested 1.01 x its bound past it on each side and of each kind it judges (must fail), 0.99 x
+inside (must pass), with its input removed or garbled (must fail or refuse), and, over several
+items, with one item just past while the rest are just inside (that item alone fails); a copy
+of the spec with the bound changed (the `spec_copy` fixture of `tests/conftest.py`) changes the
+CI path's verdict. 1 % of the bound is the margin because these cases judge figures the test
+sets: the comparison's only noise is float rounding, eleven orders below it.
 
-| gate | bound (spec.toml) | judged on |
+| gate | bound (spec.toml) | function CI calls (called by) | just past, both sides | just inside | removed / garbled | one item just past |
+|---|---|---|---|---|---|---|
+| median error against the shipped tables, per flavour x table | `shipped_median_pex` 10 %, `shipped_median_cdl` 25 % | `gates.shipped_medians` -> `shipped_median` (tests/test_sample.py, test_views.py) | test_gates `test_shipped_median` | same | `test_shipped_median_refuses_nonsense` (no values, NaN, unknown netlist) | `test_shipped_medians_one_group_just_past`; spec copy `test_shipped_medians_read_the_spec` |
+| the independent reference, every Liberty entry type (timing on and off grid, power, leakage, capacitance, driver waveform, header, limits, area) | `offgrid_worst` 5 %, `reference_*` (which gate for which entry: `gates.reference_tolerance`); floors `reference_delay_floor`, `reference_power_floor`, `reference_power_leak_floor`, `reference_power_tail`, `reference_leakage_floor`, `reference_driver` | `gates.reference_tolerance`, `delay_floor`, `power_floor`, `leakage_floor`, `driver_floor`, `within` via `validate.Check.ok` (lowvolt validate, lowvolt merge, tests/test_reference.py, test_merge.py) | test_check_units `test_relative_gates`, `test_absolute_floors`, `test_header_check_reads_the_spec` | same | `test_relative_gates` (NaN value or reference, inf, entry missing) | `test_one_check_just_past_among_passing_ones`, `test_one_pin_max_transition_just_past`, `test_power_floor_each_term_decides_alone` (each of the three terms); the entry -> gate map `test_each_entry_type_has_its_spec_gate`; spec copy `test_validate_reads_the_spec_when_it_checks`, `test_header_check_reads_the_spec` |
+| 4-cell path, OpenSTA vs ngspice | `path` 10 %, goal `path_goal` 5 % (flag only) | `gates.path_verdicts`, `path_goal` (lowvolt path, tests/test_views.py) | test_gates `test_path` | same | `test_path` (ngspice 0 or NaN), no rows | `test_path_one_edge_just_past` (rise, fall); spec copy `test_path_cli_calls_the_gates` (the CLI's exit status) |
+| Icarus edges against OpenSTA arrivals | `icarus` 3 fs | `gates.icarus_verdicts` (lowvolt path --icarus, tests/test_views.py) | `test_icarus` | same | `test_icarus` (NaN), no edges | `test_icarus_one_edge_just_past`; spec copy `test_path_cli_judges_every_icarus_edge` |
+| device fit on held-out bias points | `devicefit_held_out` 5 % | `fitrun.held_out_verdicts` -> `gates.held_out` (lowvolt fit's report and status, tests/test_fit.py) | `test_held_out` | same | `test_held_out` (NaN, inf) | `test_fit_one_device_just_past` (+ spec copy) |
+| the tests' direct runs (grid timing, energy balance, internal energy, leakage, the model's inverter delay and ratio, drive slope, path input slew) | `direct_*`, `model_*`, `path_input_slew` | `gates.agrees` (tests/test_sample.py, test_power.py, test_fit.py, test_views.py) | `test_agrees` | same | `test_agrees` (zero reference, NaN, unknown gate) | one figure each; spec copy in `test_agrees` |
+| the committed reports' figures (off grid per corner, path, shipped median, device fit, scaling median at 350 and 150 mV) | `offgrid_worst`, `path`, `shipped_median_*`, `devicefit_held_out`, `scaling_median` | `figures.read` -> `Figure.met` (tests/test_unmet.py, the unmet list) | `test_report_figures_one_row_just_past` | same | same (a row without a figure) | same, per report and side; spec copy same; 500 mV reported only `test_scaling_figure_at_500mV_is_reported_not_gated` |
+| OpenSTA / Yosys read | no line starting Warning or Error | `gates.clean_log` (tests/test_sample.py; `tools.py` and `sdf.check_sdf` raise on the same lines) | `test_clean_log` (each tool, Warning and Error) | a clean log | an empty log, only the bad line | one bad line among 30 files' reads |
+| planted fault caught | on its own entry, by value, nothing else new failing | the assertions of tests/test_faults.py and test_reference.py (a test's criterion, not a product gate) | 34 + 6 planted faults | the pristine files (`baseline`) | a fault that produced no checks fails | each fault is one item among the file's checks |
+
+Each worst, least or greatest value judged, reported or written, on unequal inputs in both
+orders (`tests/test_minmax.py`; each test fails if min and max trade places, checked by turning
+each into the other in the code):
+
+| value | where | test |
 |---|---|---|
-| median error against the shipped tables, per flavour x table | 10 % extracted, 25 % plain | cell_rise, cell_fall, rise_transition, fall_transition |
-| off-grid error against a direct ngspice run | 5 % | every table kind: delay, transition, capacitance, power; rise and fall |
-| 4-cell path, OpenSTA vs ngspice | 10 % (goal 5 %) | output rise and fall |
-| device fit on held-out bias points | 5 % | nmos and pmos |
-| Icarus edges against OpenSTA arrivals | 3 fs | rise and fall |
-| OpenSTA / Yosys read | no line starting Warning or Error | every Liberty, SDF |
-| planted fault | caught by value on its own arc and table, nothing else failing | every planted fault |
+| default_max_transition written (greatest index_1 end) | `liberty.render` | `test_written_limits_are_each_cells_grid_end_and_the_library_greatest` |
+| max_transition, max_capacitance written (each cell's own index ends) | `library.lib.j2` via `liberty.render` | same; an unsorted axis refused: `test_writer_refuses_an_unsorted_axis` |
+| the driver waveform's index_1 (least and greatest slew) | `liberty._driver_context` | `test_written_limits_...` |
+| default_max_transition checked | `validate.header_checks` | `test_checker_default_max_transition_is_the_greatest_end`; unsorted axis a problem: `test_checker_refuses_an_unsorted_axis` |
+| default_max_transition in the spec test's own reading | `tests/test_spec.py` `header_mismatches` | `test_spec_checker_default_max_transition_is_the_greatest_end` |
+| the unconditional group (pointwise max over states) | `characterize.default_group` | `test_default_group_is_the_pointwise_greatest` |
+| pin capacitance (larger of rise and fall) | `characterize.pin_capacitance` | `test_pin_capacitance_is_the_greater_of_rise_and_fall` |
+| interpolation error (worst over values) | `grid.interpolation_error` | `test_interpolation_error_is_the_largest` |
+| fastest and slowest transition of the slew calibration | `grid.extremes` | `test_extremes_fastest_at_smallest_slowest_at_largest` |
+| the reference's energy, leakage energy and tail (greatest over states) | `validate.worst_energy` | `test_reference_energy_is_the_greatest_over_states` |
+| the worst check per entry type (reports/validate.md, the unmet list) | `check/report.table` | `test_report_worst_is_the_check_using_most_of_its_bound` |
+| a report figure given twice (the worse kept) | `figures.read` | `test_figures_keep_the_worst_of_a_key_given_twice` |
+| the path report's worst row | `path.report` | `test_path_report_names_the_worst_row` |
+| the shipped comparison's worst % | `compare._stats` | `test_compare_worst_is_the_largest_magnitude` |
+| `lowvolt validate --corner`'s worst off-grid line | `cli.cmd_validate` | `test_validate_cli_prints_the_worst_off_grid_check` |
+| the datasheet's worst delay; its least-energy supply | `datasheet.worst_delay`, `minimum_energy` | `test_datasheet_worst_delay_is_the_greatest`, `test_minimum_energy_is_the_least` |
+
+Not tested in both orders: `characterize._worst` (the refinement's worst interpolation error
+over arcs; it needs a store of measured points: its parts, `interpolation_error` and `max`, are)
+and the reference's worst over a group's states in `validate.timing_checks` (`max(vals)`, inline).
+
+Each interpolation, off the grid in both axes, in the first, an inner and the last interval of
+each axis, on a table whose four corners around each point all differ and which no single
+bilinear function holds, against the formula written out in the test (`tests/test_interpolation.py`):
+
+| interpolation | test |
+|---|---|
+| `check/validate.py` `interpolate` (bilinear in the index values, as OpenSTA) | `test_validate_interpolate_off_grid` |
+| `stack.py` `DeviceIV._table` (bilinear in VGS, VDS on log current) | `test_device_table_off_grid` |
+| `ramp.py` `PathTable.scalar` (bilinear in u on log I, linear in I along v) | `test_path_table_scalar_off_grid` |
+| `scaling.predict` (the nominal table read at slew / r) | `test_scaling_predict_reads_the_nominal_table_bilinearly_off_grid` |
+| the datasheet's minimum-energy curve between supplies (log-log dynamic, exponential leakage; one axis) | `test_minimum_energy_curve_between_supplies` |
 
 `make` characterises INVx2 and NAND3xp33, flavour R, at TT_700mV_25C from the extracted
 netlists and writes `build/lib/TT_700mV_25C/<CELL>_ASAP7_75t_R.lib` and the merged
@@ -333,8 +382,10 @@ reports/paths.md`, every merged library of the corner run, extracted netlists): 
 corners the path is within +3.5 % of ngspice (all flavours, rise and fall). Below them OpenSTA
 is slower than ngspice everywhere, mostly by +3 to +9 %, and in four cases beyond the 10 %
 bound: SS_150mV_100C R fall +20.6 %, L fall +18.1 %, SL fall +23.3 %; FF_150mV_0C SL rise
-+11.8 %. Icarus edges land within 146 fs of OpenSTA's arrivals (1 ps
-resolution) at every corner. No OpenSTA warning on any Liberty or SDF written.
++11.8 %. Icarus edges landed within 146 fs of OpenSTA's arrivals (models of 1 ps
+resolution then) at every corner: beyond today's 3 fs gate, and not re-measured at the corners
+since; it stands on the unmet list (icarus-corners-not-remeasured). On the CI sample the gate
+holds (tests/test_views.py). No OpenSTA warning on any Liberty or SDF written.
 
 Where a path misses 5 %, `lowvolt path` re-simulates each later stage alone from the
 library's input waveform at the 10-90 % slew its input had in the path (`path.stage_waveforms`,
@@ -683,7 +734,18 @@ Planted faults (`tests/test_reference.py`): a factor of 2, a rise/fall swap, a s
 min written for max, each on every entry type it applies to (34 faults), edited into a copy
 of a characterised per-cell library; each must fail on the entry it was planted in, by value,
 and nowhere else that did not fail on the pristine file. `tests/cases/faults.json`'s six
-(issue 3) go through the same reference (`tests/test_faults.py`). Cost: the CI sample's three
+(issue 3) go through the same reference (`tests/test_faults.py`). A planted Liberty copy says
+in its first lines that it is a deliberate test bug and is named `<library>__planted`. The
+netlist and model faults (4: NAND3xp33_R's MM2 at double length; 5: BUFx8_R's transistors named
+with the SLVT models) are no switch in the product: each is a unified diff under
+`tests/patches/`, whose first lines say it is a deliberate test bug and what it changes,
+applied by `tests/kitcopy.py` to a copy of the kit's netlist (the other kit files linked, the
+kit left as it is; a hunk that does not match the kit's file is refused), and the
+characteriser is pointed at the copy through `$PDK_ROOT`, as a user points it at any kit; the
+reference runs on the pristine kit. Measured on the branch of issue 29 by calling the test
+function `test_fault_is_caught_on_its_arc_and_table` for faults 4 and 5 directly (they do not
+use the sample) under `taskset -c 6`: both caught as the test asserts (fault 4 on cell_fall of
+A, B and C->Y; fault 5 on cell_rise and cell_fall), 56 s and 93 s of wall time. Cost: the CI sample's three
 libraries (19 cells) take about 1000 s of ngspice CPU through the reference; the tests print
 what the run spent (`independent reference` in the summary). Since the sample is merged through
 `lowvolt merge` (issue 26), that cost is paid once, by the merge, with the tests' points, seed

@@ -1,6 +1,6 @@
 # Accuracy per corner
 
-Measured by `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,TT_350mV_25C,TT_150mV_25C,FF_770mV_0C,FF_500mV_0C,FF_350mV_0C,FF_150mV_0C,SS_630mV_100C,SS_500mV_100C,SS_350mV_100C,SS_150mV_100C --lib-dir /work/build-full/lib --build /work/build-full/validate --fit-dir /work/build-full/fit --matrix reports/corners.md --jobs 6 --report /work/val/all.txt`.
+Measured by `lowvolt validate --corner TT_700mV_25C,TT_500mV_25C,TT_350mV_25C,TT_150mV_25C,FF_770mV_0C,FF_500mV_0C,FF_350mV_0C,FF_150mV_0C,SS_630mV_100C,SS_500mV_100C,SS_350mV_100C,SS_150mV_100C --lib-dir $BUILD_FULL/lib --build $BUILD_FULL/validate --fit-dir $BUILD_FULL/fit --matrix reports/corners.md --jobs 6 --report $VAL/all.txt`.
 
 Off-grid: each table of each written Liberty is interpolated bilinearly (as OpenSTA does) at seeded, log-uniform (slew, load) points inside the grid that it never saw, and compared with a direct ngspice run of the kit's pristine netlist there. Errors are relative, in %; *worst* is the largest |error|, with its cell and arc. The bound is 5 % worst at every corner. *vs shipped*: median |error| against the shipped tables at the same index points (kit corners only). *abs/slew*: over the points outside 5 % only, the worst absolute error as a share of the point's input slew -- the scale on which a delay near zero (a slow input, a small load: the output switches before the input's 50 % point) is judged, where a relative error has none.
 
