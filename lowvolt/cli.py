@@ -30,6 +30,7 @@ def cell_lib_path(out: Path, corner_name: str, cell_full: str) -> Path:
 
 def cmd_characterize(a) -> int:
     from . import liberty
+    from .cardcheck import check_cards
     from .characterize import CELLS, characterize, check_cells
     from .corners import kit_corners, resolve
     from .files import write_atomic
@@ -45,6 +46,8 @@ def cmd_characterize(a) -> int:
         if f not in FLAVOURS:
             raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
     corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
+    # the cards say what the record says, or nothing is characterised on them
+    check_cards(kit, [c.process for c in corners])
     t0 = time.monotonic()
     ledger = Ledger()
     models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs, ledger=ledger)

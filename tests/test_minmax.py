@@ -287,3 +287,58 @@ def test_spec_checker_default_max_transition_is_the_greatest_end(kit, order, tmp
     assert low != text
     assert [m for m in header_mismatches(kit, low, "pex") if "max_" in m] == \
         ["default_max_transition: 320.0, spec 640.0"]
+
+
+class _Store:
+    """Measured points of a grid refinement as characterize keeps them (Points), set by the
+    test: each arc's values at the interval's ends a, b and at its midpoint m."""
+
+    def __init__(self, at_m):
+        self.at_m = at_m          # arc -> {table: value at m}
+
+    def values(self, plan, arc, s, c):
+        from lowvolt.characterize import POWER_TABLES
+        if s == 1.0:
+            return {t: 1.0 for t in TABLES + POWER_TABLES}
+        if s == 3.0:
+            return {t: 3.0 for t in TABLES + POWER_TABLES}
+        return {t: 2.0 for t in TABLES + POWER_TABLES} | self.at_m[arc]
+
+    def point(self, plan, arc, slew, load):
+        return None, None, 0
+
+    def leakage(self, plan, arc, s, c):
+        return 0.0
+
+
+@ORDERS
+def test_refinement_worst_is_the_largest_over_arcs(order, monkeypatch):
+    """characterize._worst: the largest interpolation error over the cell's arcs (one a little
+    off the line at the midpoint, one far off), in either order of the arcs."""
+    from lowvolt import characterize
+    monkeypatch.setattr(characterize, "edge_point", lambda *a: {t: 1.0 for t in TABLES})
+    store = _Store({"A->Y": {"cell_rise": 2.1}, "B->Y": {"cell_fall": 2.6}})
+    plan = SimpleNamespace(arcs=_ordered(["A->Y", "B->Y"], order), index_1=np.array([1.0, 3.0]), header=None)
+    worst = characterize._worst(store, plan, lambda x, other: (x, other), 1.0, 3.0, 2.0, [0.5])
+    assert worst == pytest.approx(0.6 / 2.6)
+
+
+@ORDERS
+def test_reference_delay_is_the_greatest_over_states(order, monkeypatch):
+    """validate.timing_checks: a group with several sensitising states is held to the slowest
+    state's delay and transition (its worst case), whichever state the reference ran first."""
+    i1, i2 = np.array([10.0, 20.0]), np.array([1.0, 2.0])
+    g = SimpleNamespace(related_pin="A", pin="Y", when=None, index_1=i1, index_2=i2,
+                        tables={t: np.full((2, 2), 30.0) for t in TABLES})
+    units = SimpleNamespace(time=1e-12)
+    ref = SimpleNamespace(model=SimpleNamespace(timing=[g], name="X_ASAP7_75t_R"),
+                          facts=SimpleNamespace(name="lowvolt_asap7_RVT_TT_700mV_25C", units=units, slew_derate=1.0),
+                          group_states=lambda *a: ([{"B": 0}, {"B": 1}], []),
+                          points=[("on-grid", 10.0, [1.0])])
+
+    def run(t):
+        return SimpleNamespace(outputs={"Y": SimpleNamespace(delay=t * 1e-12, transition=t * 1e-12)})
+    monkeypatch.setattr(V, "_edge_values", lambda *a: _ordered([run(20.0), run(30.0)], order))
+    checks = V.timing_checks(ref, {})
+    assert len(checks) == 4 and {c.direct for c in checks} == {30.0}
+    assert all(c.ok for c in checks)

@@ -32,10 +32,9 @@ def test_planted_netlist_patches_change_only_their_lines(kit, tmp_path):
     """The planted faults of tests/test_faults.py are diffs applied to a copy of the kit: each
     says in its first line that it is a deliberate test bug, changes only the lines it names in
     the copy, and leaves the kit as it is."""
-    patches = sorted(PATCHES.glob("*.patch"))
-    assert [p.name for p in patches] == ["fault4_nand3xp33_mm2_length.patch",
-                                         "fault5_bufx8_r_slvt_models.patch"]
-    for p in patches:
+    assert [p.name for p in sorted(PATCHES.glob("fault*.patch"))] == \
+        ["fault4_nand3xp33_mm2_length.patch", "fault5_bufx8_r_slvt_models.patch"]
+    for p in sorted(PATCHES.glob("*.patch")):
         assert p.read_text().startswith("DELIBERATE TEST BUG"), p.name
     before = kit.netlist("R", "cdl").read_text()
     root = kit_copy(kit.pdk_root, PATCHES / "fault4_nand3xp33_mm2_length.patch", tmp_path / "f4")

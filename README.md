@@ -108,11 +108,10 @@ each into the other in the code):
 | the path report's worst row | `path.report` | `test_path_report_names_the_worst_row` |
 | the shipped comparison's worst % | `compare._stats` | `test_compare_worst_is_the_largest_magnitude` |
 | `lowvolt validate --corner`'s worst off-grid line | `cli.cmd_validate` | `test_validate_cli_prints_the_worst_off_grid_check` |
+| the grid refinement's worst interpolation error over arcs | `characterize._worst` | `test_refinement_worst_is_the_largest_over_arcs` |
+| the reference's delay and transition over a group's states (the slowest) | `validate.timing_checks` | `test_reference_delay_is_the_greatest_over_states` |
 | the datasheet's worst delay; its least-energy supply | `datasheet.worst_delay`, `minimum_energy` | `test_datasheet_worst_delay_is_the_greatest`, `test_minimum_energy_is_the_least` |
 
-Not tested in both orders: `characterize._worst` (the refinement's worst interpolation error
-over arcs; it needs a store of measured points: its parts, `interpolation_error` and `max`, are)
-and the reference's worst over a group's states in `validate.timing_checks` (`max(vals)`, inline).
 
 Each interpolation, off the grid in both axes, in the first, an inner and the last interval of
 each axis, on a table whose four corners around each point all differ and which no single
