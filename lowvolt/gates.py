@@ -45,22 +45,34 @@ def relative_error(ours: float, reference: float) -> float:
     return ours / reference - 1.0
 
 
+def _median_abs(errors: Iterable[float], who: str, what: str) -> float:
+    """The median |error|; no values is no median (a NaN among them makes it NaN: a failure)."""
+    errs = np.abs(np.asarray(list(errors), dtype=float))
+    if errs.size == 0:
+        raise ValueError(f"{who}: no values to judge for {what}")
+    return float(np.median(errs))
+
+
 def shipped_median(errors: Iterable[float], netlist_kind: str, what: str) -> Verdict:
     """Median |error| against the shipped tables, one flavour at one kit corner: 10 % on the
     extracted netlists, 25 % on the plain ones (which run fast without wiring parasitics)."""
     if netlist_kind not in ("pex", "cdl"):
         raise ValueError(f"shipped_median: netlist kind {netlist_kind!r} is neither pex nor cdl")
-    errs = np.abs(np.asarray(list(errors), dtype=float))
-    if errs.size == 0:
-        raise ValueError(f"shipped_median: no values to judge for {what}")
     name = f"shipped_median_{netlist_kind}"
-    return Verdict(name, what, float(np.median(errs)), gate(name))
+    return Verdict(name, what, _median_abs(errors, "shipped_median", what), gate(name))
 
 
 def agrees(name: str, ours: float, reference: float, what: str) -> Verdict:
     """A value against a direct run of the same thing (a test's own ngspice deck, a model
     against ngspice), held to the spec gate `name`: relative error within it."""
     return Verdict(name, what, relative_error(ours, reference), gate(name))
+
+
+def cycle_energy_median(errors: Iterable[float], what: str) -> Verdict:
+    """Median |error| of the energy per output cycle against the shipped VDD + VSS groups: that
+    the groups are read and added as OpenSTA adds them (power is reported, not gated)."""
+    return Verdict("shipped_cycle_energy_median", what, _median_abs(errors, "cycle_energy_median", what),
+                   gate("shipped_cycle_energy_median"))
 
 
 def shipped_medians(df, netlist_kind: str, corner: str) -> list[Verdict]:

@@ -130,6 +130,15 @@ SUMMARY: list[str] = []
 REF_CPU = [0.0, 0]      # ngspice CPU seconds of every validation in the tests, and their count
 
 
+def planted_liberty(text: str, what: str) -> str:
+    """A planted Liberty copy says so: a comment in its first lines (what was planted, by which
+    test) and its library named <name>__planted."""
+    text, n = re.subn(r"^library \((\w+)\)", r"library (\1__planted)", text, count=1, flags=re.M)
+    assert n == 1, "no library group to rename"
+    what = what.replace("*/", "* /")
+    return f"/* DELIBERATE TEST BUG: {what}; a planted fault, never a library to use. */\n" + text
+
+
 def check_library(kit, paths, refbuild, **kw):
     """validate() as every test calls it (same points, seed, cache), its CPU added up."""
     from lowvolt.check.validate import validate

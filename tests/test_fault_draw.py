@@ -15,7 +15,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import check_library
+from conftest import check_library, planted_liberty
 from test_complete import attr, cut, cut_attr, groups, set_attr, set_values, table_values
 
 SEED = 25
@@ -138,7 +138,7 @@ def test_drawn_fault_is_caught(kit, baseline, refbuild, tmp_path, fault):
     text, what = plant(path.read_text(), fault)
     assert text != path.read_text(), f"{what}: the fault changed nothing"
     faulted = tmp_path / path.name
-    faulted.write_text(text)
+    faulted.write_text(planted_liberty(text, f"tests/test_fault_draw.py, draw {fault['n']:02d}: {what}"))
     checks, _ = check_library(kit, [faulted], refbuild)
     n_before, n_after = sum(not c.ok for c in before), sum(not c.ok for c in checks)
     print(f"\n{fault['n']:02d} {fault['cell']}: {what}: {n_after} failed checks against {n_before} pristine")

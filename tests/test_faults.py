@@ -14,7 +14,7 @@ from lowvolt.corners import resolve
 from lowvolt.kit import find_kit
 from lowvolt.reference import TABLES, header_for
 
-from conftest import CASES, REF_POINTS, REF_SEED, check_library, lowvolt
+from conftest import CASES, REF_POINTS, REF_SEED, check_library, lowvolt, planted_liberty
 from kitcopy import PATCHES, kit_copy
 
 FAULTS = {f["id"]: f for f in json.loads((CASES / "faults.json").read_text())["faults"]}
@@ -30,14 +30,13 @@ KIT_FAULTS = ("netlist_patch", "model_patch")
 
 
 def mark_planted(path: Path, fault: dict) -> Path:
-    """A planted Liberty copy says so in its first lines (and in its name, <library>__planted)."""
-    path.write_text(f"/* DELIBERATE TEST BUG: a planted fault of tests/test_faults.py (fault "
-                    f"{fault['id']}), never a library to use.\n * {fault['what']}. */\n" + path.read_text())
+    """A planted Liberty copy says so in its first lines and in its name (<library>__planted)."""
+    path.write_text(planted_liberty(path.read_text(), f"tests/test_faults.py, fault {fault['id']}: {fault['what']}"))
     return path
 
 
 def _write(lib: liberty.Library, path: Path) -> Path:
-    return liberty.write(path, lib.cells, lib.header, lib.corner, name=f"{lib.name}__planted")
+    return liberty.write(path, lib.cells, lib.header, lib.corner, name=lib.name)
 
 
 def _planted(kit, sample, fault, tmp: Path, monkeypatch) -> Path:
@@ -54,7 +53,7 @@ def _planted(kit, sample, fault, tmp: Path, monkeypatch) -> Path:
         models = characterize(faulty, [cell], [flavour], [corner], tmp / "build",
                               fault.get("netlist", "pex"), progress=False)
         liberty.write(path, models, header_for(kit, flavour, "TT"), corner,
-                      name=f"{corner.library_name('RVT')}__planted_fault{fault['id']}")
+                      name=f"{corner.library_name('RVT')}__fault{fault['id']}")
         return mark_planted(path, fault)
     lib = liberty.read(_pristine(sample, cell, flavour))
     c = lib.cells[0]

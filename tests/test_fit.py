@@ -20,6 +20,7 @@ from lowvolt.scaling import ArcModel, predict
 from lowvolt.simulate import Simulator
 from lowvolt.stack import stack_current, table_iv
 from lowvolt.stages import Link, Stage, arc_stages
+from lowvolt.spec import gate
 
 CORNERS = "TT_700mV_25C,TT_350mV_25C,TT_150mV_25C"
 
@@ -202,7 +203,7 @@ def test_scaling_against_own_liberty(kit, sample, tt_run, tmp_path):
                                                    for t in ("cell_rise", "cell_fall")}
     assert all(r.worst < 1e-9 and r.ratio == pytest.approx(1.0) for r in nominal)
     assert {(r.cell, r.table) for r in low} == {(r.cell, r.table) for r in nominal}
-    assert all(300 < r.ratio < 30000 and np.isfinite(r.median) and 0 < r.median < 0.15
+    assert all(300 < r.ratio < 30000 and np.isfinite(r.median) and 0 < r.median <= gate("scaling_median")
                for r in low)
     assert len(missing) == len(cells) and all("TT_350mV_25C" in m for m in missing)
     text = (tmp_path / "scaling.md").read_text()

@@ -39,6 +39,16 @@ def test_shipped_median(netlist, table):
         assert v.ok is ok, v.line()
 
 
+def test_cycle_energy_median():
+    bound = gate("shipped_cycle_energy_median")
+    for value, ok in _sides(bound):
+        v = gates.cycle_energy_median([value] * 7 + [10 * bound, -10 * bound], "R TT_700mV_25C")
+        assert v.ok is ok, v.line()
+    with pytest.raises(ValueError, match="no values"):
+        gates.cycle_energy_median([], "x")
+    assert not gates.cycle_energy_median([0.0, math.nan, 0.0], "x").ok
+
+
 def test_shipped_median_refuses_nonsense():
     with pytest.raises(ValueError, match="neither pex nor cdl"):
         gates.shipped_median([0.0], "nokit", "x")

@@ -139,7 +139,9 @@ def test_power_against_shipped(kit, sample):
     ratio = df[df.table == "rise_power"].eval("ours / shipped")
     assert 1.8 < float(np.median(ratio)) < 2.2
     cycle = df[df.table == CYCLE]
-    assert len(cycle) > 500 and float(np.median(cycle.error.abs())) < 0.15
+    assert len(cycle) > 500
+    v = gates.cycle_energy_median(cycle.error, "R TT_700mV_25C energy per output cycle")
+    assert v.ok, v.line()
     leak = df[df.table == LEAKAGE]
     assert len(leak) > 20 and np.isfinite(leak.error).all()
 

@@ -16,7 +16,7 @@ import pytest
 from lowvolt.check import libfile
 from lowvolt.check.report import ENTRY_TYPES, table
 
-from conftest import SUMMARY, check_library
+from conftest import SUMMARY, check_library, planted_liberty
 
 CORNERS = ("TT_700mV_25C", "TT_150mV_25C")
 
@@ -420,14 +420,6 @@ FAULTS = [
 ]
 
 
-def _mark_planted(text: str, fid: str) -> str:
-    """A planted copy says so in its first lines and in its library name (<name>__planted)."""
-    text, n = re.subn(r"^library \((\w+)\)", r"library (\1__planted)", text, count=1, flags=re.M)
-    assert n == 1, "no library group to rename"
-    return (f"/* DELIBERATE TEST BUG: a planted fault of tests/test_reference.py ({fid}), never a "
-            f"library to use. */\n" + text)
-
-
 def _key(c):
     """A verdict: the same check failing on the same written value is the pristine file's
     failure, not the fault's."""
@@ -440,7 +432,7 @@ def test_planted_fault_is_caught_by_value_on_its_entry(kit, baseline, refbuild, 
     text, arcs = plant(path.read_text())
     assert text != path.read_text(), "the fault changed nothing"
     faulted = tmp_path / path.name
-    faulted.write_text(_mark_planted(text, fid))
+    faulted.write_text(planted_liberty(text, f"tests/test_reference.py, fault {fid}"))
     libfile.read(faulted)          # still a readable Liberty: the fault is in its values
     checks, _ = check_library(kit, [faulted], refbuild)
     assert len(checks) >= len(before) - 2, "the faulted library was checked less than the pristine one"

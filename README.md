@@ -83,6 +83,7 @@ sets: the comparison's only noise is float rounding, eleven orders below it.
 | Icarus edges against OpenSTA arrivals | `icarus` 3 fs | `gates.icarus_verdicts` (lowvolt path --icarus, tests/test_views.py) | `test_icarus` | same | `test_icarus` (NaN), no edges | `test_icarus_one_edge_just_past`; spec copy `test_path_cli_judges_every_icarus_edge` |
 | device fit on held-out bias points | `devicefit_held_out` 5 % | `fitrun.held_out_verdicts` -> `gates.held_out` (lowvolt fit's report and status, tests/test_fit.py) | `test_held_out` | same | `test_held_out` (NaN, inf) | `test_fit_one_device_just_past` (+ spec copy) |
 | the tests' direct runs (grid timing, energy balance, internal energy, leakage, the model's inverter delay and ratio, drive slope, path input slew) | `direct_*`, `model_*`, `path_input_slew` | `gates.agrees` (tests/test_sample.py, test_power.py, test_fit.py, test_views.py) | `test_agrees` | same | `test_agrees` (zero reference, NaN, unknown gate) | one figure each; spec copy in `test_agrees` |
+| energy per output cycle against the shipped VDD + VSS groups (that they are added as OpenSTA adds them) | `shipped_cycle_energy_median` 15 % | `gates.cycle_energy_median` (tests/test_power.py) | `test_cycle_energy_median` | same | no values, NaN | a median: values far out either way do not move it |
 | the committed reports' figures (off grid per corner, path, shipped median, device fit, scaling median at 350 and 150 mV) | `offgrid_worst`, `path`, `shipped_median_*`, `devicefit_held_out`, `scaling_median` | `figures.read` -> `Figure.met` (tests/test_unmet.py, the unmet list) | `test_report_figures_one_row_just_past` | same | same (a row without a figure) | same, per report and side; spec copy same; 500 mV reported only `test_scaling_figure_at_500mV_is_reported_not_gated` |
 | OpenSTA / Yosys read | no line starting Warning or Error | `gates.clean_log` (tests/test_sample.py; `tools.py` and `sdf.check_sdf` raise on the same lines) | `test_clean_log` (each tool, Warning and Error) | a clean log | an empty log, only the bad line | one bad line among 30 files' reads |
 | planted fault caught | on its own entry, by value, nothing else new failing | the assertions of tests/test_faults.py and test_reference.py (a test's criterion, not a product gate) | 34 + 6 planted faults | the pristine files (`baseline`) | a fault that produced no checks fails | each fault is one item among the file's checks |
@@ -327,6 +328,30 @@ cycle); a re-run's cap reset to its transition over 24 (coarser where the estima
 tenth of the gap with a backward-Euler step: a transition 3 % off with 41 points on its edge,
 energies 0.4-0.7 % off a run at a 2000th of the window where the gaps were an eighth to a sixth of the transition). Not met: the
 halving at TT_150mV_25C and the 0.5 % on energies (unmet `performance-tt150-not-halved`).
+
+## ngspice on the kit's model cards
+
+The kit's cards (`models/ngspice/7nm_<TT|FF|SS>.pm`) are HSPICE level-72 BSIM-CMG cards
+(`version=107`); ngspice runs them through the kit's OSDI build of BSIM-CMG 111.0.0. Loading
+each card, ngspice says of every model the cells use (nmos and pmos, RVT, LVT, SLVT) that four
+parameters are unrecognised and ignored: `version`, `coremod`, `capmod`, `nseg`. The OSDI
+model's own defaults then stand for them; what that does to the tables has not been measured
+apart. What is measured is the drive against the shipped tables: the delay added per unit of
+load between each table's two largest loads, ours over shipped (`bench/bench_drive.py` on
+`lowvolt characterize --cells INVx2,NAND3xp33,AOI22xp5 --flavours R --corners TT_700mV_25C
+--jobs 1 --out $BUILD`, issue 29's branch): INVx2 at the fastest slew (5 ps) 1.052 on
+cell_fall and 1.028 on cell_rise; over the three cells' 20 arcs and 7 slews, median 1.062
+(cell_fall, 1.038 to 1.133) and 1.032 (cell_rise, 0.999 to 1.090). Our output stages drive
+about 6 % (fall) and 3 % (rise) weaker than the shipped library's; the cause is not
+established, and whether the ignored parameters take part in it is not measured. That record is
+`spec.toml` `[ngspice] ignored_card_parameters`; `lowvolt characterize` first loads each card
+it will use with one device of every such model (`lowvolt/cardcheck.py`,
+`templates/card_check.sp.j2`) and ends with status 2, before any deck, if ngspice says anything
+else: another parameter, another warning, a model it did not report. `tests/test_cardcheck.py`:
+the three cards say exactly the record; a log with a parameter more or fewer, in all models or
+in one, a model missing, an empty log, another warning or error line, each refused; a parameter
+planted into a copy of the TT card (`tests/patches/card_unknown_parameter.patch`) stops
+`lowvolt characterize` with the copy as `$PDK_ROOT`.
 
 ## Timing views: Verilog, mapping, SDF, Icarus, a path against ngspice
 
