@@ -153,8 +153,9 @@ def test_corner_and_its_names():
 # --- every gate of validate, just past and just inside -----------------------------------------------
 
 # 1.01 x the bound past it, 0.99 x inside. These cases judge figures the test sets, so the only
-# noise in the comparison is float rounding (1e-16 of the value), eleven orders below 1 % of
-# any bound; a run's own noise is what each bound and floor states in spec.toml.
+# noise in the comparison is float rounding (about 1e-16 of the value), nine orders below 1 % of
+# the smallest bound (reference_exact, 1e-5); a run's own noise is what each bound and floor
+# states in spec.toml.
 PAST, INSIDE = 1.01, 0.99
 
 # Which spec gate each Liberty entry type is held to, written out here: a change in the code's

@@ -15,9 +15,9 @@ from lowvolt.spec import gate
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # 1.01 x the bound past it and 0.99 x inside: these cases judge figures the test sets, so the
-# only noise in the comparison is float rounding (1e-16 of the value), eleven orders below 1 % of
-# any bound. In a run, what the measurement itself scatters by is stated beside each bound in
-# spec.toml and is far below 1 % of it (e.g. the path's ngspice delay to its step cap, 1e-4).
+# only noise in the comparison is float rounding (about 1e-16 of the value), many orders below
+# 1 % of any bound: a case 1 % past cannot pass by rounding, nor one 1 % inside fail. (What a
+# real measurement scatters by is the bound's own concern, stated beside it in spec.toml.)
 PAST, INSIDE = 1.01, 0.99
 
 

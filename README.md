@@ -64,16 +64,17 @@ header and the path SDC the CI sample writes, with its own regular expressions, 
 each value with the spec and the shipped headers; one changed value in the file, or in the spec,
 fails it.
 
-The gates: each is one function in `lowvolt/gates.py` (the reference's, with the check that
-applies them, in `lowvolt/check/validate.py`), which reads its bound from `spec.toml` when it is
-called, and which the CI path itself calls: the command (`lowvolt path`, `lowvolt fit`,
+The gates: each is one function in `lowvolt/gates.py` (the reference's tolerances and floors
+too, which `lowvolt/check/validate.py` applies to each check), which reads its bound from
+`spec.toml` when it is called, and which the CI path itself calls: the command (`lowvolt path`, `lowvolt fit`,
 `lowvolt validate`, `lowvolt merge`) and the tests of the sample call the same function. Each
 is tested 1.01 x its bound past it on each side and of each kind it judges (must fail), 0.99 x
 inside (must pass), with its input removed or garbled (must fail or refuse), and, over several
 items, with one item just past while the rest are just inside (that item alone fails); a copy
 of the spec with the bound changed (the `spec_copy` fixture of `tests/conftest.py`) changes the
 CI path's verdict. 1 % of the bound is the margin because these cases judge figures the test
-sets: the comparison's only noise is float rounding, eleven orders below it.
+sets: the comparison's only noise is float rounding (about 1e-16 of the value), so a case 1 %
+past cannot pass, nor one 1 % inside fail, by rounding.
 
 | gate | bound (spec.toml) | function CI calls (called by) | just past, both sides | just inside | removed / garbled | one item just past |
 |---|---|---|---|---|---|---|
