@@ -10,7 +10,8 @@ import numpy as np
 from . import lef
 from .arcs import Arc, cell_arcs
 from .corners import Corner, is_kit_corner, kit_corners
-from .decks import (EDGES, MEASURES, Deck, Run, arc_deck, coarse_runs, drive_resistance, logic_deck,
+from .dc import run_dc
+from .decks import (EDGES, MEASURES, Deck, Run, arc_deck, coarse_runs, drive_resistance,
                     unsettled_runs)
 from .driver import Driver, derive as derive_driver, linear
 from .grid import (REFINE_PASSES, REFINE_TOL, SHIPPED_NOTE, Extreme, SlewGrid, extremes,
@@ -108,11 +109,12 @@ class NoSwitchError(RuntimeError):
         super().__init__(f"{cell} at {corner}, arc {arc}: {why}: the cell does not switch at this corner")
 
 
-def check_cells(cells: list[str]) -> list[str]:
-    bad = [c for c in cells if c not in CELLS]
-    if bad:
-        raise KitError(f"unknown cell(s) {', '.join(bad)}: this characteriser knows {', '.join(CELLS)}")
-    return cells
+def check_cells(cells: list[str], kit: Kit | None = None) -> list[str]:
+    """The combinational cells of the kit that `cells` names (names, families, globs, `all`;
+    cellset.py); CELLS is only the default sample."""
+    from .cellset import select
+    from .kit import find_kit
+    return select(kit or find_kit(), cells)
 
 
 def plan_cell(kit: Kit, cell: str, flavour: str, corner: Corner, netlist_kind: str = "pex",
@@ -226,6 +228,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
     # against both edges' energies
     seen: dict[str, float] = {}
     cpu, cached = 0.0, True   # every clean run's CPU counts, re-runs included
+    blind: dict[Run, int] = {}   # step-cap cuts per run that no measured edge sized
     for _ in range(2 * MAX_STRETCH + ENERGY_MAX_STRETCH + 4):
         deck = job.deck(stretch, tmax, refine, pending)
         try:
@@ -247,6 +250,7 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                 sim.discard(e)
                 for r in fast:
                     tmax[r] = deck.meta["tmax"][r] / 10
+                blind_cut(deck, fast, blind, "its transition did not come back")
                 continue
             if e.unmeasured and max(stretch[r] for r in pending) < MAX_STRETCH:
                 sim.discard(e)
@@ -276,6 +280,8 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
                     fine[(k, n)] = res.values[f"s{n}_{k}"]
         coarse = {r: t for r, t in coarse_runs(deck, res.values, fine).items()
                   if r not in late and r not in supply}
+        blind_cut(deck, [(k, n) for k, n in coarse if not res.values[f"s{n}_{k}"] > 0], blind,
+                  "its transition came back non-positive")
         for r in late + supply:
             stretch[r] += 1
         for r in supply:
@@ -293,6 +299,28 @@ def run_arc_job(sim: Simulator, job: ArcJob) -> tuple[Deck, Result]:
             return (replace(deck, meta={**deck.meta, "runs": every, "windows": windows, "tmax": caps}),
                     Result(values, cpu, cached))
     raise SimulationError(deck.name, None, "window and step did not converge after repeated re-runs")
+
+
+# A run whose output edge gives no transition (none, or a non-positive one: its crossings came
+# back out of order) gets its step cap cut tenfold, with no measurement to size the cut; at most
+# this many times, so that its re-runs cost at most 10 + 100 times its first run. AO21x1_R at
+# TT_700mV_25C (A2->Y, input slew 320 ps) had its cap cut to 1 fs over 5 ns and ran for more
+# than 8 CPU-minutes where the cell's other 34 decks took seconds (issue 27).
+MAX_BLIND_CUTS = 2
+
+
+def blind_cut(deck: Deck, runs: list[Run], blind: dict[Run, int], why: str) -> None:
+    """Count a tenfold cut of each run's step cap; past MAX_BLIND_CUTS the edge is an error
+    naming the deck, never another re-run."""
+    for r in runs:
+        blind[r] = blind.get(r, 0) + 1
+        if blind[r] > MAX_BLIND_CUTS:
+            k, n = r
+            raise SimulationError(
+                deck.name, None,
+                f"load {k} ({deck.meta['copies']} loads), input {'rise' if n == 1 else 'fall'}: {why} "
+                f"with the step cap cut tenfold {MAX_BLIND_CUTS} times (to "
+                f"{deck.meta['tmax'][r]:.3g} s): the output edge cannot be measured")
 
 
 def calibrate_slews(sim: Simulator, kit: Kit, plans: list[CellPlan], jobs: int | None,
@@ -336,16 +364,15 @@ def check_logic(sim: Simulator, plan: CellPlan, kit: Kit) -> None:
     """Cross-check the switch-level truth table with one ngspice DC run, and keep the DC
     output levels that the transients settle to."""
     card = kit.model_card(plan.corner.process)
-    deck = logic_deck(plan.logic, plan.net, plan.corner, card, kit.osdi)
-    res = sim.run(deck)
+    deck, values, _ = run_dc(sim, plan.logic, plan.net, plan.corner, card, kit.osdi)
     vdd = plan.corner.vdd
-    store_levels(plan, deck, res.values)
-    bare = sim.run(logic_deck(plan.logic, plan.dc_net, plan.corner, card, kit.osdi, shunts=False))
-    plan.leakage = leakage_currents(deck, bare.values)
+    store_levels(plan, deck, values)
+    _, bare, _ = run_dc(sim, plan.logic, plan.dc_net, plan.corner, card, kit.osdi, shunts=False)
+    plan.leakage = leakage_currents(deck, bare)
     for k, vec in enumerate(deck.meta["vectors"]):
         for o in plan.logic.outputs:
             want = plan.logic.truth[o][vec]
-            v = res.values[f"r{k}_{o}"]
+            v = values[f"r{k}_{o}"]
             # The logic value only: how close to the rail a leaky output settles is each
             # arc's concern (check_switches), not the function's.
             if abs(v - want * vdd) >= 0.5 * vdd:
@@ -386,7 +413,7 @@ def characterize(kit: Kit, cells: list[str], flavours: list[str], corners: list[
     use_disk_cache(build / "cache" / "shipped")
     plans = [plan_cell(kit, c, f, k, netlist_kind,
                        (length_override or {}).get((c, f)), (model_map or {}).get((c, f)))
-             for k in corners for f in flavours for c in check_cells(cells)]
+             for k in corners for f in flavours for c in check_cells(cells, kit)]
     run_all(plans, lambda p: check_logic(sim, p, kit), jobs, progress=False)
     # One driver waveform per library, from the pristine chain (a planted fault is in the
     # cell under test, not in the driver that feeds it).
@@ -568,7 +595,7 @@ def _model(plan: CellPlan, store: Points) -> CellModel:
         rise = float(np.median([r for r, _ in caps[pin]]))
         fall = float(np.median([f for _, f in caps[pin]]))
         capacitance[pin] = (max(rise, fall), rise, fall)
-    runs = store.runs[id(plan)]
+    runs = store.runs.get(id(plan), [])   # none for a cell with no arcs (a tie cell)
     leakage, cell_leakage = leakage_states(plan.logic.inputs, plan.leakage, plan.corner.vdd, plan.header)
     return CellModel(
         cell=plan.cell, flavour=plan.flavour, corner=plan.corner,

@@ -26,23 +26,36 @@ def cell_lib_path(out: Path, corner_name: str, cell_full: str) -> Path:
 
 
 def cmd_characterize(a) -> int:
-    from . import liberty
-    from .characterize import CELLS, characterize, check_cells
+    from .characterize import CELLS, check_cells
     from .corners import kit_corners, resolve
-    from .reference import header_for, read_cell, use_disk_cache
+    from .reference import use_disk_cache
 
     kit = find_kit()
     out = Path(a.out)
     use_disk_cache(out / "cache" / "shipped")
-    cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
+    cells = check_cells(_list(a.cells) if a.cells else list(CELLS), kit)
     flavours = _list(a.flavours)
     for f in flavours:
         if f not in FLAVOURS:
             raise KitError(f"unknown flavour {f!r}: expected one of {', '.join(FLAVOURS)}")
     corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
+    if a.each:
+        return _characterize_each(kit, cells, flavours, corners, out, a)
     t0 = time.monotonic()
-    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs)
+    models = _characterize_write(kit, cells, flavours, corners, out, a)
     wall = time.monotonic() - t0
+    cpu = sum(m.ngspice_cpu for m in models)
+    print(f"characterised {len(models)} cell views in {wall:.1f} s wall, "
+          f"ngspice {cpu:.1f} s CPU, {sum(m.decks for m in models)} decks "
+          f"({sum(m.cached for m in models)} cached)")
+    return 0
+
+
+def _characterize_write(kit, cells, flavours, corners, out: Path, a) -> list:
+    from . import liberty
+    from .characterize import characterize
+    from .reference import header_for, read_cell
+    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs)
     for m in models:
         header = header_for(kit, m.flavour, m.corner.process)
         path = cell_lib_path(out, m.corner.name, m.name)
@@ -51,12 +64,44 @@ def cmd_characterize(a) -> int:
         shipped = read_cell(kit, m.cell, m.flavour, m.corner.process)
         print(f"{m.corner.name} {m.name}: {len(m.timing)} timing groups "
               f"(shipped {len(shipped.arcs)}), {m.decks} decks, {m.cached} cached, "
-              f"ngspice {m.ngspice_cpu:.1f} s CPU -> {path}")
-    cpu = sum(m.ngspice_cpu for m in models)
-    print(f"characterised {len(models)} cell views in {wall:.1f} s wall, "
-          f"ngspice {cpu:.1f} s CPU, {sum(m.decks for m in models)} decks "
-          f"({sum(m.cached for m in models)} cached)")
-    return 0
+              f"ngspice {m.ngspice_cpu:.1f} s CPU -> {path}", flush=True)
+    return models
+
+
+def _characterize_each(kit, cells, flavours, corners, out: Path, a) -> int:
+    """--each: one cell at a time (every flavour and corner of it), so that a cell that fails
+    costs only itself: its error is printed and recorded, the others are written. Each cell's
+    CPU (every ngspice run it started, failed ones included, and this process's own) goes to
+    <out>/cpu/<cell>.json for bench/bench_kit.py. Exit 3 if any cell failed."""
+    import json
+    import os
+    from .characterize import NoSwitchError
+    from .files import write_atomic
+    from .simulate import SimulationError
+    failed = []
+    t_all = time.monotonic()
+    for cell in cells:
+        t0, c0 = time.monotonic(), os.times()
+        try:
+            models = _characterize_write(kit, [cell], flavours, corners, out, a)
+            error = None
+        except (SimulationError, NoSwitchError, KitError) as e:
+            models, error = [], f"{type(e).__name__}: {e}"
+            failed.append(cell)
+            print(f"lowvolt: error: {cell}: {e}", file=sys.stderr, flush=True)
+        c1 = os.times()
+        record = dict(cell=cell, flavours=flavours, corners=[k.name for k in corners],
+                      wall=time.monotonic() - t0,
+                      ngspice_cpu=(c1.children_user + c1.children_system)
+                      - (c0.children_user + c0.children_system),
+                      python_cpu=(c1.user + c1.system) - (c0.user + c0.system),
+                      kept_cpu=sum(m.ngspice_cpu for m in models),
+                      decks=sum(m.decks for m in models), cached=sum(m.cached for m in models),
+                      timing_groups=sum(len(m.timing) for m in models), error=error)
+        write_atomic(out / "cpu" / f"{cell}.json", json.dumps(record, indent=1) + "\n")
+    print(f"characterised {len(cells) - len(failed)} of {len(cells)} cells in "
+          f"{time.monotonic() - t_all:.1f} s wall" + (f"; failed: {', '.join(failed)}" if failed else ""))
+    return 3 if failed else 0
 
 
 def cmd_merge(a) -> int:
@@ -346,7 +391,12 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
 
     c = sub.add_parser("characterize", help="characterise cells into per-cell Liberty files")
-    c.add_argument("--cells", default="", help="comma list; default all ten")
+    c.add_argument("--cells", default="",
+                   help="comma list of cell names, families (AO, OA, INVBUF, SIMPLE), globs "
+                        "('AOI*') or all; default the ten-cell sample")
+    c.add_argument("--each", action="store_true",
+                   help="one cell at a time; a failed cell is reported and the others written "
+                        "(exit 3 if any failed)")
     c.add_argument("--flavours", default="R,L,SL")
     c.add_argument("--corners", default="", help="comma list; default the kit's TT, FF, SS")
     c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")

@@ -280,25 +280,36 @@ def _edge(n: int, in_rise: bool, arc: Arc, header: Header, vdd: float, w: EdgeWi
 
 
 def logic_deck(logic: CellLogic, net: CellNetlist, corner: Corner, model_card: Path,
-               osdi: Path, shunts: bool = True) -> Deck:
+               osdi: Path, shunts: bool = True, part: tuple[int, int] | None = None,
+               solver: str = "klu noopiter", vntol: float | None = None) -> Deck:
     """A DC operating point per input vector, one copy of the cell, one ngspice process.
     shunts=False leaves out .option rshunt and tightens abstol, for the leakage currents
-    (power.py; given the plain netlist, see CellPlan.dc_net)."""
-    vectors = list(itertools.product((0, 1), repeat=len(logic.inputs)))
+    (power.py; given the plain netlist, see CellPlan.dc_net). part (first, count) takes a
+    slice of the vectors, numbered as in the whole table; solver and vntol are the
+    fall-backs of dc.py."""
+    every = list(itertools.product((0, 1), repeat=len(logic.inputs)))
+    first, count = part or (0, len(every))
+    vectors = every[first:first + count]
     nodes = {"VDD": "vdd", "VSS": "vss", **{p: f"i_{p}" for p in logic.inputs},
              **{o: f"o_{o}" for o in logic.outputs}}
     text = _ENV.get_template("logic_dc.sp.j2").render(
+        solver=solver + (f" vntol={vntol:.3g}" if vntol else ""), first=first,
         cell=net.cell, abstol=f"{abstol(corner.vdd) if shunts else LEAKAGE_ABSTOL:.3g}",
         rshunt=rshunt_option() if shunts else None,
         model_card=model_card,
         temperature=corner.temperature, netlist=net.text, vdd=f"{corner.vdd:.6g}",
         inputs=logic.inputs, vectors=vectors, instance=net.instance("0", nodes),
         outputs=logic.outputs)
-    expect = tuple(f"r{k}_{o}" for k in range(len(vectors)) for o in logic.outputs) + \
-        tuple(f"{m}{k}" for k in range(len(vectors)) for m in "lg")
+    ks = range(first, first + len(vectors))
+    expect = tuple(f"r{k}_{o}" for k in ks for o in logic.outputs) + \
+        tuple(f"{m}{k}" for k in ks for m in "lg")
     name = f"{net.cell}.{corner.name}." + ("logic_dc" if shunts else "leakage_dc")
+    if part:
+        name += f".v{first}-{first + len(vectors) - 1}"
+    if solver != "klu noopiter" or vntol:
+        name += "." + ("sparse" if "klu" not in solver else "klu") + (f".vntol{vntol:g}" if vntol else "")
     return Deck(name=name, text=text, includes=(model_card, osdi), expect=expect,
-                meta=dict(vectors=vectors))
+                meta=dict(vectors=vectors, first=first))
 
 
 def unsettled_runs(deck: Deck, values: dict[str, float], finals: dict[int, float]) -> list[Run]:

@@ -56,11 +56,12 @@ def _cell_context(m: CellModel) -> dict:
              + (f"; grid {m.refined}" if m.refined else ""),
         input_pins=[dict(name=p, capacitance=m.capacitance[p][0],
                          rise_capacitance=m.capacitance[p][1], fall_capacitance=m.capacitance[p][2],
-                         max_transition=float(m.index_1[-1]))
+                         max_transition=float(m.index_1[-1]) if len(m.index_1) else None)
                     for p in m.inputs],
         output_pins=[dict(name=o, function=m.functions[o], template=tmpl,
                           power_template=template_name(m.index_1, m.index_2, "power"),
-                          max_capacitance=float(m.index_2[-1]),
+                          # a cell with no arcs (a tie cell) has no grid and states no limit
+                          max_capacitance=float(m.index_2[-1]) if len(m.index_2) else None,
                           timing=[dict(related_pin=t.related_pin, timing_sense=t.timing_sense,
                                        when=t.when, sdf_cond=t.sdf_cond,
                                        tables=[(k, t.tables[k]) for k in TABLES])
@@ -81,15 +82,19 @@ def grid_note(models: list[CellModel]) -> str:
 def _driver_context(models: list[CellModel], name: str, header: Header) -> dict | None:
     """The library's normalized_driver_waveform groups: one driver for every cell (the one its
     tables were characterised with); a linear ramp is Liberty's default and is not written."""
-    first = models[0].driver
-    for m in models[1:]:
+    # a cell with no inputs (a tie cell) has no input waveform to agree on
+    timed = [m for m in models if m.inputs]
+    if not timed:
+        return None
+    first = timed[0].driver
+    for m in timed[1:]:
         if (m.driver is None) != (first is None) or (first is not None and not first.same_shape(m.driver)):
-            raise LibertyError(f"library {name}: cells {models[0].name} and {m.name} were "
+            raise LibertyError(f"library {name}: cells {timed[0].name} and {m.name} were "
                                "characterised with different input waveforms")
     if first is None or not first.name:
         return None
     # The rows scale with the slew; two rows at the ends of the cells' slews suffice.
-    index_1 = (min(float(m.index_1[0]) for m in models), max(float(m.index_1[-1]) for m in models))
+    index_1 = (min(float(m.index_1[0]) for m in timed), max(float(m.index_1[-1]) for m in timed))
     index_2 = first.rise.index_2
     if tuple(first.fall.index_2) != tuple(index_2):
         raise LibertyError(f"library {name}: rise and fall driver waveforms on different levels")
@@ -109,6 +114,8 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
     for m in models:
         if m.corner != corner:
             raise LibertyError(f"library {name} is {corner.name}; cell {m.name} is {m.corner.name}")
+        if m.index_1 is None or not len(m.index_1):
+            continue   # no arcs, no grid (a tie cell)
         templates.setdefault(template_name(m.index_1, m.index_2),
                              dict(name=template_name(m.index_1, m.index_2),
                                   index_1=m.index_1, index_2=m.index_2))
@@ -124,7 +131,8 @@ def render(models: list[CellModel], name: str, header: Header, corner: Corner,
         # lines of the header's block comment (what a merge left out); "*/" would end it early
         notes=[line.replace("*/", "* /") for line in notes],
         date=datetime.date.today().isoformat(), revision="lowvolt 0.1",
-        default_max_transition=max(float(m.index_1[-1]) for m in models),
+        default_max_transition=max((float(m.index_1[-1]) for m in models if len(m.index_1)),
+                                   default=0.0),
         templates=sorted(templates.values(), key=lambda t: t["name"]),
         power_templates=sorted(power_templates.values(), key=lambda t: t["name"]),
         driver=_driver_context(models, name, header),
@@ -294,7 +302,9 @@ def read(path: Path) -> Library:
         cells.append(CellModel(
             cell=cname.split("_ASAP7")[0], flavour=_flavour_of(cname), corner=corner, name=cname,
             area=float(c["area"]), inputs=tuple(inputs), outputs=tuple(outputs), functions=funcs,
-            index_1=index_1, index_2=index_2, capacitance=caps, timing=timing,
+            # a cell with no timing group (a tie cell) has no grid: empty axes
+            index_1=index_1 if index_1 is not None else np.array([]),
+            index_2=index_2 if index_2 is not None else np.array([]), capacitance=caps, timing=timing,
             netlist_kind=netlist_m.group(1) if netlist_m else "?",
             grid_note=grid_m.group(1) if grid_m else "?", refined=refined.get(cname, ""),
             leakage=leakage, cell_leakage=float(cell_leakage) if cell_leakage is not None else None,
@@ -321,6 +331,9 @@ def mergeable(paths: list[Path]) -> list[Library]:
             raise LibertyError(f"merge: {p} is {lib.corner.name}, {paths[0]} is {first.corner.name}")
         a = dict(lib.header.__dict__, library="")
         b = dict(first.header.__dict__, library="")
+        if a["power_variables"] is None or b["power_variables"] is None:
+            # a file of cells with no internal power (a tie cell) writes no power template
+            a["power_variables"] = b["power_variables"] = None
         if a != b:
             diff = [k for k in a if a[k] != b[k]]
             raise LibertyError(f"merge: {p} differs from {paths[0]} in {', '.join(diff)}")
@@ -356,7 +369,8 @@ def merge(paths: list[Path], out: Path, keep: set[str] | None = None, drop=(),
     keep: the cells to write (default all); drop: GROUPS left out of every cell; notes: lines
     of the header's block comment. libs: the files as mergeable() read them."""
     libs = libs if libs is not None else mergeable(paths)
-    first = libs[0]
+    # the header of a file that names its power template's axes, if any does
+    first = next((lib for lib in libs if lib.header.power_variables is not None), libs[0])
     cells = [without(c, drop) for lib in libs for c in lib.cells if keep is None or c.name in keep]
     if not cells:
         raise LibertyError(f"merge: no cell to write to {out}")

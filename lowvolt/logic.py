@@ -83,8 +83,10 @@ def derive(ports: tuple[str, ...], transistors: list[Transistor], cell: str) -> 
     signal = [p for p in ports if p not in ("VDD", "VSS")]
     inputs = tuple(p for p in signal if p in gates and p not in channel)
     outputs = tuple(p for p in signal if p in channel)
-    if not inputs or not outputs:
+    if not outputs or (not inputs and len(outputs) != len(signal)):
         raise KitError(f"{cell}: cannot tell inputs from outputs in the netlist")
+    if not inputs:
+        return CellLogic((), outputs, {o: {(): tie_value(transistors, o, cell)} for o in outputs})
     truth: dict[str, dict[tuple[int, ...], int]] = {o: {} for o in outputs}
     for vec in itertools.product((0, 1), repeat=len(inputs)):
         val = evaluate(transistors, dict(zip(inputs, vec)))
@@ -94,6 +96,30 @@ def derive(ports: tuple[str, ...], transistors: list[Transistor], cell: str) -> 
                                f"{dict(zip(inputs, vec))} (switch-level)")
             truth[o][vec] = val[o]
     return CellLogic(inputs, outputs, truth)
+
+
+def tie_value(transistors: list[Transistor], output: str, cell: str) -> int:
+    """The constant a cell with no inputs (TIEHIx1, TIELOx1) holds on an output: the one value
+    that, assumed on the output, is driven back onto it through surely-on switches (the tie
+    cell's output closes a loop through its inner node, which evaluation from all-unknown
+    never resolves)."""
+    held = []
+    for v in (0, 1):
+        others = [t for t in transistors if output not in (t.drain, t.source)]
+        inner = evaluate(others, {output: v})
+        drivers = [t for t in transistors if output in (t.drain, t.source)]
+        # the output's own switches, gated by the inner nodes the assumed value set
+        on = [(t.drain, t.source) for t in drivers
+              if inner.get(t.gate) is not X and (inner.get(t.gate) == 1) == t.is_nmos]
+        maybe = [(t.drain, t.source) for t in drivers
+                 if inner.get(t.gate) is X or (inner.get(t.gate) == 1) == t.is_nmos]
+        rail, other = ("VDD", "VSS") if v else ("VSS", "VDD")
+        if output in _reach(on, rail) and output not in _reach(maybe, other):
+            held.append(v)
+    if len(held) != 1:
+        raise KitError(f"{cell}: output {output} of a cell with no inputs holds "
+                       + ("no" if not held else "either") + " value (switch-level)")
+    return held[0]
 
 
 # --- Boolean function as a Liberty string -----------------------------------------------
@@ -123,6 +149,14 @@ def minimal_sop(inputs: tuple[str, ...], ones: list[tuple[int, ...]]) -> list[tu
         return all(x is None or x == y for x, y in zip(p, m))
 
     primes_l = sorted(primes, key=lambda p: (-sum(x is None for x in p), str(p)))
+    # The essential primes (each the only cover of some minterm) are in every smallest cover;
+    # where they cover every minterm they are the one smallest cover, found without the search
+    # below, which takes combinations of up to 27 primes for AOI333xp33 (27 primes, all
+    # essential) and never ends.
+    by_minterm = [[p for p in primes_l if covers(p, m)] for m in ones]
+    essential = {ps[0] for ps in by_minterm if len(ps) == 1}
+    if all(any(p in essential for p in ps) for ps in by_minterm):
+        return [p for p in primes_l if p in essential]
     for k in range(1, len(primes_l) + 1):
         for combo in itertools.combinations(primes_l, k):
             if all(any(covers(p, m) for p in combo) for m in ones):

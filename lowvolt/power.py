@@ -65,6 +65,8 @@ def leakage_currents(deck: Deck, bare: dict[str, float]) -> dict[tuple[int, ...]
 
 def state_when(inputs: tuple[str, ...], vec: tuple[int, ...]) -> str:
     lits = [p if v else "!" + p for p, v in zip(inputs, vec)]
+    if not lits:
+        return ""   # a cell with no inputs (a tie cell) has one state and no condition
     return lits[0] if len(lits) == 1 else "(" + " * ".join(lits) + ")"
 
 

@@ -290,8 +290,11 @@ def _read_cell(kit: Kit, cell: str, flavour: str, process: str) -> ShippedCell:
                     if index_1 is None:
                         index_1, index_2 = arc.tables[kind][0], arc.tables[kind][1]
             arcs.append(arc)
-    if index_1 is None:
+    if index_1 is None and arcs:
         raise KitError(f"{path.name}: cell {full} has no timing tables to take the index grid from")
+    if index_1 is None:
+        # a cell with no arcs (TIEHIx1, TIELOx1): no grid to take, none needed
+        index_1 = index_2 = np.array([])
     return ShippedCell(name=full, area=float(c["area"]), index_1=index_1, index_2=index_2,
                        functions=functions, capacitance=caps, max_capacitance=maxcap, arcs=arcs)
 
@@ -359,6 +362,8 @@ def _read_cell_power(kit: Kit, cell: str, flavour: str, process: str) -> Shipped
                 if groups:
                     ip.tables[kind] = table_arrays(groups[0])
             internal.append(ip)
-    if not leakage or not internal:
+    # a cell with no input pin (a tie cell) has no internal power to state
+    inputs = [p for p in c.get_groups("pin") if p["direction"] == "input"]
+    if not leakage or (not internal and inputs):
         raise KitError(f"{path.name}: cell {full} has no leakage_power or internal_power groups")
     return ShippedPower(leakage, internal)

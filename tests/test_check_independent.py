@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PKG = ROOT / "lowvolt"
 # the characteriser: its planning, decks, measurement, logic and stimulus
 FORBIDDEN = {"decks", "measure", "characterize", "power", "driver", "grid", "pwl", "netlist",
-             "logic", "arcs", "stages", "ramp"}
+             "logic", "arcs", "stages", "ramp", "dc"}
 # what the reference may share with it: file locations, the plain ngspice runner, file writes
 ALLOWED_OUTSIDE = {"lowvolt.kit", "lowvolt.simulate", "lowvolt.files"}
 

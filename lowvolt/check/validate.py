@@ -225,13 +225,19 @@ def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavou
             for k in keys:
                 eq(kind, f"{gname} {k}", levels.get(k), corner.vdd if k[1:] in ("ih", "imax", "oh", "omax") else 0.0)
     # limits: the grid's ends
-    ends = [float(c.index_1[-1]) for c in lib_cells]
+    ends = [float(c.index_1[-1]) for c in lib_cells if c.has_grid]
     if ends:
         eq("default_max_transition", "default_max_transition", facts.default_max_transition, max(ends))
     for c in lib_cells:
         pins = facts.pins.get(c.name, {})
         kit_pins = _kit_pins(kit, c.name, corner.process)
-        for p in c.inputs + c.outputs:
+        # no grid, no limit: a cell with no arcs (a tie cell) is held to stating none
+        for p in (c.inputs + c.outputs if not c.has_grid else ()):
+            for what, v in (("max_transition", pins.get(p) and pins[p].max_transition),
+                            ("max_capacitance", pins.get(p) and pins[p].max_capacitance)):
+                if v is not None:
+                    out.append(absent(name, c.name, p, what, "a cell with no timing table states a limit"))
+        for p in (c.inputs + c.outputs if c.has_grid else ()):
             # every input pin holds one (the spec); any pin the kit's library gives one; and
             # one written where neither asks is held to the same grid's end
             have = pins.get(p) is not None and pins[p].max_transition is not None
@@ -239,7 +245,7 @@ def header_checks(kit: Kit, facts: libfile.LibFacts, corner: runs.Corner, flavou
                 out.append(Check(name, c.name, p, "max_transition", "index_1 end",
                                  _or_nan(pins.get(p) and pins[p].max_transition), float(c.index_1[-1]), EXACT,
                                  missing="" if have else "the pin states no max_transition"))
-        for o in c.outputs:
+        for o in (c.outputs if c.has_grid else ()):
             have = pins.get(o) is not None and pins[o].max_capacitance is not None
             out.append(Check(name, c.name, o, "max_capacitance", "index_2 end",
                              _or_nan(pins.get(o) and pins[o].max_capacitance), float(c.index_2[-1]), EXACT,
@@ -327,7 +333,9 @@ def completeness_checks(ref: "CellRef") -> list[Check]:
         if x.related_pg_pin != "VDD":
             continue
         try:
-            vdd_groups.append(boolexpr.parse(x.when).satisfying(ref.inputs) if x.when else None)
+            # with no inputs (a tie cell) the one state needs, and can have, no `when`
+            vdd_groups.append(boolexpr.parse(x.when).satisfying(ref.inputs) if x.when else
+                              ([{}] if not ref.inputs else None))
         except boolexpr.ExprError:
             continue     # leakage_checks fails it
     for vec in ref.dc_leak:
@@ -353,7 +361,9 @@ def driver_presence(facts: libfile.LibFacts, cells: list[libfile.CellFacts]) -> 
     """The project's libraries carry the driver waveform their tables were made with, named
     on every input pin (README, Input waveform): each name must be a waveform of the library."""
     out = []
-    if not any(w.endswith(":rise") for w in facts.waveforms) or not any(w.endswith(":fall") for w in facts.waveforms):
+    timed = any(c.inputs for c in cells) or not cells   # tie cells alone need no input waveform
+    if timed and (not any(w.endswith(":rise") for w in facts.waveforms) or
+                  not any(w.endswith(":fall") for w in facts.waveforms)):
         out.append(absent(facts.name, "library", "rise and fall", "normalized_driver_waveform",
                           f"the library holds {sorted(facts.waveforms) or 'none'}"))
     for c in cells:
@@ -714,7 +724,9 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
         for m in facts.cells:
             checks += problem_checks(facts.name, m.problems)
             checks += shape.shape_checks(facts.name, m)      # every value, no simulation
-            if not m.has_grid:
+            # a cell with inputs must time them; one with none (a tie cell) has no arc, and
+            # the netlist's ports (pin_checks) say whether it truly has no input
+            if not m.has_grid and m.inputs:
                 checks.append(absent(facts.name, m.name, "cell", "timing", "the cell holds no timing table"))
                 continue
             net = subckt.cell(kit, m.name, m.flavour, kind)
@@ -731,7 +743,7 @@ def validate(kit: Kit, paths: list[Path], build: Path, points: int = 2, seed: in
             ref = CellRef(facts, m, corner, kind, net)
             ref.thresholds = _thresholds(facts)
             ref.shapes = _shapes(ref)
-            ref.points = _points(m, corner, seed, points, at)
+            ref.points = _points(m, corner, seed, points, at) if m.has_grid else []
             cells.append(ref)
     # DC: the validated netlist for the logic, the plain one for the leakage
     dc_jobs = [(ref, k) for ref in cells for k in (ref.kind, "leakage")]
@@ -866,6 +878,8 @@ def timing_checks(ref: CellRef, edges: dict) -> list[Check]:
 def capacitance_checks(ref: CellRef, edges: dict) -> list[Check]:
     out = []
     m, name = ref.model, ref.facts.name
+    if not m.inputs:
+        return out
     slew, load = mid_point(m)
     for p in m.inputs:
         # one value per timing arc of the pin: a state counts once for every output it toggles
@@ -934,6 +948,8 @@ def drive_info(cells: list[CellRef], edges: dict) -> list[str]:
     out = []
     for ref in cells:
         m, lim = ref.model, ref.facts.default_max_transition
+        if not m.has_grid:
+            continue
         slew, load = float(m.index_1[0]), float(m.index_2[-1])
         worst = None
         for (rid, p, rising, st, s, c), r in edges.items():

@@ -121,7 +121,9 @@ library ({{ name }}) {
 {% for l in c.leakage %}
     leakage_power () {
       value : {{ l.value|num }};
+{% if l.when %}
       when : "{{ l.when }}";
+{% endif %}
       related_pg_pin : VDD;
     }
 {% endfor %}
@@ -148,7 +150,9 @@ library ({{ name }}) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       output_voltage : default_VDD_VSS_output;
+{% if p.max_capacitance is not none %}
       max_capacitance : {{ p.max_capacitance|num }};
+{% endif %}
 {% for t in p.timing %}
       timing () {
         related_pin : "{{ t.related_pin }}";

@@ -1,6 +1,6 @@
 * lowvolt logic check: {{ cell }}, a DC operating point per input vector
 .include {{ model_card }}
-.option klu noopiter {% if rshunt %}rshunt={{ rshunt }} {% endif %}abstol={{ abstol }} itl1=1000
+.option {{ solver }} {% if rshunt %}rshunt={{ rshunt }} {% endif %}abstol={{ abstol }} itl1=1000
 .temp {{ temperature }}
 
 {{ netlist }}
@@ -13,7 +13,7 @@ V{{ pin }} i_{{ pin }} 0 0
 
 .control
 {% for vec in vectors %}
-{% set k = loop.index0 %}
+{% set k = first + loop.index0 %}
 {% for pin in inputs %}
 alter v{{ pin }} {{ vdd if vec[loop.index0] else 0 }}
 {% endfor %}

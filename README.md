@@ -94,6 +94,7 @@ under their own names.
 ```
 lowvolt characterize --cells INVx2,NAND3xp33 --flavours R,L,SL --corners TT_700mV_25C \
                      --netlist pex|cdl --jobs N --out build
+lowvolt characterize --cells all|AO|OA|INVBUF|SIMPLE|'AOI*' --each ... --out build
 lowvolt merge build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib build/lib/TT_700mV_25C/*_R.lib \
               [--build build/validate] [--points N] [--seed S] [--jobs N] [--netlist pex|cdl]
 lowvolt compare --corner TT_700mV_25C,FF_770mV_0C,SS_630mV_100C --flavours R,L,SL \
@@ -112,6 +113,39 @@ corners' voltage and temperature are read from the shipped library headers. Bad 
 cell, flavour, corner, missing kit) ends with a message naming it and exit status 2; a failed
 ngspice run with exit status 3 and the path of the deck, kept under `build/failed/`.
 
+### The kit's cell set
+
+`--cells` takes cell names, the kit's families (`AO`, `OA`, `INVBUF`, `SIMPLE`), globs
+(`'AOI*'`) or `all`, mixed in one comma list: the cells are every cell of the shipped NLDM
+libraries of the flavour (169 combinational ones: AO 42, INVBUF 37, OA 34, SIMPLE 56), read
+from `$FLOW_HOME/platforms/asap7/lib/NLDM` at run time (`lowvolt/cellset.py`), never listed in
+the code; `characterize.CELLS` is only the default sample. A cell is sequential where its
+Liberty group holds a register, latch, state table, clock-gating or clock pin (the SEQ library
+and the DFFHQN* files: 42 cells); a LEF macro of class SPACER or WELLTAP that no library holds
+is physical-only (fillers, decaps, taps: 10). Naming either, a family of only sequential cells,
+a glob that matches only such cells, or an unknown name, ends with a message naming it, exit
+status 2, before any run (a glob skips the sequential and physical-only cells it matches).
+`--each` characterises one cell at a time: a cell that fails costs only itself (its error is
+printed and recorded, the others are written; exit status 3 if any failed), and each cell's CPU
+goes to `<out>/cpu/<cell>.json`, which `bench/bench_kit.py` summarises (median, largest, the
+five dearest); `python -m lowvolt.kitreport` writes reports/kit.md from such a run.
+
+What the ten-cell sample never met, handled in general:
+
+- Cells with no inputs (TIEHIx1, TIELOx1): the switch-level logic finds the one value the
+  output holds (the value that, assumed, is driven back onto it through surely-on switches: the
+  tie cell's output closes a loop through its inner node); the cell is written with its
+  function, leakage and area, no timing, limits or power groups, and validated on those.
+- Many inputs: the DC operating points (the logic check and the leakage currents) run in decks
+  of at most 64 input vectors (`lowvolt/dc.py`); where ngspice finds no operating point, or
+  (leakage) one drawing no current from VDD, each vector left over is re-run alone with
+  ngspice's own sparse solver, then with KLU and vntol 1e-7, and a vector none of these solves
+  is an error naming its deck. The smallest-cover search of the Liberty function takes the
+  essential primes first (AOI333xp33's cover search, 27 primes, never ended before).
+- An output edge whose transition comes back missing or non-positive gets its step cap cut
+  tenfold at most twice (`characterize.MAX_BLIND_CUTS`): its re-runs cost at most 110 times its
+  first run, then the edge is an error naming its deck.
+
 ## How it works
 
 Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> reports.
@@ -127,6 +161,8 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `pwl.py`, `decks.py`, `templates/` | jinja2 decks: one process per arc x input slew, one transient per load |
 | `simulate.py` | ngspice batch runs, cache by hash, pool of workers, progress, errors naming the deck |
 | `measure.py` | measurements to tables and pin capacitance in the library's units |
+| `cellset.py` | the kit's cells from the shipped Liberty and LEF: combinational, sequential, physical-only; `--cells` names, families, globs |
+| `dc.py` | the DC operating points in decks of bounded size, with the solver fall-backs |
 | `characterize.py` | plans cells, runs the DC logic check and the arc decks, builds cell models |
 | `liberty.py`, `templates/library.lib.j2` | writes, reads back and merges Liberty |
 | `power.py` | leakage per input state and internal energy per edge from the decks' currents |
