@@ -16,6 +16,8 @@ import statistics
 import sys
 from pathlib import Path
 
+from lowvolt.kitreport import dearest
+
 
 def records(build: Path) -> list[dict]:
     paths = sorted((build / "cpu").glob("*.json"))
@@ -36,12 +38,13 @@ def records(build: Path) -> list[dict]:
 def summary(recs: list[dict], top: int = 5) -> list[str]:
     cpu = [r["cpu"] for r in recs]
     ok = [r for r in recs if not r["error"]]
-    dear = sorted(recs, key=lambda r: -r["cpu"])[:top]
+    by = {r["cell"]: r for r in recs}
+    dear = [by[c] for _, c in dearest({r["cell"]: r["cpu"] for r in recs}, top)]
     lines = [f"cells: {len(recs)} run, {len(ok)} characterised, {len(recs) - len(ok)} failed",
              f"CPU per cell: median {statistics.median(cpu):.1f} s, largest {max(cpu):.1f} s "
              f"({dear[0]['cell']}), total {sum(cpu):.0f} s "
              f"(ngspice {sum(r['ngspice_cpu'] for r in recs):.0f} s, "
-             f"Python {sum(r['python_cpu'] for r in recs):.0f} s); wall {sum(r['wall'] for r in recs):.0f} s",
+             f"Python {sum(r['python_cpu'] for r in recs):.0f} s); summed per-cell wall {sum(r['wall'] for r in recs):.0f} s",
              f"{top} dearest: " + ", ".join(f"{r['cell']} {r['cpu']:.0f} s ({r['decks']} decks)" for r in dear)]
     for r in recs:
         if r["error"]:

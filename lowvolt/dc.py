@@ -22,8 +22,12 @@ DC_VECTORS = 64
 # found no operating point with KLU at some vectors; OAI33xp33 with A1..B2 high and B3 low
 # (both pull-up stacks off, their inner nodes held by leakage alone) with neither solver, and
 # with vntol 1e-7 it did. Which vectors converge moves with the setting (vntol 1e-7 on the
-# whole part lost another vector), so only the vectors left over are re-run, each alone.
-LADDER = (("klu noopiter", None), ("noopiter", None), ("klu noopiter", 1e-7))
+# whole part lost another vector), so only the vectors left over are re-run, each alone. NOR5xp2
+# R at TT_700mV_25C, A..D low and E high (vector 23): no operating point with KLU at vntol 1e-5,
+# 1e-6, 1e-7 or 1e-8, abstol 1e-14, gmin 1e-15 or reltol 1e-4, nor with the sparse solver at
+# vntol 1e-6 or 1e-7; the sparse solver at vntol 1e-8 found one (7.3 pA from VDD, 11 pA into
+# VSS), the last rung.
+LADDER = (("klu noopiter", None), ("noopiter", None), ("klu noopiter", 1e-7), ("noopiter", 1e-8))
 
 
 def dc_parts(n_inputs: int) -> list[tuple[int, int]]:

@@ -34,6 +34,17 @@ def _histogram(values: list[float]) -> str:
                      for a, b, n in zip(BINS, BINS[1:], counts))
 
 
+def abs_stats(errors) -> tuple[float, float]:
+    """(median, worst) of |error| over a table's values; NaN for none."""
+    e = np.abs(np.asarray(errors, dtype=float))
+    return (float(np.median(e)), float(np.max(e))) if e.size else (math.nan, math.nan)
+
+
+def dearest(cpu_by_cell: dict[str, float], n: int = 5) -> list[tuple[float, str]]:
+    """The n cells that took the most CPU, dearest first."""
+    return sorted(((x, c) for c, x in cpu_by_cell.items()), reverse=True)[:n]
+
+
 def _pct(x: float) -> str:
     return f"{x * 100:.1f}" if math.isfinite(x) else "-"
 
@@ -64,7 +75,7 @@ def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: 
         stats = {}
         for t in TABLES:
             e = mine[mine.table == t].error.to_numpy() if mine is not None else np.array([])
-            stats[t] = (float(np.median(np.abs(e))), float(np.max(np.abs(e)))) if e.size else (math.nan, math.nan)
+            stats[t] = abs_stats(e)
             per_table[t] += list(e)
         judged = [shipped_median(mine[mine.table == t].error, "pex", f"{c} {t}")
                   for t in TABLES if mine is not None and (mine.table == t).any()]
@@ -87,7 +98,7 @@ def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: 
                     + ("yes" if inside else "no" if judged else "-") + f" | {ref} |")
     validated = [c for c in written if verdicts[c] is not None]
     passed = [c for c in validated if verdicts[c].ok]
-    cpu = sorted(((r["ngspice_cpu"] + r["python_cpu"], c) for c, r in records.items()), reverse=True)
+    cpu = dearest({c: r["ngspice_cpu"] + r["python_cpu"] for c, r in records.items()}, len(records))
     vt = vt_name(flavour)
     lines = [
         f"# The kit's combinational cells, {vt} at {corner}",

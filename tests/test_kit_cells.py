@@ -174,7 +174,7 @@ def test_leakage_state_drawing_nothing_is_never_kept(kit):
         vals.update({f"l{k}": -1e-11 for k in ks if k == 1})   # vector 1 draws nothing from VDD
         return Result(vals, 0.5, False)
     sim = FakeSim(bogus)
-    with pytest.raises(SimulationError, match=r"leakage_dc\.v1-1\.klu\.vntol.*input vector 1.*no leakage state"):
+    with pytest.raises(SimulationError, match=r"leakage_dc\.v1-1\.sparse\.vntol1e-08.*input vector 1.*no leakage state"):
         run_dc(sim, *_inv_dc(kit), shunts=False)
     assert len(sim.calls) == len(LADDER)
     # the same answer from a logic deck (shunts, where VDD's current carries them) is kept
@@ -187,7 +187,7 @@ def test_dc_part_that_no_rung_solves_is_an_error_naming_its_deck(kit):
     def never(deck):
         raise SimulationError(deck.name, None, "timestep too small")
     sim = FakeSim(never)
-    with pytest.raises(SimulationError, match=r"INVx1_ASAP7_75t_R\.TT_700mV_25C\.leakage_dc\.v0-0\.klu\.vntol"):
+    with pytest.raises(SimulationError, match=r"INVx1_ASAP7_75t_R\.TT_700mV_25C\.leakage_dc\.v0-0\.sparse\.vntol1e-08"):
         run_dc(sim, *_inv_dc(kit), shunts=False)
     # the whole deck, then the first vector alone on every further rung, and no more
     assert len(sim.calls) == len(LADDER)
@@ -291,3 +291,37 @@ def test_edge_without_transition_ends_after_bounded_reruns(kit, tmp_path):
     assert decks[-1].name in str(e.value) and "non-positive" in str(e.value)
     caps = [d.meta["tmax"][(0, 1)] for d in decks]
     assert caps[-1] == pytest.approx(caps[0] / 10 ** MAX_BLIND_CUTS)
+
+
+# --- what the kit report and the benchmark rank --------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_dearest_keep_their_places(order):
+    from lowvolt.kitreport import abs_stats, dearest
+    errors = [0.01, -0.30, 0.02, 0.05, -0.001][::order]
+    med, worst = abs_stats(errors)
+    assert med == pytest.approx(0.02) and worst == pytest.approx(0.30)
+    cpu = dict(list({"A": 5.0, "B": 300.0, "C": 40.0, "D": 0.5, "E": 7.0, "F": 90.0}.items())[::order])
+    assert dearest(cpu, 3) == [(300.0, "B"), (90.0, "F"), (40.0, "C")]
+    assert all(x != x for x in abs_stats([]))
+
+
+def test_bench_kit_names_the_largest_and_the_dearest(tmp_path):
+    import json
+    import subprocess
+    import sys
+    from conftest import ROOT
+    (tmp_path / "cpu").mkdir()
+    for cell, cpu, err in (("INVx1", 4.0, None), ("AO333x2", 900.0, None), ("OR5x1", 60.0, "SimulationError: x")):
+        (tmp_path / "cpu" / f"{cell}.json").write_text(json.dumps(dict(
+            cell=cell, ngspice_cpu=cpu, python_cpu=1.0, wall=cpu, decks=7, cached=0, error=err,
+            timing_groups=1, kept_cpu=cpu)))
+    out = subprocess.run([sys.executable, str(ROOT / "bench" / "bench_kit.py"), str(tmp_path), "--top", "2"],
+                         capture_output=True, text=True, check=True).stdout
+    assert "3 run, 2 characterised, 1 failed" in out
+    assert "median 61.0 s, largest 901.0 s (AO333x2)" in out
+    assert "2 dearest: AO333x2 901 s (7 decks), OR5x1 61 s (7 decks)" in out
+    assert "failed OR5x1" in out
+    empty = subprocess.run([sys.executable, str(ROOT / "bench" / "bench_kit.py"), str(tmp_path / "none")],
+                           capture_output=True, text=True)
+    assert empty.returncode != 0 and "no per-cell CPU records" in empty.stderr

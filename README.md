@@ -138,9 +138,9 @@ What the ten-cell sample never met, handled in general:
   function, leakage and area, no timing, limits or power groups, and validated on those.
 - Many inputs: the DC operating points (the logic check and the leakage currents) run in decks
   of at most 64 input vectors (`lowvolt/dc.py`); where ngspice finds no operating point, or
-  (leakage) one drawing no current from VDD, each vector left over is re-run alone with
-  ngspice's own sparse solver, then with KLU and vntol 1e-7, and a vector none of these solves
-  is an error naming its deck. The smallest-cover search of the Liberty function takes the
+  (leakage) one drawing no current from VDD or sinking none into VSS, each vector left over is
+  re-run alone with ngspice's own sparse solver, then with KLU and vntol 1e-7, then sparse with
+  vntol 1e-8, and a vector none of these solves is an error naming its deck. The smallest-cover search of the Liberty function takes the
   essential primes first (AOI333xp33's cover search, 27 primes, never ended before).
 - An output edge whose transition comes back missing or non-positive gets its step cap cut
   tenfold at most twice (`characterize.MAX_BLIND_CUTS`): its re-runs cost at most 110 times its
