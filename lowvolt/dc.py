@@ -23,7 +23,7 @@ DC_VECTORS = 64
 # (both pull-up stacks off, their inner nodes held by leakage alone) with neither solver, and
 # with vntol 1e-7 it did. Which vectors converge moves with the setting (vntol 1e-7 on the
 # whole part lost another vector), so only the vectors left over are re-run, each alone. NOR5xp2
-# R at TT_700mV_25C, A..D low and E high (vector 23): no operating point with KLU at vntol 1e-5,
+# R at TT_700mV_25C, A, C, D, E high and B low (vector 23): no operating point with KLU at vntol 1e-5,
 # 1e-6, 1e-7 or 1e-8, abstol 1e-14, gmin 1e-15 or reltol 1e-4, nor with the sparse solver at
 # vntol 1e-6 or 1e-7; the sparse solver at vntol 1e-8 found one (7.3 pA from VDD, 11 pA into
 # VSS), the last rung.
@@ -69,8 +69,8 @@ def _answers(sim: Simulator, deck: Deck, logic: CellLogic, ks, leakage: bool, la
              ) -> tuple[dict[str, float], float, list[int]]:
     """What one DC deck answered, its CPU, and the vectors it left without an answer: where
     ngspice found no operating point, or (leakage decks) found one that draws no current from
-    VDD or sinks none into VSS. KLU "converged" OAI33xp33's plain netlist at A1 A2 B1 B2 high,
-    A3 B3 low to Y = -1.6 uV with -86 pA from VDD and -1 nA into VSS; the sparse solver, to
+    VDD or sinks none into VSS. KLU "converged" OAI33xp33's plain netlist at A1 A2 A3 B2 B3 high,
+    B1 low (vector 59) to Y = -1.6 uV with -86 pA from VDD and -1 nA into VSS; the sparse solver, to
     71 nV, 28 pA and 33 pA. On the last rung, or for any other failure, an error naming the deck."""
     names = lambda k: [f"r{k}_{o}" for o in logic.outputs] + [f"l{k}", f"g{k}"]
     try:

@@ -50,7 +50,7 @@ def _pct(x: float) -> str:
 
 
 def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: int = 2,
-           seed: int = 1) -> str:
+           seed: int = 1, notes: tuple[str, ...] = ()) -> str:
     kit = find_kit()
     combinational = [c for c in kit_cells(kit, flavour) if c.kind == "combinational"]
     family = {c.name: c.family for c in combinational}
@@ -97,6 +97,7 @@ def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: 
                     + f" | {_pct(float(np.median(np.abs(leak)))) if leak.size else '-'} | "
                     + ("yes" if inside else "no" if judged else "-") + f" | {ref} |")
     validated = [c for c in written if verdicts[c] is not None]
+    timed = [c for c in written if df is not None and (df[df.cell == c].table.isin(TABLES)).any()]
     passed = [c for c in validated if verdicts[c].ok]
     cpu = dearest({c: r["ngspice_cpu"] + r["python_cpu"] for c, r in records.items()}, len(records))
     vt = vt_name(flavour)
@@ -124,7 +125,7 @@ def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: 
         f"{len(passed)}; failed some: {len(validated) - len(passed)}",
         f"- within the shipped-median gate (every timing table's median |error| <= "
         f"{shipped_median([0.0], 'pex', 'bound').bound:.0%}, extracted netlist): {len(gate_ok)} of "
-        f"{len(written)}",
+        f"the {len(timed)} with timing tables (the tie cells have none)",
         "",
         "## Against the shipped tables, all characterised cells",
         "",
@@ -173,6 +174,8 @@ def report(build: Path, corner: str, flavour: str, run: str, wall: str, points: 
         lines += ["## Failed", ""] + [f"- {c}: {failed[c].splitlines()[0]}" for c in sorted(failed)] + [""]
     if not_run:
         lines += ["## Not run in this session (CPU)", "", ", ".join(not_run), ""]
+    if notes:
+        lines += ["## Notes on the run", ""] + [f"- {n}" for n in notes] + [""]
     return "\n".join(lines)
 
 
@@ -183,9 +186,10 @@ def main() -> None:
     ap.add_argument("--flavour", default="R")
     ap.add_argument("--run", required=True, help="the run's command lines, as they were given")
     ap.add_argument("--wall", required=True)
+    ap.add_argument("--note", action="append", default=[], help="a line for the notes on the run")
     ap.add_argument("--out", type=Path, default=Path("reports/kit.md"))
     a = ap.parse_args()
-    write_atomic(a.out, report(a.build, a.corner, a.flavour, a.run, a.wall))
+    write_atomic(a.out, report(a.build, a.corner, a.flavour, a.run, a.wall, notes=tuple(a.note)))
     print(f"wrote {a.out}")
 
 

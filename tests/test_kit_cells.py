@@ -134,9 +134,9 @@ def test_leakage_dc_falls_back_to_a_solver_that_converges(kit, tmp_path):
     deck, values, cpu = run_dc(sim, logic, net, corner, kit.model_card("TT"), kit.osdi, shunts=False)
     assert len(deck.meta["vectors"]) == 64
     assert all(values[f"l{k}"] > 0 for k in range(64))
-    # the part's deck, then each vector it left alone: 31 and 59 (KLU's answer drew no current
-    # from VDD) with the sparse solver; 62 (A1..B2 high, B3 low), which that does not solve
-    # either, with vntol 1e-7
+    # the part's deck, then each vector it left alone: 31 and 59 (no answer from KLU, or one
+    # drawing no current: 59 drew -86 pA from VDD) with the sparse solver; 62 (A1..B2 high, B3 low),
+    # which that does not solve either, with vntol 1e-7
     stem = "OAI33xp33_ASAP7_75t_R.TT_700mV_25C.leakage_dc"
     assert seen == [stem, f"{stem}.v31-31.sparse", f"{stem}.v59-59.sparse", f"{stem}.v62-62.sparse",
                     f"{stem}.v62-62.klu.vntol1e-07"], seen

@@ -129,6 +129,10 @@ status 2, before any run (a glob skips the sequential and physical-only cells it
 printed and recorded, the others are written; exit status 3 if any failed), and each cell's CPU
 goes to `<out>/cpu/<cell>.json`, which `bench/bench_kit.py` summarises (median, largest, the
 five dearest); `python -m lowvolt.kitreport` writes reports/kit.md from such a run.
+reports/kit.md holds the issue 27 run (R at TT_700mV_25C, 106 of the 169 cells in the time of
+that session, cheapest first): per cell the median and worst error against the shipped tables
+per table kind, the reference's verdict where it was reached, and the CPU per cell; what was
+not reached, failed or not validated stands on unmet.toml by name.
 
 What the ten-cell sample never met, handled in general:
 
