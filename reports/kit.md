@@ -5,7 +5,7 @@ Every combinational cell of the kit's shipped RVT libraries (169: AO 42, INVBUF 
 ## The run
 
 ```
-# characterise (BUILD=/work/runs/cells-build; ORDER = every combinational cell, cheapest first by timing arcs x extracted-netlist lines)
+# characterise ($BUILD: the run's build folder, outside the repository; ORDER = every combinational cell, cheapest first by timing arcs x extracted-netlist lines)
 phase 1, 16:26:13-16:54:48 UTC: taskset -c 4,5 lowvolt characterize --each --cells $ORDER --flavours R --corners TT_700mV_25C --netlist pex --jobs 2 --out $BUILD
 phase 2, 16:54:48-17:10:49, and phase 3, 17:10:50-18:06:55 (restarted on this code): the cells not yet done, alternately in two streams,
   taskset -c 4,5 lowvolt characterize --each --cells $STREAM_i --flavours R --corners TT_700mV_25C --netlist pex --jobs 1 --out $BUILD   (i = 1, 2, at once)
@@ -164,7 +164,7 @@ Median / worst |error| (%) against the shipped tables at the shipped index point
 
 ## Failed
 
-- NOR5xp2: SimulationError: ngspice run failed for deck NOR5xp2_ASAP7_75t_R.TT_700mV_25C.leakage_dc.v29-29.sparse.vntol1e-08 (deck kept at /work/runs/cells-build/failed/NOR5xp2_ASAP7_75t_R.TT_700mV_25C.leakage_dc.v29-29.sparse.vntol1e-08/deck.sp): timestep too small; 3 measurement(s) missing, first r29_Y
+- NOR5xp2: SimulationError: ngspice run failed for deck NOR5xp2_ASAP7_75t_R.TT_700mV_25C.leakage_dc.v29-29.sparse.vntol1e-08 (deck kept at $BUILD/failed/NOR5xp2_ASAP7_75t_R.TT_700mV_25C.leakage_dc.v29-29.sparse.vntol1e-08/deck.sp): timestep too small; 3 measurement(s) missing, first r29_Y
 
 ## Not run in this session (CPU)
 
