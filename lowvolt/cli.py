@@ -29,18 +29,17 @@ def cell_lib_path(out: Path, corner_name: str, cell_full: str) -> Path:
 
 
 def cmd_characterize(a) -> int:
-    from . import liberty
     from .cardcheck import check_cards
-    from .characterize import CELLS, characterize, check_cells
+    from .characterize import CELLS, check_cells
     from .corners import kit_corners, resolve
     from .files import write_atomic
-    from .reference import header_for, read_cell, use_disk_cache
+    from .reference import use_disk_cache
     from .simulate import Ledger
 
     kit = find_kit()
     out = Path(a.out)
     use_disk_cache(out / "cache" / "shipped")
-    cells = check_cells(_list(a.cells) if a.cells else list(CELLS))
+    cells = check_cells(_list(a.cells) if a.cells else list(CELLS), kit)
     flavours = _list(a.flavours)
     for f in flavours:
         if f not in FLAVOURS:
@@ -48,25 +47,12 @@ def cmd_characterize(a) -> int:
     corners = [resolve(kit, c) for c in _list(a.corners)] if a.corners else kit_corners(kit)
     # the cards say what the record says, or nothing is characterised on them
     check_cards(kit, [c.process for c in corners])
+    if a.each:
+        return _characterize_each(kit, cells, flavours, corners, out, a)
     t0 = time.monotonic()
     ledger = Ledger()
-    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs, ledger=ledger)
-    with ledger.phase("writing"):
-        paths = []
-        for m in models:
-            header = header_for(kit, m.flavour, m.corner.process)
-            path = cell_lib_path(out, m.corner.name, m.name)
-            liberty.write(path, [m], header, m.corner,
-                          name=f"{m.corner.library_name(vt_name(m.flavour))}__{m.name}")
-            paths.append(path)
+    models = _characterize_write(kit, cells, flavours, corners, out, a, ledger)
     wall = time.monotonic() - t0
-    for m, path in zip(models, paths):
-        shipped = read_cell(kit, m.cell, m.flavour, m.corner.process)
-        # every run whose deck is this cell's (its DC, arcs, calibration and refinement)
-        own = [r for r in ledger.rows if r.deck.split(".")[0] == m.name and m.corner.name in r.deck]
-        print(f"{m.corner.name} {m.name}: {len(m.timing)} timing groups "
-              f"(shipped {len(shipped.arcs)}), {len(own)} ngspice runs, "
-              f"{sum(r.cached for r in own)} cached, ngspice {sum(r.cpu for r in own):.1f} s CPU -> {path}")
     if a.profile:
         write_atomic(Path(a.profile), json.dumps({
             **ledger.to_json(), "wall": wall, "jobs": a.jobs,
@@ -82,6 +68,70 @@ def cmd_characterize(a) -> int:
           f"({cached} cached, {sum(r.failed for r in ledger.rows)} failed and answered); "
           f"child processes {usage.ru_utime + usage.ru_stime:.1f} s CPU")
     return 0
+
+
+def _characterize_write(kit, cells, flavours, corners, out: Path, a, ledger=None) -> list:
+    """Characterise and write one per-cell Liberty file per model; every ngspice run goes to
+    `ledger` (a fresh one if none is given)."""
+    from . import liberty
+    from .characterize import characterize
+    from .reference import header_for, read_cell
+    from .simulate import Ledger
+    ledger = ledger if ledger is not None else Ledger()
+    models = characterize(kit, cells, flavours, corners, out, a.netlist, a.jobs, ledger=ledger)
+    with ledger.phase("writing"):
+        paths = []
+        for m in models:
+            header = header_for(kit, m.flavour, m.corner.process)
+            path = cell_lib_path(out, m.corner.name, m.name)
+            liberty.write(path, [m], header, m.corner,
+                          name=f"{m.corner.library_name(vt_name(m.flavour))}__{m.name}")
+            paths.append(path)
+    for m, path in zip(models, paths):
+        shipped = read_cell(kit, m.cell, m.flavour, m.corner.process)
+        # every run whose deck is this cell's (its DC, arcs, calibration and refinement)
+        own = [r for r in ledger.rows if r.deck.split(".")[0] == m.name and m.corner.name in r.deck]
+        print(f"{m.corner.name} {m.name}: {len(m.timing)} timing groups "
+              f"(shipped {len(shipped.arcs)}), {len(own)} ngspice runs, "
+              f"{sum(r.cached for r in own)} cached, ngspice {sum(r.cpu for r in own):.1f} s CPU -> {path}",
+              flush=True)
+    return models
+
+
+def _characterize_each(kit, cells, flavours, corners, out: Path, a) -> int:
+    """--each: one cell at a time (every flavour and corner of it), so that a cell that fails
+    costs only itself: its error is printed and recorded, the others are written. Each cell's
+    CPU (every ngspice run it started, failed ones included, and this process's own) goes to
+    <out>/cpu/<cell>.json for bench/bench_kit.py. Exit 3 if any cell failed."""
+    import json
+    import os
+    from .characterize import NoSwitchError
+    from .files import write_atomic
+    from .simulate import SimulationError
+    failed = []
+    t_all = time.monotonic()
+    for cell in cells:
+        t0, c0 = time.monotonic(), os.times()
+        try:
+            models = _characterize_write(kit, [cell], flavours, corners, out, a)
+            error = None
+        except (SimulationError, NoSwitchError, KitError) as e:
+            models, error = [], f"{type(e).__name__}: {e}"
+            failed.append(cell)
+            print(f"lowvolt: error: {cell}: {e}", file=sys.stderr, flush=True)
+        c1 = os.times()
+        record = dict(cell=cell, flavours=flavours, corners=[k.name for k in corners],
+                      wall=time.monotonic() - t0,
+                      ngspice_cpu=(c1.children_user + c1.children_system)
+                      - (c0.children_user + c0.children_system),
+                      python_cpu=(c1.user + c1.system) - (c0.user + c0.system),
+                      kept_cpu=sum(m.ngspice_cpu for m in models),
+                      decks=sum(m.decks for m in models), cached=sum(m.cached for m in models),
+                      timing_groups=sum(len(m.timing) for m in models), error=error)
+        write_atomic(out / "cpu" / f"{cell}.json", json.dumps(record, indent=1) + "\n")
+    print(f"characterised {len(cells) - len(failed)} of {len(cells)} cells in "
+          f"{time.monotonic() - t_all:.1f} s wall" + (f"; failed: {', '.join(failed)}" if failed else ""))
+    return 3 if failed else 0
 
 
 def cmd_merge(a) -> int:
@@ -374,7 +424,12 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
 
     c = sub.add_parser("characterize", help="characterise cells into per-cell Liberty files")
-    c.add_argument("--cells", default="", help="comma list; default all ten")
+    c.add_argument("--cells", default="",
+                   help="comma list of cell names, families (AO, OA, INVBUF, SIMPLE), globs "
+                        "('AOI*') or all; default the ten-cell sample")
+    c.add_argument("--each", action="store_true",
+                   help="one cell at a time; a failed cell is reported and the others written "
+                        "(exit 3 if any failed)")
     c.add_argument("--flavours", default="R,L,SL")
     c.add_argument("--corners", default="", help="comma list; default the kit's TT, FF, SS")
     c.add_argument("--netlist", choices=("pex", "cdl"), default="pex")
