@@ -1,4 +1,4 @@
-"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | fit | datasheet | unmet."""
+"""Command line: lowvolt characterize | merge | compare | validate | verilog | map | sdf | path | views | flow | fit | datasheet | unmet."""
 from __future__ import annotations
 
 import argparse
@@ -331,6 +331,41 @@ def cmd_datasheet(a) -> int:
     return 0
 
 
+def cmd_flow(a) -> int:
+    """The spine: the block through ORFS at each corner on our library alone, then sign-off;
+    bad input (libraries of mixed corners, a missing file) ends before anything is written."""
+    from . import flow, spine
+    from .files import write_atomic
+    kit = find_kit()
+    corners = [_existing(_list(group), "flow") for group in a.liberty]
+    try:
+        for paths in corners:
+            flow.load_libraries([p.resolve() for p in paths])
+        out = Path(a.out).resolve()
+        if flow._inside_repo(out):
+            raise flow.FlowError(f"flow: the run folder {out} lies inside the repository; give one outside it")
+    except flow.FlowError as e:
+        raise KitError(str(e)) from e
+    if a.write_only:
+        for paths in corners:
+            lib = flow.load_libraries([p.resolve() for p in paths])
+            s = flow.write_setup(kit, Path(a.design), a.top, paths, out / lib.corner)
+            print(f"{lib.corner}: wrote {s.config} and {s.sdc}")
+        return 0
+    runs = []
+    for paths in corners:
+        lib = flow.load_libraries([p.resolve() for p in paths])
+        cr = spine.run_corner(kit, Path(a.design), a.top, paths, out / lib.corner, out / "baseline",
+                              a.cores)
+        runs.append(cr)
+        print("\n".join(spine.summary(cr)), flush=True)
+    if a.report:
+        command = a.command or "lowvolt flow " + " ".join(sys.argv[2:])
+        write_atomic(Path(a.report), spine.report(runs, command))
+        print(f"wrote {a.report}")
+    return 0 if all(r.ok for r in runs) else 1
+
+
 def cmd_unmet(a) -> int:
     from .unmet import UnmetError, load, render
     try:
@@ -438,6 +473,18 @@ def main(argv: list[str] | None = None) -> int:
     vw.add_argument("--full-adders", default="adder4")
     vw.add_argument("--out", default="build/views")
     vw.set_defaults(fn=cmd_views)
+
+    fl = sub.add_parser("flow", help="the spine: a block through ORFS on our library, then sign-off")
+    fl.add_argument("--design", default="tests/cases/adder_cmp.v")
+    fl.add_argument("--top", default="adder_cmp")
+    fl.add_argument("--liberty", action="append", required=True,
+                    help="one corner's merged Liberty (comma list); repeat for each corner")
+    fl.add_argument("--out", required=True, help="run folder, outside the repository")
+    fl.add_argument("--cores", type=int, default=1, help="ORFS NUM_CORES (default 1)")
+    fl.add_argument("--write-only", action="store_true", help="write config.mk and SDC, run nothing")
+    fl.add_argument("--report", default="", help="e.g. reports/flow.md")
+    fl.add_argument("--command", default="", help="the command to name in the report")
+    fl.set_defaults(fn=cmd_flow)
 
     f = sub.add_parser("fit", help="fit Eq. (1) to device sweeps; predict supply scaling")
     f.add_argument("--corners", default="", help="comma list, any supply; default the kit's "

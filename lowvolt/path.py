@@ -15,7 +15,7 @@ import jinja2
 from . import pwl, tools
 from . import sdf as sdfmod
 from .corners import Corner
-from .decks import Deck, STEPS_PER_EDGE, abstol, window
+from .decks import Deck, abstol, window
 from .driver import Driver, linear
 from .figures import stamp
 from .files import write_atomic
@@ -24,7 +24,8 @@ from .liberty import Library
 from .logic import derive, side_states
 from .netlist import cell_transistors, load_cell
 from .reference import Header
-from .simulate import SimulationError, Simulator
+from .settle import settled_run
+from .simulate import Simulator
 from .spec import gate
 from .spec import path as path_spec_values
 
@@ -228,36 +229,19 @@ def run_spice(kit: Kit, spec: PathSpec, netlist_kind: str, build: Path) -> Spice
     """The path in ngspice. An output that has not reached its rail is re-run with a longer
     window, an edge faster than the step cap allows with a finer cap; anything else fails."""
     sim = Simulator(build, kit.osdi)
-    stretch, tmax = 0, None
-    for _ in range(MAX_RERUNS):
-        deck = path_deck(kit, spec, netlist_kind, stretch, tmax)
-        try:
-            v = sim.run(deck).values
-        except SimulationError as e:
-            if e.unmeasured:
-                sim.discard(e)
-                stretch += 1
-                continue
-            raise
-        vdd = deck.meta["vdd"]
-        if any(abs(v[f"v{n}"] - (vdd if r else 0.0)) > 0.02 * vdd
-               for n, r in zip((1, 2), deck.meta["out_rise"])):
-            stretch += 1
-            continue
-        fastest = min(v[f"s{n}_{k}"] for n in (1, 2) for k in range(1, len(spec.nets)))
-        if not fastest > 0 or deck.meta["tmax"] > 1.05 * fastest / STEPS_PER_EDGE:
-            tmax = (fastest if fastest > 0 else deck.meta["tmax"]) / STEPS_PER_EDGE / 1.2
-            continue
-        ts = spec.header.time_scale
-        arrival, slew = {}, {}
-        for n, in_rise in ((1, True), (2, False)):
-            dirs = spec.out_rises(in_rise)
-            for k, s in enumerate(spec.stages):
-                key = (f"{spec.instance_name(k)}/{s.output}", dirs[k + 1])
-                arrival[key] = (v[f"t{n}_{k + 1}"] - v[f"t{n}_0"]) / ts
-                slew[key] = v[f"s{n}_{k + 1}"] / ts
-        return SpiceResult(arrival, deck.name, slew)
-    raise SimulationError(deck.name, None, "path window and step did not settle after re-runs")
+    deck, v = settled_run(
+        sim, lambda stretch, tmax: path_deck(kit, spec, netlist_kind, stretch, tmax),
+        lambda v: min(v[f"s{n}_{k}"] for n in (1, 2) for k in range(1, len(spec.nets))),
+        MAX_RERUNS, "path")
+    ts = spec.header.time_scale
+    arrival, slew = {}, {}
+    for n, in_rise in ((1, True), (2, False)):
+        dirs = spec.out_rises(in_rise)
+        for k, s in enumerate(spec.stages):
+            key = (f"{spec.instance_name(k)}/{s.output}", dirs[k + 1])
+            arrival[key] = (v[f"t{n}_{k + 1}"] - v[f"t{n}_0"]) / ts
+            slew[key] = v[f"s{n}_{k + 1}"] / ts
+    return SpiceResult(arrival, deck.name, slew)
 
 
 # --- both sides and the report --------------------------------------------------------------

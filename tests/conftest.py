@@ -106,6 +106,8 @@ REF_POINTS, REF_SEED = 2, 1
 # lines for the end of the run's summary (the reference's CPU, for the CI's time budget)
 SUMMARY: list[str] = []
 REF_CPU = [0.0, 0]      # ngspice CPU seconds of every validation in the tests, and their count
+# lines for the end of the run's summary: the spine's wall time per corner (tests/test_flow.py)
+SPINE: list[str] = []
 
 
 def check_library(kit, paths, refbuild, **kw):
@@ -126,6 +128,10 @@ def pytest_terminal_summary(terminalreporter):
             terminalreporter.write_line(line)
         terminalreporter.write_line(f"reference ngspice CPU over the run: {REF_CPU[0]:.1f} s in "
                                     f"{REF_CPU[1]} validations (cached runs cost nothing)")
+    if SPINE:
+        terminalreporter.section("spine (ORFS on our libraries)")
+        for line in SPINE:
+            terminalreporter.write_line(line)
 
 
 @pytest.fixture(scope="session")

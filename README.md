@@ -102,6 +102,9 @@ lowvolt validate build/lib/TT_700mV_25C/*.lib [--points N] [--seed S] [--netlist
                  [--at [CELL:]SLEW:LOAD] [--summary reports/validate.md] [--static]
 lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--matrix reports/corners.md]
 lowvolt datasheet --cell NAND3xp33 [--lib-dir build/lib] [--fit-dir build/fit/predicted] [--out build/datasheet]
+lowvolt flow --liberty build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib [--liberty <another corner's>] \
+             --out $RUN [--design tests/cases/adder_cmp.v --top adder_cmp] [--cores 1] \
+             [--write-only] [--report reports/flow.md]
 ```
 
 (`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
@@ -147,6 +150,10 @@ Data flows one way: kit -> arcs -> decks -> results -> tables -> Liberty -> repo
 | `invcheck.py`, `templates/inverter_step.sp.j2` | a direct ngspice check of the model's r(V) |
 | `predicted.py` | the predicted tables `lowvolt fit --lib-dir` writes for the datasheet |
 | `datasheet.py` | `lowvolt datasheet`: a cell's PDF and PNGs from the Liberty files found |
+| `flow.py`, `templates/flow/`, `tcl/fo4.tcl` | `lowvolt flow`: the ORFS design config and SDC for a block on our library; each ORFS step run and checked |
+| `signoff.py`, `tcl/signoff.tcl` | sign-off of the routed block: OpenSTA on the final netlist with our Liberty and the flow's SPEF, KLayout DRC against a baseline |
+| `critpath.py`, `settle.py` | the routed block's critical path as one ngspice deck (cells, SPEF nets); re-running a two-edge deck until trusted |
+| `spine.py` | one corner's whole run and reports/flow.md |
 
 Measurement conventions: the input edge is the library's driver waveform (below) scaled so
 that its 10-90 % time (the library's slew thresholds, divided by `slew_derate_from_library`)
@@ -717,6 +724,59 @@ minus 1.01 and 0.99 of its bound (left out and named; merged); one file changed 
 verdict (validated again, left out), then restored (its verdict found, merged); half a file,
 and a file of another corner (refused, nothing written, no verdict folder); and the sample's
 left-out models equal to the unmet list's `left_out`.
+
+## The spine: a block through ORFS on our libraries (`lowvolt flow`)
+
+`lowvolt flow` takes a design (default `tests/cases/adder_cmp.v`) through OpenROAD-flow-scripts
+(`$FLOW_HOME`, platform asap7) on our merged Liberty alone, one run per corner, in a run folder
+that must lie outside the repository (nothing of ORFS is copied; the platform is read where it
+lies). For each corner it writes (`templates/flow/`):
+
+- `config.mk`: `export CORNER = LV` with `LV_NLDM_LIB_FILES`, `LV_VOLTAGE`, `LV_TEMPERATURE`
+  (the platform's config.mk appends `$(CORNER)_$(LIB_MODEL)_LIB_FILES` to `LIB_FILES` and takes
+  `VOLTAGE` and `TEMPERATURE` from the same corner, so only our library is read; setting
+  `LIB_FILES` would add the shipped files and ABC asserts on the duplicate cells);
+  `DONT_USE_CELLS` set (with `override`, since the platform assigns it with `=`) to the logic
+  cells of the platform's LEF that our library lacks (the platform's `*xp*` would drop most of
+  ours); the buffer (ABC driver, minimum and hold buffer) the platform's BUFx2 where our library
+  has it, else our weakest buffer; the platform's adder map where our library has FAx1 and
+  HAxp5, else disabled; TIEHIx1 / TIELOx1 where ours has them, else the tie-fanout repair
+  skipped; `SET_RC_TCL` and `RCX_RULES` the platform's own, named so that the spec can hold them.
+  Each replacement or disabled use is written in the file's comments.
+- `constraint.sdc`: a virtual clock whose period is `period_fo4` (50) FO4 delays of our library
+  rounded up to three significant digits (FO4: INVx2 driving four INVx2 inputs, its input edge
+  made by an identical stage, the mean of rise and fall, timed by OpenSTA on our Liberty:
+  `tcl/fo4.tcl`); input and output delays `io_delay_share` (0.2) of the period; inputs driven
+  by the flow's buffer of our library; each output loaded with four INVx2 inputs.
+
+It refuses libraries of mixed supply, temperature or process, naming each file (a shipped 0.7 V
+library beside ours too: OpenROAD and OpenSTA would read both without a word), before writing
+anything. `spec.toml [flow]` holds the rule's values per corner and the RC corner (the
+platform's `setRC.tcl` per-layer R and C, via R, wire RC, and the OpenRCX rules' digest);
+`tests/test_flow.py` reads the written config and SDC with its own expressions and holds them,
+and the platform's files, to the spec (one value changed on either side fails).
+
+Each step runs as its ORFS make target and fails the run with its name (synthesis, floorplan,
+place, CTS, route, finish, DRC) on a non-zero exit, a missing result file or a report without
+its section; after synthesis every cell of the netlist must be one of our library's. Sign-off
+(`tcl/signoff.tcl`, `signoff.py`): OpenSTA on `6_final.v` with our Liberty, `6_final.sdc` and
+the flow's RCX SPEF, one report per question, each judged from its text: no line starting
+`Warning`; every setup and hold path's slack >= 0 (recomputed from its arrival and required
+times, and as printed: a report whose two disagree, or a path without its slack line, cannot be
+judged and fails); report_worst_slack equal to the least path slack; max_transition and
+max_capacitance of our Liberty (the worst pin, and no violator listed); every loaded net
+annotated by the SPEF (`report_parasitic_annotation`); every cell pin's slew and load against
+its cell's grid in our Liberty (OpenSTA extrapolates silently: reported by pin); the SDF
+OpenSTA writes read back onto the netlist with every cell arc annotated; KLayout's DRC through
+the flow's `drc` target counted by rule against a baseline run of the same block on the shipped
+libraries (a rule above its baseline count fails); and the critical path against ngspice
+(`critpath.py`): the worst setup path from its first cell's input pin to the endpoint in one
+deck, its cells from the kit's extracted netlists, each net as the SPEF has it (coupling
+capacitors grounded), the nets' other loads as their pin capacitance, side inputs held in the
+first state that switches each cell the way OpenSTA's path does, the input our library's driver
+waveform at OpenSTA's slew there; held to the path gate (10 %). Our Liberty states no
+max_fanout, so the fanout check has no limit; the flow's `make lvs` fails as installed; both
+stand on the unmet list. Figures: reports/flow.md.
 
 ## CI
 
