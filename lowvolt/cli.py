@@ -361,7 +361,7 @@ def cmd_flow(a) -> int:
         print("\n".join(spine.summary(cr)), flush=True)
     if a.report:
         command = a.command or "lowvolt flow " + " ".join(sys.argv[2:])
-        write_atomic(Path(a.report), spine.report(runs, command))
+        write_atomic(Path(a.report), spine.report(runs, command, a.note))
         print(f"wrote {a.report}")
     return 0 if all(r.ok for r in runs) else 1
 
@@ -484,6 +484,7 @@ def main(argv: list[str] | None = None) -> int:
     fl.add_argument("--write-only", action="store_true", help="write config.mk and SDC, run nothing")
     fl.add_argument("--report", default="", help="e.g. reports/flow.md")
     fl.add_argument("--command", default="", help="the command to name in the report")
+    fl.add_argument("--note", default="", help="what the report says after the command")
     fl.set_defaults(fn=cmd_flow)
 
     f = sub.add_parser("fit", help="fit Eq. (1) to device sweeps; predict supply scaling")

@@ -151,9 +151,9 @@ def _path_cells(p: signoff.TimedPath) -> list[str]:
     return [f"{i} ({c})" for i, c in out]
 
 
-def report(runs: list[CornerRun], command: str) -> str:
+def report(runs: list[CornerRun], command: str, note: str = "") -> str:
     lines = ["# The spine: a block through ORFS on our libraries, then sign-off", "",
-             f"Written by `{command}`. Each corner's run: the ORFS design config and SDC written by "
+             f"Written by `{command}`" + (f" {note}" if note else "") + ". Each corner's run: the ORFS design config and SDC written by "
              "`lowvolt flow` (our library alone: `CORNER = LV`), synthesis, floorplan, placement, "
              "CTS, routing and the flow's finish (OpenRCX SPEF, GDS) and `drc` target, each step "
              "checked; then sign-off: OpenSTA on the final netlist with our Liberty and the flow's "

@@ -104,7 +104,7 @@ lowvolt validate --corner TT_150mV_25C,SS_350mV_100C [--lib-dir build/lib] [--ma
 lowvolt datasheet --cell NAND3xp33 [--lib-dir build/lib] [--fit-dir build/fit/predicted] [--out build/datasheet]
 lowvolt flow --liberty build/lib/lowvolt_asap7_RVT_TT_700mV_25C.lib [--liberty <another corner's>] \
              --out $RUN [--design tests/cases/adder_cmp.v --top adder_cmp] [--cores 1] \
-             [--write-only] [--report reports/flow.md]
+             [--write-only] [--report reports/flow.md [--command TEXT] [--note TEXT]]
 ```
 
 (`python -m lowvolt` is the same.) `--jobs` defaults to the cores the process may use
@@ -807,6 +807,17 @@ the merged library and stands on the unmet list by name, `tests/test_merge.py`);
 back against an ngspice inverter; power against a direct run; the datasheet against the
 Liberty it reads; the six planted faults of issue 3 and 34 more (x2, rise/fall swap, sense
 flip, min for max on every entry type), each caught by value on its entry.
+
+The spine (`tests/test_flow.py`, issue 28) then takes `tests/cases/adder_cmp.v` through ORFS on
+the sample's R libraries at TT_700mV_25C and TT_150mV_25C, one baseline run on the shipped
+libraries, sign-off and the critical path against ngspice, and judges copies of the run's
+outputs with one thing wrong (a SPEF without one net, a report without its slack line, one path
+or pin 1 % past its limit while the rest pass, garbled lines); it prints its wall time per
+corner at the end of the run. Measured on one core (`taskset -c 7`, the sample served from its
+cache): 145 s for TT_700mV_25C with the baseline run, 66 s for TT_150mV_25C, the other tests of
+the file 2 s; `lowvolt flow` on both corners from a fresh folder 239 s (the baseline run 92 s of it; reports/flow.md).
+Not measured on two cores: the measuring session had one core (core 7). The spine runs ORFS
+with NUM_CORES=1.
 
 Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run < /dev/null` on a clean clone
 of commit a13dc2b (issues 14, 25, 26 and the driver chain), another CI run on two other cores
