@@ -976,6 +976,14 @@ Not measured on two cores: the measuring session had one core (core 7). The spin
 with NUM_CORES=1.
 
 Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run < /dev/null` on a clean clone
+of commit 925bb93 (issues 18, 27 and 29 merged, before the spine), another CI run on two other
+cores beside it: 707 passed, 5 xfailed (each through its unmet entry), CI wall time 2895 s
+(48 min), of which the sample fixture (characterisation and the merges' validation) 2560 s.
+With issue 18's sized windows the library's own cost fell by 6 % (TT_700mV_25C) and 13.5 %
+(TT_150mV_25C, reports/cost.md); the fixture's time did not fall with it here (2417 s before,
+on a13dc2b, on a machine otherwise less loaded), and the runs are not comparable enough to say more.
+
+Before: the same command on a clean clone
 of commit a13dc2b (issues 14, 25, 26 and the driver chain), another CI run on two other cores
 for its first 25 minutes: 549 passed, 5 xfailed (each through its unmet entry), CI wall time
 2487 s (41 min); the sample fixture (characterisation and the merges' validation) 2417 s of the
